@@ -1,0 +1,28 @@
+* Poram read deck: {macro} at {corner}
+.lib "{models}" {section}
+.include "{cut}"
+.temp {temperature}
+.param supply={supply} slew={slew}
+.option klu
+
+VSUPPLY {power} 0 {supply}
+VRETURN {ground} 0 0
+
+* CLOCKS AND INPUTS
+{stimulus}
+
+* OUTPUT LOADS
+{loads}
+
+XMACRO {ports} {macro}
+
+* LIVE CELLS
+{initial}
+
+.control
+set num_threads=1
+option noinit
+{runs}
+quit
+.endc
+.end

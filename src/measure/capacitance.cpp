@@ -1,0 +1,94 @@
+#include "measure/capacitance.h"
+
+#include <cmath>
+#include <sstream>
+
+namespace poram::measure {
+
+namespace {
+
+std::string seconds(double nanoseconds)
+{
+    return format(nanoseconds) + "n";
+}
+
+std::string source_name(size_t index)
+{
+    return "VPIN" + std::to_string(index);
+}
+
+}  // namespace
+
+std::string capacitance_deck(const std::string& deck_template, const MacroPins& pins, const CapacitancePlan& plan)
+{
+    const double supply = plan.corner.supply;
+    std::ostringstream rest;
+    for (size_t i = 0; i < plan.inputs.size(); ++i) {
+        double start = (i + 0.5) * plan.window_ns;
+        rest << source_name(i) << " " << plan.inputs[i] << " 0 PWL(0 0 " << seconds(start) << " 0 " << seconds(start + plan.ramp_ns) << " "
+             << format(supply) << ")\n";
+    }
+    for (const auto& port : pins.ports)
+        if (port.rfind("dout", 0) == 0)
+            rest << "CLOAD_" << std::to_string(&port - &pins.ports[0]) << " " << port << " 0 1f\n";
+
+    std::ostringstream ports;
+    for (size_t i = 0; i < pins.ports.size(); ++i)
+        ports << (i && i % 8 == 0 ? "\n+ " : " ") << pins.ports[i];
+
+    std::ostringstream initial;
+    for (size_t i = 0; i < plan.state.size(); ++i)
+        initial << (i % 4 == 0 ? (i ? "\n.ic" : ".ic") : "") << " v(xmacro." << plan.state[i].net << ")=" << format(plan.state[i].level * supply);
+
+    // Charge flows out of the source's positive node, so the drawn charge is minus the integral.
+    std::ostringstream runs;
+    runs << "echo \"poram run 0\"\n";
+    runs << "save";
+    for (size_t i = 0; i < plan.inputs.size(); ++i)
+        runs << " i(" << source_name(i) << ")";
+    runs << "\ntran 5p " << seconds((plan.inputs.size() + 0.5) * plan.window_ns) << "\n";
+    for (size_t i = 0; i < plan.inputs.size(); ++i) {
+        double start = (i + 0.5) * plan.window_ns;
+        runs << "meas tran charge_" << i << " integ i(" << source_name(i) << ") from=" << seconds(start) << " to=" << seconds(start + plan.ramp_ns)
+             << "\n";
+    }
+
+    return fill(deck_template, {{"macro", pins.macro},
+                                {"corner", plan.corner.name},
+                                {"models", plan.models},
+                                {"section", plan.corner.section},
+                                {"cut", plan.cut_file},
+                                {"temperature", format(plan.corner.temperature)},
+                                {"supply", format(supply)},
+                                {"power", pins.power},
+                                {"ground", pins.ground},
+                                {"rest", rest.str()},
+                                {"ports", ports.str()},
+                                {"initial", initial.str()},
+                                {"runs", runs.str()}});
+}
+
+std::map<std::string, double> parse_capacitance(const std::string& output, const CapacitancePlan& plan, const std::string& deck)
+{
+    auto runs = measured_runs(output);
+    if (runs.size() != 1)
+        throw Error(deck + ": the capacitance run did not finish");
+    std::map<std::string, double> result;
+    for (size_t i = 0; i < plan.inputs.size(); ++i) {
+        std::string name = "charge_" + std::to_string(i);
+        auto found = runs[0].find(name);
+        if (found == runs[0].end())
+            throw Error(deck + ": no measure " + name + " for " + plan.inputs[i]);
+        char* end = nullptr;
+        double charge = -std::strtod(found->second.c_str(), &end);
+        if (end == found->second.c_str() || *end != '\0' || !std::isfinite(charge))
+            throw Error(deck + ": measure " + name + " for " + plan.inputs[i] + " failed (" + found->second + ")");
+        double picofarads = charge / plan.corner.supply * 1e12;
+        if (picofarads <= 0)
+            throw Error(deck + ": " + plan.inputs[i] + " drew no charge on its ramp");
+        result[plan.inputs[i]] = picofarads;
+    }
+    return result;
+}
+
+}  // namespace poram::measure

@@ -1,0 +1,27 @@
+#pragma once
+
+#include "measure/read_deck.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace poram::measure {
+
+struct CapacitancePlan {
+    std::string models;
+    std::string cut_file;
+    Corner corner;
+    double ramp_ns = 2;        // slow full-swing ramp
+    double window_ns = 4;      // one pin after another
+    std::vector<std::string> inputs;
+    std::vector<netlist::StateNode> state;
+};
+
+// Every input rests low, then each ramps 0 to supply in its own window in one transient.
+std::string capacitance_deck(const std::string& deck_template, const MacroPins& pins, const CapacitancePlan& plan);
+
+// Pin name to capacitance in pF: charge drawn from its source over the ramp, divided by the swing.
+std::map<std::string, double> parse_capacitance(const std::string& output, const CapacitancePlan& plan, const std::string& deck);
+
+}  // namespace poram::measure

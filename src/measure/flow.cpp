@@ -1,0 +1,386 @@
+#include "measure/flow.h"
+
+#include "measure/runner.h"
+#include "netlist/cut.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace poram::measure {
+
+namespace {
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error(path + ": cannot open");
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+double lef_area(const std::string& path, const std::string& macro)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error(path + ": cannot open");
+    std::string line;
+    bool inside = false;
+    while (std::getline(stream, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == "MACRO") {
+            std::string name;
+            words >> name;
+            inside = name == macro;
+        }
+        if (inside && first == "SIZE") {
+            double width = 0, height = 0;
+            std::string by;
+            if (words >> width >> by >> height && by == "BY")
+                return width * height;
+            throw Error(path + ": unreadable SIZE of " + macro);
+        }
+    }
+    throw Error(path + ": no SIZE for " + macro);
+}
+
+struct CutFiles {
+    netlist::Cut cut;
+    MacroPins pins;
+};
+
+CutFiles make_cut(const Setup& setup)
+{
+    Paths paths = kit_paths(setup.pdk_root, setup.macro);
+    auto spice = netlist::read_spice(paths.netlist);
+    auto flat = netlist::flatten(spice, setup.macro);
+    netlist::CutOptions options;
+    options.row = setup.row;
+    options.column = setup.column;
+    options.other_column = setup.other_column;
+    CutFiles files{netlist::cut_macro(flat, options), macro_pins(setup.macro, flat.ports)};
+    return files;
+}
+
+std::string table_text(const std::vector<std::vector<std::vector<double>>>& table)
+{
+    std::ostringstream text;
+    for (size_t port = 0; port < table.size(); ++port)
+        for (size_t slew = 0; slew < table[port].size(); ++slew) {
+            text << port << " " << slew;
+            for (double value : table[port][slew])
+                text << " " << format(value);
+            text << "\n";
+        }
+    return text.str();
+}
+
+}  // namespace
+
+Paths kit_paths(const std::string& pdk_root, const std::string& macro)
+{
+    std::string base = pdk_root + "/sky130A/libs.ref/sky130_sram_macros/";
+    Paths paths;
+    paths.netlist = base + "spice/" + macro + ".spice";
+    paths.kit_tt_liberty = base + "lib/" + macro + "_TT_1p8V_25C.lib";
+    paths.lef = base + "lef/" + macro + ".lef";
+    paths.models = pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    return paths;
+}
+
+std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner)
+{
+    if (corner.kit_suffix.empty())
+        return "";
+    std::string path = pdk_root + "/sky130A/libs.ref/sky130_sram_macros/lib/" + macro + "_" + corner.kit_suffix + ".lib";
+    return std::filesystem::exists(path) ? path : "";
+}
+
+std::string write_cut(const Setup& setup)
+{
+    std::filesystem::create_directories(setup.out);
+    CutFiles files = make_cut(setup);
+    std::string path = setup.out + "/cut.sp";
+    std::ofstream(path) << "* Poram macro cut of " << setup.macro << ", row " << setup.row << ", written by poram cut\n"
+                        << files.cut.subckt;
+    const auto& report = files.cut.report;
+    std::ofstream(setup.out + "/cut.txt") << "flat_devices " << report.flat_devices << "\nlive_devices " << report.live_devices
+                                          << "\nlive_after_merge " << report.live_after_merge << "\nloads_before_merge " << report.loads_before_merge
+                                          << "\nloads_after_merge " << report.loads_after_merge << "\ndropped_devices " << report.dropped_devices
+                                          << "\nunknown_holds " << report.unknown_holds << "\nlive_cells " << report.live_cells << "\nword_address "
+                                          << report.word_address << "\nother_address " << report.other_address << "\n";
+    return path;
+}
+
+std::string write_measured(const Measured& measured)
+{
+    std::ostringstream text;
+    text << "corner " << measured.corner << "\nslews";
+    for (double slew : measured.slews_ns)
+        text << " " << format(slew);
+    text << "\nloads";
+    for (double load : measured.loads_pf)
+        text << " " << format(load);
+    text << "\nbit_spread " << format(measured.bit_spread_ns) << "\n";
+    text << "rise_delay\n" << table_text(measured.rise_delay) << "rise_transition\n" << table_text(measured.rise_transition);
+    text << "fall_delay\n" << table_text(measured.fall_delay) << "fall_transition\n" << table_text(measured.fall_transition);
+    text << "capacitance\n";
+    for (const auto& [pin, value] : measured.capacitance_pf)
+        text << pin << " " << format(value) << "\n";
+    text << "end\n";
+    return text.str();
+}
+
+Measured read_measured(const std::string& text, const std::string& source)
+{
+    Measured measured;
+    std::istringstream stream(text);
+    std::string line;
+    std::string section;
+    int number = 0;
+    bool ended = false;
+    auto fail = [&](const std::string& message) { throw Error(source + ":" + std::to_string(number) + ": " + message); };
+    while (std::getline(stream, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        if (!(words >> first))
+            continue;
+        if (first == "end") {
+            ended = true;
+            break;
+        }
+        if (first == "corner") {
+            words >> measured.corner;
+        } else if (first == "slews" || first == "loads") {
+            auto& values = first == "slews" ? measured.slews_ns : measured.loads_pf;
+            for (double value; words >> value;)
+                values.push_back(value);
+        } else if (first == "bit_spread") {
+            if (!(words >> measured.bit_spread_ns))
+                fail("bad bit_spread");
+        } else if (first == "rise_delay" || first == "rise_transition" || first == "fall_delay" || first == "fall_transition" ||
+                   first == "capacitance") {
+            section = first;
+        } else if (section == "capacitance") {
+            double value = 0;
+            if (!(words >> value))
+                fail("bad capacitance of " + first);
+            measured.capacitance_pf[first] = value;
+        } else if (!section.empty()) {
+            auto& table = section == "rise_delay"        ? measured.rise_delay
+                          : section == "rise_transition" ? measured.rise_transition
+                          : section == "fall_delay"      ? measured.fall_delay
+                                                         : measured.fall_transition;
+            size_t port = 0, slew = 0;
+            std::istringstream port_word(first);
+            if (!(port_word >> port) || !port_word.eof() || !(words >> slew) || port > 1 || slew >= measured.slews_ns.size())
+                fail("unparsed table row '" + line + "'");
+            if (table.size() <= port)
+                table.resize(port + 1, std::vector<std::vector<double>>(measured.slews_ns.size()));
+            for (double value; words >> value;)
+                table[port][slew].push_back(value);
+            if (table[port][slew].size() != measured.loads_pf.size())
+                fail("table row has " + std::to_string(table[port][slew].size()) + " values for " + std::to_string(measured.loads_pf.size()) + " loads");
+        } else {
+            fail("unparsed line '" + line + "'");
+        }
+    }
+    if (!ended)
+        fail("file ends before 'end'");
+    for (auto* table : {&measured.rise_delay, &measured.rise_transition, &measured.fall_delay, &measured.fall_transition})
+        if (table->size() != 2)
+            fail("a table lacks a port");
+    return measured;
+}
+
+Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, const std::vector<double>& slews_ns, const std::vector<double>& loads_pf)
+{
+    Measured measured;
+    measured.slews_ns = slews_ns;
+    measured.loads_pf = loads_pf;
+    const size_t loads = loads_pf.size();
+    if (arcs.size() != slews_ns.size())
+        throw Error("arcs for " + std::to_string(arcs.size()) + " slews, expected " + std::to_string(slews_ns.size()));
+    auto blank = std::vector<std::vector<std::vector<double>>>(2, std::vector<std::vector<double>>(slews_ns.size(), std::vector<double>(loads)));
+    measured.rise_delay = measured.rise_transition = measured.fall_delay = measured.fall_transition = blank;
+    for (size_t slew = 0; slew < slews_ns.size(); ++slew)
+        for (size_t port = 0; port < 2; ++port) {
+            const auto& bits = arcs[slew].at(port);
+            if (bits.size() < loads)
+                throw Error("fewer bits than loads");
+            for (size_t load = 0; load < loads; ++load) {
+                double slowest = bits[load].rise_delay_ns, fastest = bits[load].rise_delay_ns;
+                measured.rise_delay[port][slew][load] = bits[load].rise_delay_ns;
+                measured.rise_transition[port][slew][load] = bits[load].rise_transition_ns;
+                measured.fall_delay[port][slew][load] = bits[load].fall_delay_ns;
+                measured.fall_transition[port][slew][load] = bits[load].fall_transition_ns;
+                for (size_t bit = load + loads; bit < bits.size(); bit += loads) {
+                    const BitArcs& other = bits[bit];
+                    measured.rise_delay[port][slew][load] = std::max(measured.rise_delay[port][slew][load], other.rise_delay_ns);
+                    measured.rise_transition[port][slew][load] = std::max(measured.rise_transition[port][slew][load], other.rise_transition_ns);
+                    measured.fall_delay[port][slew][load] = std::min(measured.fall_delay[port][slew][load], other.fall_delay_ns);
+                    measured.fall_transition[port][slew][load] = std::min(measured.fall_transition[port][slew][load], other.fall_transition_ns);
+                    slowest = std::max(slowest, other.rise_delay_ns);
+                    fastest = std::min(fastest, other.rise_delay_ns);
+                }
+                measured.bit_spread_ns = std::max(measured.bit_spread_ns, slowest - fastest);
+            }
+        }
+    return measured;
+}
+
+Measured characterise(const Setup& setup, const Corner& corner)
+{
+    Paths paths = kit_paths(setup.pdk_root, setup.macro);
+    std::string cut_file = std::filesystem::absolute(write_cut(setup)).string();
+    CutFiles files = make_cut(setup);
+    const MacroPins& pins = files.pins;
+    liberty::Header header = liberty::read_header(paths.kit_tt_liberty);
+
+    Thresholds thresholds;
+    thresholds.input_rise = header.threshold("input_threshold_pct_rise") / 100;
+    thresholds.input_fall = header.threshold("input_threshold_pct_fall") / 100;
+    thresholds.output_rise = header.threshold("output_threshold_pct_rise") / 100;
+    thresholds.output_fall = header.threshold("output_threshold_pct_fall") / 100;
+    thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
+    thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
+
+    std::string folder = std::filesystem::absolute(setup.out + "/" + corner.name).string();
+    std::filesystem::remove_all(folder + "/runs");
+    int workers = setup.workers > 0 ? setup.workers : worker_count(3.0);
+
+    // READ DECKS: CLOCK SLEWS SPREAD OVER THE WORKERS
+    std::string read_template = slurp(setup.decks + "/read.sp");
+    size_t sessions = std::min<size_t>(setup.slews_ns.size(), std::max(1, workers - 1));
+    std::vector<ReadPlan> plans(sessions);
+    std::vector<ReadResult> results(sessions);
+    std::vector<Job> jobs;
+    for (size_t session = 0; session < sessions; ++session) {
+        ReadPlan& plan = plans[session];
+        plan.models = paths.models;
+        plan.cut_file = cut_file;
+        plan.corner = corner;
+        plan.thresholds = thresholds;
+        plan.period_ns = setup.period_ns;
+        plan.high_ns = setup.high_ns;
+        for (size_t slew = session; slew < setup.slews_ns.size(); slew += sessions)
+            plan.slews_ns.push_back(setup.slews_ns[slew]);
+        for (int bit = 0; bit < pins.data_bits; ++bit)
+            plan.bit_loads_pf.push_back(setup.loads_pf[bit % setup.loads_pf.size()]);
+        plan.word_address = files.cut.report.word_address;
+        plan.other_address = files.cut.report.other_address;
+        plan.state = files.cut.state;
+        std::string run_folder = folder + "/runs/read" + std::to_string(session);
+        jobs.push_back({run_folder, read_deck(read_template, pins, plan), [&, session, run_folder](const std::string& output) {
+                            results[session] = parse_read(output, pins, plans[session], run_folder + "/deck.sp");
+                        }});
+    }
+
+    // CAPACITANCE DECK
+    CapacitancePlan capacitance;
+    capacitance.models = paths.models;
+    capacitance.cut_file = cut_file;
+    capacitance.corner = corner;
+    capacitance.state = files.cut.state;
+    for (const auto& port : pins.ports)
+        if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
+            capacitance.inputs.push_back(port);
+    std::map<std::string, double> pin_capacitance;
+    std::string capacitance_folder = folder + "/runs/capacitance";
+    jobs.push_back({capacitance_folder, capacitance_deck(slurp(setup.decks + "/capacitance.sp"), pins, capacitance),
+                    [&](const std::string& output) { pin_capacitance = parse_capacitance(output, capacitance, capacitance_folder + "/deck.sp"); }});
+
+    std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
+    run_jobs(jobs, workers);
+
+    // TABLES: WORST BIT ON EACH LOAD
+    std::vector<std::vector<std::vector<BitArcs>>> by_slew(setup.slews_ns.size());
+    for (size_t session = 0; session < sessions; ++session)
+        for (size_t run = 0; run < plans[session].slews_ns.size(); ++run)
+            by_slew[session + run * sessions] = results[session].arcs[run];
+    Measured measured = worst_bits(by_slew, setup.slews_ns, setup.loads_pf);
+    measured.corner = corner.name;
+    measured.capacitance_pf = pin_capacitance;
+    std::ofstream(folder + "/measured.txt") << write_measured(measured);
+    return measured;
+}
+
+liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured)
+{
+    Paths paths = kit_paths(setup.pdk_root, setup.macro);
+    auto spice = netlist::read_spice(paths.netlist);
+    MacroPins pins = macro_pins(setup.macro, spice.subckt(setup.macro).ports);
+
+    liberty::Model model;
+    model.header = liberty::read_header(paths.kit_tt_liberty);
+    model.header.voltage = model.header.nom_voltage = corner.supply;
+    model.header.temperature = model.header.nom_temperature = corner.temperature;
+    for (auto& [name, volts] : model.header.voltage_map)
+        if (volts != 0)
+            volts = corner.supply;
+    model.library_name = setup.macro + "_" + corner.name;
+    model.cell = setup.macro;
+    model.area = lef_area(paths.lef, setup.macro);
+    model.address_width = pins.address_bits;
+    model.word_width = pins.data_bits;
+    model.slew_index_ns = measured.slews_ns;
+    model.load_index_pf = measured.loads_pf;
+    model.bus_types = {{"data", pins.data_bits, pins.data_bits - 1, 0},
+                       {"addr", pins.address_bits, pins.address_bits - 1, 0},
+                       {"wmask", pins.mask_bits, pins.mask_bits - 1, 0}};
+    std::string power_name = "VCCD1", ground_name = "VSSD1";
+    for (const auto& [name, volts] : model.header.voltage_map)
+        (volts != 0 ? power_name : ground_name) = name;
+    model.pg_pins = {{pins.power, power_name, "primary_power"}, {pins.ground, ground_name, "primary_ground"}};
+
+    auto largest = [&](const std::string& prefix) {
+        double value = 0;
+        bool found = false;
+        for (const auto& [pin, picofarads] : measured.capacitance_pf)
+            if (pin == prefix || pin.rfind(prefix + "[", 0) == 0) {
+                value = std::max(value, picofarads);
+                found = true;
+            }
+        if (!found)
+            throw Error("no measured capacitance for " + prefix);
+        return value;
+    };
+
+    for (int port = 0; port < 2; ++port) {
+        std::string index = std::to_string(port);
+        if (port == 0) {
+            liberty::InputPin data{"din0", "data", largest("din0"), false, "addr0", "clk0", 0};
+            model.inputs.push_back(data);
+        }
+        model.inputs.push_back({"addr" + index, "addr", largest("addr" + index), false, "", "", 0});
+        if (port == 0 && pins.mask_bits > 0)
+            model.inputs.push_back({"wmask0", "wmask", largest("wmask0"), false, "", "", 0});
+        model.inputs.push_back({"csb" + index, "", largest("csb" + index), false, "", "", 0});
+        if (port == 0)
+            model.inputs.push_back({"web0", "", largest("web0"), false, "", "", 0});
+        model.inputs.push_back({"clk" + index, "", largest("clk" + index), true, "", "", 0});
+
+        liberty::OutputPin out;
+        out.name = "dout" + index;
+        out.bus_type = "data";
+        out.memory_read_address = "addr" + index;
+        out.max_capacitance_pf = *std::max_element(measured.loads_pf.begin(), measured.loads_pf.end());
+        out.min_capacitance_pf = *std::min_element(measured.loads_pf.begin(), measured.loads_pf.end());
+        out.arcs.push_back({"clk" + index, "falling_edge", "non_unate", "cell_rise", "rise_transition", measured.rise_delay[port],
+                                measured.rise_transition[port]});
+        out.arcs.push_back({"clk" + index, "rising_edge", "non_unate", "cell_fall", "fall_transition", measured.fall_delay[port],
+                            measured.fall_transition[port]});
+        model.outputs.push_back(out);
+    }
+    return model;
+}
+
+}  // namespace poram::measure

@@ -1,0 +1,63 @@
+#pragma once
+
+#include "liberty/liberty.h"
+#include "measure/capacitance.h"
+#include "measure/read_deck.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace poram::measure {
+
+struct Setup {
+    std::string pdk_root;
+    std::string macro;
+    std::string out;                     // build folder of this macro
+    std::string decks;                   // folder of the deck templates
+    int row = 0;
+    int column = 0;
+    int other_column = 1;
+    int workers = 0;                     // 0: from cores and free memory
+    std::vector<double> slews_ns;
+    std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
+    double period_ns = 8;
+    double high_ns = 4;
+};
+
+struct Paths {
+    std::string netlist;
+    std::string kit_tt_liberty;
+    std::string lef;
+    std::string models;
+};
+
+Paths kit_paths(const std::string& pdk_root, const std::string& macro);
+std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner);  // empty when not shipped
+
+// Measured figures of one corner, cached as text in the run folder.
+struct Measured {
+    std::string corner;
+    std::vector<double> slews_ns;
+    std::vector<double> loads_pf;
+    // [port][slew][load]: worst bit of those on that load
+    std::vector<std::vector<std::vector<double>>> rise_delay, rise_transition, fall_delay, fall_transition;
+    std::map<std::string, double> capacitance_pf;   // per pin
+    double bit_spread_ns = 0;            // largest difference between bits on the same load
+};
+
+// Bit k carries load k % loads. The read's rise takes the slowest bit on a load, and the return to 0
+// the fastest, because it ends valid data and a hold check downstream must see the earliest.
+Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, const std::vector<double>& slews_ns,
+                    const std::vector<double>& loads_pf);
+
+std::string write_measured(const Measured& measured);
+Measured read_measured(const std::string& text, const std::string& source);
+
+// Cut, decks, ngspice runs; writes OUT/cut.sp, OUT/CORNER/runs/... and OUT/CORNER/measured.txt
+Measured characterise(const Setup& setup, const Corner& corner);
+std::string write_cut(const Setup& setup);
+
+liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured);
+
+}  // namespace poram::measure

@@ -1,0 +1,29 @@
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace poram::measure {
+
+struct Job {
+    std::string folder;        // its own run folder
+    std::string deck;          // text of deck.sp
+    std::function<void(const std::string& output)> read;  // throws on a failed point
+};
+
+struct RunLimits {
+    int workers = 1;
+    double memory_gb_per_run = 3.5;
+};
+
+// Workers no more than the cores and the free memory allow.
+int worker_count(double memory_gb_per_run);
+
+// Runs each deck once in ngspice (batch mode, one thread) and hands its log to the reader.
+// Every failure is collected and rethrown together once all jobs have ended.
+void run_jobs(std::vector<Job>& jobs, int workers);
+
+std::string ngspice_command();
+
+}  // namespace poram::measure

@@ -1,0 +1,258 @@
+#include "netlist/cut.h"
+
+#include "netlist/state.h"
+
+#include <algorithm>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace poram::netlist {
+
+namespace {
+
+bool is_bitcell(const Block& block)
+{
+    return block.nets.count("WL0") && block.nets.count("WL1") && block.nets.count("BL0") && block.nets.count("BR1");
+}
+
+bool starts_with(const std::string& text, const std::string& prefix)
+{
+    return text.rfind(prefix, 0) == 0;
+}
+
+int find_block(const Flat& flat, const std::string& master)
+{
+    for (size_t i = 0; i < flat.blocks.size(); ++i)
+        if (flat.blocks[i].master == master)
+            return static_cast<int>(i);
+    throw Error(flat.top + ": no instance of " + master);
+}
+
+int count_ports(const Flat& flat, const std::string& prefix)
+{
+    return static_cast<int>(std::count_if(flat.ports.begin(), flat.ports.end(),
+                                          [&](const std::string& port) { return starts_with(port, prefix); }));
+}
+
+std::string join_params(const Device& device)
+{
+    std::string text;
+    for (const auto& [key, value] : device.params)
+        text += " " + key + "=" + value;
+    return text;
+}
+
+}  // namespace
+
+Cut cut_macro(const Flat& flat, const CutOptions& options)
+{
+    Cut cut;
+    CutReport& report = cut.report;
+    report.flat_devices = static_cast<int>(flat.devices.size());
+    const size_t block_count = flat.blocks.size();
+
+    // ADDRESS OF THE TARGET WORD
+    report.address_bits = count_ports(flat, "addr0[");
+    int column_dff = find_block(flat, "col_addr_dff");
+    for (const auto& port : flat.blocks[column_dff].ports)
+        if (starts_with(port, "din_"))
+            ++report.column_bits;
+    int rows = 1 << (report.address_bits - report.column_bits);
+    if (options.row < 0 || options.row >= rows)
+        throw Error("row " + std::to_string(options.row) + " outside 0.." + std::to_string(rows - 1));
+    int columns = 1 << report.column_bits;
+    if (options.column < 0 || options.column >= columns || options.other_column < 0 || options.other_column >= columns ||
+        options.column == options.other_column)
+        throw Error("column addresses must differ and lie in 0.." + std::to_string(columns - 1));
+    report.word_address = (options.row << report.column_bits) | options.column;
+    report.other_address = (options.row << report.column_bits) | options.other_column;
+
+    // TARGET WORDLINES
+    int array = find_block(flat, "bitcell_array");
+    std::set<int> wordlines = {flat.net(array, "wl_0_" + std::to_string(options.row)),
+                               flat.net(array, "wl_1_" + std::to_string(options.row))};
+    int replica_array = find_block(flat, "replica_bitcell_array");
+    for (const auto& port : flat.blocks[replica_array].ports)
+        if (starts_with(port, "rbl_wl"))
+            wordlines.insert(flat.net(replica_array, port));
+
+    // OWNING CELL AND ROW GATE OF EACH BLOCK
+    std::vector<int> cell_of(block_count, -1);
+    std::vector<int> gate_of(block_count, -1);
+    std::vector<int> column_of(block_count, -1);
+    std::vector<int> row_gates;
+    for (size_t i = 1; i < block_count; ++i) {
+        const Block& block = flat.blocks[i];
+        const Block& parent = flat.blocks[block.parent];
+        cell_of[i] = cell_of[block.parent];
+        gate_of[i] = gate_of[block.parent];
+        if (cell_of[i] < 0 && is_bitcell(block))
+            cell_of[i] = static_cast<int>(i);
+        bool row_array = parent.master == "hierarchical_decoder" || parent.master == "wordline_driver_array";
+        column_of[i] = column_of[block.parent];
+        bool column_array = starts_with(parent.master, "precharge_array") || starts_with(parent.master, "column_mux_array");
+        if (column_of[i] < 0 && column_array && block.nets.count("bl"))
+            column_of[i] = static_cast<int>(i);
+        if (gate_of[i] < 0 && row_array && !starts_with(block.master, "hierarchical_predecode") && block.nets.count("Z")) {
+            gate_of[i] = static_cast<int>(i);
+            row_gates.push_back(static_cast<int>(i));
+        }
+    }
+
+    // READ STATES OF THE TWO WORDS
+    auto read_state = [&](int address) {
+        std::map<int, int> seeds = {{flat.power, 1}, {flat.ground, 0}};
+        for (int port = 0; port < 2; ++port) {
+            for (int bit = 0; bit < report.address_bits; ++bit)
+                seeds[flat.net(0, "a" + std::to_string(port) + "[" + std::to_string(bit) + "]")] = (address >> bit) & 1;
+            seeds[flat.net(0, "wl_en" + std::to_string(port))] = 0;
+        }
+        for (size_t i = 0; i < block_count; ++i)
+            if (cell_of[i] == static_cast<int>(i) && flat.blocks[i].nets.count("Q_bar")) {
+                seeds[flat.blocks[i].nets.at("Q")] = options.held_level;
+                seeds[flat.blocks[i].nets.at("Q_bar")] = 1 - options.held_level;
+            }
+        return settle(flat, seeds);
+    };
+    auto selected_bitlines = [&](const std::vector<int>& state) {
+        std::set<int> nets;
+        for (const auto& device : flat.devices)
+            if (is_fet(device.model) && !is_pfet(device.model) && state[device.nets[1]] == 1 &&
+                flat.blocks[device.block].path.find("column_mux") != std::string::npos) {
+                nets.insert(device.nets[0]);
+                nets.insert(device.nets[2]);
+            }
+        if (nets.empty())
+            throw Error(flat.top + ": no column mux passes in the read state");
+        return nets;
+    };
+    std::vector<int> level = read_state(report.word_address);
+    std::set<int> word_bitlines = selected_bitlines(level);
+    std::set<int> active_bitlines = selected_bitlines(read_state(report.other_address));
+    active_bitlines.insert(word_bitlines.begin(), word_bitlines.end());
+    for (const auto& port : flat.blocks[replica_array].ports)
+        if (starts_with(port, "rbl_bl") || starts_with(port, "rbl_br"))
+            active_bitlines.insert(flat.net(replica_array, port));
+
+    // LIVE CELLS AND ROW GATES
+    int word_line = flat.net(array, "wl_0_" + std::to_string(options.row));
+    std::vector<char> live_block(block_count, 0);
+    std::set<int> word_cells;
+    for (size_t i = 0; i < block_count; ++i)
+        if (cell_of[i] == static_cast<int>(i)) {
+            const Block& cell = flat.blocks[i];
+            bool on_row = wordlines.count(cell.nets.at("WL0")) || wordlines.count(cell.nets.at("WL1"));
+            bool on_column = active_bitlines.count(cell.nets.at("BL0")) || active_bitlines.count(cell.nets.at("BL1"));
+            live_block[i] = on_row && on_column;
+            report.live_cells += live_block[i];
+            if (live_block[i] && cell.nets.count("Q_bar") && cell.nets.at("WL0") == word_line && word_bitlines.count(cell.nets.at("BL0")))
+                word_cells.insert(static_cast<int>(i));
+        }
+    for (size_t i = 0; i < block_count; ++i)
+        if (column_of[i] == static_cast<int>(i))
+            live_block[i] = active_bitlines.count(flat.blocks[i].nets.at("bl")) || active_bitlines.count(flat.blocks[i].nets.at("br"));
+    std::set<int> row_nets(wordlines.begin(), wordlines.end());
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (int gate : row_gates) {
+            const Block& block = flat.blocks[gate];
+            if (live_block[gate] || !row_nets.count(block.nets.at("Z")))
+                continue;
+            live_block[gate] = 1;
+            grew = true;
+            for (const auto& port : block.ports)
+                if (port != "Z" && port != "vdd" && port != "gnd")
+                    row_nets.insert(block.nets.at(port));
+        }
+    }
+
+    auto device_live = [&](const Device& device) {
+        if (options.keep_whole)
+            return true;
+        for (int owner : {cell_of[device.block], gate_of[device.block], column_of[device.block]})
+            if (owner >= 0)
+                return live_block[owner] != 0;
+        return true;
+    };
+
+    // KEPT NETS
+    std::vector<char> kept(flat.net_names.size(), 0);
+    for (const auto& device : flat.devices)
+        if (device_live(device))
+            for (int net : device.nets)
+                kept[net] = 1;
+    kept[flat.power] = kept[flat.ground] = 0;
+
+    // NET NAMES OF THE CUT
+    std::vector<std::string> name(flat.net_names.size());
+    for (size_t i = 0; i < flat.ports.size(); ++i)
+        name[flat.blocks[0].nets.at(flat.ports[i])] = flat.ports[i];
+    int state_index = 0;
+    for (size_t i = 0; i < block_count; ++i) {
+        if (cell_of[i] != static_cast<int>(i) || !live_block[i] || !flat.blocks[i].nets.count("Q_bar"))
+            continue;
+        const Block& cell = flat.blocks[i];
+        std::string suffix = std::to_string(state_index++);
+        int start = word_cells.count(static_cast<int>(i)) ? options.word_level : options.held_level;
+        name[cell.nets.at("Q")] = "q" + suffix;
+        name[cell.nets.at("Q_bar")] = "qb" + suffix;
+        cut.state.push_back({"q" + suffix, start});
+        cut.state.push_back({"qb" + suffix, 1 - start});
+        if (word_cells.count(static_cast<int>(i)))
+            cut.word_q.push_back("q" + suffix);
+    }
+    auto net_name = [&](int net) {
+        if (name[net].empty())
+            name[net] = "n" + std::to_string(net);
+        return name[net];
+    };
+
+    // DEVICES
+    // Devices on the same four nets with the same geometry are in parallel, so live ones merge
+    // exactly as well; held loads merge once their far terminals are tied to the rails.
+    std::map<std::string, double> merged;
+    std::vector<std::string> order;
+    for (const auto& device : flat.devices) {
+        bool live = device_live(device);
+        if (!live && std::none_of(device.nets.begin(), device.nets.end(), [&](int net) { return kept[net]; })) {
+            ++report.dropped_devices;
+            continue;
+        }
+        std::string key;
+        for (int net : device.nets) {
+            if (live || kept[net]) {
+                key += " " + net_name(net);
+                continue;
+            }
+            int held = net == flat.power ? 1 : net == flat.ground ? 0 : level[net];
+            if (held == unknown) {
+                ++report.unknown_holds;
+                held = 0;
+            }
+            key += " " + name[held ? flat.power : flat.ground];
+        }
+        key = (live ? "L" : "H") + key + " " + device.model + join_params(device);
+        if (!merged.count(key))
+            order.push_back(key);
+        merged[key] += device.multiplier;
+        ++(live ? report.live_devices : report.loads_before_merge);
+    }
+    std::ostringstream body;
+    int index = 0;
+    for (const auto& key : order) {
+        body << "X" << index++ << key.substr(1) << " m=" << merged[key] << "\n";
+        ++(key[0] == 'L' ? report.live_after_merge : report.loads_after_merge);
+    }
+
+    // SUBCIRCUIT
+    std::ostringstream text;
+    text << ".SUBCKT " << flat.top;
+    for (size_t i = 0; i < flat.ports.size(); ++i)
+        text << (i % 8 == 0 ? "\n+ " : " ") << flat.ports[i];
+    text << "\n" << body.str() << ".ENDS " << flat.top << "\n";
+    cut.subckt = text.str();
+    return cut;
+}
+
+}  // namespace poram::netlist

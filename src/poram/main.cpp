@@ -1,0 +1,155 @@
+#include "compare/kit.h"
+#include "liberty/liberty.h"
+#include "measure/flow.h"
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace {
+
+using namespace poram;
+
+const char* usage =
+    "usage: poram cut MACRO --out DIR\n"
+    "       poram characterise MACRO CORNER [CORNER...] --out DIR [--workers N] [--slews NS,..] [--loads PF,..]\n"
+    "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
+    "       poram compare OURS.lib KIT.lib --report FILE --csv FILE\n";
+
+struct Arguments {
+    std::vector<std::string> words;
+    std::map<std::string, std::string> options;
+};
+
+Arguments parse(int argc, char** argv)
+{
+    Arguments arguments;
+    for (int i = 1; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0) {
+            if (i + 1 >= argc)
+                throw std::runtime_error("option " + word + " needs a value");
+            arguments.options[word.substr(2)] = argv[++i];
+        } else {
+            arguments.words.push_back(word);
+        }
+    }
+    return arguments;
+}
+
+std::string option(const Arguments& arguments, const std::string& key)
+{
+    auto found = arguments.options.find(key);
+    if (found == arguments.options.end())
+        throw std::runtime_error(std::string("missing --") + key + "\n" + usage);
+    return found->second;
+}
+
+std::vector<double> numbers(const std::string& list)
+{
+    std::vector<double> values;
+    std::stringstream stream(list);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        values.push_back(std::stod(item));
+    if (values.empty())
+        throw std::runtime_error("empty list '" + list + "'");
+    return values;
+}
+
+measure::Setup setup_for(const std::string& macro, const std::string& out, const Arguments& arguments)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    measure::Setup setup;
+    setup.pdk_root = pdk_root;
+    setup.macro = macro;
+    setup.out = out;
+    const char* decks = std::getenv("PORAM_DECKS");
+    setup.decks = decks ? decks : "decks";
+    if (arguments.options.count("workers"))
+        setup.workers = std::stoi(arguments.options.at("workers"));
+
+    // GRID: THE KIT'S INDEX POINTS, THEN CLOCK SLEWS AND LOADS OF sky130_fd_sc_hd DRIVERS
+    setup.slews_ns = {0.00125, 0.005, 0.04, 0.15, 0.5};
+    setup.loads_pf = {0.0017225, 0.00689, 0.02756, 0.06, 0.12, 0.25};
+    if (arguments.options.count("slews"))
+        setup.slews_ns = numbers(arguments.options.at("slews"));
+    if (arguments.options.count("loads"))
+        setup.loads_pf = numbers(arguments.options.at("loads"));
+    return setup;
+}
+
+void write_liberty(const measure::Setup& setup, const measure::Corner& corner, const measure::Measured& measured, const std::string& path)
+{
+    auto model = measure::build_model(setup, corner, measured);
+    std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+    std::ofstream(path) << "/* Written by poram from its own ngspice runs of the macro cut at " << corner.name << " */\n"
+                        << liberty::write_library(model);
+}
+
+int run(int argc, char** argv)
+{
+    Arguments arguments = parse(argc, argv);
+    if (arguments.words.empty())
+        throw std::runtime_error(usage);
+    const std::string& command = arguments.words[0];
+
+    if (command == "cut" && arguments.words.size() == 2) {
+        auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        std::cout << measure::write_cut(setup) << "\n";
+        return 0;
+    }
+
+    if (command == "characterise" && arguments.words.size() >= 3) {
+        auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        for (size_t i = 2; i < arguments.words.size(); ++i) {
+            const auto& corner = measure::corner(arguments.words[i]);
+            auto measured = measure::characterise(setup, corner);
+            write_liberty(setup, corner, measured, setup.out + "/" + corner.name + "/" + setup.macro + "_" + corner.name + ".lib");
+        }
+        return 0;
+    }
+
+    if (command == "liberty" && arguments.words.size() == 3) {
+        std::string measured_path = option(arguments, "measured");
+        auto setup = setup_for(arguments.words[1], "", arguments);
+        std::ifstream stream(measured_path);
+        if (!stream)
+            throw std::runtime_error(measured_path + ": cannot open");
+        std::stringstream text;
+        text << stream.rdbuf();
+        auto measured = measure::read_measured(text.str(), measured_path);
+        write_liberty(setup, measure::corner(arguments.words[2]), measured, option(arguments, "out"));
+        return 0;
+    }
+
+    if (command == "compare" && arguments.words.size() == 3) {
+        auto ours = liberty::read_library(arguments.words[1]);
+        auto kit = liberty::read_library(arguments.words[2]);
+        std::string reason = "the kit's falling_edge fall tables describe a transition that the return-to-zero dout never makes";
+        auto result = compare::compare_with_kit(ours, kit, {{"falling_edge", "cell_fall", reason}, {"falling_edge", "fall_transition", reason}}, 25);
+        std::ofstream(option(arguments, "report")) << compare::format_report(result);
+        std::ofstream csv(option(arguments, "csv"));
+        compare::write_points_csv(result, csv);
+        std::cout << compare::format_report(result);
+        return result.passed() ? 0 : 1;
+    }
+
+    throw std::runtime_error(usage);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "poram: " << error.what() << "\n";
+        return 2;
+    }
+}

@@ -1,0 +1,95 @@
+library (ours_lib){
+    delay_model : "table_lookup";
+    time_unit : "1ps" ;
+    voltage_unit : "1V" ;
+    current_unit : "1uA" ;
+    capacitive_load_unit(1, ff) ;
+    operating_conditions(typical){
+    process : 1.0 ;
+    voltage : 1.8 ;
+    temperature : 25;
+    }
+    default_operating_conditions : typical;
+    input_threshold_pct_fall       :  50.0 ;
+    output_threshold_pct_fall      :  50.0 ;
+    input_threshold_pct_rise       :  50.0 ;
+    output_threshold_pct_rise      :  50.0 ;
+    slew_lower_threshold_pct_fall  :  20.0 ;
+    slew_upper_threshold_pct_fall  :  80.0 ;
+    slew_lower_threshold_pct_rise  :  20.0 ;
+    slew_upper_threshold_pct_rise  :  80.0 ;
+    voltage_map ( VCCD1, 1.8 );
+    voltage_map ( VSSD1, 0 );
+
+    lu_table_template(CELL_TABLE){
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("10");
+        index_2("5, 27.5, 50, 60");
+    }
+
+cell (ours){
+    bus(din0){
+        direction  : input;
+        capacitance : 6.89;
+    }
+    bus(dout0){
+        direction  : output;
+        pin(dout0[1:0]){
+        timing(){
+            timing_sense : non_unate;
+            related_pin : "clk0";
+            timing_type : falling_edge;
+            cell_rise(CELL_TABLE) {
+            values("460, 468, 612, 999");
+            }
+            cell_fall(CELL_TABLE) {
+            values("460, 468, 612, 999");
+            }
+            rise_transition(CELL_TABLE) {
+            index_1("10");
+            index_2("5");
+            values("24.98");
+            }
+        }
+        timing(){
+            timing_sense : non_unate;
+            related_pin : "clk0";
+            timing_type : rising_edge;
+            cell_fall(CELL_TABLE) {
+            values("100, 110, 120, 130");
+            }
+        }
+        }
+    }
+    bus(dout1){
+        direction  : output;
+        pin(dout1[1:0]){
+        timing(){
+            timing_sense : non_unate;
+            related_pin : "clk1";
+            timing_type : falling_edge;
+            cell_rise(CELL_TABLE) {
+            values("310.4, 468, 425, 1");
+            }
+            rise_transition(CELL_TABLE) {
+            index_1("10");
+            index_2("5");
+            values("25.02");
+            }
+        }
+        }
+    }
+    pin(dout2){
+        direction  : output;
+        timing(){
+            related_pin : "clk0";
+            timing_type : falling_edge;
+            cell_rise(CELL_TABLE) {
+            index_1("200");
+            values("500, 510, 520, 530");
+            }
+        }
+    }
+}
+}

@@ -1,0 +1,4 @@
+.SUBCKT inverter A Z vdd gnd
+X0 Z A gnd gnd sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+X1 Z A vdd vdd sky130_fd_pr__pfet_01v8 W=0.8.4 L=0.15
+.ENDS inverter
