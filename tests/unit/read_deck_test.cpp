@@ -111,7 +111,7 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
 
 TEST(ParseRead, GoodOutputInNanoseconds)
 {
-    const ReadResult result = parse_read(ngspice_output("read_good.log"), two_bit_pins(), two_slew_plan(), "deck.sp");
+    const ReadResult result = parse_read(ngspice_output("read_good.out"), two_bit_pins(), two_slew_plan(), "deck.sp");
     ASSERT_EQ(result.arcs.size(), 2u);
     ASSERT_EQ(result.arcs[0].size(), 2u);
     ASSERT_EQ(result.arcs[0][1].size(), 2u);
@@ -131,14 +131,14 @@ TEST(ParseRead, GoodOutputInNanoseconds)
 
 TEST(ParseRead, MissingMeasureNamesMeasureAndSlew)
 {
-    const std::string message = error_of(ngspice_output("read_missing_measure.log"));
+    const std::string message = error_of(ngspice_output("read_missing_measure.out"));
     EXPECT_TRUE(contains(message, "fall_delay_1_0")) << message;
     EXPECT_TRUE(contains(message, "clock slew 0.5 ns")) << message;
 }
 
 TEST(ParseRead, FailedMeasureFails)
 {
-    const std::string message = error_of(ngspice_output("read_failed_measure.log"));
+    const std::string message = error_of(ngspice_output("read_failed_measure.out"));
     EXPECT_TRUE(contains(message, "rise_delay_0_1")) << message;
     EXPECT_TRUE(contains(message, "failed")) << message;
     EXPECT_TRUE(contains(message, "clock slew 0.0125 ns")) << message;
@@ -146,25 +146,25 @@ TEST(ParseRead, FailedMeasureFails)
 
 TEST(ParseRead, FewerRunsThanSlewsFails)
 {
-    const std::string message = error_of(ngspice_output("read_one_run.log"));
+    const std::string message = error_of(ngspice_output("read_one_run.out"));
     EXPECT_TRUE(contains(message, "1 of 2 runs")) << message;
 }
 
 TEST(ParseRead, ZeroPeakLimitIsTenPercentOfSupply)
 {
     // limit 0.1 * 1.6 V = 0.16 V
-    const std::string message = error_of(ngspice_output("read_zero_peak_over.log"));
+    const std::string message = error_of(ngspice_output("read_zero_peak_over.out"));
     EXPECT_TRUE(contains(message, "dout1[1]")) << message;
     EXPECT_TRUE(contains(message, "0.161")) << message;
 
-    const ReadResult result = parse_read(ngspice_output("read_zero_peak_under.log"), two_bit_pins(), two_slew_plan(), "deck.sp");
+    const ReadResult result = parse_read(ngspice_output("read_zero_peak_under.out"), two_bit_pins(), two_slew_plan(), "deck.sp");
     EXPECT_NEAR(result.arcs[0][1][1].zero_peak_v, 0.159, 1e-12);
 }
 
 TEST(ParseRead, RiseAfterLowPhaseFails)
 {
     // low phase 8 - 4 = 4 ns, rise at 4.2 ns
-    const std::string message = error_of(ngspice_output("read_late_rise.log"));
+    const std::string message = error_of(ngspice_output("read_late_rise.out"));
     EXPECT_TRUE(contains(message, "dout0[0]: read of 1 did not rise")) << message;
     EXPECT_TRUE(contains(message, "clock slew 0.5 ns")) << message;
 }
