@@ -4,7 +4,7 @@ OUT     ?= build/poram/$(MACRO)
 JOBS    ?= $(shell nproc)
 KIT_LIB  = $(PDK_ROOT)/sky130A/libs.ref/sky130_sram_macros/lib
 
-.PHONY: all build unit characterise compare publish signoff test clean
+.PHONY: all build unit characterise publish signoff test clean
 
 all: characterise
 
@@ -18,13 +18,11 @@ unit: build
 # MAIN JOB: CUT, NGSPICE RUNS, LIBERTY, KIT COMPARISON
 characterise: build
 	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT)
-	$(MAKE) compare publish
+	$(MAKE) publish
 
-compare:
-	tools/compare_kit.sh $(MACRO) $(OUT)
-
-publish:
-	tools/publish.sh $(MACRO) $(OUT) build/lib
+# KIT COMPARISON; LIBRARIES THAT MEET IT GO TO build/lib
+publish: build
+	./build/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports reports
 
 signoff:
 	signoff run signoff/$(MACRO).toml

@@ -17,7 +17,6 @@ XMACRO {ports} {macro}
 
 .control
 set num_threads=1
-option noinit
 {runs}
 quit
 .endc

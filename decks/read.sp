@@ -2,7 +2,7 @@
 .lib "{models}" {section}
 .include "{cut}"
 .temp {temperature}
-.param supply={supply} slew={slew}
+.param supply={supply}
 .option klu
 
 VSUPPLY {power} 0 {supply}
@@ -21,7 +21,6 @@ XMACRO {ports} {macro}
 
 .control
 set num_threads=1
-option noinit
 {runs}
 quit
 .endc

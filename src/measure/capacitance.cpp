@@ -46,7 +46,7 @@ std::string capacitance_deck(const std::string& deck_template, const MacroPins& 
     runs << "save";
     for (size_t i = 0; i < plan.inputs.size(); ++i)
         runs << " i(" << source_name(i) << ")";
-    runs << "\ntran 5p " << seconds((plan.inputs.size() + 0.5) * plan.window_ns) << "\n";
+    runs << "\ntran 10p " << seconds((plan.inputs.size() + 0.5) * plan.window_ns) << " 0 50p\n";
     for (size_t i = 0; i < plan.inputs.size(); ++i) {
         double start = (i + 0.5) * plan.window_ns;
         runs << "meas tran charge_" << i << " integ i(" << source_name(i) << ") from=" << seconds(start) << " to=" << seconds(start + plan.ramp_ns)

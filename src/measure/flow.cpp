@@ -92,6 +92,7 @@ Paths kit_paths(const std::string& pdk_root, const std::string& macro)
     paths.kit_tt_liberty = base + "lib/" + macro + "_TT_1p8V_25C.lib";
     paths.lef = base + "lef/" + macro + ".lef";
     paths.models = pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    paths.spiceinit = pdk_root + "/sky130A/libs.tech/combined/spinit";
     return paths;
 }
 
@@ -110,6 +111,9 @@ std::string write_cut(const Setup& setup)
     std::string path = setup.out + "/cut.sp";
     std::ofstream(path) << "* Poram macro cut of " << setup.macro << ", row " << setup.row << ", written by poram cut\n"
                         << files.cut.subckt;
+    std::ofstream nets(setup.out + "/cut_nets.txt");
+    for (const auto& [net, hierarchical] : files.cut.net_map)
+        nets << net << " " << hierarchical << "\n";
     const auto& report = files.cut.report;
     std::ofstream(setup.out + "/cut.txt") << "flat_devices " << report.flat_devices << "\nlive_devices " << report.live_devices
                                           << "\nlive_after_merge " << report.live_after_merge << "\nloads_before_merge " << report.loads_before_merge
@@ -257,6 +261,9 @@ Measured characterise(const Setup& setup, const Corner& corner)
     std::filesystem::remove_all(folder + "/runs");
     int workers = setup.workers > 0 ? setup.workers : worker_count(3.0);
 
+    // The kit's set-up drops the per-instance model check, which otherwise dominates the start of a session.
+    std::string spiceinit = slurp(paths.spiceinit);
+
     // READ DECKS: CLOCK SLEWS SPREAD OVER THE WORKERS
     std::string read_template = slurp(setup.decks + "/read.sp");
     size_t sessions = std::min<size_t>(setup.slews_ns.size(), std::max(1, workers - 1));
@@ -279,7 +286,7 @@ Measured characterise(const Setup& setup, const Corner& corner)
         plan.other_address = files.cut.report.other_address;
         plan.state = files.cut.state;
         std::string run_folder = folder + "/runs/read" + std::to_string(session);
-        jobs.push_back({run_folder, read_deck(read_template, pins, plan), [&, session, run_folder](const std::string& output) {
+        jobs.push_back({run_folder, read_deck(read_template, pins, plan), spiceinit, [&, session, run_folder](const std::string& output) {
                             results[session] = parse_read(output, pins, plans[session], run_folder + "/deck.sp");
                         }});
     }
@@ -295,7 +302,7 @@ Measured characterise(const Setup& setup, const Corner& corner)
             capacitance.inputs.push_back(port);
     std::map<std::string, double> pin_capacitance;
     std::string capacitance_folder = folder + "/runs/capacitance";
-    jobs.push_back({capacitance_folder, capacitance_deck(slurp(setup.decks + "/capacitance.sp"), pins, capacitance),
+    jobs.push_back({capacitance_folder, capacitance_deck(slurp(setup.decks + "/capacitance.sp"), pins, capacitance), spiceinit,
                     [&](const std::string& output) { pin_capacitance = parse_capacitance(output, capacitance, capacitance_folder + "/deck.sp"); }});
 
     std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
@@ -375,7 +382,7 @@ liberty::Model build_model(const Setup& setup, const Corner& corner, const Measu
         out.max_capacitance_pf = *std::max_element(measured.loads_pf.begin(), measured.loads_pf.end());
         out.min_capacitance_pf = *std::min_element(measured.loads_pf.begin(), measured.loads_pf.end());
         out.arcs.push_back({"clk" + index, "falling_edge", "non_unate", "cell_rise", "rise_transition", measured.rise_delay[port],
-                                measured.rise_transition[port]});
+                            measured.rise_transition[port]});
         out.arcs.push_back({"clk" + index, "rising_edge", "non_unate", "cell_fall", "fall_transition", measured.fall_delay[port],
                             measured.fall_transition[port]});
         model.outputs.push_back(out);

@@ -21,8 +21,8 @@ struct Setup {
     int workers = 0;                     // 0: from cores and free memory
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
-    double period_ns = 8;
-    double high_ns = 4;
+    double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
+    double high_ns = 10;
 };
 
 struct Paths {
@@ -30,6 +30,7 @@ struct Paths {
     std::string kit_tt_liberty;
     std::string lef;
     std::string models;
+    std::string spiceinit;
 };
 
 Paths kit_paths(const std::string& pdk_root, const std::string& macro);

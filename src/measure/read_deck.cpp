@@ -41,6 +41,16 @@ std::string pwl(const std::string& name, const std::string& node, const std::vec
     return text.str();
 }
 
+// PULSE arguments: rising edges at every period, each 50 percent crossing on its nominal time
+std::string clock_pulse(const ReadPlan& plan, double slew_ns)
+{
+    double ramp = slew_ns / (plan.thresholds.slew_upper - plan.thresholds.slew_lower);
+    std::ostringstream text;
+    text << "0 " << format(plan.corner.supply) << " " << seconds(plan.period_ns - ramp / 2) << " " << seconds(ramp) << " " << seconds(ramp) << " "
+         << seconds(plan.high_ns - ramp) << " " << seconds(plan.period_ns);
+    return text.str();
+}
+
 }  // namespace
 
 std::string format(double value)
@@ -103,11 +113,7 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
         return levels;
     };
     for (int port = 0; port < 2; ++port) {
-        std::string clock = "clk" + std::to_string(port);
-        double ramp = 1.0 / (plan.thresholds.slew_upper - plan.thresholds.slew_lower);
-        stimulus << "VCLOCK" << port << " " << clock << " 0 PULSE(0 " << format(supply) << " {" << format(period) << "n-slew*" << format(ramp / 2)
-                 << "} {slew*" << format(ramp) << "} {slew*" << format(ramp) << "} {" << format(plan.high_ns) << "n-slew*" << format(ramp) << "} "
-                 << seconds(period) << ")\n";
+        stimulus << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0]) << ")\n";
         stimulus << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), port == 0 ? select0 : select1, plan) << "\n";
         for (int bit = 0; bit < pins.address_bits; ++bit)
             stimulus << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
@@ -141,12 +147,13 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
     std::ostringstream runs;
     for (size_t run = 0; run < plan.slews_ns.size(); ++run) {
         runs << "echo \"poram run " << run << "\"\n";
-        runs << "alterparam slew=" << seconds(plan.slews_ns[run]) << "\nreset\n";
+        for (int port = 0; port < 2; ++port)
+            runs << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
         runs << "save v(clk0) v(clk1)";
         for (int port = 0; port < 2; ++port)
             for (int bit = 0; bit < pins.data_bits; ++bit)
                 runs << " v(" << pin("dout" + std::to_string(port), bit) << ")";
-        runs << "\ntran 2p " << seconds(5 * period + plan.high_ns) << "\n";
+        runs << "\ntran 10p " << seconds(5 * period + plan.high_ns) << " 0 50p\n";
         for (int port = 0; port < 2; ++port)
             for (int bit = 0; bit < pins.data_bits; ++bit) {
                 std::string clock = "v(clk" + std::to_string(port) + ")";
@@ -174,7 +181,6 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                                 {"cut", plan.cut_file},
                                 {"temperature", format(plan.corner.temperature)},
                                 {"supply", format(supply)},
-                                {"slew", seconds(plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0])},
                                 {"power", pins.power},
                                 {"ground", pins.ground},
                                 {"stimulus", stimulus.str()},

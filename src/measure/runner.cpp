@@ -62,6 +62,8 @@ void run_jobs(std::vector<Job>& jobs, int workers)
             try {
                 std::filesystem::create_directories(job.folder);
                 std::ofstream(job.folder + "/deck.sp") << job.deck;
+                if (!job.spiceinit.empty())
+                    std::ofstream(job.folder + "/.spiceinit") << job.spiceinit;
                 std::string command = "cd '" + job.folder + "' && " + ngspice_command() + " -b deck.sp > ngspice.out 2>&1";
                 int status = std::system(command.c_str());
                 std::string output = slurp(job.folder + "/ngspice.out");

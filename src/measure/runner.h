@@ -9,6 +9,7 @@ namespace poram::measure {
 struct Job {
     std::string folder;        // its own run folder
     std::string deck;          // text of deck.sp
+    std::string spiceinit;     // the kit's ngspice set-up, written as .spiceinit beside the deck
     std::function<void(const std::string& output)> read;  // throws on a failed point
 };
 

@@ -13,7 +13,7 @@ namespace {
 
 bool is_bitcell(const Block& block)
 {
-    return block.nets.count("WL0") && block.nets.count("WL1") && block.nets.count("BL0") && block.nets.count("BR1");
+    return block.has("WL0") && block.has("WL1") && block.has("BL0") && block.has("BR1");
 }
 
 bool starts_with(const std::string& text, const std::string& prefix)
@@ -92,9 +92,9 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
         bool row_array = parent.master == "hierarchical_decoder" || parent.master == "wordline_driver_array";
         column_of[i] = column_of[block.parent];
         bool column_array = starts_with(parent.master, "precharge_array") || starts_with(parent.master, "column_mux_array");
-        if (column_of[i] < 0 && column_array && block.nets.count("bl"))
+        if (column_of[i] < 0 && column_array && block.has("bl"))
             column_of[i] = static_cast<int>(i);
-        if (gate_of[i] < 0 && row_array && !starts_with(block.master, "hierarchical_predecode") && block.nets.count("Z")) {
+        if (gate_of[i] < 0 && row_array && !starts_with(block.master, "hierarchical_predecode") && block.has("Z")) {
             gate_of[i] = static_cast<int>(i);
             row_gates.push_back(static_cast<int>(i));
         }
@@ -108,10 +108,17 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
                 seeds[flat.net(0, "a" + std::to_string(port) + "[" + std::to_string(bit) + "]")] = (address >> bit) & 1;
             seeds[flat.net(0, "wl_en" + std::to_string(port))] = 0;
         }
+
+        // Idle: the bitlines precharge, no sense or write enable
+        for (const auto& [name, level] : std::map<std::string, int>{{"p_en_bar", 0}, {"s_en", 0}, {"w_en", 0}})
+            for (int port = 0; port < 2; ++port) {
+                if (flat.blocks[0].has(name + std::to_string(port)))
+                    seeds[flat.net(0, name + std::to_string(port))] = level;
+            }
         for (size_t i = 0; i < block_count; ++i)
-            if (cell_of[i] == static_cast<int>(i) && flat.blocks[i].nets.count("Q_bar")) {
-                seeds[flat.blocks[i].nets.at("Q")] = options.held_level;
-                seeds[flat.blocks[i].nets.at("Q_bar")] = 1 - options.held_level;
+            if (cell_of[i] == static_cast<int>(i) && flat.blocks[i].has("Q_bar")) {
+                seeds[flat.blocks[i].net("Q")] = options.held_level;
+                seeds[flat.blocks[i].net("Q_bar")] = 1 - options.held_level;
             }
         return settle(flat, seeds);
     };
@@ -142,28 +149,28 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
     for (size_t i = 0; i < block_count; ++i)
         if (cell_of[i] == static_cast<int>(i)) {
             const Block& cell = flat.blocks[i];
-            bool on_row = wordlines.count(cell.nets.at("WL0")) || wordlines.count(cell.nets.at("WL1"));
-            bool on_column = active_bitlines.count(cell.nets.at("BL0")) || active_bitlines.count(cell.nets.at("BL1"));
+            bool on_row = wordlines.count(cell.net("WL0")) || wordlines.count(cell.net("WL1"));
+            bool on_column = active_bitlines.count(cell.net("BL0")) || active_bitlines.count(cell.net("BL1"));
             live_block[i] = on_row && on_column;
             report.live_cells += live_block[i];
-            if (live_block[i] && cell.nets.count("Q_bar") && cell.nets.at("WL0") == word_line && word_bitlines.count(cell.nets.at("BL0")))
+            if (live_block[i] && cell.has("Q_bar") && cell.net("WL0") == word_line && word_bitlines.count(cell.net("BL0")))
                 word_cells.insert(static_cast<int>(i));
         }
     for (size_t i = 0; i < block_count; ++i)
         if (column_of[i] == static_cast<int>(i))
-            live_block[i] = active_bitlines.count(flat.blocks[i].nets.at("bl")) || active_bitlines.count(flat.blocks[i].nets.at("br"));
+            live_block[i] = active_bitlines.count(flat.blocks[i].net("bl")) || active_bitlines.count(flat.blocks[i].net("br"));
     std::set<int> row_nets(wordlines.begin(), wordlines.end());
     for (bool grew = true; grew;) {
         grew = false;
         for (int gate : row_gates) {
             const Block& block = flat.blocks[gate];
-            if (live_block[gate] || !row_nets.count(block.nets.at("Z")))
+            if (live_block[gate] || !row_nets.count(block.net("Z")))
                 continue;
             live_block[gate] = 1;
             grew = true;
             for (const auto& port : block.ports)
                 if (port != "Z" && port != "vdd" && port != "gnd")
-                    row_nets.insert(block.nets.at(port));
+                    row_nets.insert(block.net(port));
         }
     }
 
@@ -187,16 +194,16 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
     // NET NAMES OF THE CUT
     std::vector<std::string> name(flat.net_names.size());
     for (size_t i = 0; i < flat.ports.size(); ++i)
-        name[flat.blocks[0].nets.at(flat.ports[i])] = flat.ports[i];
+        name[flat.blocks[0].net(flat.ports[i])] = flat.ports[i];
     int state_index = 0;
     for (size_t i = 0; i < block_count; ++i) {
-        if (cell_of[i] != static_cast<int>(i) || !live_block[i] || !flat.blocks[i].nets.count("Q_bar"))
+        if (cell_of[i] != static_cast<int>(i) || !live_block[i] || !flat.blocks[i].has("Q_bar"))
             continue;
         const Block& cell = flat.blocks[i];
         std::string suffix = std::to_string(state_index++);
         int start = word_cells.count(static_cast<int>(i)) ? options.word_level : options.held_level;
-        name[cell.nets.at("Q")] = "q" + suffix;
-        name[cell.nets.at("Q_bar")] = "qb" + suffix;
+        name[cell.net("Q")] = "q" + suffix;
+        name[cell.net("Q_bar")] = "qb" + suffix;
         cut.state.push_back({"q" + suffix, start});
         cut.state.push_back({"qb" + suffix, 1 - start});
         if (word_cells.count(static_cast<int>(i)))
@@ -244,6 +251,10 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
         body << "X" << index++ << key.substr(1) << " m=" << merged[key] << "\n";
         ++(key[0] == 'L' ? report.live_after_merge : report.loads_after_merge);
     }
+
+    for (size_t net = 0; net < name.size(); ++net)
+        if (!name[net].empty())
+            cut.net_map.emplace_back(name[net], flat.net_names[net]);
 
     // SUBCIRCUIT
     std::ostringstream text;

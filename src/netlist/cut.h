@@ -40,6 +40,7 @@ struct Cut {
     std::string subckt;       // the .SUBCKT text, with the macro's name and ports
     std::vector<StateNode> state;
     std::vector<std::string> word_q;   // Q nets of the target word's cells, port-0 column order
+    std::vector<std::pair<std::string, std::string>> net_map;  // net of the cut, hierarchical name in the kit netlist
     CutReport report;
 };
 

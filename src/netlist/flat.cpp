@@ -31,12 +31,13 @@ struct Flattener {
         const Subckt& subckt = netlist.subckt(flat.blocks[block_index].master);
         std::string prefix = flat.blocks[block_index].path.empty() ? "" : flat.blocks[block_index].path + ".";
 
-        auto local = [&](const std::string& name) {
+        auto local = [&](const std::string& node) {
             auto& nets = flat.blocks[block_index].nets;
+            std::string name = node_key(node);
             auto found = nets.find(name);
             if (found != nets.end())
                 return found->second;
-            int id = is_return(name) && name == "0" ? flat.ground : new_net(prefix + name);
+            int id = name == "0" ? flat.ground : new_net(prefix + node);
             flat.blocks[block_index].nets[name] = id;
             return id;
         };
@@ -68,7 +69,7 @@ struct Flattener {
             for (const auto& node : instance.nodes)
                 bound.push_back(local(node));
             for (size_t i = 0; i < master.ports.size(); ++i)
-                child.nets[master.ports[i]] = bound[i];
+                child.nets[node_key(master.ports[i])] = bound[i];
             flat.blocks.push_back(child);
             expand(static_cast<int>(flat.blocks.size()) - 1);
         }
@@ -77,12 +78,29 @@ struct Flattener {
 
 }  // namespace
 
+std::string node_key(const std::string& name)
+{
+    std::string key = name;
+    std::transform(key.begin(), key.end(), key.begin(), [](unsigned char c) { return std::tolower(c); });
+    return key;
+}
+
+bool Block::has(const std::string& local) const
+{
+    return nets.count(node_key(local)) != 0;
+}
+
+int Block::net(const std::string& local) const
+{
+    auto found = nets.find(node_key(local));
+    if (found == nets.end())
+        throw Error("no net " + local + " in " + (path.empty() ? master : path));
+    return found->second;
+}
+
 int Flat::net(int block, const std::string& local) const
 {
-    auto found = blocks.at(block).nets.find(local);
-    if (found == blocks.at(block).nets.end())
-        throw Error("no net " + local + " in " + (blocks.at(block).path.empty() ? top : blocks.at(block).path));
-    return found->second;
+    return blocks.at(block).net(local);
 }
 
 std::vector<int> Flat::children(int block) const
@@ -114,12 +132,13 @@ Flat flatten(const Netlist& netlist, const std::string& top)
     root.ports = subckt.ports;
     for (const auto& port : subckt.ports) {
         flat.net_names.push_back(port);
-        root.nets[port] = static_cast<int>(flat.net_names.size()) - 1;
+        int id = static_cast<int>(flat.net_names.size()) - 1;
+        root.nets[node_key(port)] = id;
         flat.ports.push_back(port);
         if (is_supply(port))
-            flat.power = root.nets[port];
+            flat.power = id;
         if (is_return(port))
-            flat.ground = root.nets[port];
+            flat.ground = id;
     }
     if (flat.power < 0 || flat.ground < 0)
         throw Error(netlist.file + ": " + top + " has no supply or ground pin");

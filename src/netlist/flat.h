@@ -23,8 +23,14 @@ struct Block {
     std::string master;
     int parent = -1;
     std::vector<std::string> ports;
-    std::unordered_map<std::string, int> nets;  // local name to flat net
+    std::unordered_map<std::string, int> nets;  // local name, lower case, to flat net
+
+    // SPICE node names ignore case (the kit's dff arrays name VDD what their ports call vdd)
+    bool has(const std::string& local) const;
+    int net(const std::string& local) const;   // throws when absent
 };
+
+std::string node_key(const std::string& name);
 
 struct Flat {
     std::string top;

@@ -1,4 +1,5 @@
 #include "compare/kit.h"
+#include "compare/publish.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 
@@ -16,7 +17,7 @@ const char* usage =
     "usage: poram cut MACRO --out DIR\n"
     "       poram characterise MACRO CORNER [CORNER...] --out DIR [--workers N] [--slews NS,..] [--loads PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
-    "       poram compare OURS.lib KIT.lib --report FILE --csv FILE\n";
+    "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR\n";
 
 struct Arguments {
     std::vector<std::string> words;
@@ -75,7 +76,7 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
 
     // GRID: THE KIT'S INDEX POINTS, THEN CLOCK SLEWS AND LOADS OF sky130_fd_sc_hd DRIVERS
     setup.slews_ns = {0.00125, 0.005, 0.04, 0.15, 0.5};
-    setup.loads_pf = {0.0017225, 0.00689, 0.02756, 0.06, 0.12, 0.25};
+    setup.loads_pf = {0.0017225, 0.00689, 0.02756, 0.05, 0.1};
     if (arguments.options.count("slews"))
         setup.slews_ns = numbers(arguments.options.at("slews"));
     if (arguments.options.count("loads"))
@@ -127,16 +128,19 @@ int run(int argc, char** argv)
         return 0;
     }
 
-    if (command == "compare" && arguments.words.size() == 3) {
-        auto ours = liberty::read_library(arguments.words[1]);
-        auto kit = liberty::read_library(arguments.words[2]);
-        std::string reason = "the kit's falling_edge fall tables describe a transition that the return-to-zero dout never makes";
-        auto result = compare::compare_with_kit(ours, kit, {{"falling_edge", "cell_fall", reason}, {"falling_edge", "fall_transition", reason}}, 25);
-        std::ofstream(option(arguments, "report")) << compare::format_report(result);
-        std::ofstream csv(option(arguments, "csv"));
-        compare::write_points_csv(result, csv);
-        std::cout << compare::format_report(result);
-        return result.passed() ? 0 : 1;
+    if (command == "publish" && arguments.words.size() == 2) {
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        if (!pdk_root)
+            throw std::runtime_error("PDK_ROOT is not set");
+        auto result = compare::publish(pdk_root, arguments.words[1], option(arguments, "out"), option(arguments, "lib"), option(arguments, "pending"),
+                                       option(arguments, "reports"), 25);
+        for (const auto& library : result.published)
+            std::cout << "published " << library << "\n";
+        for (const auto& corner : result.withheld)
+            std::cout << "withheld " << corner << ": a class misses the kit median\n";
+        for (const auto& problem : result.problems)
+            std::cerr << "poram: " << problem << "\n";
+        return result.problems.empty() && !result.published.empty() ? 0 : 1;
     }
 
     throw std::runtime_error(usage);

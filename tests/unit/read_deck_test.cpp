@@ -85,20 +85,21 @@ TEST(MacroPins, CountsBusesAndSupplies)
 TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
 {
     const std::string deck_template =
-        "* {macro} {corner}\n.lib \"{models}\" {section}\n.include \"{cut}\"\n.temp {temperature}\n.param supply={supply} slew={slew}\n"
+        "* {macro} {corner}\n.lib \"{models}\" {section}\n.include \"{cut}\"\n.temp {temperature}\n.param supply={supply}\n"
         "VSUPPLY {power} 0 {supply}\nVRETURN {ground} 0 0\n{stimulus}\n{loads}\nXMACRO {ports} {macro}\n{initial}\n.control\n{runs}\n.endc\n";
     const std::string deck = read_deck(deck_template, two_bit_pins(), two_slew_plan());
 
-    for (const char* field : {"macro", "corner", "models", "section", "cut", "temperature", "supply", "slew", "power", "ground", "stimulus",
+    for (const char* field : {"macro", "corner", "models", "section", "cut", "temperature", "supply", "power", "ground", "stimulus",
                               "loads", "ports", "initial", "runs"})
         EXPECT_FALSE(contains(deck, std::string("{") + field + "}")) << field;
     EXPECT_TRUE(contains(deck, " addr0[0] addr0[1] addr1[0] addr1[1] din0[0] din0[1] csb0 csb1\n+ web0 ")) << deck;
     EXPECT_TRUE(contains(deck, "v(xmacro.qb1)=0")) << deck;
 
-    // one run a slew
-    EXPECT_EQ(count(deck, "alterparam slew="), 2);
-    EXPECT_EQ(count(deck, "alterparam slew=0.0125n\n"), 1);
-    EXPECT_EQ(count(deck, "alterparam slew=0.5n\n"), 1);
+    // one run a slew: a 10 to 90 percent slew of 0.5 ns is a full ramp of 0.625 ns
+    EXPECT_EQ(count(deck, "alter @vclock0[pulse]"), 2);
+    EXPECT_EQ(count(deck, "alter @vclock1[pulse]"), 2);
+    EXPECT_EQ(count(deck, " 0.015625n 0.015625n "), 4);  // both sources start at the first slew
+    EXPECT_EQ(count(deck, " 0.625n 0.625n "), 2);
     const size_t second = deck.find("echo \"poram run 1\"");
     ASSERT_NE(second, std::string::npos);
 

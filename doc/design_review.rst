@@ -1,0 +1,198 @@
+Design review
+=============
+
+This table lists the cases in which the plan in *Poram architecture* was found to fail, with the
+severity of each, its fix or the reason for none, and the test or run that covers it today. Rows 1
+to 13 come from the first review of the plan and rows 14 to 19 from a second one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The kit median cannot be met for ``dout``. The delay chain and ``control_logic_rw`` each
+       take longer on their own than the shipped clk-to-dout, the output inverter rises over ten
+       times more slowly than the shipped slews, and the shipped 100 C table of
+       ``sram_1rw1r_32_256_8_sky130`` is 13 times its 25 C table.
+     - high
+     - The gate is kept. The ``dout`` classes are expected to miss at every corner that the kit
+       ships, and the whole Liberty file of a macro and corner that misses is withheld and listed
+       as pending with its measured error (row 14). Corners without a kit table carry every arc.
+     - The kit comparison, run in CI at tt_025C_1v80 with per-class histograms in
+       ``reports/kit_sky130_sram_1kbyte_1rw1r_8x1024_8_tt_025C_1v80.txt``, and ``poram publish``.
+   * - 2
+     - ``dout`` has no output latch and returns to 0 after the next rising edge. A ``cell_fall``
+       under ``falling_edge`` then has no crossing to measure. A one-sided pass rule cannot fail on
+       a read of 0, which never moves, and a ``csb`` setup on a stored 0 passes at any separation.
+     - high
+     - The rise of ``dout`` is written under ``falling_edge`` and its return to 0 under
+       ``rising_edge``. The pass rule is two-sided, with its deadline before the next rising edge.
+       Every constraint run reads opposite data in turn, and an address constraint keeps a rival
+       row that holds the opposite data (*Poram architecture*, section "Read cycle").
+     - The read deck ``decks/read.sp`` reads ones and then zeros under the two-sided rule, tested
+       in ``tests/unit/read_deck_test.cpp``. The timing types are tested in
+       ``tests/unit/liberty_test.cpp``. The constraint runs are pending: poram:constraints.
+   * - 3
+     - A pass gate of doubled length (L = 0.30 um) lies outside the single model bin of
+       ``special_nfet_latch``, so ngspice stops with no valid model, which is a crash and not a
+       catch. A valid series form moved ``dout`` by only about 12 percent in a rough column deck,
+       barely past the 10 percent path bound.
+     - high
+     - Each read pass device of the live cell is replaced by two L = 0.15 um devices in series,
+       and the run must finish. The fault is caught on bitline swing time (5 percent or 2 ps)
+       against the recorded full-netlist figure, with the whole read path as a second reading.
+     - pending: poram:fault:pass_gate
+   * - 4
+     - ``sram_1rw1r_32_256_8_sky130``, the only macro with kit tables other than TT 1.8 V 25 C,
+       uses ``special_pfet_pass``, which ngspice 45 rejects as an unknown subcircuit with the
+       models in ``libs.tech/combined``. The single-port ``openram_sp_cell`` cannot be simulated,
+       so there are no one-port points to fit the ports exponent.
+     - high
+     - The reader maps ``sky130_fd_pr__special_pfet_pass`` to ``sky130_fd_pr__special_pfet_latch``,
+       as the kit's netgen set-up does for backward compatibility, and *Poram*, section "Notes on
+       the kit", says so. The ports exponent is not fitted and the size-model report says so.
+     - The reader test on the old name in ``tests/unit/spice_test.cpp``. A running cut of that
+       macro is pending: poram:macro:sram_1rw1r_32_256_8_sky130. The ports exponent is pending:
+       poram:size_model.
+   * - 5
+     - A live dual-port cell with no initial condition sits at its metastable point (about 0.71 V
+       on both nodes at tt), and the first port to fire decides its value. With a different row
+       for each port, port 1's row can never be written and ``dout1`` never rises.
+     - medium
+     - Both ports read the same target row, the live cells start from an ``.ic`` of the read state,
+       and every run begins with one unmeasured precharge cycle.
+     - The ``.ic`` start and the reads of both values on both ports in ``decks/read.sp``. For
+       signoff, the start map in the signoff configuration.
+   * - 6
+     - Loading the sky130 models costs about 5 s at every ngspice start. With one deck per point, a
+       macro at one corner needs about 969 runs of 9 s or more, and the CI sample would use most
+       of the hour before signoff starts.
+     - high
+     - Many points run in one session, with the clock slew changed by ``alter`` on the clock
+       sources and the loads placed on different bits. Each session runs in its own run folder
+       with the kit's own ngspice set-up (``set ngbehavior=hsa`` and ``set ng_nomodcheck``), which
+       brought the start of a session on the CI macro's cut from about 200 s to about 20 s. The CI
+       sample is one macro at ss_100C_1v60 and tt_025C_1v80.
+     - The run times in ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``. The
+       run-count and time report is pending: poram:run_report.
+   * - 7
+     - ngspice needs about 0.7 MB for each sky130 FET instance. The periphery that a macro cut
+       keeps (about 3,550 FETs) took 2.7 GB before the first time step, and eight parallel
+       signoff sessions would need more than the 20.7 GB free.
+     - high
+     - Held loads are merged, which leaves the CI macro's cut with about 2,800 FETs and a session
+       at about 1.6 GB. Workers are limited by free memory at 3 GB a session.
+     - The peak memory per session in
+       ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
+   * - 8
+     - Every signoff fault copy repeats the whole arcs check on a share of the cores, at about
+       45 s a trial on the macro cut, so the two Liberty-writer faults alone would take about 30
+       minutes.
+     - high
+     - The two Liberty-writer faults rebuild the Liberty from cached measurements with
+       ``poram liberty``, so their copies repeat only signoff's arcs check. If CI still exceeds
+       the hour, they move to a configuration of their own (*Poram architecture*, section
+       "Budgets").
+     - The two ``[[fault]]`` entries in ``signoff/sky130_sram_1kbyte_1rw1r_8x1024_8.toml``, run by
+       ``signoff run`` in CI.
+   * - 9
+     - Direct full-netlist runs for every constraint cannot be afforded. A run takes over 14
+       minutes and 1.5 GB, and the 34 values of every macro and corner add up to about 530
+       core-hours even as bare pass or fail checks.
+     - high
+     - The macro cut is the direct reference for setup, hold, pulse width and period. Full
+       netlists are used only in recorded studies of the cut's read path, on the CI macro at
+       tt_025C_1v80 and ss_100C_1v60.
+     - pending: poram:neighbourhood. The direct constraint runs are pending: poram:constraints.
+   * - 10
+     - ngspice 45 does not reach the analysis of a whole macro netlist within a working day. Its
+       set-up grows about with the square of the cell count (3 s for 256 dual-port cells, 45 s for
+       1,024), because every FET subcircuit carries its own model cards. The 8x1024 and 32x256
+       netlists were still in set-up after 95 and 135 minutes.
+     - high
+     - Cuts keep the instance count low by merging. The study writes its netlists flat with one
+       model card per geometry and corner, proves that form equal to the kit's own, and measures
+       set-up on growing blocks. A whole macro stays out of reach (4,096 cells took 615 s), so the
+       reference is the largest netlist in which every device on the kept bitlines and wordlines
+       is whole and live (*Poram architecture*, section "Checks and bounds").
+     - The merged cut in ``tests/unit/cut_test.cpp``, and its session start of about 20 s with
+       about 2,800 FETs. The study, its equality proof and its set-up series are pending:
+       poram:neighbourhood.
+   * - 11
+     - The kit's ``falling_edge`` group holds fall tables for a transition that a return-to-zero
+       ``dout`` never makes, while our fall is the precharge pulling ``dout`` low after the rising
+       edge. Paired by table name, the comparison would set two different events against each
+       other and withhold the arc that a downstream hold check needs.
+     - medium
+     - Tables are paired by pin, related pin, timing type and table. The kit's ``falling_edge``
+       fall tables are not compared. Our ``rising_edge`` class has no kit table at any corner, so
+       it is carried at every corner and judged by signoff and the direct runs.
+     - The pairing tests in ``tests/unit/kit_test.cpp``.
+   * - 12
+     - A swap fault that exchanges the table names leaves a ``falling_edge`` cell_fall and a
+       ``rising_edge`` cell_rise, which the circuit never shows. Signoff cannot simulate them and
+       reports an error, which is not a catch.
+     - medium
+     - The patch exchanges the measured values between the two groups and keeps their kinds and
+       table names. Its ``fails`` names the ``falling_edge`` rise delay of ``dout0``.
+     - The swap ``[[fault]]`` entry in ``signoff/sky130_sram_1kbyte_1rw1r_8x1024_8.toml``, with the
+       Liberty rebuilt from cached measurements by ``poram liberty``.
+   * - 13
+     - Every corner shift of the FET models is zero at tt, so an equality proof at tt alone cannot
+       see a dropped or misscaled threshold shift. A block of bitcells also holds only 4 of the 21
+       geometries of the 8x1024 netlist and none of the periphery.
+     - medium
+     - The equality proof runs at both study corners on a block that holds every geometry of the
+       macro, and compares node voltages tightly.
+     - pending: poram:neighbourhood
+   * - 14
+     - If only the ``dout`` rise arc were withheld, a tt library would lack its access arc, and
+       STA would time a late read from the rising edge and pass it.
+     - high
+     - Fixed. When any compared class misses the kit median at a corner, the whole Liberty file of
+       that macro and corner is withheld and listed as pending.
+     - ``poram publish`` and its pending row
+       ``sky130_sram_1kbyte_1rw1r_8x1024_8:liberty:tt_025C_1v80/present``.
+   * - 15
+     - The minimum clock high time is bisected only with consecutive reads. A write leaves a
+       bitline fully low, and the next read of the opposite value from another row of the same
+       column can fail at a high time that the reads pass.
+     - medium
+     - Not built yet. High time and period will also be bisected with a write followed, after a
+       long low time, by a read of the opposite value from another live row of the same column,
+       for both values.
+     - pending: poram:min_pulse_width
+   * - 16
+     - A column-select address bit has no rival row. Its rival word is another column of the same
+       row, which the cut must keep live with the opposite data.
+     - medium
+     - Partly handled. The macro cut keeps the columns of the second word live (cells, precharge
+       and mux) and stores the opposite data in them. The constraint runs are not built.
+     - The macro cut in ``tests/unit/cut_test.cpp``. The constraint runs are pending:
+       poram:constraints.
+   * - 17
+     - Setup and hold never capture the inactive level of ``csb``, ``web`` and ``wmask``.
+     - medium
+     - Not built yet. Runs will capture each inactive level. They pass only if a stored word
+       opposite to ``din`` is unchanged after a blocked write, and a deselected read of a stored 1
+       leaves ``dout`` low.
+     - pending: poram:constraints
+   * - 18
+     - A long clock high time hides a late capture in the setup and hold runs.
+     - medium
+     - Not built yet. Every setup and hold bisection and its direct reference will run at the
+       written minimum pulse width.
+     - pending: poram:constraints
+   * - 19
+     - The return-to-zero arc ends valid data, so it must be written from the fastest bit and not
+       the slowest.
+     - high
+     - Fixed. ``worst_bits()`` takes the rise from the slowest bit and the ``rising_edge`` arc
+       from the fastest.
+     - The planted fast bit in ``tests/unit/measured_test.cpp``. The worst-over-columns search is
+       pending: poram:worst_columns.

@@ -1,0 +1,22 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace poram::compare {
+
+struct PublishResult {
+    std::vector<std::string> published;   // library files copied into the library folder
+    std::vector<std::string> withheld;    // corners whose library misses the kit median
+    std::vector<std::string> problems;    // withheld corners with no pending row
+};
+
+// Each corner folder under OUT holds MACRO_CORNER.lib. A corner that the kit ships is compared
+// with the kit's tables; it is published only when every compared class meets the bound, and a
+// withheld corner must stand on the pending list as NAME:liberty:CORNER/present.
+PublishResult publish(const std::string& pdk_root, const std::string& macro, const std::string& out, const std::string& library_folder,
+                      const std::string& pending_file, const std::string& report_folder, double bound_pct);
+
+bool pending_has(const std::string& pending_text, const std::string& key);
+
+}  // namespace poram::compare
