@@ -1,10 +1,10 @@
 MACRO   ?= sky130_sram_1kbyte_1rw1r_8x1024_8
 CORNERS ?= ss_100C_1v60 tt_025C_1v80
-OUT     ?= build/poram/$(MACRO)
+OUT     ?= build/runs/$(MACRO)
 JOBS    ?= $(shell nproc)
 KIT_LIB  = $(PDK_ROOT)/sky130A/libs.ref/sky130_sram_macros/lib
 
-.PHONY: all build unit characterise publish signoff test clean
+.PHONY: all build unit characterise publish signoff fault-liberty test clean
 
 all: characterise
 
@@ -22,10 +22,18 @@ characterise: build
 
 # KIT COMPARISON; LIBRARIES THAT MEET IT GO TO build/lib
 publish: build
-	./build/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports reports
+	./build/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports reports \
+	    --verilog verilog/$(MACRO).v.in
 
 signoff:
 	signoff run signoff/$(MACRO).toml
+
+# FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS
+fault-liberty:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake --build build/fault -j $(JOBS) --target poram
+	./build/fault/poram liberty $(MACRO) ss_100C_1v60 --measured $(OUT)/ss_100C_1v60/measured.txt \
+	    --out build/lib/$(MACRO)_ss_100C_1v60.lib
 
 test: unit characterise signoff
 

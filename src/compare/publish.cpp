@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 namespace poram::compare {
@@ -68,6 +69,38 @@ PublishResult publish(const std::string& pdk_root, const std::string& macro, con
         result.published.push_back(library.string());
     }
     return result;
+}
+
+std::string verilog_view(const std::string& template_text, const std::vector<std::string>& libraries)
+{
+    if (libraries.empty())
+        throw std::runtime_error("no published library to take the Verilog path delays from");
+    std::map<std::string, std::string> fields;
+    double slowest = -1;
+    for (const auto& path : libraries) {
+        auto library = liberty::read_library(path);
+        auto delay = [&](const std::string& pin, const std::string& type, const std::string& table_name) {
+            for (const auto& arc : library.arcs)
+                if (arc.pin == pin && arc.timing_type == type)
+                    if (const auto* table = arc.table(table_name)) {
+                        auto ns = in_ns_pf(*table, library.header);
+                        if (ns.values.size() < 2 || ns.values[1].size() < 2)
+                            throw std::runtime_error(path + ": " + pin + " " + table_name + " is smaller than 2 x 2");
+                        return ns.values[1][1];
+                    }
+            throw std::runtime_error(path + ": no " + type + " " + table_name + " for " + pin);
+        };
+        double rise = delay("dout0", "falling_edge", "cell_rise");
+        if (rise <= slowest)
+            continue;
+        slowest = rise;
+        fields = {{"corner", fs::path(path).stem().string()},
+                  {"rise0", measure::format(rise)},
+                  {"fall0", measure::format(delay("dout0", "rising_edge", "cell_fall"))},
+                  {"rise1", measure::format(delay("dout1", "falling_edge", "cell_rise"))},
+                  {"fall1", measure::format(delay("dout1", "rising_edge", "cell_fall"))}};
+    }
+    return measure::fill(template_text, fields);
 }
 
 }  // namespace poram::compare

@@ -17,6 +17,10 @@ struct PublishResult {
 PublishResult publish(const std::string& pdk_root, const std::string& macro, const std::string& out, const std::string& library_folder,
                       const std::string& pending_file, const std::string& report_folder, double bound_pct);
 
+// The Verilog view from its template, with the path delays of the slowest published library at the
+// second point of each index (a measured grid point).
+std::string verilog_view(const std::string& template_text, const std::vector<std::string>& libraries);
+
 bool pending_has(const std::string& pending_text, const std::string& key);
 
 }  // namespace poram::compare

@@ -17,7 +17,7 @@ const char* usage =
     "usage: poram cut MACRO --out DIR\n"
     "       poram characterise MACRO CORNER [CORNER...] --out DIR [--workers N] [--slews NS,..] [--loads PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
-    "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR\n";
+    "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n";
 
 struct Arguments {
     std::vector<std::string> words;
@@ -136,6 +136,15 @@ int run(int argc, char** argv)
                                        option(arguments, "reports"), 25);
         for (const auto& library : result.published)
             std::cout << "published " << library << "\n";
+        std::string verilog_template = option(arguments, "verilog");
+        std::ifstream template_stream(verilog_template);
+        if (!template_stream)
+            throw std::runtime_error(verilog_template + ": cannot open");
+        std::stringstream template_text;
+        template_text << template_stream.rdbuf();
+        std::string verilog = option(arguments, "lib") + "/" + arguments.words[1] + ".v";
+        std::ofstream(verilog) << compare::verilog_view(template_text.str(), result.published);
+        std::cout << "wrote " << verilog << "\n";
         for (const auto& corner : result.withheld)
             std::cout << "withheld " << corner << ": a class misses the kit median\n";
         for (const auto& problem : result.problems)
