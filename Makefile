@@ -17,7 +17,7 @@ unit: build
 
 # MAIN JOB: CUT, NGSPICE RUNS, LIBERTY, KIT COMPARISON
 characterise: build
-	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT)
+	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT) --report reports/characterisation_$(MACRO).txt
 	$(MAKE) publish
 
 # KIT COMPARISON; LIBRARIES THAT MEET IT GO TO build/lib

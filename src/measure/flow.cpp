@@ -4,6 +4,8 @@
 #include "netlist/cut.h"
 
 #include <algorithm>
+#include <chrono>
+#include <cstdio>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -241,8 +243,9 @@ Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, 
     return measured;
 }
 
-Measured characterise(const Setup& setup, const Corner& corner)
+CornerRun characterise(const Setup& setup, const Corner& corner)
 {
+    auto started = std::chrono::steady_clock::now();
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
     std::string cut_file = std::filesystem::absolute(write_cut(setup)).string();
     CutFiles files = make_cut(setup);
@@ -317,7 +320,66 @@ Measured characterise(const Setup& setup, const Corner& corner)
     measured.corner = corner.name;
     measured.capacitance_pf = pin_capacitance;
     std::ofstream(folder + "/measured.txt") << write_measured(measured);
-    return measured;
+
+    CornerRun run;
+    run.measured = measured;
+    for (size_t session = 0; session < jobs.size(); ++session)
+        run.sessions.push_back({std::filesystem::path(jobs[session].folder).filename().string(),
+                                session < sessions ? static_cast<int>(plans[session].slews_ns.size()) * 2 * pins.data_bits
+                                                   : static_cast<int>(capacitance.inputs.size()),
+                                jobs[session].seconds, jobs[session].peak_mb});
+    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return run;
+}
+
+std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary)
+{
+    std::ostringstream text;
+    text << "Characterisation of " << setup.macro << "\nWritten by poram characterise from its own ngspice runs; the kit comparison is in the kit_ reports.\n\n";
+    text << "CUT\n" << cut_summary << "\n";
+    auto table = [&](const char* title, const std::vector<std::vector<std::vector<double>>>& values, const Measured& measured) {
+        for (size_t port = 0; port < values.size(); ++port) {
+            text << "  " << title << " dout" << port << " (ns; rows clock slew, columns load)\n  " << std::string(9, ' ');
+            for (double load : measured.loads_pf) {
+                char cell[32];
+                std::snprintf(cell, sizeof cell, "%9.4f", load);
+                text << cell;
+            }
+            text << " pF\n";
+            for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
+                char cell[32];
+                std::snprintf(cell, sizeof cell, "  %7.5f", measured.slews_ns[slew]);
+                text << cell;
+                for (double value : values[port][slew]) {
+                    std::snprintf(cell, sizeof cell, "%9.4f", value);
+                    text << cell;
+                }
+                text << "\n";
+            }
+        }
+    };
+    for (const auto& run : runs) {
+        const Measured& measured = run.measured;
+        text << "\nCORNER " << measured.corner << "\n";
+        char line[160];
+        std::snprintf(line, sizeof line, "  %.0f s in all; largest spread between bits on one load %.4f ns\n", run.seconds, measured.bit_spread_ns);
+        text << line;
+        text << "  session        points   seconds   peak MB\n";
+        for (const auto& session : run.sessions) {
+            std::snprintf(line, sizeof line, "  %-12s %8d %9.0f %9.0f\n", session.name.c_str(), session.points, session.seconds, session.peak_mb);
+            text << line;
+        }
+        table("falling_edge cell_rise", measured.rise_delay, measured);
+        table("falling_edge rise_transition", measured.rise_transition, measured);
+        table("rising_edge cell_fall", measured.fall_delay, measured);
+        table("rising_edge fall_transition", measured.fall_transition, measured);
+        text << "  pin capacitance (pF)\n";
+        for (const auto& [pin, value] : measured.capacitance_pf) {
+            std::snprintf(line, sizeof line, "    %-10s %.5f\n", pin.c_str(), value);
+            text << line;
+        }
+    }
+    return text.str();
 }
 
 liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured)

@@ -47,6 +47,22 @@ struct Measured {
     double bit_spread_ns = 0;            // largest difference between bits on the same load
 };
 
+struct SessionUsage {
+    std::string name;
+    int points = 0;
+    double seconds = 0;
+    double peak_mb = 0;
+};
+
+struct CornerRun {
+    Measured measured;
+    std::vector<SessionUsage> sessions;
+    double seconds = 0;
+};
+
+// A short text report of a characterisation run: the cut, every session's time and memory, the dout tables
+std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary);
+
 // Bit k carries load k % loads. The read's rise takes the slowest bit on a load, and the return to 0
 // the fastest, because it ends valid data and a hold check downstream must see the earliest.
 Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, const std::vector<double>& slews_ns,
@@ -56,7 +72,7 @@ std::string write_measured(const Measured& measured);
 Measured read_measured(const std::string& text, const std::string& source);
 
 // Cut, decks, ngspice runs; writes OUT/cut.sp, OUT/CORNER/runs/... and OUT/CORNER/measured.txt
-Measured characterise(const Setup& setup, const Corner& corner);
+CornerRun characterise(const Setup& setup, const Corner& corner);
 std::string write_cut(const Setup& setup);
 
 liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured);

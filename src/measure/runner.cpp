@@ -64,11 +64,17 @@ void run_jobs(std::vector<Job>& jobs, int workers)
                 std::ofstream(job.folder + "/deck.sp") << job.deck;
                 if (!job.spiceinit.empty())
                     std::ofstream(job.folder + "/.spiceinit") << job.spiceinit;
-                std::string command = "cd '" + job.folder + "' && " + ngspice_command() + " -b deck.sp > ngspice.out 2>&1";
+                std::string command = "cd '" + job.folder + "' && /usr/bin/time -f '%e %M' -o usage.txt " + ngspice_command() +
+                                      " -b deck.sp > ngspice.out 2>&1";
                 int status = std::system(command.c_str());
                 std::string output = slurp(job.folder + "/ngspice.out");
                 if (status != 0)
                     throw Error(job.folder + "/deck.sp: ngspice exited with status " + std::to_string(status));
+                std::istringstream usage(slurp(job.folder + "/usage.txt"));
+                double kilobytes = 0;
+                if (!(usage >> job.seconds >> kilobytes))
+                    throw Error(job.folder + "/usage.txt: no time and memory of the session");
+                job.peak_mb = kilobytes / 1024;
                 job.read(output);
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> guard(lock);

@@ -11,6 +11,8 @@ struct Job {
     std::string deck;          // text of deck.sp
     std::string spiceinit;     // the kit's ngspice set-up, written as .spiceinit beside the deck
     std::function<void(const std::string& output)> read;  // throws on a failed point
+    double seconds = 0;        // wall time and peak memory of the session, from /usr/bin/time
+    double peak_mb = 0;
 };
 
 struct RunLimits {

@@ -15,7 +15,7 @@ using namespace poram;
 
 const char* usage =
     "usage: poram cut MACRO --out DIR\n"
-    "       poram characterise MACRO CORNER [CORNER...] --out DIR [--workers N] [--slews NS,..] [--loads PF,..]\n"
+    "       poram characterise MACRO CORNER [CORNER...] --out DIR [--report FILE] [--workers N] [--slews NS,..] [--loads PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
     "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n";
 
@@ -107,11 +107,17 @@ int run(int argc, char** argv)
 
     if (command == "characterise" && arguments.words.size() >= 3) {
         auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        std::vector<measure::CornerRun> runs;
         for (size_t i = 2; i < arguments.words.size(); ++i) {
             const auto& corner = measure::corner(arguments.words[i]);
-            auto measured = measure::characterise(setup, corner);
-            write_liberty(setup, corner, measured, setup.out + "/" + corner.name + "/" + setup.macro + "_" + corner.name + ".lib");
+            runs.push_back(measure::characterise(setup, corner));
+            write_liberty(setup, corner, runs.back().measured, setup.out + "/" + corner.name + "/" + setup.macro + "_" + corner.name + ".lib");
         }
+        std::ifstream cut_summary(setup.out + "/cut.txt");
+        std::stringstream summary;
+        summary << cut_summary.rdbuf();
+        std::string report = arguments.options.count("report") ? arguments.options.at("report") : setup.out + "/characterisation.txt";
+        std::ofstream(report) << measure::run_report(setup, runs, summary.str());
         return 0;
     }
 

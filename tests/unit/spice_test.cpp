@@ -124,3 +124,21 @@ TEST(Spice, MissingFileNamesPath)
     const std::string message = error_of(path);
     EXPECT_TRUE(contains(message, path)) << message;
 }
+
+TEST(Spice, NodeNamesIgnoreCase)
+{
+    // The kit's dff arrays call VDD, GND and CLK what their own ports name vdd, gnd and clk
+    const Netlist netlist = parse_spice(".SUBCKT inv A Z VDD GND\n"
+                                        "X1 Z A GND GND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15\n"
+                                        "X2 Z A VDD VDD sky130_fd_pr__pfet_01v8 W=0.55 L=0.15\n"
+                                        ".ENDS\n"
+                                        ".SUBCKT top in out vdd gnd\n"
+                                        "Xinv in out VDD GND inv\n"
+                                        ".ENDS\n",
+                                        "inline");
+    const Flat flat = flatten(netlist, "top");
+    ASSERT_EQ(flat.devices.size(), 2u);
+    EXPECT_EQ(flat.devices[0].nets[2], flat.ground);
+    EXPECT_EQ(flat.devices[1].nets[2], flat.power);
+    EXPECT_EQ(flat.net_names.size(), 4u);
+}
