@@ -33,7 +33,9 @@ fault-liberty:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 	cmake --build build/fault -j $(JOBS) --target poram
 	./build/fault/poram liberty $(MACRO) ss_100C_1v60 --measured $(OUT)/ss_100C_1v60/measured.txt \
-	    --out build/lib/$(MACRO)_ss_100C_1v60.lib
+	    --out $(OUT)/ss_100C_1v60/$(MACRO)_ss_100C_1v60.lib
+	./build/fault/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports build/reports \
+	    --verilog verilog/$(MACRO).v.in
 
 test: unit characterise signoff
 

@@ -157,7 +157,7 @@ to 13 come from the first review of the plan and rows 14 to 19 from a second one
      - Fixed. When any compared class misses the kit median at a corner, the whole Liberty file of
        that macro and corner is withheld and listed as pending.
      - ``poram publish`` and its pending row
-       ``sky130_sram_1kbyte_1rw1r_8x1024_8:liberty:tt_025C_1v80/present``.
+       ``poram:withheld:sky130_sram_1kbyte_1rw1r_8x1024_8/tt_025C_1v80``.
    * - 15
      - The minimum clock high time is bisected only with consecutive reads. A write leaves a
        bitline fully low, and the next read of the opposite value from another row of the same

@@ -26,9 +26,12 @@ bool pending_has(const std::string& pending_text, const std::string& key)
     return false;
 }
 
-PublishResult publish(const std::string& pdk_root, const std::string& macro, const std::string& out, const std::string& library_folder,
-                      const std::string& pending_file, const std::string& report_folder, double bound_pct)
+PublishResult publish(const measure::Setup& setup, const std::string& library_folder, const std::string& pending_file,
+                      const std::string& report_folder, double bound_pct)
 {
+    const std::string& pdk_root = setup.pdk_root;
+    const std::string& macro = setup.macro;
+    const std::string& out = setup.out;
     std::ifstream pending_stream(pending_file);
     if (!pending_stream)
         throw std::runtime_error(pending_file + ": cannot open the pending list");
@@ -42,6 +45,7 @@ PublishResult publish(const std::string& pdk_root, const std::string& macro, con
             fs::remove(entry.path());
 
     PublishResult result;
+    std::ostringstream benches;
     const std::string reason = "the kit's falling_edge fall tables describe a transition that the return-to-zero dout never makes";
     for (const auto& corner : measure::corners()) {
         fs::path library = fs::path(out) / corner.name / (macro + "_" + corner.name + ".lib");
@@ -59,15 +63,23 @@ PublishResult publish(const std::string& pdk_root, const std::string& macro, con
             write_points_csv(comparison, csv);
             if (!comparison.passed()) {
                 result.withheld.push_back(corner.name);
-                std::string key = macro + ":liberty:" + corner.name + "/present";
+                std::string key = "poram:withheld:" + macro + "/" + corner.name;
                 if (!pending_has(pending.str(), key))
                     result.problems.push_back(corner.name + " misses the kit median and " + key + " is not on " + pending_file);
                 continue;
             }
         }
-        fs::copy_file(library, fs::path(library_folder) / library.filename(), fs::copy_options::overwrite_existing);
-        result.published.push_back(library.string());
+        fs::path published = fs::path(library_folder) / library.filename();
+        fs::copy_file(library, published, fs::copy_options::overwrite_existing);
+        result.published.push_back(published.string());
+
+        auto bench = measure::signoff_bench(setup, corner, published.string(), library_folder);
+        std::string stem = library_folder + "/" + macro + "_" + corner.name;
+        std::ofstream(stem + ".read.sp") << bench.read_deck;
+        std::ofstream(stem + ".capacitance.sp") << bench.capacitance_deck;
+        benches << bench.spec_toml << "\n";
     }
+    std::ofstream(library_folder + "/" + macro + ".bench.toml") << benches.str();
     return result;
 }
 

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "measure/flow.h"
+
 #include <string>
 #include <vector>
 
@@ -13,9 +15,11 @@ struct PublishResult {
 
 // Each corner folder under OUT holds MACRO_CORNER.lib. A corner that the kit ships is compared
 // with the kit's tables; it is published only when every compared class meets the bound, and a
-// withheld corner must stand on the pending list as NAME:liberty:CORNER/present.
-PublishResult publish(const std::string& pdk_root, const std::string& macro, const std::string& out, const std::string& library_folder,
-                      const std::string& pending_file, const std::string& report_folder, double bound_pct);
+// withheld corner must stand on the pending list as poram:withheld:MACRO/CORNER.
+// Each published library also gets its signoff bench (decks and rows) beside it, and the rows of all
+// of them go to LIBRARY_FOLDER/MACRO.bench.toml, which the signoff configuration includes.
+PublishResult publish(const measure::Setup& setup, const std::string& library_folder, const std::string& pending_file,
+                      const std::string& report_folder, double bound_pct);
 
 // The Verilog view from its template, with the path delays of the slowest published library at the
 // second point of each index (a measured grid point).

@@ -51,6 +51,8 @@ std::string capacitance_deck(const std::string& deck_template, const MacroPins& 
         double start = (i + 0.5) * plan.window_ns;
         runs << "meas tran charge_" << i << " integ i(" << source_name(i) << ") from=" << seconds(start) << " to=" << seconds(start + plan.ramp_ns)
              << "\n";
+        if (plan.print_farads)
+            runs << "let capacitance_" << i << " = -charge_" << i << "/" << format(supply) << "\nprint capacitance_" << i << "\n";
     }
 
     return fill(deck_template, {{"macro", pins.macro},

@@ -16,6 +16,7 @@ struct CapacitancePlan {
     double window_ns = 4;      // one pin after another
     std::vector<std::string> inputs;
     std::vector<netlist::StateNode> state;
+    bool print_farads = false; // bench form: also print capacitance_N, the charge over the swing
 };
 
 // Every input rests low, then each ramps 0 to supply in its own window in one transient.

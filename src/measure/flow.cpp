@@ -1,5 +1,6 @@
 #include "measure/flow.h"
 
+#include "compare/kit.h"
 #include "measure/runner.h"
 #include "netlist/cut.h"
 
@@ -58,6 +59,18 @@ struct CutFiles {
     MacroPins pins;
 };
 
+Thresholds header_thresholds(const liberty::Header& header)
+{
+    Thresholds thresholds;
+    thresholds.input_rise = header.threshold("input_threshold_pct_rise") / 100;
+    thresholds.input_fall = header.threshold("input_threshold_pct_fall") / 100;
+    thresholds.output_rise = header.threshold("output_threshold_pct_rise") / 100;
+    thresholds.output_fall = header.threshold("output_threshold_pct_fall") / 100;
+    thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
+    thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
+    return thresholds;
+}
+
 CutFiles make_cut(const Setup& setup)
 {
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
@@ -82,6 +95,15 @@ std::string table_text(const std::vector<std::vector<std::vector<double>>>& tabl
             text << "\n";
         }
     return text.str();
+}
+
+liberty::Table in_ns(const liberty::Library& library, const std::string& pin, const std::string& type, const std::string& table_name)
+{
+    for (const auto& arc : library.arcs)
+        if (arc.pin == pin && arc.timing_type == type)
+            if (const auto* table = arc.table(table_name))
+                return compare::in_ns_pf(*table, library.header);
+    throw Error("no " + type + " " + table_name + " for " + pin);
 }
 
 }  // namespace
@@ -252,13 +274,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     const MacroPins& pins = files.pins;
     liberty::Header header = liberty::read_header(paths.kit_tt_liberty);
 
-    Thresholds thresholds;
-    thresholds.input_rise = header.threshold("input_threshold_pct_rise") / 100;
-    thresholds.input_fall = header.threshold("input_threshold_pct_fall") / 100;
-    thresholds.output_rise = header.threshold("output_threshold_pct_rise") / 100;
-    thresholds.output_fall = header.threshold("output_threshold_pct_fall") / 100;
-    thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
-    thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
+    Thresholds thresholds = header_thresholds(header);
 
     std::string folder = std::filesystem::absolute(setup.out + "/" + corner.name).string();
     std::filesystem::remove_all(folder + "/runs");
@@ -450,6 +466,103 @@ liberty::Model build_model(const Setup& setup, const Corner& corner, const Measu
         model.outputs.push_back(out);
     }
     return model;
+}
+
+SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const std::string& folder)
+{
+    auto library = liberty::read_library(library_path);
+    CutFiles files = make_cut(setup);
+    const MacroPins& pins = files.pins;
+    const std::string stem = folder + "/" + setup.macro + "_" + corner.name;
+    const std::string read_name = "read_" + corner.name;
+    const std::string capacitance_name = "capacitance_" + corner.name;
+    SignoffBench bench;
+
+    // POINTS: ONE ON THE GRID, ONE IN THE MIDDLE OF THE NEXT INTERVAL IN BOTH AXES
+    const liberty::Table rise = in_ns(library, "dout0", "falling_edge", "cell_rise");
+    const std::vector<double>& slews = rise.index_1;
+    const std::vector<double>& loads = rise.index_2;
+    if (slews.size() < 3 || loads.size() < 3)
+        throw Error(library_path + ": the bench needs at least 3 x 3 tables");
+    struct Point {
+        std::string name;
+        double slew_ns;
+        double load_pf;
+    };
+    const std::vector<Point> points = {{"grid", slews[1], loads[1]},
+                                       {"between", (slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2}};
+
+    ReadPlan plan;
+    plan.corner = corner;
+    plan.thresholds = header_thresholds(library.header);
+    plan.period_ns = setup.period_ns;
+    plan.high_ns = setup.high_ns;
+    plan.word_address = files.cut.report.word_address;
+    plan.other_address = files.cut.report.other_address;
+    plan.state = files.cut.state;
+    for (const auto& point : points) {
+        plan.slews_ns.push_back(point.slew_ns);
+        plan.run_loads_pf.push_back(point.load_pf);
+        plan.run_names.push_back(point.name);
+    }
+    plan.bit_loads_pf.assign(pins.data_bits, points[0].load_pf);
+    bench.read_deck = read_deck(slurp(setup.decks + "/signoff_read.sp"), pins, plan);
+
+    CapacitancePlan capacitance;
+    capacitance.corner = corner;
+    capacitance.state = files.cut.state;
+    capacitance.print_farads = true;
+    for (const auto& port : pins.ports)
+        if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
+            capacitance.inputs.push_back(port);
+    bench.capacitance_deck = capacitance_deck(slurp(setup.decks + "/signoff_capacitance.sp"), pins, capacitance);
+
+    // ROWS: THE LIBRARY'S OWN VALUES, 5 PERCENT OR 2 PS, CAPACITANCE WITHIN A FACTOR OF 1.35
+    std::ostringstream toml;
+    toml << "# Written by poram publish from " << std::filesystem::path(library_path).filename().string() << "\n\n";
+    toml << "[[bench]]\nname = \"" << read_name << "\"\ndeck = \"" << stem << ".read.sp\"\n\n";
+    toml << "[[bench]]\nname = \"" << capacitance_name << "\"\ndeck = \"" << stem << ".capacitance.sp\"\n";
+    auto row = [&](const std::string& bench_name, const std::string& figure, double low, double high, const std::string& unit,
+                   const std::string& about) {
+        char limits[96];
+        std::snprintf(limits, sizeof limits, "min = %.10g\nmax = %.10g", low, high);
+        toml << "\n[[spec]]\nname = \"" << bench_name << "." << figure << "\"\nfigure = \"" << bench_name << "." << figure << "\"\n"
+             << limits << "\nunit = \"" << unit << "\"\nabout = \"" << about << "\"\ncorners = [\""
+             << corner.name << "\"]\nreason = \"the bounds are this corner's library values\"\n";
+    };
+    auto bound = [](double value_ns) { return std::max(0.05 * value_ns, 0.002); };
+    for (const auto& point : points)
+        for (int port = 0; port < 2; ++port) {
+            std::string pin = "dout" + std::to_string(port);
+            struct Figure {
+                const char* name;
+                const char* type;
+                const char* table;
+            };
+            for (const Figure& figure : {Figure{"rise_delay", "falling_edge", "cell_rise"}, Figure{"rise_transition", "falling_edge", "rise_transition"},
+                                         Figure{"fall_delay", "rising_edge", "cell_fall"}, Figure{"fall_transition", "rising_edge", "fall_transition"}}) {
+                double value = in_ns(library, pin, figure.type, figure.table).at(point.slew_ns, point.load_pf);
+                for (int bit = 0; bit < pins.data_bits; ++bit)
+                    row(read_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name,
+                        (value - bound(value)) * 1e-9, (value + bound(value)) * 1e-9, "s",
+                        pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF");
+            }
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                row(read_name, "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name, -1, 0.1 * corner.supply, "V",
+                    pin + "[" + std::to_string(bit) + "] in the read of 0");
+        }
+    const double farads = library.header.capacitance_scale();
+    for (size_t i = 0; i < capacitance.inputs.size(); ++i) {
+        const std::string& input = capacitance.inputs[i];
+        std::string bus = input.substr(0, input.find('['));
+        auto found = library.capacitance.find(bus);
+        if (found == library.capacitance.end())
+            throw Error(library_path + ": no capacitance for " + bus);
+        double value = found->second * farads;
+        row(capacitance_name, "capacitance_" + std::to_string(i), value / 1.35, value * 1.35, "F", input + " charge over swing");
+    }
+    bench.spec_toml = toml.str();
+    return bench;
 }
 
 }  // namespace poram::measure

@@ -75,6 +75,17 @@ Measured read_measured(const std::string& text, const std::string& source);
 CornerRun characterise(const Setup& setup, const Corner& corner);
 std::string write_cut(const Setup& setup);
 
+// Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut:
+// a read at one grid point and one point between grid points, and every input's charge over swing,
+// bounded by the library's own values.
+struct SignoffBench {
+    std::string read_deck;
+    std::string capacitance_deck;
+    std::string spec_toml;
+};
+
+SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const std::string& folder);
+
 liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured);
 
 }  // namespace poram::measure

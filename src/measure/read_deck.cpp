@@ -149,6 +149,11 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
         runs << "echo \"poram run " << run << "\"\n";
         for (int port = 0; port < 2; ++port)
             runs << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
+        if (!plan.run_loads_pf.empty())
+            for (int port = 0; port < 2; ++port)
+                for (int bit = 0; bit < pins.data_bits; ++bit)
+                    runs << "alter cload" << port << "_" << bit << " = " << format(plan.run_loads_pf.at(run) * 1e-12) << "\n";
+        const std::string suffix = plan.run_names.empty() ? "" : "_" + plan.run_names.at(run);
         runs << "save v(clk0) v(clk1)";
         for (int port = 0; port < 2; ++port)
             for (int bit = 0; bit < pins.data_bits; ++bit)
@@ -158,7 +163,7 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
             for (int bit = 0; bit < pins.data_bits; ++bit) {
                 std::string clock = "v(clk" + std::to_string(port) + ")";
                 std::string out = "v(" + pin("dout" + std::to_string(port), bit) + ")";
-                std::string tag = std::to_string(port) + "_" + std::to_string(bit);
+                std::string tag = std::to_string(port) + "_" + std::to_string(bit) + suffix;
                 std::string after_fall = seconds(read_fall - guard);
                 std::string after_rise = seconds(zero_rise - guard);
                 runs << "meas tran rise_delay_" << tag << " trig " << clock << " val=" << format(threshold.input_fall * supply) << " td=" << after_fall

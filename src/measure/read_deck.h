@@ -48,6 +48,9 @@ struct ReadPlan {
     int word_address = 0;
     int other_address = 0;
     std::vector<netlist::StateNode> state;
+    // Bench form: every bit takes run_loads_pf[run] in its run, and each measure is named with the run's suffix
+    std::vector<double> run_loads_pf;
+    std::vector<std::string> run_names;
 };
 
 // One clock slew of the read deck: arcs of every bit of both ports.

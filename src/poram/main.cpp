@@ -135,11 +135,8 @@ int run(int argc, char** argv)
     }
 
     if (command == "publish" && arguments.words.size() == 2) {
-        const char* pdk_root = std::getenv("PDK_ROOT");
-        if (!pdk_root)
-            throw std::runtime_error("PDK_ROOT is not set");
-        auto result = compare::publish(pdk_root, arguments.words[1], option(arguments, "out"), option(arguments, "lib"), option(arguments, "pending"),
-                                       option(arguments, "reports"), 25);
+        auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        auto result = compare::publish(setup, option(arguments, "lib"), option(arguments, "pending"), option(arguments, "reports"), 25);
         for (const auto& library : result.published)
             std::cout << "published " << library << "\n";
         std::string verilog_template = option(arguments, "verilog");

@@ -1,0 +1,17 @@
+* Poram pin capacitance bench for signoff: {macro} at {corner}
+VSUPPLY {power} 0 {vdd}
+VRETURN {ground} 0 0
+
+* PINS AT REST
+{rest}
+
+XMACRO {ports} {macro}
+
+* LIVE CELLS
+{initial}
+
+.control
+set num_threads=1
+{runs}
+.endc
+.end
