@@ -2,7 +2,8 @@ MACRO   ?= sky130_sram_1kbyte_1rw1r_8x1024_8
 CORNERS ?= ss_100C_1v60 tt_025C_1v80
 OUT     ?= build/runs/$(MACRO)
 JOBS    ?= $(shell nproc)
-KIT_LIB  = $(PDK_ROOT)/sky130A/libs.ref/sky130_sram_macros/lib
+# A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
 .PHONY: all build unit characterise publish signoff fault-liberty test clean
 
@@ -26,7 +27,7 @@ publish: build
 	    --verilog verilog/$(MACRO).v.in
 
 signoff:
-	signoff run signoff/$(MACRO).toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS
 fault-liberty:

@@ -2,6 +2,7 @@
 
 #include "compare/kit.h"
 #include "measure/flow.h"
+#include "measure/runner.h"
 
 #include <filesystem>
 #include <fstream>
@@ -32,11 +33,7 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
     const std::string& pdk_root = setup.pdk_root;
     const std::string& macro = setup.macro;
     const std::string& out = setup.out;
-    std::ifstream pending_stream(pending_file);
-    if (!pending_stream)
-        throw std::runtime_error(pending_file + ": cannot open the pending list");
-    std::stringstream pending;
-    pending << pending_stream.rdbuf();
+    const std::string pending = measure::read_text(pending_file);
 
     fs::create_directories(library_folder);
     fs::create_directories(report_folder);
@@ -64,7 +61,7 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
             if (!comparison.passed()) {
                 result.withheld.push_back(corner.name);
                 std::string key = "poram:withheld:" + macro + "/" + corner.name;
-                if (!pending_has(pending.str(), key))
+                if (!pending_has(pending, key))
                     result.problems.push_back(corner.name + " misses the kit median and " + key + " is not on " + pending_file);
                 continue;
             }

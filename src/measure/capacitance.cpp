@@ -28,17 +28,9 @@ std::string capacitance_deck(const std::string& deck_template, const MacroPins& 
         rest << source_name(i) << " " << plan.inputs[i] << " 0 PWL(0 0 " << seconds(start) << " 0 " << seconds(start + plan.ramp_ns) << " "
              << format(supply) << ")\n";
     }
-    for (const auto& port : pins.ports)
-        if (port.rfind("dout", 0) == 0)
-            rest << "CLOAD_" << std::to_string(&port - &pins.ports[0]) << " " << port << " 0 1f\n";
-
-    std::ostringstream ports;
     for (size_t i = 0; i < pins.ports.size(); ++i)
-        ports << (i && i % 8 == 0 ? "\n+ " : " ") << pins.ports[i];
-
-    std::ostringstream initial;
-    for (size_t i = 0; i < plan.state.size(); ++i)
-        initial << (i % 4 == 0 ? (i ? "\n.ic" : ".ic") : "") << " v(xmacro." << plan.state[i].net << ")=" << format(plan.state[i].level * supply);
+        if (pins.ports[i].rfind("dout", 0) == 0)
+            rest << "CLOAD" << i << " " << pins.ports[i] << " 0 1f\n";
 
     // Charge flows out of the source's positive node, so the drawn charge is minus the integral.
     std::ostringstream runs;
@@ -55,19 +47,10 @@ std::string capacitance_deck(const std::string& deck_template, const MacroPins& 
             runs << "let capacitance_" << i << " = -charge_" << i << "/" << format(supply) << "\nprint capacitance_" << i << "\n";
     }
 
-    return fill(deck_template, {{"macro", pins.macro},
-                                {"corner", plan.corner.name},
-                                {"models", plan.models},
-                                {"section", plan.corner.section},
-                                {"cut", plan.cut_file},
-                                {"temperature", format(plan.corner.temperature)},
-                                {"supply", format(supply)},
-                                {"power", pins.power},
-                                {"ground", pins.ground},
-                                {"rest", rest.str()},
-                                {"ports", ports.str()},
-                                {"initial", initial.str()},
-                                {"runs", runs.str()}});
+    auto fields = common_fields(pins, plan.corner, plan.models, plan.cut_file, plan.state);
+    fields["rest"] = rest.str();
+    fields["runs"] = runs.str();
+    return fill(deck_template, fields);
 }
 
 std::map<std::string, double> parse_capacitance(const std::string& output, const CapacitancePlan& plan, const std::string& deck)

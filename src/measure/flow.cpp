@@ -17,16 +17,6 @@ namespace poram::measure {
 
 namespace {
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error(path + ": cannot open");
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
 double lef_area(const std::string& path, const std::string& macro)
 {
     std::ifstream stream(path);
@@ -281,10 +271,10 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     int workers = setup.workers > 0 ? setup.workers : worker_count(3.0);
 
     // The kit's set-up drops the per-instance model check, which otherwise dominates the start of a session.
-    std::string spiceinit = slurp(paths.spiceinit);
+    std::string spiceinit = read_text(paths.spiceinit);
 
     // READ DECKS: CLOCK SLEWS SPREAD OVER THE WORKERS
-    std::string read_template = slurp(setup.decks + "/read.sp");
+    std::string read_template = read_text(setup.decks + "/read.sp");
     size_t sessions = std::min<size_t>(setup.slews_ns.size(), std::max(1, workers - 1));
     std::vector<ReadPlan> plans(sessions);
     std::vector<ReadResult> results(sessions);
@@ -321,7 +311,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
             capacitance.inputs.push_back(port);
     std::map<std::string, double> pin_capacitance;
     std::string capacitance_folder = folder + "/runs/capacitance";
-    jobs.push_back({capacitance_folder, capacitance_deck(slurp(setup.decks + "/capacitance.sp"), pins, capacitance), spiceinit,
+    jobs.push_back({capacitance_folder, capacitance_deck(read_text(setup.decks + "/capacitance.sp"), pins, capacitance), spiceinit,
                     [&](const std::string& output) { pin_capacitance = parse_capacitance(output, capacitance, capacitance_folder + "/deck.sp"); }});
 
     std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
@@ -506,7 +496,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         plan.run_names.push_back(point.name);
     }
     plan.bit_loads_pf.assign(pins.data_bits, points[0].load_pf);
-    bench.read_deck = read_deck(slurp(setup.decks + "/signoff_read.sp"), pins, plan);
+    bench.read_deck = read_deck(read_text(setup.decks + "/signoff_read.sp"), pins, plan);
 
     CapacitancePlan capacitance;
     capacitance.corner = corner;
@@ -515,7 +505,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     for (const auto& port : pins.ports)
         if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
             capacitance.inputs.push_back(port);
-    bench.capacitance_deck = capacitance_deck(slurp(setup.decks + "/signoff_capacitance.sp"), pins, capacitance);
+    bench.capacitance_deck = capacitance_deck(read_text(setup.decks + "/signoff_capacitance.sp"), pins, capacitance);
 
     // ROWS: THE LIBRARY'S OWN VALUES, 5 PERCENT OR 2 PS, CAPACITANCE WITHIN A FACTOR OF 1.35
     std::ostringstream toml;

@@ -70,6 +70,30 @@ std::string fill(std::string text, const std::map<std::string, std::string>& fie
     return text;
 }
 
+std::map<std::string, std::string> common_fields(const MacroPins& pins, const Corner& corner, const std::string& models, const std::string& cut,
+                                                 const std::vector<netlist::StateNode>& state)
+{
+    std::ostringstream ports;
+    for (size_t i = 0; i < pins.ports.size(); ++i)
+        ports << (i && i % 8 == 0 ? "\n+ " : " ") << pins.ports[i];
+
+    std::ostringstream initial;
+    for (size_t i = 0; i < state.size(); ++i)
+        initial << (i % 4 == 0 ? (i ? "\n.ic" : ".ic") : "") << " v(xmacro." << state[i].net << ")=" << format(state[i].level * corner.supply);
+
+    return {{"macro", pins.macro},
+            {"corner", corner.name},
+            {"models", models},
+            {"section", corner.section},
+            {"cut", cut},
+            {"temperature", format(corner.temperature)},
+            {"supply", format(corner.supply)},
+            {"power", pins.power},
+            {"ground", pins.ground},
+            {"ports", ports.str()},
+            {"initial", initial.str()}};
+}
+
 MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& ports)
 {
     MacroPins pins;
@@ -131,14 +155,6 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
         for (int bit = 0; bit < pins.data_bits; ++bit)
             loads << "CLOAD" << port << "_" << bit << " " << pin("dout" + std::to_string(port), bit) << " 0 " << format(plan.bit_loads_pf[bit]) << "p\n";
 
-    std::ostringstream ports;
-    for (size_t i = 0; i < pins.ports.size(); ++i)
-        ports << (i && i % 8 == 0 ? "\n+ " : " ") << pins.ports[i];
-
-    std::ostringstream initial;
-    for (size_t i = 0; i < plan.state.size(); ++i)
-        initial << (i % 4 == 0 ? (i ? "\n.ic" : ".ic") : "") << " v(xmacro." << plan.state[i].net << ")=" << format(plan.state[i].level * supply);
-
     // RUNS, ONE A CLOCK SLEW
     const double read_fall = 3 * period + plan.high_ns;
     const double zero_rise = 4 * period;
@@ -179,20 +195,11 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
             }
     }
 
-    return fill(deck_template, {{"macro", pins.macro},
-                                {"corner", plan.corner.name},
-                                {"models", plan.models},
-                                {"section", plan.corner.section},
-                                {"cut", plan.cut_file},
-                                {"temperature", format(plan.corner.temperature)},
-                                {"supply", format(supply)},
-                                {"power", pins.power},
-                                {"ground", pins.ground},
-                                {"stimulus", stimulus.str()},
-                                {"loads", loads.str()},
-                                {"ports", ports.str()},
-                                {"initial", initial.str()},
-                                {"runs", runs.str()}});
+    auto fields = common_fields(pins, plan.corner, plan.models, plan.cut_file, plan.state);
+    fields["stimulus"] = stimulus.str();
+    fields["loads"] = loads.str();
+    fields["runs"] = runs.str();
+    return fill(deck_template, fields);
 }
 
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output)

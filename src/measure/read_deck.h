@@ -74,6 +74,11 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output);
 
 std::string fill(std::string text, const std::map<std::string, std::string>& fields);
+
+// Fields that every deck template shares: macro, corner, models, section, cut, temperature, supply,
+// power, ground, ports (the instance's nodes) and initial (.ic of the live cells)
+std::map<std::string, std::string> common_fields(const MacroPins& pins, const Corner& corner, const std::string& models, const std::string& cut,
+                                                 const std::vector<netlist::StateNode>& state);
 std::string format(double value);
 
 }  // namespace poram::measure

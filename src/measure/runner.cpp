@@ -27,15 +27,17 @@ double free_memory_gb()
     return 0;
 }
 
-std::string slurp(const std::string& path)
+}  // namespace
+
+std::string read_text(const std::string& path)
 {
     std::ifstream stream(path);
+    if (!stream)
+        throw Error(path + ": cannot open");
     std::stringstream text;
     text << stream.rdbuf();
     return text.str();
 }
-
-}  // namespace
 
 std::string ngspice_command()
 {
@@ -67,10 +69,10 @@ void run_jobs(std::vector<Job>& jobs, int workers)
                 std::string command = "cd '" + job.folder + "' && /usr/bin/time -f '%e %M' -o usage.txt " + ngspice_command() +
                                       " -b deck.sp > ngspice.out 2>&1";
                 int status = std::system(command.c_str());
-                std::string output = slurp(job.folder + "/ngspice.out");
+                std::string output = read_text(job.folder + "/ngspice.out");
                 if (status != 0)
                     throw Error(job.folder + "/deck.sp: ngspice exited with status " + std::to_string(status));
-                std::istringstream usage(slurp(job.folder + "/usage.txt"));
+                std::istringstream usage(read_text(job.folder + "/usage.txt"));
                 double kilobytes = 0;
                 if (!(usage >> job.seconds >> kilobytes))
                     throw Error(job.folder + "/usage.txt: no time and memory of the session");

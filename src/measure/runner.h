@@ -29,4 +29,6 @@ void run_jobs(std::vector<Job>& jobs, int workers);
 
 std::string ngspice_command();
 
+std::string read_text(const std::string& path);  // throws when the file cannot be opened
+
 }  // namespace poram::measure

@@ -2,6 +2,7 @@
 #include "compare/publish.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
+#include "measure/runner.h"
 
 #include <cstdlib>
 #include <filesystem>
@@ -76,7 +77,7 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
 
     // GRID: THE KIT'S INDEX POINTS, THEN CLOCK SLEWS AND LOADS OF sky130_fd_sc_hd DRIVERS
     setup.slews_ns = {0.00125, 0.005, 0.04, 0.15, 0.5};
-    setup.loads_pf = {0.0017225, 0.00689, 0.02756, 0.05, 0.1};
+    setup.loads_pf = {0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.1};
     if (arguments.options.count("slews"))
         setup.slews_ns = numbers(arguments.options.at("slews"));
     if (arguments.options.count("loads"))
@@ -88,7 +89,7 @@ void write_liberty(const measure::Setup& setup, const measure::Corner& corner, c
 {
     auto model = measure::build_model(setup, corner, measured);
     std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-    std::ofstream(path) << "/* Written by poram from its own ngspice runs of the macro cut at " << corner.name << " */\n"
+    std::ofstream(path) << "/* Written by poram from its own ngspice runs of the macro cut at " << corner.name << " (make characterise) */\n"
                         << liberty::write_library(model);
 }
 
@@ -113,23 +114,15 @@ int run(int argc, char** argv)
             runs.push_back(measure::characterise(setup, corner));
             write_liberty(setup, corner, runs.back().measured, setup.out + "/" + corner.name + "/" + setup.macro + "_" + corner.name + ".lib");
         }
-        std::ifstream cut_summary(setup.out + "/cut.txt");
-        std::stringstream summary;
-        summary << cut_summary.rdbuf();
         std::string report = arguments.options.count("report") ? arguments.options.at("report") : setup.out + "/characterisation.txt";
-        std::ofstream(report) << measure::run_report(setup, runs, summary.str());
+        std::ofstream(report) << measure::run_report(setup, runs, measure::read_text(setup.out + "/cut.txt"));
         return 0;
     }
 
     if (command == "liberty" && arguments.words.size() == 3) {
         std::string measured_path = option(arguments, "measured");
         auto setup = setup_for(arguments.words[1], "", arguments);
-        std::ifstream stream(measured_path);
-        if (!stream)
-            throw std::runtime_error(measured_path + ": cannot open");
-        std::stringstream text;
-        text << stream.rdbuf();
-        auto measured = measure::read_measured(text.str(), measured_path);
+        auto measured = measure::read_measured(measure::read_text(measured_path), measured_path);
         write_liberty(setup, measure::corner(arguments.words[2]), measured, option(arguments, "out"));
         return 0;
     }
@@ -139,14 +132,8 @@ int run(int argc, char** argv)
         auto result = compare::publish(setup, option(arguments, "lib"), option(arguments, "pending"), option(arguments, "reports"), 25);
         for (const auto& library : result.published)
             std::cout << "published " << library << "\n";
-        std::string verilog_template = option(arguments, "verilog");
-        std::ifstream template_stream(verilog_template);
-        if (!template_stream)
-            throw std::runtime_error(verilog_template + ": cannot open");
-        std::stringstream template_text;
-        template_text << template_stream.rdbuf();
         std::string verilog = option(arguments, "lib") + "/" + arguments.words[1] + ".v";
-        std::ofstream(verilog) << compare::verilog_view(template_text.str(), result.published);
+        std::ofstream(verilog) << compare::verilog_view(measure::read_text(option(arguments, "verilog")), result.published);
         std::cout << "wrote " << verilog << "\n";
         for (const auto& corner : result.withheld)
             std::cout << "withheld " << corner << ": a class misses the kit median\n";

@@ -34,12 +34,25 @@ has just written. `.ci/run` calls this command:
 `signoff/pending` lists every figure, macro, corner, arc and fault of the specification that is not
 met or not built yet. CI prints it.
 
+signoff's generic logic and arcs checks drive the whole vector list in every transient of the macro
+cut; on the CI macro one such transient ran for over ten minutes and a session planned nineteen.
+Our own read and pin-capacitance benches therefore stand in, as signoff provides for cells it cannot
+simulate generically: `poram publish` writes them beside each published library with `[[spec]]`
+rows whose bounds are that library's own values (5 percent or 2 ps on delays and slews at a grid
+point and between grid points, a factor of 1.35 on capacitance, 10 percent of the supply on a read
+of 0), and `signoff/<macro>.toml` includes them.
+
 ## Notes on the kit
 
 The older macro `sram_1rw1r_32_256_8_sky130` uses `sky130_fd_pr__special_pfet_pass`, which the
 ngspice models in `libs.tech/combined` no longer define. The kit's netgen set-up keeps that name
 only as an alias of `sky130_fd_pr__special_pfet_latch`, so the netlist reader maps the old name to
 the new one.
+
+The Verilog view of a macro (`verilog/<macro>.v.in`, filled by `poram publish`) returns `dout` to 0
+on the rising edge as the transistors do. A one-bit bus such as `wmask0` is declared by its bit name
+(`\wmask0[0]`), because signoff reads a `[0:0]` vector as a scalar and would not match it with
+Liberty's `wmask0[0]`.
 
 The macros' `dout` is a return-to-zero output: a read of 1 rises after the falling clock edge and
 returns to 0 after the next rising edge, and a read of 0 never moves. We write the rise under
