@@ -5,7 +5,7 @@ JOBS    ?= $(shell nproc)
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
-.PHONY: all build unit characterise publish signoff fault-liberty test clean
+.PHONY: all build unit characterise publish yosys-map signoff fault-liberty test clean
 
 all: characterise
 
@@ -26,6 +26,15 @@ publish: build
 	./build/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports reports \
 	    --verilog verilog/$(MACRO).v.in
 
+# OWN CHECK: YOSYS MAPS A SMALL DESIGN WITH EVERY PUBLISHED LIBRARY
+yosys-map:
+	@set -e; for lib in build/lib/$(MACRO)_*.lib; do \
+	    corner=$${lib##*$(MACRO)_}; corner=$${corner%.lib}; \
+	    echo "yosys-map $$lib"; \
+	    yosys -q -c synth/map.tcl -- $$lib $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$corner.lib \
+	        tests/cases/synth/macro_user.v > build/yosys_map_$$corner.log 2>&1 || { cat build/yosys_map_$$corner.log; exit 1; }; \
+	done
+
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
 
@@ -38,7 +47,7 @@ fault-liberty:
 	./build/fault/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports build/reports \
 	    --verilog verilog/$(MACRO).v.in
 
-test: unit characterise signoff
+test: unit characterise yosys-map signoff
 
 clean:
 	rm -rf build

@@ -78,8 +78,8 @@ to 13 come from the first review of the plan and rows 14 to 19 from a second one
        with the kit's own ngspice set-up (``set ngbehavior=hsa`` and ``set ng_nomodcheck``), which
        brought the start of a session on the CI macro's cut from about 200 s to about 20 s. The CI
        sample is one macro at ss_100C_1v60 and tt_025C_1v80.
-     - The run times in ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``. The
-       run-count and time report is pending: poram:run_report.
+     - The sessions, points, times and peak memory in
+       ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``, which CI prints.
    * - 7
      - ngspice needs about 0.7 MB for each sky130 FET instance. The periphery that a macro cut
        keeps (about 3,550 FETs) took 2.7 GB before the first time step, and eight parallel
@@ -196,3 +196,69 @@ to 13 come from the first review of the plan and rows 14 to 19 from a second one
        from the fastest.
      - The planted fast bit in ``tests/unit/measured_test.cpp``. The worst-over-columns search is
        pending: poram:worst_columns.
+
+Rows 20 to 27 come from a review of one change to the plan: signoff's generic logic and arcs
+checks ran for hours on the macro cut, so our own read and capacitance benches, bounded by the
+published library, stand in for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - Two bench points leave most of each table unchecked: the large slews and loads, and every
+       sharp bend. A clock ramp drawn over the whole slew rather than its 10 to 90 percent time
+       shifts the delay by about 60 ps at 0.5 ns and under 1 ps at 0.005 ns.
+     - high
+     - The read bench checks four points for every bit of both ports: a grid point, the middle
+       of the next interval in both axes, the table's far corner (0.5 ns, 0.1 pF) and the middle
+       of its last interval. Sharp bends are not sought.
+     - ``tests/unit/bench_test.cpp``; the bends are pending: poram:tool:arcs.
+   * - 21
+     - The bench is not independent of the characteriser: thresholds, stimulus and the bilinear
+       bound are ours, so a threshold misread from the header would pass.
+     - high
+     - The bench's thresholds are tested against the header's values, and the interpolation
+       against hand calculations. signoff still runs the decks with its own models and corner.
+     - ``tests/unit/bench_test.cpp``, ``tests/unit/liberty_test.cpp``; pending: poram:tool:arcs.
+   * - 22
+     - If only the read bench stood in, the capacitance rows would never run and the fF fault
+       would not be caught.
+     - medium
+     - Both benches are listed and run; each fault names the row it must fail.
+     - The ``[[fault]]`` entries of the signoff configuration.
+   * - 23
+     - A read of 1 proves nothing about the write if the word starts at 1.
+     - medium
+     - Already handled: the word starts at 0 and is written with ones; the read of 0 comes from
+       live cells of another column of the same row.
+     - ``decks/signoff_read.sp`` and ``tests/unit/cut_test.cpp``.
+   * - 24
+     - Each bit is bounded on both sides around the bus value, which comes from the worst bit,
+       so a spread of over 5 percent between bits would fail a correct library.
+     - medium
+     - No fix needed while the cut has no wire RC: every bit of a port is the same circuit, and
+       the measured spread between bits on one load is 0.0000 ns. The rows must change with wire
+       RC.
+     - The run report; pending: poram:wire_rc.
+   * - 25
+     - The CI budget of the benches was unproven.
+     - high
+     - Measured: the whole ``signoff run`` took 13.5 minutes, the read bench 5.5 of them. The
+       read bench is now four benches, one a point, which signoff runs side by side.
+     - CI's measured wall time.
+   * - 26
+     - The supply is a constant in the decks.
+     - low
+     - Every row is limited to the library's corner, whose supply the decks use.
+     - ``tests/unit/bench_test.cpp``.
+   * - 27
+     - A withheld tt corner signs nothing off at tt.
+     - low
+     - Chosen: a corner whose ``dout`` class misses is withheld whole (row 14).
+     - pending: poram:withheld:sky130_sram_1kbyte_1rw1r_8x1024_8/tt_025C_1v80

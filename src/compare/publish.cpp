@@ -71,9 +71,8 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
         result.published.push_back(published.string());
 
         auto bench = measure::signoff_bench(setup, corner, published.string(), library_folder);
-        std::string stem = library_folder + "/" + macro + "_" + corner.name;
-        std::ofstream(stem + ".read.sp") << bench.read_deck;
-        std::ofstream(stem + ".capacitance.sp") << bench.capacitance_deck;
+        for (const auto& [name, deck] : bench.decks)
+            std::ofstream(library_folder + "/" + name + ".sp") << deck;
         benches << bench.spec_toml << "\n";
     }
     std::ofstream(library_folder + "/" + macro + ".bench.toml") << benches.str();

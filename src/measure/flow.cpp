@@ -463,12 +463,10 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     auto library = liberty::read_library(library_path);
     CutFiles files = make_cut(setup);
     const MacroPins& pins = files.pins;
-    const std::string stem = folder + "/" + setup.macro + "_" + corner.name;
-    const std::string read_name = "read_" + corner.name;
     const std::string capacitance_name = "capacitance_" + corner.name;
     SignoffBench bench;
 
-    // POINTS: ONE ON THE GRID, ONE IN THE MIDDLE OF THE NEXT INTERVAL IN BOTH AXES
+    // POINTS: ON THE GRID AND IN THE MIDDLE OF AN INTERVAL IN BOTH AXES, AT BOTH ENDS OF THE TABLE
     const liberty::Table rise = in_ns(library, "dout0", "falling_edge", "cell_rise");
     const std::vector<double>& slews = rise.index_1;
     const std::vector<double>& loads = rise.index_2;
@@ -479,24 +477,29 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         double slew_ns;
         double load_pf;
     };
+    const size_t last_slew = slews.size() - 1, last_load = loads.size() - 1;
     const std::vector<Point> points = {{"grid", slews[1], loads[1]},
-                                       {"between", (slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2}};
+                                       {"between", (slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2},
+                                       {"corner", slews[last_slew], loads[last_load]},
+                                       {"last", (slews[last_slew - 1] + slews[last_slew]) / 2, (loads[last_load - 1] + loads[last_load]) / 2}};
 
-    ReadPlan plan;
-    plan.corner = corner;
-    plan.thresholds = header_thresholds(library.header);
-    plan.period_ns = setup.period_ns;
-    plan.high_ns = setup.high_ns;
-    plan.word_address = files.cut.report.word_address;
-    plan.other_address = files.cut.report.other_address;
-    plan.state = files.cut.state;
+    // One bench a point, so that signoff runs them side by side
+    const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     for (const auto& point : points) {
-        plan.slews_ns.push_back(point.slew_ns);
-        plan.run_loads_pf.push_back(point.load_pf);
-        plan.run_names.push_back(point.name);
+        ReadPlan plan;
+        plan.corner = corner;
+        plan.thresholds = header_thresholds(library.header);
+        plan.period_ns = setup.period_ns;
+        plan.high_ns = setup.high_ns;
+        plan.word_address = files.cut.report.word_address;
+        plan.other_address = files.cut.report.other_address;
+        plan.state = files.cut.state;
+        plan.slews_ns = {point.slew_ns};
+        plan.run_loads_pf = {point.load_pf};
+        plan.run_names = {point.name};
+        plan.bit_loads_pf.assign(pins.data_bits, point.load_pf);
+        bench.decks.emplace_back("read_" + corner.name + "_" + point.name, read_deck(read_template, pins, plan));
     }
-    plan.bit_loads_pf.assign(pins.data_bits, points[0].load_pf);
-    bench.read_deck = read_deck(read_text(setup.decks + "/signoff_read.sp"), pins, plan);
 
     CapacitancePlan capacitance;
     capacitance.corner = corner;
@@ -505,13 +508,13 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     for (const auto& port : pins.ports)
         if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
             capacitance.inputs.push_back(port);
-    bench.capacitance_deck = capacitance_deck(read_text(setup.decks + "/signoff_capacitance.sp"), pins, capacitance);
+    bench.decks.emplace_back(capacitance_name, capacitance_deck(read_text(setup.decks + "/signoff_capacitance.sp"), pins, capacitance));
 
     // ROWS: THE LIBRARY'S OWN VALUES, 5 PERCENT OR 2 PS, CAPACITANCE WITHIN A FACTOR OF 1.35
     std::ostringstream toml;
     toml << "# Written by poram publish from " << std::filesystem::path(library_path).filename().string() << "\n\n";
-    toml << "[[bench]]\nname = \"" << read_name << "\"\ndeck = \"" << stem << ".read.sp\"\n\n";
-    toml << "[[bench]]\nname = \"" << capacitance_name << "\"\ndeck = \"" << stem << ".capacitance.sp\"\n";
+    for (const auto& [name, deck] : bench.decks)
+        toml << "[[bench]]\nname = \"" << name << "\"\ndeck = \"" << folder << "/" << name << ".sp\"\n\n";
     auto row = [&](const std::string& bench_name, const std::string& figure, double low, double high, const std::string& unit,
                    const std::string& about) {
         char limits[96];
@@ -533,12 +536,12 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                                          Figure{"fall_delay", "rising_edge", "cell_fall"}, Figure{"fall_transition", "rising_edge", "fall_transition"}}) {
                 double value = in_ns(library, pin, figure.type, figure.table).at(point.slew_ns, point.load_pf);
                 for (int bit = 0; bit < pins.data_bits; ++bit)
-                    row(read_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name,
+                    row("read_" + corner.name + "_" + point.name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name,
                         (value - bound(value)) * 1e-9, (value + bound(value)) * 1e-9, "s",
                         pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF");
             }
             for (int bit = 0; bit < pins.data_bits; ++bit)
-                row(read_name, "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name, -1, 0.1 * corner.supply, "V",
+                row("read_" + corner.name + "_" + point.name, "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name, -1, 0.1 * corner.supply, "V",
                     pin + "[" + std::to_string(bit) + "] in the read of 0");
         }
     const double farads = library.header.capacitance_scale();

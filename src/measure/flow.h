@@ -79,8 +79,7 @@ std::string write_cut(const Setup& setup);
 // a read at one grid point and one point between grid points, and every input's charge over swing,
 // bounded by the library's own values.
 struct SignoffBench {
-    std::string read_deck;
-    std::string capacitance_deck;
+    std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp
     std::string spec_toml;
 };
 

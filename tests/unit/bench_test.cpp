@@ -65,12 +65,12 @@ TEST(Bench, RowsHoldTheLibraryValues)
     auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), folder);
 
     // Grid point: slew 0.005 ns, load 0.00689 pF holds 2 + 1 + 0.1 = 3.1 ns; 5 percent is 0.155 ns
-    auto grid = bounds_of(bench.spec_toml, "read_ss_100C_1v60.rise_delay_0_3_grid");
+    auto grid = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_3_grid");
     EXPECT_NEAR(grid.first, 2.945e-9, 1e-15);
     EXPECT_NEAR(grid.second, 3.255e-9, 1e-15);
 
     // Between: slew 0.0225 ns (half way to 0.04), load 0.017225 pF (half way to 0.02756): 2 + 1.5 + 0.15 = 3.65 ns
-    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60.fall_transition_1_7_between");
+    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_between.fall_transition_1_7_between");
     EXPECT_NEAR(between.first, 3.65e-9 * 0.95, 1e-15);
     EXPECT_NEAR(between.second, 3.65e-9 * 1.05, 1e-15);
 
@@ -79,14 +79,27 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(capacitance.first, 2e-15 / 1.35, 1e-21);
     EXPECT_NEAR(capacitance.second, 2e-15 * 1.35, 1e-21);
 
-    // The read of 0 stays under 10 percent of 1.6 V
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60.zero_peak_0_0_grid").second, 0.16, 1e-12);
+    // Last point: slew 0.04, load 0.02756 holds 2 + 2 + 0.2 = 4.2 ns; the last interval's middle 2 + 1.5 + 0.15 = 3.65 ns
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_corner.rise_delay_1_0_corner").first, 4.2e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_last.rise_delay_1_0_last").second, 3.65e-9 * 1.05, 1e-15);
 
-    // The decks measure what the rows name, each bit at the run's own load
-    EXPECT_NE(bench.read_deck.find("meas tran rise_delay_0_3_grid "), std::string::npos);
-    EXPECT_NE(bench.read_deck.find("alter cload1_7 = 1.7225e-14"), std::string::npos);
-    EXPECT_NE(bench.capacitance_deck.find("print capacitance_0"), std::string::npos);
-    EXPECT_EQ(bench.read_deck.find(".include"), std::string::npos);
+    // The read of 0 stays under 10 percent of 1.6 V
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_grid").second, 0.16, 1e-12);
+
+    // The decks measure what the rows name, each bit at the point's own load
+    ASSERT_EQ(bench.decks.size(), 5u);
+    const std::string& grid_deck = bench.decks[0].second;
+    const std::string& between_deck = bench.decks[1].second;
+    EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
+    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_3_grid "), std::string::npos);
+    EXPECT_NE(between_deck.find("alter cload1_7 = 1.7225e-14"), std::string::npos);
+    EXPECT_NE(bench.decks[4].second.find("print capacitance_0"), std::string::npos);
+    EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
+
+    // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
+    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_grid trig v(clk0) val=0.8 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_grid trig v(dout0[0]) val=0.16 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("targ v(dout0[0]) val=1.44 "), std::string::npos);
 }
 
 TEST(Bench, SmallTablesThrow)
