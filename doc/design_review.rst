@@ -216,7 +216,7 @@ published library, stand in for them.
        shifts the delay by about 60 ps at 0.5 ns and under 1 ps at 0.005 ns.
      - high
      - The read bench checks four points for every bit of both ports: a grid point, the middle
-       of the next interval in both axes, the table's far corner (0.5 ns, 0.1 pF) and the middle
+       of the next interval in both axes, the table's far corner (0.5 ns, 0.075 pF) and the middle
        of its last interval. Sharp bends are not sought.
      - ``tests/unit/bench_test.cpp``; the bends are pending: poram:tool:arcs.
    * - 21

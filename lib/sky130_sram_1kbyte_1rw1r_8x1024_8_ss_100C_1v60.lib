@@ -1,4 +1,4 @@
-/* Written by poram from its own ngspice runs of the macro cut at ss_100C_1v60 */
+/* Written by poram on 2026-12-20 from its own ngspice runs of the macro cut at ss_100C_1v60 (make characterise) */
 library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
@@ -31,7 +31,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1("0.00125, 0.005, 0.04, 0.15, 0.5") ;
-        index_2("0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.1") ;
+        index_2("0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.075") ;
     }
     type(data){
         base_type : array ;
@@ -128,7 +128,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         bus(dout0){
             bus_type : data ;
             direction : output ;
-            max_capacitance : 0.1 ;
+            max_capacitance : 0.075 ;
             min_capacitance : 0.0017225 ;
             memory_read(){
                 address : addr0 ;
@@ -139,18 +139,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("2.35043, 2.45785, 2.62904, 2.84474, 3.41654, 3.57232, 3.83442", \
-                               "2.35019, 2.45761, 2.6288, 2.8445, 3.41641, 3.57222, 3.83432", \
-                               "2.35698, 2.46436, 2.63548, 2.85119, 3.42067, 3.57803, 3.8401", \
-                               "2.36466, 2.47224, 2.64345, 2.85916, 3.42913, 3.58992, 3.85189", \
-                               "2.42585, 2.53326, 2.70442, 2.9201, 3.49319, 3.64601, 3.90813") ;
+                        values("2.35042, 2.45784, 2.62903, 2.84473, 3.41654, 3.57232, 3.70203", \
+                               "2.35018, 2.4576, 2.62879, 2.84449, 3.41641, 3.57222, 3.70193", \
+                               "2.35697, 2.46435, 2.63547, 2.85118, 3.42067, 3.57803, 3.70763", \
+                               "2.36465, 2.47223, 2.64344, 2.85915, 3.42912, 3.58992, 3.71964", \
+                               "2.42584, 2.53325, 2.70441, 2.9201, 3.49318, 3.64601, 3.77598") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.608173, 0.743437, 0.981041, 1.27485, 1.32463, 1.42236, 1.73251", \
-                               "0.608185, 0.74343, 0.98105, 1.27498, 1.32477, 1.42249, 1.73265", \
-                               "0.607314, 0.745051, 0.981281, 1.27424, 1.32402, 1.42214, 1.73147", \
-                               "0.608191, 0.743079, 0.980395, 1.27814, 1.32733, 1.42691, 1.73592", \
-                               "0.608092, 0.743428, 0.980426, 1.27475, 1.32125, 1.4221, 1.73166") ;
+                        values("0.608178, 0.743444, 0.981045, 1.27486, 1.32464, 1.42237, 1.56816", \
+                               "0.60819, 0.743438, 0.981054, 1.27499, 1.32478, 1.4225, 1.5683", \
+                               "0.607317, 0.745057, 0.981285, 1.27425, 1.32403, 1.42215, 1.56753", \
+                               "0.608197, 0.743083, 0.9804, 1.27815, 1.32734, 1.42692, 1.57137", \
+                               "0.608096, 0.743435, 0.98043, 1.27476, 1.32126, 1.42211, 1.56612") ;
                     }
                 }
                 timing(){
@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.0302, 3.13979, 3.31462, 3.54067, 4.14215, 4.90306, 6.40216", \
-                               "3.03107, 3.14066, 3.31547, 3.54152, 4.14304, 4.90397, 6.40314", \
-                               "3.04433, 3.15391, 3.32862, 3.55466, 4.15616, 4.91707, 6.41622", \
-                               "3.11339, 3.22272, 3.39554, 3.62215, 4.22565, 4.98845, 6.49091", \
-                               "3.16627, 3.27585, 3.45065, 3.67668, 4.27814, 5.039, 6.53808") ;
+                        values("3.03021, 3.1398, 3.31463, 3.54069, 4.14217, 4.90309, 5.67622", \
+                               "3.03108, 3.14067, 3.31548, 3.54153, 4.14306, 4.90401, 5.67717", \
+                               "3.04433, 3.15392, 3.32863, 3.55467, 4.15618, 4.9171, 5.69026", \
+                               "3.1134, 3.22273, 3.39556, 3.62217, 4.22568, 4.98848, 5.76335", \
+                               "3.16627, 3.27587, 3.45066, 3.6767, 4.27816, 5.03904, 5.81215") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.694223, 0.831229, 1.07944, 1.42438, 2.35356, 3.54292, 5.92473", \
-                               "0.694157, 0.831221, 1.07942, 1.42442, 2.3536, 3.54304, 5.92498", \
-                               "0.693992, 0.830966, 1.07932, 1.42425, 2.35354, 3.54298, 5.92492", \
-                               "0.692, 0.828541, 1.0792, 1.42568, 2.35791, 3.55205, 5.94054", \
-                               "0.694151, 0.831059, 1.07937, 1.42425, 2.35349, 3.54281, 5.92456") ;
+                        values("0.694237, 0.831246, 1.07946, 1.4244, 2.3536, 3.54297, 4.7676", \
+                               "0.694171, 0.831239, 1.07944, 1.42444, 2.35364, 3.5431, 4.76783", \
+                               "0.694006, 0.830984, 1.07933, 1.42428, 2.35358, 3.54303, 4.76772", \
+                               "0.692022, 0.828558, 1.07922, 1.4257, 2.35795, 3.55211, 4.78066", \
+                               "0.694165, 0.831077, 1.07939, 1.42427, 2.35353, 3.54286, 4.76741") ;
                     }
                 }
             }
@@ -177,7 +177,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         bus(dout1){
             bus_type : data ;
             direction : output ;
-            max_capacitance : 0.1 ;
+            max_capacitance : 0.075 ;
             min_capacitance : 0.0017225 ;
             memory_read(){
                 address : addr1 ;
@@ -188,18 +188,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.14833, 3.25446, 3.42924, 3.67966, 3.78101, 3.8994, 4.17046", \
-                               "3.14912, 3.25526, 3.43004, 3.68017, 3.7817, 3.9001, 4.17119", \
-                               "3.15213, 3.25831, 3.43311, 3.68244, 3.78466, 3.90305, 4.17423", \
-                               "3.18993, 3.29599, 3.47054, 3.72325, 3.82284, 3.94128, 4.21214", \
-                               "3.22111, 3.32731, 3.5014, 3.75837, 3.8569, 3.97551, 4.24637") ;
+                        values("3.14833, 3.25447, 3.42924, 3.67966, 3.78101, 3.8994, 4.03432", \
+                               "3.14912, 3.25526, 3.43004, 3.68017, 3.7817, 3.9001, 4.03504", \
+                               "3.15214, 3.25831, 3.43311, 3.68244, 3.78466, 3.90305, 4.03805", \
+                               "3.18993, 3.29599, 3.47055, 3.72325, 3.82284, 3.94128, 4.07607", \
+                               "3.22111, 3.32731, 3.5014, 3.75837, 3.8569, 3.97551, 4.11018") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.810326, 0.802651, 0.799334, 0.794886, 0.830132, 0.924243, 1.24073", \
-                               "0.810172, 0.802449, 0.798978, 0.794557, 0.82996, 0.924145, 1.24062", \
-                               "0.807699, 0.803397, 0.798479, 0.794015, 0.829586, 0.924061, 1.24002", \
-                               "0.810834, 0.804888, 0.801262, 0.797107, 0.83075, 0.924379, 1.24159", \
-                               "0.814722, 0.807858, 0.805574, 0.801925, 0.834335, 0.927293, 1.24202") ;
+                        values("0.810325, 0.802649, 0.799332, 0.794885, 0.83013, 0.924242, 1.00183", \
+                               "0.810171, 0.802447, 0.798976, 0.794555, 0.829958, 0.924144, 1.00229", \
+                               "0.807698, 0.803396, 0.798477, 0.794013, 0.829584, 0.92406, 1.00427", \
+                               "0.810832, 0.804887, 0.80126, 0.797105, 0.830749, 0.924378, 1.00335", \
+                               "0.81472, 0.807856, 0.805573, 0.801923, 0.834333, 0.927292, 1.01323") ;
                     }
                 }
                 timing(){
@@ -207,18 +207,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.02547, 3.13464, 3.31262, 3.5431, 4.14433, 4.89855, 6.37637", \
-                               "3.02742, 3.13659, 3.31459, 3.54505, 4.14628, 4.9005, 6.37832", \
-                               "3.01439, 3.12374, 3.30181, 3.53256, 4.13356, 4.88756, 6.36493", \
-                               "3.03849, 3.14766, 3.32573, 3.55676, 4.15752, 4.91128, 6.38821", \
-                               "3.14454, 3.25381, 3.43181, 3.6625, 4.26358, 5.01764, 6.49518") ;
+                        values("3.02547, 3.13464, 3.31263, 3.54311, 4.14434, 4.89857, 5.66173", \
+                               "3.02742, 3.13659, 3.3146, 3.54506, 4.14629, 4.90052, 5.66369", \
+                               "3.0144, 3.12375, 3.30182, 3.53257, 4.13358, 4.88758, 5.65051", \
+                               "3.03849, 3.14767, 3.32574, 3.55677, 4.15754, 4.9113, 5.67399", \
+                               "3.14454, 3.25382, 3.43182, 3.66251, 4.26359, 5.01767, 5.78066") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.703164, 0.841003, 1.08678, 1.42695, 2.34062, 3.50327, 5.8164", \
-                               "0.7039, 0.840892, 1.08666, 1.42696, 2.3406, 3.5032, 5.81639", \
-                               "0.707215, 0.839109, 1.08553, 1.42665, 2.3394, 3.50242, 5.81443", \
-                               "0.704153, 0.841394, 1.08657, 1.42608, 2.3391, 3.50118, 5.81225", \
-                               "0.706507, 0.839514, 1.08598, 1.4269, 2.33974, 3.50285, 5.81517") ;
+                        values("0.703184, 0.841018, 1.08679, 1.42697, 2.34064, 3.50331, 4.69326", \
+                               "0.703919, 0.840906, 1.08667, 1.42698, 2.34063, 3.50324, 4.69323", \
+                               "0.707232, 0.839122, 1.08555, 1.42667, 2.33942, 3.50246, 4.69164", \
+                               "0.704167, 0.841409, 1.08658, 1.4261, 2.33913, 3.50121, 4.68989", \
+                               "0.706522, 0.83953, 1.086, 1.42691, 2.33977, 3.50289, 4.69229") ;
                     }
                 }
             }

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <ctime>
 #include <cstdio>
 #include <cmath>
 #include <filesystem>
@@ -341,7 +342,11 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
 std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary)
 {
     std::ostringstream text;
-    text << "Characterisation of " << setup.macro << "\nWritten by poram characterise from its own ngspice runs; the kit comparison is in the kit_ reports.\n\n";
+    std::time_t now = std::time(nullptr);
+    char date[32];
+    std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
+    text << "Characterisation of " << setup.macro << "\nWritten by poram characterise (make characterise) from its own ngspice runs, " << date
+         << ".\nThe kit comparison is in the kit_ reports.\n\n";
     text << "CUT\n" << cut_summary << "\n";
     auto table = [&](const char* title, const std::vector<std::vector<std::vector<double>>>& values, const Measured& measured) {
         for (size_t port = 0; port < values.size(); ++port) {

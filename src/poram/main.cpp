@@ -5,6 +5,7 @@
 #include "measure/runner.h"
 
 #include <cstdlib>
+#include <ctime>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -77,7 +78,7 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
 
     // GRID: THE KIT'S INDEX POINTS, THEN CLOCK SLEWS AND LOADS OF sky130_fd_sc_hd DRIVERS
     setup.slews_ns = {0.00125, 0.005, 0.04, 0.15, 0.5};
-    setup.loads_pf = {0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.1};
+    setup.loads_pf = {0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.075};
     if (arguments.options.count("slews"))
         setup.slews_ns = numbers(arguments.options.at("slews"));
     if (arguments.options.count("loads"))
@@ -89,7 +90,11 @@ void write_liberty(const measure::Setup& setup, const measure::Corner& corner, c
 {
     auto model = measure::build_model(setup, corner, measured);
     std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-    std::ofstream(path) << "/* Written by poram from its own ngspice runs of the macro cut at " << corner.name << " (make characterise) */\n"
+    std::time_t now = std::time(nullptr);
+    char date[32];
+    std::strftime(date, sizeof date, "%Y-%m-%d", std::gmtime(&now));
+    std::ofstream(path) << "/* Written by poram on " << date << " from its own ngspice runs of the macro cut at " << corner.name
+                        << " (make characterise) */\n"
                         << liberty::write_library(model);
 }
 
