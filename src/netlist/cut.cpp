@@ -77,7 +77,7 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
         if (starts_with(port, "rbl_wl"))
             wordlines.insert(flat.net(replica_array, port));
 
-    // OWNING CELL AND ROW GATE OF EACH BLOCK
+    // OWNING CELL, ROW GATE AND COLUMN OF EACH BLOCK
     std::vector<int> cell_of(block_count, -1);
     std::vector<int> gate_of(block_count, -1);
     std::vector<int> column_of(block_count, -1);
@@ -175,8 +175,6 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
     }
 
     auto device_live = [&](const Device& device) {
-        if (options.keep_whole)
-            return true;
         for (int owner : {cell_of[device.block], gate_of[device.block], column_of[device.block]})
             if (owner >= 0)
                 return live_block[owner] != 0;

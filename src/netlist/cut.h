@@ -13,7 +13,6 @@ struct CutOptions {
     int other_column = 1;     // column address of the word that is read as the opposite value
     int held_level = 0;       // Q of every held cell, against the read of 1
     int word_level = 0;       // Q of the target word's cells at the start
-    bool keep_whole = false;  // no holding or merging: every device live (for comparisons)
 };
 
 struct StateNode {

@@ -15,8 +15,9 @@ pass into `build/lib`:
 
     make characterise
 
-The tests build the code, run the unit tests, run the main job and then `signoff run` on what it
-has just written. `.ci/run` calls this command:
+The tests build the code, run the unit tests, run the main job, map a small design around the macro
+with Yosys and every published library (`synth/map.tcl`), and then run `signoff run` whole on what
+was just written. `.ci/run` calls this command:
 
     make test
 
@@ -28,7 +29,7 @@ has just written. `.ci/run` calls this command:
 |---|---|
 | ngspice 45 | every measurement, with `libs.tech/combined/sky130.lib.spice` |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml`; only a last line of `SIGNOFF PASS` is signed off |
-| OpenSTA, Yosys | read every written library (run by `signoff`) |
+| OpenSTA, Yosys | read every written library (run by `signoff`); Yosys also maps `tests/cases/synth/macro_user.v` |
 | CMake, g++, GoogleTest (Debian `libgtest-dev`), Eigen, Boost | build and unit tests |
 
 `signoff/pending` lists every figure, macro, corner, arc and fault of the specification that is not
