@@ -119,10 +119,9 @@ std::string kit_liberty(const std::string& pdk_root, const std::string& macro, c
     return std::filesystem::exists(path) ? path : "";
 }
 
-std::string write_cut(const Setup& setup)
+static std::string save_cut(const Setup& setup, const CutFiles& files)
 {
     std::filesystem::create_directories(setup.out);
-    CutFiles files = make_cut(setup);
     std::string path = setup.out + "/cut.sp";
     std::ofstream(path) << "* Poram macro cut of " << setup.macro << ", row " << setup.row << ", written by poram cut\n"
                         << files.cut.subckt;
@@ -136,6 +135,11 @@ std::string write_cut(const Setup& setup)
                                           << "\nunknown_holds " << report.unknown_holds << "\nlive_cells " << report.live_cells << "\nword_address "
                                           << report.word_address << "\nother_address " << report.other_address << "\n";
     return path;
+}
+
+std::string write_cut(const Setup& setup)
+{
+    return save_cut(setup, make_cut(setup));
 }
 
 std::string write_measured(const Measured& measured)
@@ -260,8 +264,8 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
 {
     auto started = std::chrono::steady_clock::now();
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
-    std::string cut_file = std::filesystem::absolute(write_cut(setup)).string();
     CutFiles files = make_cut(setup);
+    std::string cut_file = std::filesystem::absolute(save_cut(setup, files)).string();
     const MacroPins& pins = files.pins;
     liberty::Header header = liberty::read_header(paths.kit_tt_liberty);
 
