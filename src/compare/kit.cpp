@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 
 namespace poram::compare {
 
@@ -122,6 +123,15 @@ bool KitComparison::passed() const
             return false;
     }
     return any;
+}
+
+Table arc_table_ns_pf(const liberty::Library& library, const std::string& pin, const std::string& timing_type, const std::string& table_name)
+{
+    for (const auto& arc : library.arcs)
+        if (arc.pin == pin && arc.timing_type == timing_type)
+            if (const auto* table = arc.table(table_name))
+                return in_ns_pf(*table, library.header);
+    throw std::runtime_error(library.cell + ": no " + timing_type + " " + table_name + " for " + pin);
 }
 
 Table in_ns_pf(const Table& table, const liberty::Header& header)

@@ -88,15 +88,10 @@ std::string verilog_view(const std::string& template_text, const std::vector<std
     for (const auto& path : libraries) {
         auto library = liberty::read_library(path);
         auto delay = [&](const std::string& pin, const std::string& type, const std::string& table_name) {
-            for (const auto& arc : library.arcs)
-                if (arc.pin == pin && arc.timing_type == type)
-                    if (const auto* table = arc.table(table_name)) {
-                        auto ns = in_ns_pf(*table, library.header);
-                        if (ns.values.size() < 2 || ns.values[1].size() < 2)
-                            throw std::runtime_error(path + ": " + pin + " " + table_name + " is smaller than 2 x 2");
-                        return ns.values[1][1];
-                    }
-            throw std::runtime_error(path + ": no " + type + " " + table_name + " for " + pin);
+            auto table = arc_table_ns_pf(library, pin, type, table_name);
+            if (table.values.size() < 2 || table.values[1].size() < 2)
+                throw std::runtime_error(path + ": " + pin + " " + table_name + " is smaller than 2 x 2");
+            return table.values[1][1];
         };
         double rise = delay("dout0", "falling_edge", "cell_rise");
         if (rise <= slowest)

@@ -88,15 +88,6 @@ std::string table_text(const std::vector<std::vector<std::vector<double>>>& tabl
     return text.str();
 }
 
-liberty::Table in_ns(const liberty::Library& library, const std::string& pin, const std::string& type, const std::string& table_name)
-{
-    for (const auto& arc : library.arcs)
-        if (arc.pin == pin && arc.timing_type == type)
-            if (const auto* table = arc.table(table_name))
-                return compare::in_ns_pf(*table, library.header);
-    throw Error("no " + type + " " + table_name + " for " + pin);
-}
-
 }  // namespace
 
 Paths kit_paths(const std::string& pdk_root, const std::string& macro)
@@ -476,7 +467,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     SignoffBench bench;
 
     // POINTS: ON THE GRID AND IN THE MIDDLE OF AN INTERVAL IN BOTH AXES, AT BOTH ENDS OF THE TABLE
-    const liberty::Table rise = in_ns(library, "dout0", "falling_edge", "cell_rise");
+    const liberty::Table rise = compare::arc_table_ns_pf(library, "dout0", "falling_edge", "cell_rise");
     const std::vector<double>& slews = rise.index_1;
     const std::vector<double>& loads = rise.index_2;
     if (slews.size() < 3 || loads.size() < 3)
@@ -543,7 +534,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
             };
             for (const Figure& figure : {Figure{"rise_delay", "falling_edge", "cell_rise"}, Figure{"rise_transition", "falling_edge", "rise_transition"},
                                          Figure{"fall_delay", "rising_edge", "cell_fall"}, Figure{"fall_transition", "rising_edge", "fall_transition"}}) {
-                double value = in_ns(library, pin, figure.type, figure.table).at(point.slew_ns, point.load_pf);
+                double value = compare::arc_table_ns_pf(library, pin, figure.type, figure.table).at(point.slew_ns, point.load_pf);
                 for (int bit = 0; bit < pins.data_bits; ++bit)
                     row("read_" + corner.name + "_" + point.name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name,
                         (value - bound(value)) * 1e-9, (value + bound(value)) * 1e-9, "s",
