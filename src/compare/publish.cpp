@@ -70,7 +70,9 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
         fs::copy_file(library, published, fs::copy_options::overwrite_existing);
         result.published.push_back(published.string());
 
-        auto bench = measure::signoff_bench(setup, corner, published.string(), library_folder);
+        std::string measured_path = (fs::path(out) / corner.name / "measured.txt").string();
+        auto measured = measure::read_measured(measure::read_text(measured_path), measured_path);
+        auto bench = measure::signoff_bench(setup, corner, published.string(), measured, library_folder);
         for (const auto& [name, deck] : bench.decks)
             std::ofstream(library_folder + "/" + name + ".sp") << deck;
         benches << bench.spec_toml << "\n";

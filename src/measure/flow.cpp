@@ -12,6 +12,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <sstream>
 
 namespace poram::measure {
@@ -75,16 +76,15 @@ CutFiles make_cut(const Setup& setup)
     return files;
 }
 
-std::string table_text(const std::vector<std::vector<std::vector<double>>>& table)
+std::string grid_text(const Grid& grid)
 {
     std::ostringstream text;
-    for (size_t port = 0; port < table.size(); ++port)
-        for (size_t slew = 0; slew < table[port].size(); ++slew) {
-            text << port << " " << slew;
-            for (double value : table[port][slew])
-                text << " " << format(value);
-            text << "\n";
-        }
+    for (size_t slew = 0; slew < grid.size(); ++slew) {
+        text << slew;
+        for (double value : grid[slew])
+            text << " " << format(value);
+        text << "\n";
+    }
     return text.str();
 }
 
@@ -133,6 +133,69 @@ std::string write_cut(const Setup& setup)
     return save_cut(setup, make_cut(setup));
 }
 
+const std::vector<ArcFigure>& arc_figures()
+{
+    static const std::vector<ArcFigure> figures = {
+        {"rise_delay", "falling_edge", "cell_rise", &HistoryTables::rise_delay, true},
+        {"rise_transition", "falling_edge", "rise_transition", &HistoryTables::rise_transition, true},
+        {"fall_delay", "rising_edge", "cell_fall", &HistoryTables::fall_delay, false},
+        {"fall_transition", "rising_edge", "fall_transition", &HistoryTables::fall_transition, false},
+    };
+    return figures;
+}
+
+Selected select_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure)
+{
+    if (histories.empty())
+        throw Error(std::string("no read history for ") + figure.name);
+    Selected selected;
+    selected.values = histories.front().*figure.grid;
+    selected.history.assign(selected.values.size(), {});
+    for (size_t slew = 0; slew < selected.values.size(); ++slew)
+        selected.history[slew].assign(selected.values[slew].size(), histories.front().name);
+    for (const HistoryTables& history : histories) {
+        const Grid& grid = history.*figure.grid;
+        if (grid.size() != selected.values.size())
+            throw Error(history.name + ": " + figure.name + " has " + std::to_string(grid.size()) + " slews, expected " +
+                        std::to_string(selected.values.size()));
+        for (size_t slew = 0; slew < grid.size(); ++slew) {
+            if (grid[slew].size() != selected.values[slew].size())
+                throw Error(history.name + ": " + figure.name + " has a row of " + std::to_string(grid[slew].size()) + " loads");
+            for (size_t load = 0; load < grid[slew].size(); ++load) {
+                double value = grid[slew][load];
+                double& best = selected.values[slew][load];
+                if (figure.largest ? value > best : value < best) {
+                    best = value;
+                    selected.history[slew][load] = history.name;
+                }
+            }
+        }
+    }
+    return selected;
+}
+
+std::string setting_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure, const std::vector<double>& slews_ns,
+                            const std::vector<double>& loads_pf, double slew_ns, double load_pf)
+{
+    if (histories.empty())
+        throw Error(std::string("no read history for ") + figure.name);
+    std::string name;
+    double best = 0;
+    for (const HistoryTables& history : histories) {
+        liberty::Table table;
+        table.name = history.name + " " + figure.name;
+        table.index_1 = slews_ns;
+        table.index_2 = loads_pf;
+        table.values = history.*figure.grid;
+        double value = table.at(slew_ns, load_pf);
+        if (name.empty() || (figure.largest ? value > best : value < best)) {
+            best = value;
+            name = history.name;
+        }
+    }
+    return name;
+}
+
 std::string write_measured(const Measured& measured)
 {
     std::ostringstream text;
@@ -142,9 +205,13 @@ std::string write_measured(const Measured& measured)
     text << "\nloads";
     for (double load : measured.loads_pf)
         text << " " << format(load);
-    text << "\nbit_spread " << format(measured.bit_spread_ns) << "\n";
-    text << "rise_delay\n" << table_text(measured.rise_delay) << "rise_transition\n" << table_text(measured.rise_transition);
-    text << "fall_delay\n" << table_text(measured.fall_delay) << "fall_transition\n" << table_text(measured.fall_transition);
+    text << "\nbit_spread " << format(measured.bit_spread_ns) << "\nzero_peak " << format(measured.zero_peak_v) << "\n";
+    for (size_t port = 0; port < measured.histories.size(); ++port)
+        for (const HistoryTables& history : measured.histories[port]) {
+            text << "history " << port << " " << history.name << "\n";
+            for (const ArcFigure& figure : arc_figures())
+                text << figure.name << "\n" << grid_text(history.*figure.grid);
+        }
     text << "capacitance\n";
     for (const auto& [pin, value] : measured.capacitance_pf)
         text << pin << " " << format(value) << "\n";
@@ -158,9 +225,19 @@ Measured read_measured(const std::string& text, const std::string& source)
     std::istringstream stream(text);
     std::string line;
     std::string section;
+    HistoryTables* history = nullptr;
+    Grid* grid = nullptr;
     int number = 0;
     bool ended = false;
     auto fail = [&](const std::string& message) { throw Error(source + ":" + std::to_string(number) + ": " + message); };
+    auto check_history = [&]() {
+        if (!history)
+            return;
+        for (const ArcFigure& figure : arc_figures())
+            if ((history->*figure.grid).size() != measured.slews_ns.size())
+                fail("history " + history->name + " has " + std::to_string((history->*figure.grid).size()) + " rows of " + figure.name + " for " +
+                     std::to_string(measured.slews_ns.size()) + " slews");
+    };
     while (std::getline(stream, line)) {
         ++number;
         std::istringstream words(line);
@@ -171,83 +248,117 @@ Measured read_measured(const std::string& text, const std::string& source)
             ended = true;
             break;
         }
+        const ArcFigure* figure = nullptr;
+        for (const ArcFigure& candidate : arc_figures())
+            if (first == candidate.name)
+                figure = &candidate;
         if (first == "corner") {
             words >> measured.corner;
         } else if (first == "slews" || first == "loads") {
             auto& values = first == "slews" ? measured.slews_ns : measured.loads_pf;
             for (double value; words >> value;)
                 values.push_back(value);
-        } else if (first == "bit_spread") {
-            if (!(words >> measured.bit_spread_ns))
-                fail("bad bit_spread");
-        } else if (first == "rise_delay" || first == "rise_transition" || first == "fall_delay" || first == "fall_transition" ||
-                   first == "capacitance") {
+        } else if (first == "bit_spread" || first == "zero_peak") {
+            if (!(words >> (first == "bit_spread" ? measured.bit_spread_ns : measured.zero_peak_v)))
+                fail("bad " + first);
+        } else if (first == "history") {
+            check_history();
+            size_t port = 0;
+            std::string name;
+            if (!(words >> port >> name) || port > 1)
+                fail("unparsed history line '" + line + "'");
+            if (measured.histories.size() <= port)
+                measured.histories.resize(port + 1);
+            for (const HistoryTables& earlier : measured.histories[port])
+                if (earlier.name == name)
+                    fail("history " + name + " of port " + std::to_string(port) + " appears twice");
+            measured.histories[port].push_back({name, {}, {}, {}, {}});
+            history = &measured.histories[port].back();
+            grid = nullptr;
+            section = "history";
+        } else if (figure) {
+            if (!history)
+                fail(std::string(figure->name) + " outside a history");
+            grid = &(history->*figure->grid);
+            if (!grid->empty())
+                fail(std::string(figure->name) + " appears twice in history " + history->name);
+        } else if (first == "capacitance") {
+            check_history();
+            history = nullptr;
+            grid = nullptr;
             section = first;
         } else if (section == "capacitance") {
             double value = 0;
             if (!(words >> value))
                 fail("bad capacitance of " + first);
             measured.capacitance_pf[first] = value;
-        } else if (!section.empty()) {
-            auto& table = section == "rise_delay"        ? measured.rise_delay
-                          : section == "rise_transition" ? measured.rise_transition
-                          : section == "fall_delay"      ? measured.fall_delay
-                                                         : measured.fall_transition;
-            size_t port = 0, slew = 0;
-            std::istringstream port_word(first);
-            if (!(port_word >> port) || !port_word.eof() || !(words >> slew) || port > 1 || slew >= measured.slews_ns.size())
+        } else if (grid) {
+            size_t slew = 0;
+            std::istringstream slew_word(first);
+            if (!(slew_word >> slew) || !slew_word.eof() || slew != grid->size() || slew >= measured.slews_ns.size())
                 fail("unparsed table row '" + line + "'");
-            if (table.size() <= port)
-                table.resize(port + 1, std::vector<std::vector<double>>(measured.slews_ns.size()));
+            grid->emplace_back();
             for (double value; words >> value;)
-                table[port][slew].push_back(value);
-            if (table[port][slew].size() != measured.loads_pf.size())
-                fail("table row has " + std::to_string(table[port][slew].size()) + " values for " + std::to_string(measured.loads_pf.size()) + " loads");
+                grid->back().push_back(value);
+            if (!words.eof())
+                fail("unparsed value in '" + line + "'");
+            if (grid->back().size() != measured.loads_pf.size())
+                fail("table row has " + std::to_string(grid->back().size()) + " values for " + std::to_string(measured.loads_pf.size()) + " loads");
         } else {
             fail("unparsed line '" + line + "'");
         }
     }
     if (!ended)
         fail("file ends before 'end'");
-    for (auto* table : {&measured.rise_delay, &measured.rise_transition, &measured.fall_delay, &measured.fall_transition})
-        if (table->size() != 2)
-            fail("a table lacks a port");
+    if (measured.histories.size() != 2 || measured.histories[0].empty() || measured.histories[1].empty())
+        fail("a port has no read history");
     return measured;
 }
 
-Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, const std::vector<double>& slews_ns, const std::vector<double>& loads_pf)
+Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_ns, const std::vector<double>& loads_pf)
 {
     Measured measured;
     measured.slews_ns = slews_ns;
     measured.loads_pf = loads_pf;
+    measured.zero_peak_v = result.zero_peak_v;
     const size_t loads = loads_pf.size();
-    if (arcs.size() != slews_ns.size())
-        throw Error("arcs for " + std::to_string(arcs.size()) + " slews, expected " + std::to_string(slews_ns.size()));
-    auto blank = std::vector<std::vector<std::vector<double>>>(2, std::vector<std::vector<double>>(slews_ns.size(), std::vector<double>(loads)));
-    measured.rise_delay = measured.rise_transition = measured.fall_delay = measured.fall_transition = blank;
-    for (size_t slew = 0; slew < slews_ns.size(); ++slew)
-        for (size_t port = 0; port < 2; ++port) {
-            const auto& bits = arcs[slew].at(port);
+    if (result.arcs.size() != slews_ns.size())
+        throw Error("arcs for " + std::to_string(result.arcs.size()) + " slews, expected " + std::to_string(slews_ns.size()));
+    measured.histories.resize(2);
+    for (size_t index = 0; index < result.histories.size(); ++index) {
+        const History& read = result.histories[index];
+        HistoryTables tables;
+        tables.name = read.name;
+        tables.rise_delay = tables.rise_transition = tables.fall_delay = tables.fall_transition = Grid(slews_ns.size(), std::vector<double>(loads));
+        for (size_t slew = 0; slew < slews_ns.size(); ++slew) {
+            if (result.arcs[slew].size() != result.histories.size())
+                throw Error("arcs of " + std::to_string(result.arcs[slew].size()) + " histories, expected " + std::to_string(result.histories.size()));
+            const auto& bits = result.arcs[slew][index];
             if (bits.size() < loads)
                 throw Error("fewer bits than loads");
             for (size_t load = 0; load < loads; ++load) {
-                double slowest = bits[load].rise_delay_ns, fastest = bits[load].rise_delay_ns;
-                measured.rise_delay[port][slew][load] = bits[load].rise_delay_ns;
-                measured.rise_transition[port][slew][load] = bits[load].rise_transition_ns;
-                measured.fall_delay[port][slew][load] = bits[load].fall_delay_ns;
-                measured.fall_transition[port][slew][load] = bits[load].fall_transition_ns;
+                const BitArcs& first = bits[load];
+                double slowest = first.rise_delay_ns, fastest = first.rise_delay_ns;
+                tables.rise_delay[slew][load] = first.rise_delay_ns;
+                tables.rise_transition[slew][load] = first.rise_transition_ns;
+                tables.fall_delay[slew][load] = first.fall_delay_ns;
+                tables.fall_transition[slew][load] = first.fall_transition_ns;
                 for (size_t bit = load + loads; bit < bits.size(); bit += loads) {
                     const BitArcs& other = bits[bit];
-                    measured.rise_delay[port][slew][load] = std::max(measured.rise_delay[port][slew][load], other.rise_delay_ns);
-                    measured.rise_transition[port][slew][load] = std::max(measured.rise_transition[port][slew][load], other.rise_transition_ns);
-                    measured.fall_delay[port][slew][load] = std::min(measured.fall_delay[port][slew][load], other.fall_delay_ns);
-                    measured.fall_transition[port][slew][load] = std::min(measured.fall_transition[port][slew][load], other.fall_transition_ns);
+                    tables.rise_delay[slew][load] = std::max(tables.rise_delay[slew][load], other.rise_delay_ns);
+                    tables.rise_transition[slew][load] = std::max(tables.rise_transition[slew][load], other.rise_transition_ns);
+                    tables.fall_delay[slew][load] = std::min(tables.fall_delay[slew][load], other.fall_delay_ns);
+                    tables.fall_transition[slew][load] = std::min(tables.fall_transition[slew][load], other.fall_transition_ns);
                     slowest = std::max(slowest, other.rise_delay_ns);
                     fastest = std::min(fastest, other.rise_delay_ns);
                 }
                 measured.bit_spread_ns = std::max(measured.bit_spread_ns, slowest - fastest);
             }
         }
+        measured.histories.at(read.port).push_back(tables);
+    }
+    if (measured.histories[0].empty() || measured.histories[1].empty())
+        throw Error("the read sequence has no read of 1 on a port");
     return measured;
 }
 
@@ -310,14 +421,28 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     jobs.push_back({capacitance_folder, capacitance_deck(read_text(setup.decks + "/capacitance.sp"), pins, capacitance), spiceinit,
                     [&](const std::string& output) { pin_capacitance = parse_capacitance(output, capacitance, capacitance_folder + "/deck.sp"); }});
 
+    // HOLD DECK: DESELECTED CYCLES AFTER A READ OF 1, AT THE SECOND SLEW AND LOAD OF THE INDEX
+    ReadPlan hold_plan = plans.front();
+    hold_plan.cycles = hold_sequence(setup.hold_cycles);
+    hold_plan.slews_ns = {setup.slews_ns.at(std::min<size_t>(1, setup.slews_ns.size() - 1))};
+    hold_plan.bit_loads_pf.assign(pins.data_bits, setup.loads_pf.at(std::min<size_t>(1, setup.loads_pf.size() - 1)));
+    std::vector<Hold> hold;
+    std::string hold_folder = folder + "/runs/hold";
+    jobs.push_back({hold_folder, hold_deck(read_template, pins, hold_plan), spiceinit,
+                    [&](const std::string& output) { hold = parse_hold(output, pins, hold_plan, hold_folder + "/deck.sp"); }});
+
     std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
     run_jobs(jobs, workers);
 
-    // TABLES: WORST BIT ON EACH LOAD
-    std::vector<std::vector<std::vector<BitArcs>>> by_slew(setup.slews_ns.size());
-    for (size_t session = 0; session < sessions; ++session)
+    // TABLES: WORST BIT ON EACH LOAD, FOR EVERY HISTORY
+    ReadResult by_slew;
+    by_slew.histories = results.front().histories;
+    by_slew.arcs.resize(setup.slews_ns.size());
+    for (size_t session = 0; session < sessions; ++session) {
+        by_slew.zero_peak_v = std::max(by_slew.zero_peak_v, results[session].zero_peak_v);
         for (size_t run = 0; run < plans[session].slews_ns.size(); ++run)
-            by_slew[session + run * sessions] = results[session].arcs[run];
+            by_slew.arcs[session + run * sessions] = results[session].arcs[run];
+    }
     Measured measured = worst_bits(by_slew, setup.slews_ns, setup.loads_pf);
     measured.corner = corner.name;
     measured.capacitance_pf = pin_capacitance;
@@ -325,11 +450,16 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
 
     CornerRun run;
     run.measured = measured;
-    for (size_t session = 0; session < jobs.size(); ++session)
-        run.sessions.push_back({std::filesystem::path(jobs[session].folder).filename().string(),
-                                session < sessions ? static_cast<int>(plans[session].slews_ns.size()) * 2 * pins.data_bits
-                                                   : static_cast<int>(capacitance.inputs.size()),
-                                jobs[session].seconds, jobs[session].peak_mb});
+    run.hold = hold;
+    const int reads_of_one = static_cast<int>(by_slew.histories.size());
+    for (size_t session = 0; session < jobs.size(); ++session) {
+        int points = static_cast<int>(capacitance.inputs.size());
+        if (session < sessions)
+            points = static_cast<int>(plans[session].slews_ns.size()) * reads_of_one * pins.data_bits;
+        else if (jobs[session].folder == hold_folder)
+            points = 2 * pins.data_bits;
+        run.sessions.push_back({std::filesystem::path(jobs[session].folder).filename().string(), points, jobs[session].seconds, jobs[session].peak_mb});
+    }
     run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return run;
 }
@@ -343,42 +473,98 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
     text << "Characterisation of " << setup.macro << "\nWritten by poram characterise (make characterise) from its own ngspice runs, " << date
          << ".\nThe kit comparison is in the kit_ reports.\n\n";
     text << "CUT\n" << cut_summary << "\n";
-    auto table = [&](const char* title, const std::vector<std::vector<std::vector<double>>>& values, const Measured& measured) {
-        for (size_t port = 0; port < values.size(); ++port) {
-            text << "  " << title << " dout" << port << " (ns; rows clock slew, columns load)\n  " << std::string(9, ' ');
-            for (double load : measured.loads_pf) {
-                char cell[32];
-                std::snprintf(cell, sizeof cell, "%9.4f", load);
-                text << cell;
-            }
-            text << " pF\n";
-            for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
-                char cell[32];
-                std::snprintf(cell, sizeof cell, "  %7.5f", measured.slews_ns[slew]);
-                text << cell;
-                for (double value : values[port][slew]) {
-                    std::snprintf(cell, sizeof cell, "%9.4f", value);
-                    text << cell;
-                }
-                text << "\n";
-            }
+    char line[200];
+    auto heading = [&](const std::string& title, const Measured& measured, int width) {
+        text << "  " << title << " (rows clock slew in ns, columns load in pF)\n  " << std::string(9, ' ');
+        for (double load : measured.loads_pf) {
+            std::snprintf(line, sizeof line, "%*.4f", width, load);
+            text << line;
         }
+        text << "\n";
     };
     for (const auto& run : runs) {
         const Measured& measured = run.measured;
         text << "\nCORNER " << measured.corner << "\n";
-        char line[160];
-        std::snprintf(line, sizeof line, "  %.0f s in all; largest spread between bits on one load %.4f ns\n", run.seconds, measured.bit_spread_ns);
+        std::snprintf(line, sizeof line, "  %.0f s in all; largest spread between bits on one load %.4f ns; highest dout in a read of 0 %.3f V\n",
+                      run.seconds, measured.bit_spread_ns, measured.zero_peak_v);
         text << line;
         text << "  session        points   seconds   peak MB\n";
         for (const auto& session : run.sessions) {
             std::snprintf(line, sizeof line, "  %-12s %8d %9.0f %9.0f\n", session.name.c_str(), session.points, session.seconds, session.peak_mb);
             text << line;
         }
-        table("falling_edge cell_rise", measured.rise_delay, measured);
-        table("falling_edge rise_transition", measured.rise_transition, measured);
-        table("rising_edge cell_fall", measured.fall_delay, measured);
-        table("rising_edge fall_transition", measured.fall_transition, measured);
+
+        // DESELECTED CYCLES AFTER A READ OF 1
+        for (size_t port = 0; port < run.hold.size(); ++port) {
+            const Hold& hold = run.hold[port];
+            if (hold.fell)
+                std::snprintf(line, sizeof line, "  dout%zu holds a read 1 for %.1f ns of deselected cycles (from the first deselected rising edge to the fall threshold)\n",
+                              port, hold.held_ns);
+            else
+                std::snprintf(line, sizeof line, "  dout%zu holds a read 1 through all %.1f ns of deselected cycles simulated (lowest bit %.3f V at the end)\n", port,
+                              hold.held_ns, hold.end_v);
+            text << line;
+        }
+
+        for (size_t port = 0; port < measured.histories.size(); ++port) {
+            const auto& histories = measured.histories[port];
+            text << "  dout" << port << " read histories:";
+            for (const auto& history : histories)
+                text << " " << history.name;
+            text << "\n";
+
+            // SPREAD BETWEEN HISTORIES, LARGEST OVER THE CLOCK SLEWS
+            text << "  dout" << port << " falling_edge cell_rise spread between histories\n    load pF    spread ns   percent   slowest             fastest\n";
+            for (size_t load = 0; load < measured.loads_pf.size(); ++load) {
+                double spread = -1, percent = 0;
+                std::string slowest, fastest;
+                for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
+                    const HistoryTables* high = &histories.front();
+                    const HistoryTables* low = &histories.front();
+                    for (const auto& history : histories) {
+                        if (history.rise_delay[slew][load] > high->rise_delay[slew][load])
+                            high = &history;
+                        if (history.rise_delay[slew][load] < low->rise_delay[slew][load])
+                            low = &history;
+                    }
+                    double difference = high->rise_delay[slew][load] - low->rise_delay[slew][load];
+                    if (difference > spread) {
+                        spread = difference;
+                        percent = 100 * difference / low->rise_delay[slew][load];
+                        slowest = high->name;
+                        fastest = low->name;
+                    }
+                }
+                std::snprintf(line, sizeof line, "    %7.5f %10.4f %9.1f   %-19s %s\n", measured.loads_pf[load], spread, percent, slowest.c_str(), fastest.c_str());
+                text << line;
+            }
+
+            // WRITTEN TABLES AND THE HISTORY THAT SET EACH VALUE
+            for (const ArcFigure& figure : arc_figures()) {
+                Selected selected = select_history(histories, figure);
+                std::string title = std::string(figure.timing_type) + " " + figure.table + " dout" + std::to_string(port);
+                heading(title + ", ns", measured, 9);
+                for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
+                    std::snprintf(line, sizeof line, "  %7.5f", measured.slews_ns[slew]);
+                    text << line;
+                    for (double value : selected.values[slew]) {
+                        std::snprintf(line, sizeof line, "%9.4f", value);
+                        text << line;
+                    }
+                    text << "\n";
+                }
+                heading(title + ", history that set it", measured, 20);
+                for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
+                    std::snprintf(line, sizeof line, "  %7.5f", measured.slews_ns[slew]);
+                    text << line;
+                    for (const auto& name : selected.history[slew]) {
+                        std::snprintf(line, sizeof line, "%20s", name.c_str());
+                        text << line;
+                    }
+                    text << "\n";
+                }
+            }
+        }
         text << "  pin capacitance (pF)\n";
         for (const auto& [pin, value] : measured.capacitance_pf) {
             std::snprintf(line, sizeof line, "    %-10s %.5f\n", pin.c_str(), value);
@@ -449,16 +635,20 @@ liberty::Model build_model(const Setup& setup, const Corner& corner, const Measu
         out.memory_read_address = "addr" + index;
         out.max_capacitance_pf = *std::max_element(measured.loads_pf.begin(), measured.loads_pf.end());
         out.min_capacitance_pf = *std::min_element(measured.loads_pf.begin(), measured.loads_pf.end());
-        out.arcs.push_back({"clk" + index, "falling_edge", "non_unate", "cell_rise", "rise_transition", measured.rise_delay[port],
-                            measured.rise_transition[port]});
-        out.arcs.push_back({"clk" + index, "rising_edge", "non_unate", "cell_fall", "fall_transition", measured.fall_delay[port],
-                            measured.fall_transition[port]});
+        std::map<std::string, Grid> written;
+        for (const ArcFigure& figure : arc_figures())
+            written[figure.name] = select_history(measured.histories.at(port), figure).values;
+        out.arcs.push_back({"clk" + index, "falling_edge", "non_unate", "cell_rise", "rise_transition", written["rise_delay"],
+                            written["rise_transition"]});
+        out.arcs.push_back({"clk" + index, "rising_edge", "non_unate", "cell_fall", "fall_transition", written["fall_delay"],
+                            written["fall_transition"]});
         model.outputs.push_back(out);
     }
     return model;
 }
 
-SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const std::string& folder)
+SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
+                           const std::string& folder)
 {
     auto library = liberty::read_library(library_path);
     CutFiles files = make_cut(setup);
@@ -515,35 +705,65 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     toml << "# Written by poram publish from " << std::filesystem::path(library_path).filename().string() << "\n\n";
     for (const auto& [name, deck] : bench.decks)
         toml << "[[bench]]\nname = \"" << name << "\"\ndeck = \"" << folder << "/" << name << ".sp\"\n\n";
+    // A bound of none is left out, so that a row can be one-sided
+    const double none = std::numeric_limits<double>::quiet_NaN();
     auto row = [&](const std::string& bench_name, const std::string& figure, double low, double high, const std::string& unit,
                    const std::string& about) {
-        char limits[96];
-        std::snprintf(limits, sizeof limits, "min = %.10g\nmax = %.10g", low, high);
+        char limits[96] = "";
+        if (!std::isnan(low) && !std::isnan(high))
+            std::snprintf(limits, sizeof limits, "min = %.10g\nmax = %.10g", low, high);
+        else if (!std::isnan(low))
+            std::snprintf(limits, sizeof limits, "min = %.10g", low);
+        else
+            std::snprintf(limits, sizeof limits, "max = %.10g", high);
         toml << "\n[[spec]]\nname = \"" << bench_name << "." << figure << "\"\nfigure = \"" << bench_name << "." << figure << "\"\n"
              << limits << "\nunit = \"" << unit << "\"\nabout = \"" << about << "\"\ncorners = [\""
              << corner.name << "\"]\nreason = \"the bounds are this corner's library values\"\n";
     };
     auto bound = [](double value_ns) { return std::max(0.05 * value_ns, 0.002); };
+    const auto sequence = histories(read_sequence());
+    for (int port = 0; port < 2; ++port) {
+        std::vector<std::string> expected, found;
+        for (const History& read : sequence)
+            if (read.port == port)
+                expected.push_back(read.name);
+        for (const HistoryTables& tables : measured.histories.at(port))
+            found.push_back(tables.name);
+        if (found != expected)
+            throw Error(library_path + ": the measured histories of port " + std::to_string(port) + " are not those of the read sequence");
+    }
     for (const auto& point : points)
         for (int port = 0; port < 2; ++port) {
             std::string pin = "dout" + std::to_string(port);
-            struct Figure {
-                const char* name;
-                const char* type;
-                const char* table;
-            };
-            for (const Figure& figure : {Figure{"rise_delay", "falling_edge", "cell_rise"}, Figure{"rise_transition", "falling_edge", "rise_transition"},
-                                         Figure{"fall_delay", "rising_edge", "cell_fall"}, Figure{"fall_transition", "rising_edge", "fall_transition"}}) {
-                double value = compare::arc_table_ns_pf(library, pin, figure.type, figure.table).at(point.slew_ns, point.load_pf);
-                for (int bit = 0; bit < pins.data_bits; ++bit)
-                    row("read_" + corner.name + "_" + point.name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name,
-                        (value - bound(value)) * 1e-9, (value + bound(value)) * 1e-9, "s",
-                        pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF");
+            const std::string bench_name = "read_" + corner.name + "_" + point.name;
+            for (const ArcFigure& figure : arc_figures()) {
+                double value = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table).at(point.slew_ns, point.load_pf);
+                std::string setter = setting_history(measured.histories.at(port), figure, measured.slews_ns, measured.loads_pf, point.slew_ns, point.load_pf);
+                for (const History& read : sequence) {
+                    if (read.port != port)
+                        continue;
+                    bool setting = read.name == setter;
+                    double low = setting || !figure.largest ? (value - bound(value)) * 1e-9 : none;
+                    double high = setting || figure.largest ? (value + bound(value)) * 1e-9 : none;
+                    std::string about = " " + std::string(figure.table) + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF after " +
+                                        read.name + (setting ? ", the history that sets it" : "");
+                    for (int bit = 0; bit < pins.data_bits; ++bit)
+                        row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + read.name + "_" + point.name,
+                            low, high, "s", pin + "[" + std::to_string(bit) + "]" + about);
+                }
             }
-            for (int bit = 0; bit < pins.data_bits; ++bit)
-                row("read_" + corner.name + "_" + point.name, "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + point.name, -1, 0.1 * corner.supply, "V",
-                    pin + "[" + std::to_string(bit) + "] in the read of 0");
         }
+    const auto& cycles = read_sequence();
+    for (const auto& point : points)
+        for (int cycle = 1; cycle <= static_cast<int>(cycles.size()); ++cycle)
+            for (int port = 0; port < 2; ++port) {
+                if ((port == 0 ? cycles[cycle - 1].port0 : cycles[cycle - 1].port1) != Operation::read_zero)
+                    continue;
+                for (int bit = 0; bit < pins.data_bits; ++bit)
+                    row("read_" + corner.name + "_" + point.name,
+                        "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle) + "_" + point.name, -1,
+                        0.1 * corner.supply, "V", "dout" + std::to_string(port) + "[" + std::to_string(bit) + "] in the read of 0 of cycle " + std::to_string(cycle));
+            }
     const double farads = library.header.capacitance_scale();
     for (size_t i = 0; i < capacitance.inputs.size(); ++i) {
         const std::string& input = capacitance.inputs[i];

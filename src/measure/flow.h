@@ -23,6 +23,7 @@ struct Setup {
     std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
+    int hold_cycles = 40;                // deselected cycles after a read of 1 in the hold deck
 };
 
 struct Paths {
@@ -36,16 +37,48 @@ struct Paths {
 Paths kit_paths(const std::string& pdk_root, const std::string& macro);
 std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner);  // empty when not shipped
 
+using Grid = std::vector<std::vector<double>>;  // [slew][load]
+
+// The dout tables of one port after one read history, each entry from the worst bit on that load
+struct HistoryTables {
+    std::string name;
+    Grid rise_delay, rise_transition, fall_delay, fall_transition;
+};
+
 // Measured figures of one corner, cached as text in the run folder.
 struct Measured {
     std::string corner;
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;
-    // [port][slew][load]: worst bit of those on that load
-    std::vector<std::vector<std::vector<double>>> rise_delay, rise_transition, fall_delay, fall_transition;
-    std::map<std::string, double> capacitance_pf;   // per pin
+    std::vector<std::vector<HistoryTables>> histories;   // [port][history]
+    std::map<std::string, double> capacitance_pf;        // per pin
     double bit_spread_ns = 0;            // largest difference between bits on the same load
+    double zero_peak_v = 0;              // highest dout of any read of 0
 };
+
+// A dout figure as the library writes it: the rise from the slowest history, the return to 0 from the
+// fastest, because the return ends valid data and a hold check downstream must see the earliest.
+struct ArcFigure {
+    const char* name;                    // rise_delay ...
+    const char* timing_type;             // falling_edge, rising_edge
+    const char* table;                   // cell_rise ...
+    Grid HistoryTables::*grid;
+    bool largest;
+};
+
+const std::vector<ArcFigure>& arc_figures();
+
+// One written table and the history that set each of its entries
+struct Selected {
+    Grid values;
+    std::vector<std::vector<std::string>> history;
+};
+
+Selected select_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure);
+
+// The history whose own table, interpolated at a point, sets the written value there
+std::string setting_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure, const std::vector<double>& slews_ns,
+                            const std::vector<double>& loads_pf, double slew_ns, double load_pf);
 
 struct SessionUsage {
     std::string name;
@@ -56,6 +89,7 @@ struct SessionUsage {
 
 struct CornerRun {
     Measured measured;
+    std::vector<Hold> hold;              // [port], deselected cycles after a read of 1
     std::vector<SessionUsage> sessions;
     double seconds = 0;
 };
@@ -63,10 +97,9 @@ struct CornerRun {
 // A short text report of a characterisation run: the cut, every session's time and memory, the dout tables
 std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary);
 
-// Bit k carries load k % loads. The read's rise takes the slowest bit on a load, and the return to 0
-// the fastest, because it ends valid data and a hold check downstream must see the earliest.
-Measured worst_bits(const std::vector<std::vector<std::vector<BitArcs>>>& arcs, const std::vector<double>& slews_ns,
-                    const std::vector<double>& loads_pf);
+// Bit k carries load k % loads. Within a history the rise takes the slowest bit on a load and the
+// return to 0 the fastest.
+Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_ns, const std::vector<double>& loads_pf);
 
 std::string write_measured(const Measured& measured);
 Measured read_measured(const std::string& text, const std::string& source);
@@ -83,7 +116,10 @@ struct SignoffBench {
     std::string spec_toml;
 };
 
-SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const std::string& folder);
+// Each point gets a two-sided row on the history that set its value and a one-sided row on every
+// other history: an upper bound on the rise, a lower bound on the return to 0.
+SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
+                           const std::string& folder);
 
 liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured);
 

@@ -1,5 +1,6 @@
 #include "measure/read_deck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <regex>
@@ -116,72 +117,234 @@ MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& p
     return pins;
 }
 
+const std::vector<Cycle>& read_sequence()
+{
+    using Op = Operation;
+    // Port 1 is idle in every write cycle, so that no read meets a write of the same row
+    static const std::vector<Cycle> cycles = {
+        {Op::idle, Op::idle},              // 1
+        {Op::write_one, Op::idle},         // 2  ones into the target word
+        {Op::read_zero, Op::read_zero},    // 3  both amplifiers decide 0
+        {Op::read_one, Op::idle},          // 4  port 0 zero_idle
+        {Op::read_one, Op::read_zero},     // 5  port 0 one_read
+        {Op::read_one, Op::idle},          // 6  port 0 one_idle
+        {Op::read_zero, Op::read_zero},    // 7
+        {Op::read_one, Op::read_one},      // 8  both zero_read
+        {Op::read_zero, Op::read_zero},    // 9
+        {Op::write_zero, Op::idle},        // 10 zeros into the other word
+        {Op::read_one, Op::idle},          // 11 port 0 write_idle
+        {Op::write_zero, Op::idle},        // 12
+        {Op::read_one, Op::read_one},      // 13 port 0 write_read, port 1 idle_read_after_write
+        {Op::read_zero, Op::read_one},     // 14 port 1 one_read
+        {Op::idle, Op::read_zero},         // 15
+        {Op::idle, Op::read_one},          // 16 port 1 zero_idle
+        {Op::idle, Op::read_one},          // 17 port 1 one_idle
+        {Op::read_one, Op::read_zero},     // 18 port 0 idle_read
+        {Op::read_zero, Op::idle},         // 19
+    };
+    return cycles;
+}
+
+namespace {
+
+Operation operation(const std::vector<Cycle>& cycles, int cycle, int port)
+{
+    if (cycle < 1 || cycle > static_cast<int>(cycles.size()))
+        return Operation::idle;
+    const Cycle& at = cycles[cycle - 1];
+    return port == 0 ? at.port0 : at.port1;
+}
+
+bool writes(Operation op)
+{
+    return op == Operation::write_one || op == Operation::write_zero;
+}
+
+const char* before_name(Operation op)
+{
+    switch (op) {
+    case Operation::read_one:
+        return "one";
+    case Operation::read_zero:
+        return "zero";
+    case Operation::idle:
+        return "idle";
+    default:
+        return "write";
+    }
+}
+
+// Levels of every input before the first edge (index 0) and at each cycle's rising edge
+struct Levels {
+    std::vector<int> select[2];
+    std::vector<int> address[2];
+    std::vector<int> write_bar;
+    std::vector<int> data;
+};
+
+Levels levels(const std::vector<Cycle>& cycles, int word, int other)
+{
+    Levels result;
+    for (int port = 0; port < 2; ++port) {
+        result.select[port] = {1};
+        result.address[port] = {word};
+    }
+    result.write_bar = {1};
+    result.data = {0};
+    for (int cycle = 1; cycle <= static_cast<int>(cycles.size()); ++cycle) {
+        for (int port = 0; port < 2; ++port) {
+            Operation op = operation(cycles, cycle, port);
+            if (port == 1 && writes(op))
+                throw Error("read sequence: port 1 cannot write (cycle " + std::to_string(cycle) + ")");
+            result.select[port].push_back(op == Operation::idle ? 1 : 0);
+            int address = result.address[port].back();
+            if (op == Operation::read_one || op == Operation::write_one)
+                address = word;
+            if (op == Operation::read_zero || op == Operation::write_zero)
+                address = other;
+            result.address[port].push_back(address);
+        }
+        Operation op = operation(cycles, cycle, 0);
+        result.write_bar.push_back(writes(op) ? 0 : 1);
+        result.data.push_back(op == Operation::write_one ? 1 : op == Operation::write_zero ? 0 : result.data.back());
+    }
+    return result;
+}
+
+std::string stimulus(const MacroPins& pins, const ReadPlan& plan)
+{
+    const Levels input = levels(plan.cycles, plan.word_address, plan.other_address);
+    auto bits_of = [](const std::vector<int>& words, int bit) {
+        std::vector<int> result;
+        for (int word : words)
+            result.push_back((word >> bit) & 1);
+        return result;
+    };
+    std::ostringstream text;
+    for (int port = 0; port < 2; ++port) {
+        text << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0]) << ")\n";
+        text << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), input.select[port], plan) << "\n";
+        for (int bit = 0; bit < pins.address_bits; ++bit)
+            text << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
+                        bits_of(input.address[port], bit), plan)
+                 << "\n";
+    }
+    text << pwl("VWRITE0", "web0", input.write_bar, plan) << "\n";
+    for (int bit = 0; bit < pins.data_bits; ++bit)
+        text << pwl("VDATA" + std::to_string(bit), pin("din0", bit), input.data, plan) << "\n";
+    const std::vector<int> mask(input.data.size(), 1);
+    for (int bit = 0; bit < pins.mask_bits; ++bit)
+        text << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), mask, plan) << "\n";
+    return text.str();
+}
+
+std::string loads(const MacroPins& pins, const ReadPlan& plan)
+{
+    if (plan.bit_loads_pf.size() != static_cast<size_t>(pins.data_bits))
+        throw Error("read plan needs one load per data bit");
+    std::ostringstream text;
+    for (int port = 0; port < 2; ++port)
+        for (int bit = 0; bit < pins.data_bits; ++bit)
+            text << "CLOAD" << port << "_" << bit << " " << pin("dout" + std::to_string(port), bit) << " 0 " << format(plan.bit_loads_pf[bit]) << "p\n";
+    return text.str();
+}
+
+// Clock slew and, in the bench form, the load of every bit; then the saved vectors and the transient
+std::string run_start(const MacroPins& pins, const ReadPlan& plan, size_t run)
+{
+    std::ostringstream text;
+    text << "echo \"poram run " << run << "\"\n";
+    for (int port = 0; port < 2; ++port)
+        text << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
+    if (!plan.run_loads_pf.empty())
+        for (int port = 0; port < 2; ++port)
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                text << "alter cload" << port << "_" << bit << " = " << format(plan.run_loads_pf.at(run) * 1e-12) << "\n";
+    text << "save v(clk0) v(clk1)";
+    for (int port = 0; port < 2; ++port)
+        for (int bit = 0; bit < pins.data_bits; ++bit)
+            text << " v(" << pin("dout" + std::to_string(port), bit) << ")";
+    text << "\ntran 10p " << seconds((plan.cycles.size() + 1) * plan.period_ns) << " 0 50p\n";
+    return text.str();
+}
+
+std::string run_suffix(const ReadPlan& plan, size_t run)
+{
+    return plan.run_names.empty() ? "" : "_" + plan.run_names.at(run);
+}
+
+std::map<std::string, std::string> deck_fields(const MacroPins& pins, const ReadPlan& plan, const std::string& runs)
+{
+    auto fields = common_fields(pins, plan.corner, plan.models, plan.cut_file, plan.state);
+    fields["stimulus"] = stimulus(pins, plan);
+    fields["loads"] = loads(pins, plan);
+    fields["runs"] = runs;
+    return fields;
+}
+
+// A figure of one run; a missing or failed measure is an error for the point
+double figure(const std::map<std::string, std::string>& run, const std::string& name, const std::string& point)
+{
+    auto found = run.find(name);
+    if (found == run.end())
+        throw Error(point + ": no measure " + name);
+    char* end = nullptr;
+    double number = std::strtod(found->second.c_str(), &end);
+    if (end == found->second.c_str() || *end != '\0' || !std::isfinite(number))
+        throw Error(point + ": measure " + name + " failed (" + found->second + ")");
+    return number;
+}
+
+}  // namespace
+
+std::vector<History> histories(const std::vector<Cycle>& cycles)
+{
+    std::vector<History> result;
+    const int count = static_cast<int>(cycles.size());
+    for (int cycle = 1; cycle <= count; ++cycle)
+        for (int port = 0; port < 2; ++port) {
+            if (operation(cycles, cycle, port) != Operation::read_one)
+                continue;
+            const std::string where = "read sequence: port " + std::to_string(port) + " cycle " + std::to_string(cycle);
+            if (cycle == 1)
+                throw Error(where + ": a read of 1 needs a cycle before it");
+            if (cycle == count || operation(cycles, cycle + 1, port) == Operation::idle)
+                throw Error(where + ": the read of 1 is not followed by a selected cycle, so dout would not return to 0");
+            Operation other = operation(cycles, cycle, 1 - port);
+            std::string name = std::string(before_name(operation(cycles, cycle - 1, port))) + "_" +
+                               (other == Operation::idle ? "idle" : writes(other) ? "write" : "read");
+            if (writes(operation(cycles, cycle - 1, 1 - port)))
+                name += "_after_write";
+            for (const History& earlier : result)
+                if (earlier.port == port && earlier.name == name)
+                    throw Error(where + ": history " + name + " is already read in cycle " + std::to_string(earlier.cycle));
+            result.push_back({port, cycle, name});
+        }
+    return result;
+}
+
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan)
 {
     const double period = plan.period_ns;
     const double supply = plan.corner.supply;
-    if (plan.bit_loads_pf.size() != static_cast<size_t>(pins.data_bits))
-        throw Error("read plan needs one load per data bit");
-
-    // CYCLES: PRECHARGE ONLY, WRITE ONES, READ ONES, READ ZEROS, DESELECT
-    const std::vector<int> select0 = {1, 1, 0, 0, 0, 1};
-    const std::vector<int> select1 = {1, 1, 1, 0, 0, 1};
-    const std::vector<int> write_bar = {1, 1, 0, 1, 1, 1};
-    const std::vector<int> address = {plan.word_address, plan.word_address, plan.word_address, plan.word_address, plan.other_address,
-                                      plan.other_address};
-    std::ostringstream stimulus;
-    auto levels_of = [&](const std::vector<int>& words, int bit) {
-        std::vector<int> levels;
-        for (int word : words)
-            levels.push_back((word >> bit) & 1);
-        return levels;
-    };
-    for (int port = 0; port < 2; ++port) {
-        stimulus << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0]) << ")\n";
-        stimulus << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), port == 0 ? select0 : select1, plan) << "\n";
-        for (int bit = 0; bit < pins.address_bits; ++bit)
-            stimulus << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
-                            levels_of(address, bit), plan)
-                     << "\n";
-    }
-    stimulus << pwl("VWRITE0", "web0", write_bar, plan) << "\n";
-    for (int bit = 0; bit < pins.data_bits; ++bit)
-        stimulus << pwl("VDATA" + std::to_string(bit), pin("din0", bit), {0, 0, 1, 1, 1, 1}, plan) << "\n";
-    for (int bit = 0; bit < pins.mask_bits; ++bit)
-        stimulus << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), {1, 1, 1, 1, 1, 1}, plan) << "\n";
-
-    std::ostringstream loads;
-    for (int port = 0; port < 2; ++port)
-        for (int bit = 0; bit < pins.data_bits; ++bit)
-            loads << "CLOAD" << port << "_" << bit << " " << pin("dout" + std::to_string(port), bit) << " 0 " << format(plan.bit_loads_pf[bit]) << "p\n";
-
-    // RUNS, ONE A CLOCK SLEW
-    const double read_fall = 3 * period + plan.high_ns;
-    const double zero_rise = 4 * period;
     const double guard = plan.high_ns / 4;
     const auto& threshold = plan.thresholds;
+    const std::vector<History> reads = histories(plan.cycles);
+
+    // RUNS, ONE A CLOCK SLEW
     std::ostringstream runs;
     for (size_t run = 0; run < plan.slews_ns.size(); ++run) {
-        runs << "echo \"poram run " << run << "\"\n";
-        for (int port = 0; port < 2; ++port)
-            runs << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
-        if (!plan.run_loads_pf.empty())
-            for (int port = 0; port < 2; ++port)
-                for (int bit = 0; bit < pins.data_bits; ++bit)
-                    runs << "alter cload" << port << "_" << bit << " = " << format(plan.run_loads_pf.at(run) * 1e-12) << "\n";
-        const std::string suffix = plan.run_names.empty() ? "" : "_" + plan.run_names.at(run);
-        runs << "save v(clk0) v(clk1)";
-        for (int port = 0; port < 2; ++port)
-            for (int bit = 0; bit < pins.data_bits; ++bit)
-                runs << " v(" << pin("dout" + std::to_string(port), bit) << ")";
-        runs << "\ntran 10p " << seconds(5 * period + plan.high_ns) << " 0 50p\n";
-        for (int port = 0; port < 2; ++port)
+        runs << run_start(pins, plan, run);
+        const std::string suffix = run_suffix(plan, run);
+
+        // READS OF 1: RISE AFTER THE FALLING EDGE, RETURN TO 0 AFTER THE NEXT RISING EDGE
+        for (const History& read : reads)
             for (int bit = 0; bit < pins.data_bits; ++bit) {
-                std::string clock = "v(clk" + std::to_string(port) + ")";
-                std::string out = "v(" + pin("dout" + std::to_string(port), bit) + ")";
-                std::string tag = std::to_string(port) + "_" + std::to_string(bit) + suffix;
-                std::string after_fall = seconds(read_fall - guard);
-                std::string after_rise = seconds(zero_rise - guard);
+                std::string clock = "v(clk" + std::to_string(read.port) + ")";
+                std::string out = "v(" + pin("dout" + std::to_string(read.port), bit) + ")";
+                std::string tag = std::to_string(read.port) + "_" + std::to_string(bit) + "_" + read.name + suffix;
+                std::string after_fall = seconds(read.cycle * period + plan.high_ns - guard);
+                std::string after_rise = seconds((read.cycle + 1) * period - guard);
                 runs << "meas tran rise_delay_" << tag << " trig " << clock << " val=" << format(threshold.input_fall * supply) << " td=" << after_fall
                      << " fall=1 targ " << out << " val=" << format(threshold.output_rise * supply) << " td=" << after_fall << " rise=1\n";
                 runs << "meas tran rise_transition_" << tag << " trig " << out << " val=" << format(threshold.slew_lower * supply) << " td=" << after_fall
@@ -190,16 +353,113 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                      << " rise=1 targ " << out << " val=" << format(threshold.output_fall * supply) << " td=" << after_rise << " fall=1\n";
                 runs << "meas tran fall_transition_" << tag << " trig " << out << " val=" << format(threshold.slew_upper * supply) << " td=" << after_rise
                      << " fall=1 targ " << out << " val=" << format(threshold.slew_lower * supply) << " td=" << after_rise << " fall=1\n";
-                runs << "meas tran zero_peak_" << tag << " max " << out << " from=" << seconds(zero_rise + plan.high_ns) << " to="
-                     << seconds(5 * period) << "\n";
+            }
+
+        // READS OF 0: DOUT STAYS LOW FROM THE FALLING EDGE TO THE NEXT RISING EDGE
+        for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+            for (int port = 0; port < 2; ++port) {
+                if (operation(plan.cycles, cycle, port) != Operation::read_zero)
+                    continue;
+                for (int bit = 0; bit < pins.data_bits; ++bit)
+                    runs << "meas tran zero_peak_" << port << "_" << bit << "_c" << cycle << suffix << " max v("
+                         << pin("dout" + std::to_string(port), bit) << ") from=" << seconds(cycle * period + plan.high_ns) << " to="
+                         << seconds((cycle + 1) * period) << "\n";
             }
     }
+    return fill(deck_template, deck_fields(pins, plan, runs.str()));
+}
 
-    auto fields = common_fields(pins, plan.corner, plan.models, plan.cut_file, plan.state);
-    fields["stimulus"] = stimulus.str();
-    fields["loads"] = loads.str();
-    fields["runs"] = runs.str();
-    return fill(deck_template, fields);
+std::vector<Cycle> hold_sequence(int deselected_cycles)
+{
+    if (deselected_cycles < 1)
+        throw Error("hold sequence needs at least one deselected cycle");
+    std::vector<Cycle> cycles = {{Operation::idle, Operation::idle}, {Operation::write_one, Operation::idle}, {Operation::read_one, Operation::read_one}};
+    cycles.resize(cycles.size() + deselected_cycles, Cycle{});
+    return cycles;
+}
+
+namespace {
+
+int hold_read_cycle(const ReadPlan& plan)
+{
+    for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+        if (operation(plan.cycles, cycle, 0) == Operation::read_one && operation(plan.cycles, cycle, 1) == Operation::read_one) {
+            for (int later = cycle + 1; later <= static_cast<int>(plan.cycles.size()); ++later)
+                if (operation(plan.cycles, later, 0) != Operation::idle || operation(plan.cycles, later, 1) != Operation::idle)
+                    throw Error("hold sequence: cycle " + std::to_string(later) + " after the read is not deselected");
+            if (cycle == static_cast<int>(plan.cycles.size()))
+                throw Error("hold sequence: no deselected cycle after the read");
+            return cycle;
+        }
+    throw Error("hold sequence: no read of 1 on both ports");
+}
+
+}  // namespace
+
+std::string hold_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan)
+{
+    if (plan.slews_ns.size() != 1)
+        throw Error("hold deck runs one clock slew");
+    const int read = hold_read_cycle(plan);
+    const double period = plan.period_ns;
+    const double supply = plan.corner.supply;
+    const double guard = plan.high_ns / 4;
+    const double stop = (plan.cycles.size() + 1) * period;
+    std::ostringstream runs;
+    runs << run_start(pins, plan, 0);
+    for (int port = 0; port < 2; ++port)
+        for (int bit = 0; bit < pins.data_bits; ++bit) {
+            std::string clock = "v(clk" + std::to_string(port) + ")";
+            std::string out = "v(" + pin("dout" + std::to_string(port), bit) + ")";
+            std::string tag = std::to_string(port) + "_" + std::to_string(bit);
+            std::string after_fall = seconds(read * period + plan.high_ns - guard);
+            std::string after_rise = seconds((read + 1) * period - guard);
+            runs << "meas tran rise_delay_" << tag << " trig " << clock << " val=" << format(plan.thresholds.input_fall * supply) << " td=" << after_fall
+                 << " fall=1 targ " << out << " val=" << format(plan.thresholds.output_rise * supply) << " td=" << after_fall << " rise=1\n";
+            runs << "meas tran hold_" << tag << " trig " << clock << " val=" << format(plan.thresholds.input_rise * supply) << " td=" << after_rise
+                 << " rise=1 targ " << out << " val=" << format(plan.thresholds.output_fall * supply) << " td=" << after_rise << " fall=1\n";
+            runs << "meas tran end_" << tag << " find " << out << " at=" << seconds(stop - guard) << "\n";
+        }
+    return fill(deck_template, deck_fields(pins, plan, runs.str()));
+}
+
+std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck)
+{
+    auto runs = measured_runs(output);
+    if (runs.size() != 1)
+        throw Error(deck + ": " + std::to_string(runs.size()) + " of 1 runs finished");
+    const int read = hold_read_cycle(plan);
+    const double window = (plan.cycles.size() - read) * plan.period_ns;
+    const double threshold = plan.thresholds.output_fall * plan.corner.supply;
+    std::vector<Hold> result(2);
+    for (int port = 0; port < 2; ++port) {
+        Hold& hold = result[port];
+        hold.held_ns = window;
+        hold.fell = false;
+        hold.end_v = plan.corner.supply;
+        for (int bit = 0; bit < pins.data_bits; ++bit) {
+            std::string tag = std::to_string(port) + "_" + std::to_string(bit);
+            std::string where = deck + ", dout" + std::to_string(port) + "[" + std::to_string(bit) + "]";
+            figure(runs[0], "rise_delay_" + tag, where);
+            double end_v = figure(runs[0], "end_" + tag, where);
+            hold.end_v = std::min(hold.end_v, end_v);
+            // A hold measure that did not trigger is read with the level at the end, which must still be high
+            auto found = runs[0].find("hold_" + tag);
+            if (found == runs[0].end())
+                throw Error(where + ": no measure hold_" + tag);
+            char* end = nullptr;
+            double seconds_held = std::strtod(found->second.c_str(), &end);
+            bool triggered = end != found->second.c_str() && *end == '\0' && std::isfinite(seconds_held);
+            if (triggered) {
+                if (!hold.fell || seconds_held * 1e9 < hold.held_ns)
+                    hold.held_ns = seconds_held * 1e9;
+                hold.fell = true;
+            } else if (end_v <= threshold) {
+                throw Error(where + ": hold measure failed (" + found->second + ") with dout at " + format(end_v) + " V at the end");
+            }
+        }
+    }
+    return result;
 }
 
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output)
@@ -229,38 +489,43 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
     if (runs.size() != plan.slews_ns.size())
         throw Error(deck + ": " + std::to_string(runs.size()) + " of " + std::to_string(plan.slews_ns.size()) + " runs finished");
     ReadResult result;
+    result.histories = histories(plan.cycles);
     for (size_t run = 0; run < runs.size(); ++run) {
         std::string point = deck + " at clock slew " + format(plan.slews_ns[run]) + " ns";
-        auto value = [&](const std::string& name) {
-            auto found = runs[run].find(name);
-            if (found == runs[run].end())
-                throw Error(point + ": no measure " + name);
-            char* end = nullptr;
-            double number = std::strtod(found->second.c_str(), &end);
-            if (end == found->second.c_str() || *end != '\0' || !std::isfinite(number))
-                throw Error(point + ": measure " + name + " failed (" + found->second + ")");
-            return number;
-        };
-        std::vector<std::vector<BitArcs>> ports(2);
-        for (int port = 0; port < 2; ++port)
+        const std::string suffix = run_suffix(plan, run);
+        std::vector<std::vector<BitArcs>> reads;
+        for (const History& read : result.histories) {
+            std::vector<BitArcs> bits;
             for (int bit = 0; bit < pins.data_bits; ++bit) {
-                std::string tag = std::to_string(port) + "_" + std::to_string(bit);
+                std::string tag = std::to_string(read.port) + "_" + std::to_string(bit) + "_" + read.name + suffix;
+                std::string where = point + ", dout" + std::to_string(read.port) + "[" + std::to_string(bit) + "] after " + read.name;
                 BitArcs arcs;
-                arcs.rise_delay_ns = value("rise_delay_" + tag) * 1e9;
-                arcs.rise_transition_ns = value("rise_transition_" + tag) * 1e9;
-                arcs.fall_delay_ns = value("fall_delay_" + tag) * 1e9;
-                arcs.fall_transition_ns = value("fall_transition_" + tag) * 1e9;
-                arcs.zero_peak_v = value("zero_peak_" + tag);
-                std::string where = point + ", dout" + std::to_string(port) + "[" + std::to_string(bit) + "]";
+                arcs.rise_delay_ns = figure(runs[run], "rise_delay_" + tag, where) * 1e9;
+                arcs.rise_transition_ns = figure(runs[run], "rise_transition_" + tag, where) * 1e9;
+                arcs.fall_delay_ns = figure(runs[run], "fall_delay_" + tag, where) * 1e9;
+                arcs.fall_transition_ns = figure(runs[run], "fall_transition_" + tag, where) * 1e9;
                 if (arcs.rise_delay_ns <= 0 || arcs.rise_delay_ns >= plan.period_ns - plan.high_ns)
                     throw Error(where + ": read of 1 did not rise before the next rising edge");
                 if (arcs.fall_delay_ns <= 0 || arcs.fall_delay_ns >= plan.high_ns)
                     throw Error(where + ": dout did not return to 0 while the clock was high");
-                if (arcs.zero_peak_v >= 0.1 * plan.corner.supply)
-                    throw Error(where + ": read of 0 reached " + format(arcs.zero_peak_v) + " V");
-                ports[port].push_back(arcs);
+                bits.push_back(arcs);
             }
-        result.arcs.push_back(ports);
+            reads.push_back(bits);
+        }
+        for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+            for (int port = 0; port < 2; ++port) {
+                if (operation(plan.cycles, cycle, port) != Operation::read_zero)
+                    continue;
+                for (int bit = 0; bit < pins.data_bits; ++bit) {
+                    std::string name = "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle) + suffix;
+                    double peak = figure(runs[run], name, point);
+                    if (peak >= 0.1 * plan.corner.supply)
+                        throw Error(point + ", dout" + std::to_string(port) + "[" + std::to_string(bit) + "]: read of 0 in cycle " +
+                                    std::to_string(cycle) + " reached " + format(peak) + " V");
+                    result.zero_peak_v = std::max(result.zero_peak_v, peak);
+                }
+            }
+        result.arcs.push_back(reads);
     }
     return result;
 }

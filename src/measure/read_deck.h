@@ -35,6 +35,30 @@ struct MacroPins {
 
 MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& ports);
 
+// What a port does in one clock cycle. The target word stores ones and the other word of the row zeros.
+enum class Operation { idle, read_one, read_zero, write_one, write_zero };
+
+struct Cycle {
+    Operation port0 = Operation::idle;
+    Operation port1 = Operation::idle;
+};
+
+// A read of 1 and what preceded it: this port's previous cycle, the other port in the same cycle,
+// and "_after_write" when the other port wrote in the previous cycle
+struct History {
+    int port = 0;
+    int cycle = 0;             // 1 for the cycle of the first rising edge
+    std::string name;          // zero_idle, one_read, write_idle ...
+};
+
+// The characterisation sequence: every history that can precede a read of 1 on either port
+const std::vector<Cycle>& read_sequence();
+
+// Reads of 1 in a sequence, in cycle order. Every read of 1 must be followed by a selected cycle on
+// its port (a deselected cycle does not precharge, so dout would not return to 0), and no two reads
+// of a port may share a history.
+std::vector<History> histories(const std::vector<Cycle>& cycles);
+
 struct ReadPlan {
     std::string models;        // sky130.lib.spice
     std::string cut_file;
@@ -43,6 +67,7 @@ struct ReadPlan {
     double period_ns = 8;
     double high_ns = 4;
     double input_ramp_ns = 0.05;
+    std::vector<Cycle> cycles = read_sequence();
     std::vector<double> slews_ns;        // one transient each
     std::vector<double> bit_loads_pf;    // load of data bit k on both ports
     int word_address = 0;
@@ -53,22 +78,36 @@ struct ReadPlan {
     std::vector<std::string> run_names;
 };
 
-// One clock slew of the read deck: arcs of every bit of both ports.
+// Arcs of one bit after one history.
 struct BitArcs {
     double rise_delay_ns = 0;        // falling clock to dout rising, read of 1
     double rise_transition_ns = 0;
-    double fall_delay_ns = 0;        // rising clock to dout returning to 0
+    double fall_delay_ns = 0;        // rising clock of the next selected cycle to dout returning to 0
     double fall_transition_ns = 0;
-    double zero_peak_v = 0;          // highest dout in the read of 0
 };
 
 struct ReadResult {
-    // [slew][port][bit]
+    std::vector<History> histories;
+    // [slew][history][bit]
     std::vector<std::vector<std::vector<BitArcs>>> arcs;
+    double zero_peak_v = 0;          // highest dout of any read of 0
 };
 
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
 ReadResult parse_read(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
+
+// Deselected cycles after a read of 1 on both ports: nothing precharges, so dout holds the 1 until
+// leakage pulls the sense amplifier over. The plan's cycles are hold_sequence(n), one slew, one load.
+std::vector<Cycle> hold_sequence(int deselected_cycles);
+
+struct Hold {
+    double held_ns = 0;              // rising edge of the first deselected cycle to dout at its fall threshold
+    bool fell = false;               // false: still above the threshold at the end, held_ns is a lower bound
+    double end_v = 0;                // lowest dout of the port at the end of the transient
+};
+
+std::string hold_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
+std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);  // [port]
 
 // "name = value" lines of an ngspice log, grouped by the "poram run N" echo before them.
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output);

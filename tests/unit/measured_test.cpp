@@ -11,9 +11,6 @@ using namespace poram::measure;
 
 namespace {
 
-using Arcs = std::vector<std::vector<std::vector<BitArcs>>>;
-using Table = std::vector<std::vector<std::vector<double>>>;
-
 BitArcs bit(double rise_delay, double fall_delay)
 {
     BitArcs arcs;
@@ -24,10 +21,27 @@ BitArcs bit(double rise_delay, double fall_delay)
     return arcs;
 }
 
-// one slew, both ports alike
-Arcs one_slew(const std::vector<BitArcs>& bits)
+// one slew, one history a port, both ports alike
+ReadResult one_slew(const std::vector<BitArcs>& bits)
 {
-    return {{bits, bits}};
+    ReadResult result;
+    result.histories = {{0, 4, "zero_read"}, {1, 4, "zero_read"}};
+    result.arcs = {{bits, bits}};
+    return result;
+}
+
+Grid grid(double base)
+{
+    Grid values(2);
+    for (int slew = 0; slew < 2; ++slew)
+        for (int load = 0; load < 3; ++load)
+            values[slew].push_back(base + 0.01 * slew + 0.001 * load);
+    return values;
+}
+
+HistoryTables history(const std::string& name, double rise, double fall)
+{
+    return {name, grid(rise), grid(0.3), grid(fall), grid(0.25)};
 }
 
 Measured sample()
@@ -37,33 +51,28 @@ Measured sample()
     measured.slews_ns = {0.0125, 0.5};
     measured.loads_pf = {0.005, 0.04, 0.1};
     measured.bit_spread_ns = 0.0125;
-    auto table = [](double base) {
-        Table values(2, std::vector<std::vector<double>>(2));
-        for (int port = 0; port < 2; ++port)
-            for (int slew = 0; slew < 2; ++slew)
-                for (int load = 0; load < 3; ++load)
-                    values[port][slew].push_back(base + 0.1 * port + 0.01 * slew + 0.001 * load);
-        return values;
-    };
-    measured.rise_delay = table(1.2);
-    measured.rise_transition = table(0.3);
-    measured.fall_delay = table(0.9);
-    measured.fall_transition = table(0.25);
+    measured.zero_peak_v = 0.0031;
+    measured.histories = {{history("zero_idle", 1.3, 0.9), history("one_read", 1.2, 0.95)}, {history("zero_read", 1.4, 1.0)}};
     measured.capacitance_pf = {{"addr0[0]", 0.00215}, {"clk0", 0.0123}};
     return measured;
 }
 
+const ArcFigure& figure(const std::string& name)
+{
+    for (const ArcFigure& candidate : arc_figures())
+        if (candidate.name == name)
+            return candidate;
+    throw std::runtime_error("no figure " + name);
+}
+
 // written with six significant digits
-void expect_near(const Table& read, const Table& written, const std::string& name)
+void expect_near(const Grid& read, const Grid& written, const std::string& name)
 {
     ASSERT_EQ(read.size(), written.size()) << name;
-    for (size_t port = 0; port < written.size(); ++port) {
-        ASSERT_EQ(read[port].size(), written[port].size()) << name;
-        for (size_t slew = 0; slew < written[port].size(); ++slew) {
-            ASSERT_EQ(read[port][slew].size(), written[port][slew].size()) << name;
-            for (size_t load = 0; load < written[port][slew].size(); ++load)
-                EXPECT_NEAR(read[port][slew][load], written[port][slew][load], 1e-9) << name << " " << port << " " << slew << " " << load;
-        }
+    for (size_t slew = 0; slew < written.size(); ++slew) {
+        ASSERT_EQ(read[slew].size(), written[slew].size()) << name;
+        for (size_t load = 0; load < written[slew].size(); ++load)
+            EXPECT_NEAR(read[slew][load], written[slew][load], 1e-9) << name << " " << slew << " " << load;
     }
 }
 
@@ -103,13 +112,15 @@ int line_of(const std::string& text, const std::string& part)
 TEST(WorstBits, RiseTakesSlowestAndFallTakesFastest)
 {
     // load 0: bits 0 and 2, the slow and early bit first; load 1: bits 1 and 3, the slow and early bit last
-    const Arcs arcs = one_slew({bit(1.40, 0.80), bit(1.10, 0.95), bit(1.25, 0.90), bit(1.35, 0.85)});
-    const Measured measured = worst_bits(arcs, {0.0125}, {0.005, 0.04});
+    const Measured measured = worst_bits(one_slew({bit(1.40, 0.80), bit(1.10, 0.95), bit(1.25, 0.90), bit(1.35, 0.85)}), {0.0125}, {0.005, 0.04});
     for (int port = 0; port < 2; ++port) {
-        EXPECT_DOUBLE_EQ(measured.rise_delay[port][0][0], 1.40) << port;
-        EXPECT_DOUBLE_EQ(measured.rise_delay[port][0][1], 1.35) << port;
-        EXPECT_DOUBLE_EQ(measured.fall_delay[port][0][0], 0.80) << port;
-        EXPECT_DOUBLE_EQ(measured.fall_delay[port][0][1], 0.85) << port;
+        ASSERT_EQ(measured.histories[port].size(), 1u);
+        const HistoryTables& tables = measured.histories[port][0];
+        EXPECT_EQ(tables.name, "zero_read");
+        EXPECT_DOUBLE_EQ(tables.rise_delay[0][0], 1.40) << port;
+        EXPECT_DOUBLE_EQ(tables.rise_delay[0][1], 1.35) << port;
+        EXPECT_DOUBLE_EQ(tables.fall_delay[0][0], 0.80) << port;
+        EXPECT_DOUBLE_EQ(tables.fall_delay[0][1], 0.85) << port;
     }
     EXPECT_NEAR(measured.bit_spread_ns, 0.25, 1e-12);
 }
@@ -120,13 +131,97 @@ TEST(WorstBits, FindsOneSlowBitAndOneFastReturn)
     bits[5].rise_delay_ns = 1.32;
     bits[2].fall_delay_ns = 0.71;
     const Measured measured = worst_bits(one_slew(bits), {0.0125}, {0.005});
-    EXPECT_DOUBLE_EQ(measured.rise_delay[0][0][0], 1.32);
-    EXPECT_DOUBLE_EQ(measured.fall_delay[0][0][0], 0.71);
-    EXPECT_DOUBLE_EQ(measured.rise_delay[1][0][0], 1.32);
-    EXPECT_DOUBLE_EQ(measured.fall_delay[1][0][0], 0.71);
+    for (int port = 0; port < 2; ++port) {
+        EXPECT_DOUBLE_EQ(measured.histories[port][0].rise_delay[0][0], 1.32);
+        EXPECT_DOUBLE_EQ(measured.histories[port][0].fall_delay[0][0], 0.71);
+    }
     EXPECT_NEAR(measured.bit_spread_ns, 1.32 - 1.20, 1e-12);
 }
 
+TEST(WorstBits, PortWithoutReadFails)
+{
+    ReadResult result = one_slew({bit(1.2, 0.9)});
+    result.histories[1].port = 0;
+    result.histories[1].name = "one_read";
+    EXPECT_THROW(worst_bits(result, {0.0125}, {0.005}), Error);
+}
+
+// SELECTION OVER HISTORIES
+TEST(SelectHistory, RiseTakesTheSlowestHistoryInBothOrders)
+{
+    std::vector<HistoryTables> histories = {history("one_read", 1.2, 0.9), history("zero_idle", 1.5, 0.9)};
+    Selected selected = select_history(histories, figure("rise_delay"));
+    EXPECT_DOUBLE_EQ(selected.values[1][2], 1.512);
+    EXPECT_EQ(selected.history[1][2], "zero_idle");
+
+    std::reverse(histories.begin(), histories.end());
+    selected = select_history(histories, figure("rise_delay"));
+    EXPECT_DOUBLE_EQ(selected.values[0][0], 1.5);
+    EXPECT_EQ(selected.history[0][0], "zero_idle");
+}
+
+TEST(SelectHistory, ReturnToZeroTakesTheFastestHistoryInBothOrders)
+{
+    std::vector<HistoryTables> histories = {history("one_read", 1.2, 0.7), history("zero_idle", 1.5, 0.9)};
+    Selected selected = select_history(histories, figure("fall_delay"));
+    EXPECT_DOUBLE_EQ(selected.values[0][1], 0.701);
+    EXPECT_EQ(selected.history[0][1], "one_read");
+
+    std::reverse(histories.begin(), histories.end());
+    selected = select_history(histories, figure("fall_delay"));
+    EXPECT_DOUBLE_EQ(selected.values[0][1], 0.701);
+    EXPECT_EQ(selected.history[0][1], "one_read");
+}
+
+TEST(SelectHistory, EntriesAreSetPointByPoint)
+{
+    // zero_idle is slower at the small load, one_read at the large one
+    HistoryTables zero = history("zero_idle", 1.3, 0.9);
+    HistoryTables one = history("one_read", 1.2, 0.9);
+    one.rise_delay[0][2] = 1.45;
+    Selected selected = select_history({zero, one}, figure("rise_delay"));
+    EXPECT_EQ(selected.history[0][0], "zero_idle");
+    EXPECT_EQ(selected.history[0][2], "one_read");
+    EXPECT_DOUBLE_EQ(selected.values[0][2], 1.45);
+}
+
+TEST(SelectHistory, DelayAndSlewMaximaFromDifferentHistories)
+{
+    // the read after a 1 has the larger slew, the read after a 0 the larger delay
+    HistoryTables one = history("one_read", 2.889, 0.9);
+    one.rise_transition = grid(1.281);
+    HistoryTables zero = history("zero_read", 3.474, 0.9);
+    zero.rise_transition = grid(0.781);
+    const std::vector<HistoryTables> histories = {one, zero};
+    EXPECT_EQ(select_history(histories, figure("rise_delay")).history[0][0], "zero_read");
+    EXPECT_EQ(select_history(histories, figure("rise_transition")).history[0][0], "one_read");
+    EXPECT_DOUBLE_EQ(select_history(histories, figure("rise_transition")).values[0][0], 1.281);
+}
+
+TEST(SelectHistory, UnequalTablesFail)
+{
+    HistoryTables short_one = history("one_read", 1.2, 0.9);
+    short_one.rise_delay.pop_back();
+    EXPECT_THROW(select_history({history("zero_read", 1.3, 0.9), short_one}, figure("rise_delay")), Error);
+    EXPECT_THROW(select_history({}, figure("rise_delay")), Error);
+}
+
+TEST(SettingHistory, InterpolatesEachHistoryOffTheGrid)
+{
+    // slews 0 and 1 ns, loads 0 and 1 pF; every corner of each table differs
+    const std::vector<double> slews = {0, 1}, loads = {0, 1};
+    HistoryTables a{"one_read", {{1.0, 2.0}, {3.0, 4.0}}, {}, {{1.0, 2.0}, {3.0, 4.0}}, {}};
+    HistoryTables b{"zero_read", {{2.0, 1.5}, {2.5, 3.1}}, {}, {{2.0, 1.5}, {2.5, 3.1}}, {}};
+    // at (0.25, 0.25): a = 1 + 0.5 + 0.25 = 1.75
+    // b = 0.5625 * 2 + 0.1875 * 1.5 + 0.1875 * 2.5 + 0.0625 * 3.1 = 1.125 + 0.28125 + 0.46875 + 0.19375 = 2.06875
+    EXPECT_EQ(setting_history({a, b}, figure("rise_delay"), slews, loads, 0.25, 0.25), "zero_read");
+    EXPECT_EQ(setting_history({b, a}, figure("fall_delay"), slews, loads, 0.25, 0.25), "one_read");
+    // at (0.9, 0.8) in the last interval: a = 1 + 1.8 + 0.8 = 3.6; b = 0.02 * 2 + 0.18 * 2.5 + 0.08 * 1.5 + 0.72 * 3.1 = 2.842
+    EXPECT_EQ(setting_history({b, a}, figure("rise_delay"), slews, loads, 0.9, 0.8), "one_read");
+    EXPECT_EQ(setting_history({a, b}, figure("fall_delay"), slews, loads, 0.9, 0.8), "zero_read");
+}
+
+// CACHED MEASUREMENTS
 TEST(Measured, WritesAndReadsBack)
 {
     const Measured written = sample();
@@ -135,10 +230,18 @@ TEST(Measured, WritesAndReadsBack)
     EXPECT_EQ(read.slews_ns, written.slews_ns);
     EXPECT_EQ(read.loads_pf, written.loads_pf);
     EXPECT_DOUBLE_EQ(read.bit_spread_ns, written.bit_spread_ns);
-    expect_near(read.rise_delay, written.rise_delay, "rise_delay");
-    expect_near(read.rise_transition, written.rise_transition, "rise_transition");
-    expect_near(read.fall_delay, written.fall_delay, "fall_delay");
-    expect_near(read.fall_transition, written.fall_transition, "fall_transition");
+    EXPECT_DOUBLE_EQ(read.zero_peak_v, written.zero_peak_v);
+    ASSERT_EQ(read.histories.size(), 2u);
+    ASSERT_EQ(read.histories[0].size(), 2u);
+    ASSERT_EQ(read.histories[1].size(), 1u);
+    for (size_t port = 0; port < 2; ++port)
+        for (size_t index = 0; index < written.histories[port].size(); ++index) {
+            const HistoryTables& got = read.histories[port][index];
+            const HistoryTables& want = written.histories[port][index];
+            EXPECT_EQ(got.name, want.name);
+            for (const ArcFigure& each : arc_figures())
+                expect_near(got.*each.grid, want.*each.grid, want.name + " " + each.name);
+        }
     EXPECT_EQ(read.capacitance_pf, written.capacitance_pf);
 }
 
@@ -153,9 +256,30 @@ TEST(Measured, TruncatedFileNamesLine)
 
 TEST(Measured, ShortRowNamesLine)
 {
-    const std::string text = replaced(write_measured(sample()), "1 1 1.31 1.311 1.312\n", "1 1 1.31 1.311\n");
+    const std::string text = replaced(write_measured(sample()), "1 1.41 1.411 1.412\n", "1 1.41 1.411\n");
     const std::string message = error_of(text);
-    EXPECT_TRUE(contains(message, "measured.txt:" + std::to_string(line_of(text, "1 1 1.31 1.311\n")) + ":")) << message;
+    EXPECT_TRUE(contains(message, "measured.txt:" + std::to_string(line_of(text, "1 1.41 1.411\n")) + ":")) << message;
+}
+
+TEST(Measured, MissingRowOfAHistoryFails)
+{
+    const std::string text = replaced(write_measured(sample()), "fall_transition\n0 0.25 0.251 0.252\n1 0.26 0.261 0.262\nhistory 0 one_read",
+                                      "fall_transition\n0 0.25 0.251 0.252\nhistory 0 one_read");
+    const std::string message = error_of(text);
+    EXPECT_TRUE(contains(message, "history zero_idle has 1 rows of fall_transition for 2 slews")) << message;
+}
+
+TEST(Measured, RepeatedHistoryFails)
+{
+    const std::string text = replaced(write_measured(sample()), "history 0 one_read", "history 0 zero_idle");
+    EXPECT_TRUE(contains(error_of(text), "history zero_idle of port 0 appears twice")) << error_of(text);
+}
+
+TEST(Measured, PortWithoutHistoryFails)
+{
+    Measured measured = sample();
+    measured.histories.pop_back();
+    EXPECT_TRUE(contains(error_of(write_measured(measured)), "a port has no read history")) << error_of(write_measured(measured));
 }
 
 TEST(Measured, UnparsedLineNamesLine)
@@ -166,16 +290,9 @@ TEST(Measured, UnparsedLineNamesLine)
     EXPECT_TRUE(contains(message, "spread by bit")) << message;
 }
 
-TEST(Measured, UnparsedTableLineNamesLine)
+TEST(Measured, GarbledValueNamesLine)
 {
-    const std::string text = replaced(write_measured(sample()), "fall_delay\n", "fall_delay\nport 0 slew 0\n");
-    const int line = line_of(text, "port 0 slew 0");
-    try {
-        read_measured(text, "measured.txt");
-        ADD_FAILURE() << "no error";
-    } catch (const Error& error) {
-        EXPECT_TRUE(contains(error.what(), "measured.txt:" + std::to_string(line) + ":")) << error.what();
-    } catch (const std::exception& error) {
-        ADD_FAILURE() << "not a measure error: " << error.what();
-    }
+    const std::string text = replaced(write_measured(sample()), "0 1.3 1.301 1.302\n", "0 1.3 1.3o1 1.302\n");
+    const std::string message = error_of(text);
+    EXPECT_TRUE(contains(message, "measured.txt:" + std::to_string(line_of(text, "0 1.3 1.3o1")) + ":")) << message;
 }

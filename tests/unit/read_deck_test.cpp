@@ -2,7 +2,8 @@
 
 #include <gtest/gtest.h>
 
-#include <fstream>
+#include <cstdio>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -13,22 +14,19 @@ using namespace poram::measure;
 namespace {
 
 const std::string macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
-
-std::string ngspice_output(const std::string& name)
-{
-    const std::string path = std::string(PORAM_SOURCE_DIR) + "/tests/cases/ngspice/" + name;
-    std::ifstream stream(path);
-    if (!stream)
-        throw std::runtime_error(path + ": cannot open");
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
+using Op = Operation;
 
 MacroPins two_bit_pins()
 {
     return macro_pins(macro, {"addr0[0]", "addr0[1]", "addr1[0]", "addr1[1]", "din0[0]", "din0[1]", "csb0", "csb1", "web0", "clk0", "clk1",
                               "wmask0[0]", "dout0[0]", "dout0[1]", "dout1[0]", "dout1[1]", "vccd1", "vssd1"});
+}
+
+// Reads of 1 after a read of 0 (cycle 4) and after a read of 1 (cycle 5), the other port reading too
+std::vector<Cycle> short_sequence()
+{
+    return {{Op::idle, Op::idle}, {Op::write_one, Op::idle}, {Op::read_zero, Op::read_zero},
+            {Op::read_one, Op::read_one}, {Op::read_one, Op::read_one}, {Op::read_zero, Op::read_zero}};
 }
 
 ReadPlan two_slew_plan()
@@ -37,12 +35,51 @@ ReadPlan two_slew_plan()
     plan.models = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
     plan.cut_file = "cut.sp";
     plan.corner = corner("ss_100C_1v60");
+    plan.cycles = short_sequence();
     plan.slews_ns = {0.0125, 0.5};
     plan.bit_loads_pf = {0.005, 0.04};
     plan.word_address = 0;
     plan.other_address = 1;
     plan.state = {{"q0", 0}, {"qb0", 1}, {"q1", 1}, {"qb1", 0}};
     return plan;
+}
+
+const std::vector<std::string> figures = {"rise_delay", "rise_transition", "fall_delay", "fall_transition"};
+
+// ngspice's own layout: "name = value targ= ... trig= ..."; value = base + 0.01 per port, bit and run,
+// and 0.1 ns more after a read of 0
+std::string output(const std::vector<std::string>& drop = {}, const std::string& replace_name = "", const std::string& replace_value = "")
+{
+    std::ostringstream text;
+    text << "Circuit: * Poram read deck\n\n";
+    const std::vector<double> base = {1.2e-9, 0.3e-9, 0.9e-9, 0.25e-9};
+    for (int run = 0; run < 2; ++run) {
+        text << "\nporam run " << run << "\nDoing analysis at TEMP = 100.000000 and TNOM = 30.000000\n\n";
+        for (const char* history : {"zero_read", "one_read"})
+            for (int port = 0; port < 2; ++port)
+                for (int bit = 0; bit < 2; ++bit)
+                    for (size_t figure = 0; figure < figures.size(); ++figure) {
+                        std::string name = figures[figure] + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + history;
+                        double value = base[figure] + 0.01e-9 * (port + bit + run) + (std::string(history) == "zero_read" ? 0.1e-9 : 0);
+                        char line[160];
+                        std::snprintf(line, sizeof line, "%-30s =  %e targ=  2.9e-08 trig=  2.8e-08", name.c_str(), value);
+                        std::string written = line;
+                        if (name == replace_name)
+                            written = name + " = " + replace_value;
+                        bool dropped = false;
+                        for (const auto& gone : drop)
+                            dropped = dropped || gone == name;
+                        if (!dropped)
+                            text << written << "\n";
+                    }
+        for (int cycle : {3, 6})
+            for (int port = 0; port < 2; ++port)
+                for (int bit = 0; bit < 2; ++bit) {
+                    std::string name = "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle);
+                    text << (name == replace_name ? name + " = " + replace_value : name + " =  1.200000e-02 at=  3.8e-08") << "\n";
+                }
+    }
+    return text.str();
 }
 
 int count(const std::string& text, const std::string& part)
@@ -53,10 +90,10 @@ int count(const std::string& text, const std::string& part)
     return found;
 }
 
-std::string error_of(const std::string& output)
+std::string error_of(const std::string& text)
 {
     try {
-        parse_read(output, two_bit_pins(), two_slew_plan(), "deck.sp");
+        parse_read(text, two_bit_pins(), two_slew_plan(), "deck.sp");
     } catch (const Error& error) {
         return error.what();
     }
@@ -68,7 +105,15 @@ bool contains(const std::string& text, const std::string& part)
     return text.find(part) != std::string::npos;
 }
 
-const std::vector<std::string> figures = {"rise_delay", "rise_transition", "fall_delay", "fall_transition", "zero_peak"};
+std::string history_error(const std::vector<Cycle>& cycles)
+{
+    try {
+        histories(cycles);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
 
 }  // namespace
 
@@ -80,6 +125,45 @@ TEST(MacroPins, CountsBusesAndSupplies)
     EXPECT_EQ(pins.mask_bits, 1);
     EXPECT_EQ(pins.power, "vccd1");
     EXPECT_EQ(pins.ground, "vssd1");
+}
+
+TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
+{
+    std::vector<std::string> port0, port1;
+    for (const History& read : histories(read_sequence()))
+        (read.port == 0 ? port0 : port1).push_back(read.name);
+    EXPECT_EQ(port0, (std::vector<std::string>{"zero_idle", "one_read", "one_idle", "zero_read", "write_idle", "write_read", "idle_read"}));
+    EXPECT_EQ(port1, (std::vector<std::string>{"zero_read", "idle_read_after_write", "one_read", "zero_idle", "one_idle"}));
+}
+
+TEST(Histories, ReadOfOneBeforeDeselectedCycleFails)
+{
+    auto cycles = short_sequence();
+    cycles.back().port1 = Op::idle;
+    cycles[4].port1 = Op::read_one;
+    cycles.push_back({Op::read_zero, Op::idle});
+    cycles[5].port1 = Op::idle;
+    EXPECT_TRUE(contains(history_error(cycles), "port 1 cycle 5: the read of 1 is not followed by a selected cycle")) << history_error(cycles);
+
+    auto last = short_sequence();
+    last.pop_back();
+    EXPECT_TRUE(contains(history_error(last), "cycle 5: the read of 1 is not followed")) << history_error(last);
+}
+
+TEST(Histories, RepeatedHistoryFails)
+{
+    auto cycles = short_sequence();
+    cycles.push_back({Op::read_one, Op::read_one});
+    cycles.push_back({Op::read_zero, Op::read_zero});
+    // cycle 7 follows a read of 0 with the other port reading, as cycle 4 does
+    EXPECT_TRUE(contains(history_error(cycles), "history zero_read is already read in cycle 4")) << history_error(cycles);
+}
+
+TEST(Histories, PortOneCannotWrite)
+{
+    auto plan = two_slew_plan();
+    plan.cycles[2].port1 = Op::write_zero;
+    EXPECT_THROW(read_deck("{stimulus}", two_bit_pins(), plan), Error);
 }
 
 TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
@@ -103,75 +187,216 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
     const size_t second = deck.find("echo \"poram run 1\"");
     ASSERT_NE(second, std::string::npos);
 
-    for (const std::string& run : {deck.substr(0, second), deck.substr(second)})
+    // six cycles of 8 ns and one more for the last read's window
+    EXPECT_EQ(count(deck, "tran 10p 56n 0 50p"), 2);
+    for (const std::string& run : {deck.substr(0, second), deck.substr(second)}) {
         for (const std::string& figure : figures)
             for (const char* tag : {"0_0", "0_1", "1_0", "1_1"})
-                EXPECT_EQ(count(run, "meas tran " + figure + "_" + tag + " "), 1) << figure << "_" << tag;
-    EXPECT_EQ(count(deck, "meas tran "), 2 * 2 * 2 * 5);
+                for (const char* history : {"zero_read", "one_read"})
+                    EXPECT_EQ(count(run, "meas tran " + figure + "_" + tag + "_" + history + " "), 1) << figure << "_" << tag << "_" << history;
+        EXPECT_EQ(count(run, "meas tran zero_peak_"), 2 * 2 * 2);
+    }
+    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 4 + 8));
 }
 
-TEST(ParseRead, GoodOutputInNanoseconds)
+TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
 {
-    const ReadResult result = parse_read(ngspice_output("read_good.out"), two_bit_pins(), two_slew_plan(), "deck.sp");
+    const std::string deck = read_deck("{runs}", two_bit_pins(), two_slew_plan());
+    // period 8 ns, high 4 ns, guard 1 ns: the read of cycle 5 falls at 44 ns and returns to 0 after 48 ns
+    EXPECT_TRUE(contains(deck, "meas tran rise_delay_0_1_one_read trig v(clk0) val=0.8 td=43n fall=1 targ v(dout0[1]) val=0.8 td=43n rise=1"))
+        << deck;
+    EXPECT_TRUE(contains(deck, "meas tran fall_delay_1_0_zero_read trig v(clk1) val=0.8 td=39n rise=1 targ v(dout1[0]) val=0.8 td=39n fall=1"))
+        << deck;
+    EXPECT_TRUE(contains(deck, "meas tran zero_peak_1_1_c6 max v(dout1[1]) from=52n to=56n")) << deck;
+}
+
+TEST(ReadDeck, StimulusFollowsTheCycles)
+{
+    const std::string deck = read_deck("{stimulus}", two_bit_pins(), two_slew_plan());
+    // port 0 selected from cycle 2, port 1 from cycle 3; each change ramps 2 ns before its edge
+    EXPECT_TRUE(contains(deck, "VSELECT0 csb0 0 PWL(0 1.6 14n 1.6 14.05n 0)")) << deck;
+    EXPECT_TRUE(contains(deck, "VSELECT1 csb1 0 PWL(0 1.6 22n 1.6 22.05n 0)")) << deck;
+    // write in cycle 2 only, ones on the data
+    EXPECT_TRUE(contains(deck, "VWRITE0 web0 0 PWL(0 1.6 14n 1.6 14.05n 0 22n 0 22.05n 1.6)")) << deck;
+    EXPECT_TRUE(contains(deck, "VDATA0 din0[0] 0 PWL(0 0 14n 0 14.05n 1.6)")) << deck;
+    // address bit 0: word 0, the other word (1) in cycle 3, word 0 in cycles 4 and 5, the other word in cycle 6
+    EXPECT_TRUE(contains(deck, "VADDRESS0_0 addr0[0] 0 PWL(0 0 22n 0 22.05n 1.6 30n 1.6 30.05n 0 46n 0 46.05n 1.6)")) << deck;
+}
+
+TEST(ParseRead, GoodOutputInNanosecondsByHistory)
+{
+    const ReadResult result = parse_read(output(), two_bit_pins(), two_slew_plan(), "deck.sp");
+    ASSERT_EQ(result.histories.size(), 4u);
+    EXPECT_EQ(result.histories[0].name, "zero_read");
+    EXPECT_EQ(result.histories[0].port, 0);
+    EXPECT_EQ(result.histories[3].name, "one_read");
+    EXPECT_EQ(result.histories[3].port, 1);
     ASSERT_EQ(result.arcs.size(), 2u);
-    ASSERT_EQ(result.arcs[0].size(), 2u);
+    ASSERT_EQ(result.arcs[0].size(), 4u);
     ASSERT_EQ(result.arcs[0][1].size(), 2u);
 
     const BitArcs& first = result.arcs[0][0][0];
-    EXPECT_NEAR(first.rise_delay_ns, 1.2, 1e-9);
-    EXPECT_NEAR(first.rise_transition_ns, 0.3, 1e-9);
-    EXPECT_NEAR(first.fall_delay_ns, 0.9, 1e-9);
-    EXPECT_NEAR(first.fall_transition_ns, 0.25, 1e-9);
-    EXPECT_NEAR(first.zero_peak_v, 0.012, 1e-12);
+    EXPECT_NEAR(first.rise_delay_ns, 1.3, 1e-9);
+    EXPECT_NEAR(first.rise_transition_ns, 0.4, 1e-9);
+    EXPECT_NEAR(first.fall_delay_ns, 1.0, 1e-9);
+    EXPECT_NEAR(first.fall_transition_ns, 0.35, 1e-9);
 
-    const BitArcs& last = result.arcs[1][1][1];
-    EXPECT_NEAR(last.rise_delay_ns, 1.33, 1e-9);
-    EXPECT_NEAR(last.fall_delay_ns, 0.98, 1e-9);
-    EXPECT_NEAR(last.zero_peak_v, 0.013, 1e-12);
+    // second run, port 1 bit 1 after a read of 1: 1.2 + 0.03
+    const BitArcs& last = result.arcs[1][3][1];
+    EXPECT_NEAR(last.rise_delay_ns, 1.23, 1e-9);
+    EXPECT_NEAR(last.fall_delay_ns, 0.93, 1e-9);
+    EXPECT_NEAR(result.zero_peak_v, 0.012, 1e-12);
 }
 
-TEST(ParseRead, MissingMeasureNamesMeasureAndSlew)
+TEST(ParseRead, MissingHistoryNamesMeasureAndSlew)
 {
-    const std::string message = error_of(ngspice_output("read_missing_measure.out"));
-    EXPECT_TRUE(contains(message, "fall_delay_1_0")) << message;
-    EXPECT_TRUE(contains(message, "clock slew 0.5 ns")) << message;
-}
-
-TEST(ParseRead, FailedMeasureFails)
-{
-    const std::string message = error_of(ngspice_output("read_failed_measure.out"));
-    EXPECT_TRUE(contains(message, "rise_delay_0_1")) << message;
-    EXPECT_TRUE(contains(message, "failed")) << message;
+    const std::string message = error_of(output({"fall_delay_1_0_one_read"}));
+    EXPECT_TRUE(contains(message, "no measure fall_delay_1_0_one_read")) << message;
     EXPECT_TRUE(contains(message, "clock slew 0.0125 ns")) << message;
+}
+
+TEST(ParseRead, HistoryThatDidNotTriggerFails)
+{
+    const std::string message = error_of(output({}, "rise_delay_0_1_zero_read", "failed"));
+    EXPECT_TRUE(contains(message, "rise_delay_0_1_zero_read failed")) << message;
+    EXPECT_TRUE(contains(message, "after zero_read")) << message;
+}
+
+TEST(ParseRead, GarbledValueFails)
+{
+    const std::string message = error_of(output({}, "rise_transition_1_1_one_read", "3.1e-10x"));
+    EXPECT_TRUE(contains(message, "rise_transition_1_1_one_read failed (3.1e-10x)")) << message;
 }
 
 TEST(ParseRead, FewerRunsThanSlewsFails)
 {
-    const std::string message = error_of(ngspice_output("read_one_run.out"));
+    const std::string whole = output();
+    const std::string message = error_of(whole.substr(0, whole.find("poram run 1")));
     EXPECT_TRUE(contains(message, "1 of 2 runs")) << message;
 }
 
 TEST(ParseRead, ZeroPeakLimitIsTenPercentOfSupply)
 {
     // limit 0.1 * 1.6 V = 0.16 V
-    const std::string message = error_of(ngspice_output("read_zero_peak_over.out"));
-    EXPECT_TRUE(contains(message, "dout1[1]")) << message;
-    EXPECT_TRUE(contains(message, "0.161")) << message;
+    const std::string message = error_of(output({}, "zero_peak_1_1_c6", "1.61e-01"));
+    EXPECT_TRUE(contains(message, "dout1[1]: read of 0 in cycle 6 reached 0.161")) << message;
 
-    const ReadResult result = parse_read(ngspice_output("read_zero_peak_under.out"), two_bit_pins(), two_slew_plan(), "deck.sp");
-    EXPECT_NEAR(result.arcs[0][1][1].zero_peak_v, 0.159, 1e-12);
+    const ReadResult result = parse_read(output({}, "zero_peak_1_1_c6", "1.59e-01"), two_bit_pins(), two_slew_plan(), "deck.sp");
+    EXPECT_NEAR(result.zero_peak_v, 0.159, 1e-12);
 }
 
 TEST(ParseRead, RiseAfterLowPhaseFails)
 {
-    // low phase 8 - 4 = 4 ns, rise at 4.2 ns
-    const std::string message = error_of(ngspice_output("read_late_rise.out"));
-    EXPECT_TRUE(contains(message, "dout0[0]: read of 1 did not rise")) << message;
-    EXPECT_TRUE(contains(message, "clock slew 0.5 ns")) << message;
+    // low phase 8 - 4 = 4 ns: 4.2 ns fails, 3.9 ns passes
+    const std::string message = error_of(output({}, "rise_delay_0_0_one_read", "4.2e-09"));
+    EXPECT_TRUE(contains(message, "dout0[0] after one_read: read of 1 did not rise")) << message;
+    EXPECT_EQ(error_of(output({}, "rise_delay_0_0_one_read", "3.9e-09")), "no error");
 }
 
 TEST(MeasuredRuns, RunsOutOfOrderThrow)
 {
-    const std::string output = "poram run 1\nrise_delay_0_0 = 1.2e-09\nporam run 0\nrise_delay_0_0 = 1.3e-09\n";
-    EXPECT_THROW(measured_runs(output), Error);
+    const std::string text = "poram run 1\nrise_delay_0_0 = 1.2e-09\nporam run 0\nrise_delay_0_0 = 1.3e-09\n";
+    EXPECT_THROW(measured_runs(text), Error);
+}
+
+// HOLD DECK
+namespace {
+
+ReadPlan hold_plan()
+{
+    ReadPlan plan = two_slew_plan();
+    plan.cycles = hold_sequence(4);
+    plan.slews_ns = {0.0125};
+    return plan;
+}
+
+// Every bit falls 20 ns after the first deselected edge and ends at 0.1 V, unless a figure is given
+std::string hold_output(const std::map<std::string, std::string>& given = {})
+{
+    std::ostringstream text;
+    text << "poram run 0\n";
+    for (int port = 0; port < 2; ++port)
+        for (int bit = 0; bit < 2; ++bit) {
+            std::string tag = std::to_string(port) + "_" + std::to_string(bit);
+            for (const auto& [name, value] : std::map<std::string, std::string>{{"rise_delay_", "1.5e-09"}, {"hold_", "2.0e-08"}, {"end_", "0.1"}}) {
+                auto found = given.find(name + tag);
+                if (found == given.end())
+                    text << name << tag << " = " << value << "\n";
+                else if (found->second != "absent")
+                    text << name << tag << " = " << found->second << "\n";
+            }
+        }
+    return text.str();
+}
+
+std::string hold_error(const std::string& text)
+{
+    try {
+        parse_hold(text, two_bit_pins(), hold_plan(), "hold.sp");
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(HoldDeck, MeasuresFromTheFirstDeselectedEdge)
+{
+    const std::string deck = hold_deck("{runs}", two_bit_pins(), hold_plan());
+    // the read is cycle 3; cycle 4 is the first deselected rising edge at 32 ns, the run ends at 64 ns
+    EXPECT_TRUE(contains(deck, "meas tran hold_0_1 trig v(clk0) val=0.8 td=31n rise=1 targ v(dout0[1]) val=0.8 td=31n fall=1")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran end_1_0 find v(dout1[0]) at=63n")) << deck;
+    EXPECT_TRUE(contains(deck, "tran 10p 64n 0 50p")) << deck;
+}
+
+TEST(HoldDeck, EarliestFallOfAPortIsItsHold)
+{
+    const auto hold = parse_hold(hold_output({{"hold_1_1", "1.2e-08"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    ASSERT_EQ(hold.size(), 2u);
+    EXPECT_TRUE(hold[0].fell);
+    EXPECT_NEAR(hold[0].held_ns, 20, 1e-9);
+    EXPECT_NEAR(hold[1].held_ns, 12, 1e-9);
+    // the earlier bit first
+    const auto reversed = parse_hold(hold_output({{"hold_1_0", "1.2e-08"}, {"hold_1_1", "2.5e-08"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    EXPECT_NEAR(reversed[1].held_ns, 12, 1e-9);
+}
+
+TEST(HoldDeck, HighAtTheEndIsALowerBound)
+{
+    // one bit falls, the other is still high: the port holds until the earliest fall
+    const auto hold = parse_hold(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "1.5"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    EXPECT_TRUE(hold[1].fell);
+    EXPECT_NEAR(hold[1].held_ns, 20, 1e-9);
+
+    // neither bit of port 0 falls: four deselected cycles of 8 ns, and the lower bit's level at the end
+    const auto held = parse_hold(hold_output({{"hold_0_0", "failed"}, {"end_0_0", "1.5"}, {"hold_0_1", "failed"}, {"end_0_1", "1.45"}}),
+                                 two_bit_pins(), hold_plan(), "hold.sp");
+    EXPECT_FALSE(held[0].fell);
+    EXPECT_NEAR(held[0].held_ns, 4 * 8, 1e-9);
+    EXPECT_NEAR(held[0].end_v, 1.45, 1e-12);
+    EXPECT_TRUE(held[1].fell);
+}
+
+TEST(HoldDeck, FailedMeasureWithLowEndFails)
+{
+    // fall threshold 0.8 V: a failed measure with dout at 0.79 V at the end is garbled, not held
+    const std::string message = hold_error(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "0.79"}}));
+    EXPECT_TRUE(contains(message, "dout1[1]: hold measure failed")) << message;
+    EXPECT_EQ(hold_error(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "0.81"}})), "no error");
+}
+
+TEST(HoldDeck, MissingMeasureFails)
+{
+    EXPECT_TRUE(contains(hold_error(hold_output({{"end_0_1", "absent"}})), "no measure end_0_1"));
+    EXPECT_TRUE(contains(hold_error(hold_output({{"hold_1_0", "absent"}})), "no measure hold_1_0"));
+    EXPECT_TRUE(contains(hold_error(hold_output({{"rise_delay_0_0", "failed"}})), "rise_delay_0_0 failed"));
+}
+
+TEST(HoldDeck, NeedsDeselectedCyclesAfterTheRead)
+{
+    ReadPlan plan = hold_plan();
+    plan.cycles.back().port0 = Op::read_zero;
+    EXPECT_THROW(hold_deck("{runs}", two_bit_pins(), plan), Error);
+    EXPECT_THROW(hold_sequence(0), Error);
 }
