@@ -262,3 +262,42 @@ published library, stand in for them.
      - low
      - Chosen: a corner whose ``dout`` class misses is withheld whole (row 14).
      - pending: poram:withheld:sky130_sram_1kbyte_1rw1r_8x1024_8/tt_025C_1v80
+
+Rows 28 and 29 keep the numbers of the review of the changed plan in *Design review of the
+architecture* (section "Review of the changed plan"): row 28 comes from that review's probes of the
+read histories, row 29 from a probe of the first macro cut with deselected cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - Taking the largest value over histories entry by entry pairs one history's delay with
+       another's slew. A two-sided bench row on the delay's history then bounds the slew too
+       tightly and fails a correct library (at ss_100C_1v60 the read after a 1 has the larger
+       slew and the read after a 0 the larger delay).
+     - high
+     - Fixed. The history that set each entry of each table is recorded in ``measured.txt`` and
+       the run report. Each bench point gets a two-sided row on the history that sets that table
+       there and a one-sided row on every other history (an upper bound for the rise, a lower
+       bound for the return to 0), with the side fixed by the arc and not taken from the writer.
+     - ``SelectHistory.DelayAndSlewMaximaFromDifferentHistories`` and
+       ``Bench.OtherHistoriesGetOneSidedRows`` in ``tests/unit``; the ``fastest_history``
+       ``[[fault]]``; the read benches in ``signoff run``.
+   * - 29
+     - Precharge is gated by chip select, so a deselected cycle after a read of 1 leaves
+       ``dout`` high. A Verilog view that returns ``dout`` to 0 on every rising edge is wrong,
+       and the held value decays at a corner-dependent time.
+     - high
+     - Fixed. Every read of 1 in the read sequence is followed by a selected cycle, so the
+       ``rising_edge`` arc is the earliest fall with the next cycle selected, as the method note
+       and README say. The Verilog view holds ``dout`` in deselected cycles. A hold deck reads a 1
+       and then deselects both ports; the run report gives how long ``dout`` holds.
+     - ``Histories.ReadOfOneBeforeDeselectedCycleFails``, the ``HoldDeck`` tests,
+       ``verilog_view_holds_when_deselected`` and its failing twin in CTest, and the hold line
+       of ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.

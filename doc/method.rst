@@ -37,14 +37,114 @@ The read deck
 -------------
 
 ``decks/read.sp`` is filled per corner. The clock of each port is a ramp whose 10 to 90 percent
-time equals the Liberty slew, with its 50 percent crossing on the nominal edge. The cycles are:
+time equals the Liberty slew, with its 50 percent crossing on the nominal edge. The target word is
+written with ones and read as the value 1. The other word of the same mux group on the same row
+holds zeros and is read as the value 0.
 
-1. a precharge-only cycle, with both ports deselected;
-2. a write of ones to the target word on port 0;
-3. a read of the target word on both ports: ``dout`` rises after the falling edge;
-4. a read of the second word, which holds zeros: ``dout`` returns to 0 after the rising edge and
-   must stay below 10 percent of the supply until the next rising edge;
-5. a deselected cycle.
+These macros have no output latch. The latch-type sense amplifier is the last stage before the
+output inverter, and it keeps its last decision between reads, because the column mux is nMOS and
+nothing restores its inputs. Until ``s_en`` fires, its isolation pFETs are on, so ``dint_bar``
+follows the bitline down during a read of 1 and ``dout`` can rise before the amplifier is enabled.
+A read that starts from the opposite decision must first pull ``dint_bar`` down from the full
+supply, so ``dout`` rises later. A read of 1 therefore depends on what came before it, and every
+read arc is measured after each history that can precede it. One transient per clock slew holds
+19 cycles:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 18 56
+
+   * - cycle
+     - port 0
+     - port 1
+     - reads of 1 measured (history)
+   * - 1
+     - deselected
+     - deselected
+     -
+   * - 2
+     - write ones
+     - deselected
+     -
+   * - 3
+     - read 0
+     - read 0
+     -
+   * - 4
+     - read 1
+     - deselected
+     - port 0 ``zero_idle``
+   * - 5
+     - read 1
+     - read 0
+     - port 0 ``one_read``
+   * - 6
+     - read 1
+     - deselected
+     - port 0 ``one_idle``
+   * - 7
+     - read 0
+     - read 0
+     -
+   * - 8
+     - read 1
+     - read 1
+     - port 0 and port 1 ``zero_read``
+   * - 9
+     - read 0
+     - read 0
+     -
+   * - 10
+     - write zeros
+     - deselected
+     -
+   * - 11
+     - read 1
+     - deselected
+     - port 0 ``write_idle``
+   * - 12
+     - write zeros
+     - deselected
+     -
+   * - 13
+     - read 1
+     - read 1
+     - port 0 ``write_read``, port 1 ``idle_read_after_write``
+   * - 14
+     - read 0
+     - read 1
+     - port 1 ``one_read``
+   * - 15
+     - deselected
+     - read 0
+     -
+   * - 16
+     - deselected
+     - read 1
+     - port 1 ``zero_idle``
+   * - 17
+     - deselected
+     - read 1
+     - port 1 ``one_idle``
+   * - 18
+     - read 1
+     - read 0
+     - port 0 ``idle_read``
+   * - 19
+     - read 0
+     - deselected
+     -
+
+A history is named by the port's own previous cycle (a read of 1 or 0, a write, or deselected)
+and by what the other port does in the same cycle (deselected, or reading the same row, which
+takes part of the cell's read current). Port 1 is deselected in every write cycle, so no read
+meets a write of the same row. Every read of 1 is followed by a selected cycle of its port,
+because precharge is gated by chip select and ``dout`` returns to 0 only when the next cycle is
+selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next cycle
+selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
+pulls the sense amplifier over. A separate hold deck per corner reads a 1 on both ports and then
+deselects both for 40 cycles, and the run report gives the time from the first deselected rising
+edge to the output fall threshold. The Verilog view holds ``dout`` in deselected cycles to match.
 
 The live cells start from ``.ic`` at the stored values, because a dual-port cell with no initial
 state resolves to whichever port fires first. Each data bit carries its own load, so one transient
@@ -54,13 +154,17 @@ gives every load of the index. The clock slews run in one ngspice session each, 
 check; without it a session spent over 200 s in set-up on this cut, with it about 20 s.
 
 Delays run from the clock's input threshold to the output threshold, and slews between the slew
-thresholds, all read from the shipped Liberty header. A measure that does not trigger, a read of 1
-that has not risen before the next rising edge, a return to 0 that has not happened while the
-clock is high, and a read of 0 that rises above 10 percent of the supply are errors for that point.
+thresholds, all read from the shipped Liberty header. A measure of any history that does not
+trigger, a read of 1 that has not risen before the next rising edge, a return to 0 that has not
+happened while the clock is high, and any read of 0 that rises above 10 percent of the supply are
+errors for that point.
 
-A bus arc is written from its worst bit: the rise under ``falling_edge`` from the slowest bit, and
-the return to 0 under ``rising_edge`` from the fastest, because it ends valid data and a hold check
-downstream must see the earliest.
+Within each history a bus arc takes its worst bit: the slowest for the rise and the fastest for
+the return to 0. The library then takes, entry by entry, the largest rise over the histories and
+the smallest return to 0, because the return ends valid data and a hold check downstream must
+see the earliest. The history that set each entry is recorded in ``measured.txt`` and printed in
+the run report, with the spread between histories on each load. The largest delay and the
+largest slew can come from different histories.
 
 Pin capacitance is the charge drawn from each input's source while it ramps from 0 to the supply
 in 2 ns, divided by the supply, with the other inputs at rest; a bus takes its largest bit.
@@ -74,3 +178,14 @@ compared, since ``dout`` never makes that transition). A corner whose compared c
 meet the 25 percent median is withheld whole, so that no library carries ``dout`` with one arc, and
 it must stand on ``signoff/pending``. The published libraries go to ``build/lib`` with a
 return-to-zero Verilog view, whose path delays are taken from the slowest published library.
+
+Each published library gets its signoff read bench: four decks, one a point (a grid point, the
+middle of the next interval in both axes, the table's far corner and the middle of its last
+interval), each running the whole read sequence at that point's clock slew and load. Every table
+of every bit gets a row for each history. The history whose own table, interpolated at the point,
+is the slowest (for the rise) or the earliest (for the return to 0) gets a two-sided row of 5
+percent or 2 ps around the library value. Every other history gets a one-sided row: an upper bound
+for the rise and a lower bound for the return to 0. A history slower than the library then fails
+its row, and a library whose delay and slew were set by different histories passes. The direction
+of these rows is fixed by the arc, not taken from the writer. Every read of 0 in the sequence must
+stay under 10 percent of the supply.

@@ -174,25 +174,25 @@ Selected select_history(const std::vector<HistoryTables>& histories, const ArcFi
     return selected;
 }
 
-std::string setting_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure, const std::vector<double>& slews_ns,
+std::string setting_history(const std::vector<HistoryTables>& histories, Grid HistoryTables::*grid, bool largest, const std::vector<double>& slews_ns,
                             const std::vector<double>& loads_pf, double slew_ns, double load_pf)
 {
-    if (histories.empty())
-        throw Error(std::string("no read history for ") + figure.name);
     std::string name;
     double best = 0;
     for (const HistoryTables& history : histories) {
         liberty::Table table;
-        table.name = history.name + " " + figure.name;
+        table.name = history.name;
         table.index_1 = slews_ns;
         table.index_2 = loads_pf;
-        table.values = history.*figure.grid;
+        table.values = history.*grid;
         double value = table.at(slew_ns, load_pf);
-        if (name.empty() || (figure.largest ? value > best : value < best)) {
+        if (name.empty() || (largest ? value > best : value < best)) {
             best = value;
             name = history.name;
         }
     }
+    if (name.empty())
+        throw Error("no read history to set a value");
     return name;
 }
 
@@ -424,12 +424,16 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     // HOLD DECK: DESELECTED CYCLES AFTER A READ OF 1, AT THE SECOND SLEW AND LOAD OF THE INDEX
     ReadPlan hold_plan = plans.front();
     hold_plan.cycles = hold_sequence(setup.hold_cycles);
+    hold_plan.clock_edges = static_cast<int>(hold_plan.cycles.size());
+    hold_plan.stop_ns = setup.hold_stop_ns;
+    hold_plan.max_step_ns = setup.hold_max_step_ns;
     hold_plan.slews_ns = {setup.slews_ns.at(std::min<size_t>(1, setup.slews_ns.size() - 1))};
     hold_plan.bit_loads_pf.assign(pins.data_bits, setup.loads_pf.at(std::min<size_t>(1, setup.loads_pf.size() - 1)));
     std::vector<Hold> hold;
     std::string hold_folder = folder + "/runs/hold";
-    jobs.push_back({hold_folder, hold_deck(read_template, pins, hold_plan), spiceinit,
-                    [&](const std::string& output) { hold = parse_hold(output, pins, hold_plan, hold_folder + "/deck.sp"); }});
+    if (std::find(setup.hold_corners.begin(), setup.hold_corners.end(), corner.name) != setup.hold_corners.end())
+        jobs.push_back({hold_folder, hold_deck(read_template, pins, hold_plan), spiceinit,
+                        [&](const std::string& output) { hold = parse_hold(output, pins, hold_plan, hold_folder + "/deck.sp"); }});
 
     std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
     run_jobs(jobs, workers);
@@ -451,6 +455,10 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     CornerRun run;
     run.measured = measured;
     run.hold = hold;
+    for (const ReadResult& result : results) {
+        run.write_one_peak_v = std::max(run.write_one_peak_v, result.write_one_peak_v);
+        run.write_zero_peak_v = std::max(run.write_zero_peak_v, result.write_zero_peak_v);
+    }
     const int reads_of_one = static_cast<int>(by_slew.histories.size());
     for (size_t session = 0; session < jobs.size(); ++session) {
         int points = static_cast<int>(capacitance.inputs.size());
@@ -494,17 +502,25 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
             text << line;
         }
 
+        std::snprintf(line, sizeof line, "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros (the Verilog view holds 0)\n",
+                      run.write_one_peak_v, run.write_zero_peak_v);
+        text << line;
+
         // DESELECTED CYCLES AFTER A READ OF 1
+        const double clocked_ns = setup.hold_cycles * setup.period_ns;
         for (size_t port = 0; port < run.hold.size(); ++port) {
             const Hold& hold = run.hold[port];
             if (hold.fell)
-                std::snprintf(line, sizeof line, "  dout%zu holds a read 1 for %.1f ns of deselected cycles (from the first deselected rising edge to the fall threshold)\n",
-                              port, hold.held_ns);
+                std::snprintf(line, sizeof line, "  dout%zu: a read 1 falls %.1f ns after the first deselected rising edge (%d deselected cycles clocked, then the clock stopped low)\n",
+                              port, hold.held_ns, setup.hold_cycles);
             else
-                std::snprintf(line, sizeof line, "  dout%zu holds a read 1 through all %.1f ns of deselected cycles simulated (lowest bit %.3f V at the end)\n", port,
-                              hold.held_ns, hold.end_v);
+                std::snprintf(line, sizeof line,
+                              "  dout%zu: a read 1 holds through %d deselected cycles clocked (%.0f ns) and %.0f ns more with the clock stopped low (lowest bit %.3f V)\n",
+                              port, setup.hold_cycles, clocked_ns, hold.held_ns - clocked_ns, hold.lowest_v);
             text << line;
         }
+        if (run.hold.empty())
+            text << "  hold deck not run at this corner\n";
 
         for (size_t port = 0; port < measured.histories.size(); ++port) {
             const auto& histories = measured.histories[port];
@@ -737,14 +753,18 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
             std::string pin = "dout" + std::to_string(port);
             const std::string bench_name = "read_" + corner.name + "_" + point.name;
             for (const ArcFigure& figure : arc_figures()) {
+                // What the library promises, whichever way the writer picked: the rise is no earlier than any
+                // history's, the return to 0 no later
+                const bool upper = std::string(figure.timing_type) == "falling_edge";
                 double value = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table).at(point.slew_ns, point.load_pf);
-                std::string setter = setting_history(measured.histories.at(port), figure, measured.slews_ns, measured.loads_pf, point.slew_ns, point.load_pf);
+                std::string setter =
+                    setting_history(measured.histories.at(port), figure.grid, upper, measured.slews_ns, measured.loads_pf, point.slew_ns, point.load_pf);
                 for (const History& read : sequence) {
                     if (read.port != port)
                         continue;
                     bool setting = read.name == setter;
-                    double low = setting || !figure.largest ? (value - bound(value)) * 1e-9 : none;
-                    double high = setting || figure.largest ? (value + bound(value)) * 1e-9 : none;
+                    double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;
+                    double high = setting || upper ? (value + bound(value)) * 1e-9 : none;
                     std::string about = " " + std::string(figure.table) + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF after " +
                                         read.name + (setting ? ", the history that sets it" : "");
                     for (int bit = 0; bit < pins.data_bits; ++bit)
@@ -753,17 +773,13 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                 }
             }
         }
-    const auto& cycles = read_sequence();
     for (const auto& point : points)
-        for (int cycle = 1; cycle <= static_cast<int>(cycles.size()); ++cycle)
-            for (int port = 0; port < 2; ++port) {
-                if ((port == 0 ? cycles[cycle - 1].port0 : cycles[cycle - 1].port1) != Operation::read_zero)
-                    continue;
-                for (int bit = 0; bit < pins.data_bits; ++bit)
-                    row("read_" + corner.name + "_" + point.name,
-                        "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle) + "_" + point.name, -1,
-                        0.1 * corner.supply, "V", "dout" + std::to_string(port) + "[" + std::to_string(bit) + "] in the read of 0 of cycle " + std::to_string(cycle));
-            }
+        for (const ZeroRead& read : zero_reads(read_sequence()))
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                row("read_" + corner.name + "_" + point.name,
+                    "zero_peak_" + std::to_string(read.port) + "_" + std::to_string(bit) + "_c" + std::to_string(read.cycle) + "_" + point.name, -1,
+                    0.1 * corner.supply, "V",
+                    "dout" + std::to_string(read.port) + "[" + std::to_string(bit) + "] in the read of 0 of cycle " + std::to_string(read.cycle));
     const double farads = library.header.capacitance_scale();
     for (size_t i = 0; i < capacitance.inputs.size(); ++i) {
         const std::string& input = capacitance.inputs[i];

@@ -23,7 +23,12 @@ struct Setup {
     std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
-    int hold_cycles = 40;                // deselected cycles after a read of 1 in the hold deck
+    // Hold deck: deselected cycles after a read of 1 with the clock running, then the clock stopped
+    // low until the end; its steps may be long, because only leakage moves
+    std::vector<std::string> hold_corners;
+    int hold_cycles = 8;
+    double hold_stop_ns = 20000;
+    double hold_max_step_ns = 2;
 };
 
 struct Paths {
@@ -76,8 +81,8 @@ struct Selected {
 
 Selected select_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure);
 
-// The history whose own table, interpolated at a point, sets the written value there
-std::string setting_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure, const std::vector<double>& slews_ns,
+// The history whose own table of a figure, interpolated at a point, is the largest (or the smallest) there
+std::string setting_history(const std::vector<HistoryTables>& histories, Grid HistoryTables::*grid, bool largest, const std::vector<double>& slews_ns,
                             const std::vector<double>& loads_pf, double slew_ns, double load_pf);
 
 struct SessionUsage {
@@ -90,6 +95,8 @@ struct SessionUsage {
 struct CornerRun {
     Measured measured;
     std::vector<Hold> hold;              // [port], deselected cycles after a read of 1
+    double write_one_peak_v = 0;         // highest dout0 while ones are written, then zeros
+    double write_zero_peak_v = 0;
     std::vector<SessionUsage> sessions;
     double seconds = 0;
 };

@@ -42,6 +42,21 @@ std::string pwl(const std::string& name, const std::string& node, const std::vec
     return text.str();
 }
 
+// A clock that stops low after a number of rising edges, each 50 percent crossing on its nominal time
+std::string clock_pwl(const ReadPlan& plan, double slew_ns)
+{
+    double ramp = slew_ns / (plan.thresholds.slew_upper - plan.thresholds.slew_lower);
+    std::ostringstream text;
+    text << "PWL(0 0";
+    for (int edge = 1; edge <= plan.clock_edges; ++edge) {
+        double rise = edge * plan.period_ns, fall = rise + plan.high_ns;
+        text << " " << seconds(rise - ramp / 2) << " 0 " << seconds(rise + ramp / 2) << " " << format(plan.corner.supply) << " " << seconds(fall - ramp / 2)
+             << " " << format(plan.corner.supply) << " " << seconds(fall + ramp / 2) << " 0";
+    }
+    text << ")";
+    return text.str();
+}
+
 // PULSE arguments: rising edges at every period, each 50 percent crossing on its nominal time
 std::string clock_pulse(const ReadPlan& plan, double slew_ns)
 {
@@ -222,7 +237,11 @@ std::string stimulus(const MacroPins& pins, const ReadPlan& plan)
     };
     std::ostringstream text;
     for (int port = 0; port < 2; ++port) {
-        text << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0]) << ")\n";
+        const double slew = plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0];
+        if (plan.clock_edges > 0)
+            text << "VCLOCK" << port << " clk" << port << " 0 " << clock_pwl(plan, slew) << "\n";
+        else
+            text << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, slew) << ")\n";
         text << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), input.select[port], plan) << "\n";
         for (int bit = 0; bit < pins.address_bits; ++bit)
             text << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
@@ -249,13 +268,21 @@ std::string loads(const MacroPins& pins, const ReadPlan& plan)
     return text.str();
 }
 
+double stop_time(const ReadPlan& plan)
+{
+    return plan.stop_ns > 0 ? plan.stop_ns : (plan.cycles.size() + 1) * plan.period_ns;
+}
+
 // Clock slew and, in the bench form, the load of every bit; then the saved vectors and the transient
 std::string run_start(const MacroPins& pins, const ReadPlan& plan, size_t run)
 {
     std::ostringstream text;
     text << "echo \"poram run " << run << "\"\n";
-    for (int port = 0; port < 2; ++port)
-        text << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
+    if (plan.clock_edges == 0)
+        for (int port = 0; port < 2; ++port)
+            text << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
+    else if (plan.slews_ns.size() != 1)
+        throw Error("a clock that stops runs one slew");
     if (!plan.run_loads_pf.empty())
         for (int port = 0; port < 2; ++port)
             for (int bit = 0; bit < pins.data_bits; ++bit)
@@ -264,7 +291,7 @@ std::string run_start(const MacroPins& pins, const ReadPlan& plan, size_t run)
     for (int port = 0; port < 2; ++port)
         for (int bit = 0; bit < pins.data_bits; ++bit)
             text << " v(" << pin("dout" + std::to_string(port), bit) << ")";
-    text << "\ntran 10p " << seconds((plan.cycles.size() + 1) * plan.period_ns) << " 0 50p\n";
+    text << "\ntran 10p " << seconds(stop_time(plan)) << " 0 " << seconds(plan.max_step_ns) << "\n";
     return text.str();
 }
 
@@ -323,6 +350,16 @@ std::vector<History> histories(const std::vector<Cycle>& cycles)
     return result;
 }
 
+std::vector<ZeroRead> zero_reads(const std::vector<Cycle>& cycles)
+{
+    std::vector<ZeroRead> result;
+    for (int cycle = 1; cycle <= static_cast<int>(cycles.size()); ++cycle)
+        for (int port = 0; port < 2; ++port)
+            if (operation(cycles, cycle, port) == Operation::read_zero)
+                result.push_back({port, cycle});
+    return result;
+}
+
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan)
 {
     const double period = plan.period_ns;
@@ -356,15 +393,19 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
             }
 
         // READS OF 0: DOUT STAYS LOW FROM THE FALLING EDGE TO THE NEXT RISING EDGE
-        for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
-            for (int port = 0; port < 2; ++port) {
-                if (operation(plan.cycles, cycle, port) != Operation::read_zero)
-                    continue;
-                for (int bit = 0; bit < pins.data_bits; ++bit)
-                    runs << "meas tran zero_peak_" << port << "_" << bit << "_c" << cycle << suffix << " max v("
-                         << pin("dout" + std::to_string(port), bit) << ") from=" << seconds(cycle * period + plan.high_ns) << " to="
-                         << seconds((cycle + 1) * period) << "\n";
-            }
+        for (const ZeroRead& read : zero_reads(plan.cycles))
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                runs << "meas tran zero_peak_" << read.port << "_" << bit << "_c" << read.cycle << suffix << " max v("
+                     << pin("dout" + std::to_string(read.port), bit) << ") from=" << seconds(read.cycle * period + plan.high_ns) << " to="
+                     << seconds((read.cycle + 1) * period) << "\n";
+
+        // WRITES: WHAT DOUT0 DOES WHILE THE WRITE DRIVERS HOLD THE BITLINES, FOR THE REPORT
+        if (plan.run_names.empty())
+            for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+                if (writes(operation(plan.cycles, cycle, 0)))
+                    for (int bit = 0; bit < pins.data_bits; ++bit)
+                        runs << "meas tran write_peak_" << bit << "_c" << cycle << " max v(" << pin("dout0", bit) << ") from="
+                             << seconds(cycle * period + plan.high_ns) << " to=" << seconds((cycle + 1) * period) << "\n";
     }
     return fill(deck_template, deck_fields(pins, plan, runs.str()));
 }
@@ -404,7 +445,6 @@ std::string hold_deck(const std::string& deck_template, const MacroPins& pins, c
     const double period = plan.period_ns;
     const double supply = plan.corner.supply;
     const double guard = plan.high_ns / 4;
-    const double stop = (plan.cycles.size() + 1) * period;
     std::ostringstream runs;
     runs << run_start(pins, plan, 0);
     for (int port = 0; port < 2; ++port)
@@ -418,7 +458,8 @@ std::string hold_deck(const std::string& deck_template, const MacroPins& pins, c
                  << " fall=1 targ " << out << " val=" << format(plan.thresholds.output_rise * supply) << " td=" << after_fall << " rise=1\n";
             runs << "meas tran hold_" << tag << " trig " << clock << " val=" << format(plan.thresholds.input_rise * supply) << " td=" << after_rise
                  << " rise=1 targ " << out << " val=" << format(plan.thresholds.output_fall * supply) << " td=" << after_rise << " fall=1\n";
-            runs << "meas tran end_" << tag << " find " << out << " at=" << seconds(stop - guard) << "\n";
+            runs << "meas tran lowest_" << tag << " min " << out << " from=" << seconds((read + 1) * period) << " to=" << seconds(stop_time(plan))
+                 << "\n";
         }
     return fill(deck_template, deck_fields(pins, plan, runs.str()));
 }
@@ -429,34 +470,31 @@ std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, c
     if (runs.size() != 1)
         throw Error(deck + ": " + std::to_string(runs.size()) + " of 1 runs finished");
     const int read = hold_read_cycle(plan);
-    const double window = (plan.cycles.size() - read) * plan.period_ns;
+    const double window = stop_time(plan) - (read + 1) * plan.period_ns;
     const double threshold = plan.thresholds.output_fall * plan.corner.supply;
     std::vector<Hold> result(2);
     for (int port = 0; port < 2; ++port) {
         Hold& hold = result[port];
         hold.held_ns = window;
-        hold.fell = false;
-        hold.end_v = plan.corner.supply;
+        hold.lowest_v = plan.corner.supply;
         for (int bit = 0; bit < pins.data_bits; ++bit) {
             std::string tag = std::to_string(port) + "_" + std::to_string(bit);
             std::string where = deck + ", dout" + std::to_string(port) + "[" + std::to_string(bit) + "]";
             figure(runs[0], "rise_delay_" + tag, where);
-            double end_v = figure(runs[0], "end_" + tag, where);
-            hold.end_v = std::min(hold.end_v, end_v);
-            // A hold measure that did not trigger is read with the level at the end, which must still be high
-            auto found = runs[0].find("hold_" + tag);
-            if (found == runs[0].end())
-                throw Error(where + ": no measure hold_" + tag);
-            char* end = nullptr;
-            double seconds_held = std::strtod(found->second.c_str(), &end);
-            bool triggered = end != found->second.c_str() && *end == '\0' && std::isfinite(seconds_held);
-            if (triggered) {
-                if (!hold.fell || seconds_held * 1e9 < hold.held_ns)
-                    hold.held_ns = seconds_held * 1e9;
-                hold.fell = true;
-            } else if (end_v <= threshold) {
-                throw Error(where + ": hold measure failed (" + found->second + ") with dout at " + format(end_v) + " V at the end");
+            double lowest = figure(runs[0], "lowest_" + tag, where);
+            hold.lowest_v = std::min(hold.lowest_v, lowest);
+            // ngspice prints nothing for a measure that did not trigger; dout must then never have crossed
+            if (runs[0].count("hold_" + tag) == 0) {
+                if (lowest <= threshold)
+                    throw Error(where + ": no measure hold_" + tag + " though dout fell to " + format(lowest) + " V");
+                continue;
             }
+            double held = figure(runs[0], "hold_" + tag, where) * 1e9;
+            if (lowest > threshold)
+                throw Error(where + ": hold_" + tag + " = " + format(held) + " ns though dout stayed above " + format(lowest) + " V");
+            if (!hold.fell || held < hold.held_ns)
+                hold.held_ns = held;
+            hold.fell = true;
         }
     }
     return result;
@@ -512,19 +550,23 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
             }
             reads.push_back(bits);
         }
-        for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
-            for (int port = 0; port < 2; ++port) {
-                if (operation(plan.cycles, cycle, port) != Operation::read_zero)
-                    continue;
-                for (int bit = 0; bit < pins.data_bits; ++bit) {
-                    std::string name = "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle) + suffix;
-                    double peak = figure(runs[run], name, point);
-                    if (peak >= 0.1 * plan.corner.supply)
-                        throw Error(point + ", dout" + std::to_string(port) + "[" + std::to_string(bit) + "]: read of 0 in cycle " +
-                                    std::to_string(cycle) + " reached " + format(peak) + " V");
-                    result.zero_peak_v = std::max(result.zero_peak_v, peak);
-                }
+        for (const ZeroRead& read : zero_reads(plan.cycles))
+            for (int bit = 0; bit < pins.data_bits; ++bit) {
+                std::string name = "zero_peak_" + std::to_string(read.port) + "_" + std::to_string(bit) + "_c" + std::to_string(read.cycle) + suffix;
+                double peak = figure(runs[run], name, point);
+                if (peak >= 0.1 * plan.corner.supply)
+                    throw Error(point + ", dout" + std::to_string(read.port) + "[" + std::to_string(bit) + "]: read of 0 in cycle " +
+                                std::to_string(read.cycle) + " reached " + format(peak) + " V");
+                result.zero_peak_v = std::max(result.zero_peak_v, peak);
             }
+        if (plan.run_names.empty())
+            for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+                if (writes(operation(plan.cycles, cycle, 0)))
+                    for (int bit = 0; bit < pins.data_bits; ++bit) {
+                        double peak = figure(runs[run], "write_peak_" + std::to_string(bit) + "_c" + std::to_string(cycle), point);
+                        double& highest = operation(plan.cycles, cycle, 0) == Operation::write_one ? result.write_one_peak_v : result.write_zero_peak_v;
+                        highest = std::max(highest, peak);
+                    }
         result.arcs.push_back(reads);
     }
     return result;

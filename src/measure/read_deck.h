@@ -59,6 +59,14 @@ const std::vector<Cycle>& read_sequence();
 // of a port may share a history.
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
+// Reads of 0 in a sequence, in cycle order: dout must stay low in each
+struct ZeroRead {
+    int port = 0;
+    int cycle = 0;
+};
+
+std::vector<ZeroRead> zero_reads(const std::vector<Cycle>& cycles);
+
 struct ReadPlan {
     std::string models;        // sky130.lib.spice
     std::string cut_file;
@@ -73,6 +81,9 @@ struct ReadPlan {
     int word_address = 0;
     int other_address = 0;
     std::vector<netlist::StateNode> state;
+    int clock_edges = 0;                 // the clock stops low after this many rising edges (0: it runs on)
+    double stop_ns = 0;                  // end of the transient (0: one period after the last cycle)
+    double max_step_ns = 0.05;
     // Bench form: every bit takes run_loads_pf[run] in its run, and each measure is named with the run's suffix
     std::vector<double> run_loads_pf;
     std::vector<std::string> run_names;
@@ -91,19 +102,22 @@ struct ReadResult {
     // [slew][history][bit]
     std::vector<std::vector<std::vector<BitArcs>>> arcs;
     double zero_peak_v = 0;          // highest dout of any read of 0
+    double write_one_peak_v = 0;     // highest dout0 in the low phase of a write of ones, then of zeros
+    double write_zero_peak_v = 0;    // (characterisation form only)
 };
 
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
 ReadResult parse_read(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
 
 // Deselected cycles after a read of 1 on both ports: nothing precharges, so dout holds the 1 until
-// leakage pulls the sense amplifier over. The plan's cycles are hold_sequence(n), one slew, one load.
+// leakage pulls the sense amplifier over. The plan's cycles are hold_sequence(n) and it has one slew;
+// its clock may stop after the deselected cycles and its transient run on (clock_edges, stop_ns).
 std::vector<Cycle> hold_sequence(int deselected_cycles);
 
 struct Hold {
     double held_ns = 0;              // rising edge of the first deselected cycle to dout at its fall threshold
-    bool fell = false;               // false: still above the threshold at the end, held_ns is a lower bound
-    double end_v = 0;                // lowest dout of the port at the end of the transient
+    bool fell = false;               // false: never below the threshold, held_ns is the whole window
+    double lowest_v = 0;             // lowest dout of the port over the window
 };
 
 std::string hold_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);

@@ -113,6 +113,12 @@ int run(int argc, char** argv)
 
     if (command == "characterise" && arguments.words.size() >= 3) {
         auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        // The hold of a read 1 in deselected cycles is measured at ss_100C_1v60 and at the hottest corner asked for
+        const measure::Corner* hottest = nullptr;
+        for (size_t i = 2; i < arguments.words.size(); ++i)
+            if (!hottest || measure::corner(arguments.words[i]).temperature > hottest->temperature)
+                hottest = &measure::corner(arguments.words[i]);
+        setup.hold_corners = {"ss_100C_1v60", hottest->name};
         std::vector<measure::CornerRun> runs;
         for (size_t i = 2; i < arguments.words.size(); ++i) {
             const auto& corner = measure::corner(arguments.words[i]);

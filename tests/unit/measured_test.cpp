@@ -206,6 +206,11 @@ TEST(SelectHistory, UnequalTablesFail)
     EXPECT_THROW(select_history({}, figure("rise_delay")), Error);
 }
 
+TEST(SettingHistory, NoHistoryFails)
+{
+    EXPECT_THROW(setting_history({}, &HistoryTables::rise_delay, true, {0, 1}, {0, 1}, 0.5, 0.5), Error);
+}
+
 TEST(SettingHistory, InterpolatesEachHistoryOffTheGrid)
 {
     // slews 0 and 1 ns, loads 0 and 1 pF; every corner of each table differs
@@ -214,11 +219,11 @@ TEST(SettingHistory, InterpolatesEachHistoryOffTheGrid)
     HistoryTables b{"zero_read", {{2.0, 1.5}, {2.5, 3.1}}, {}, {{2.0, 1.5}, {2.5, 3.1}}, {}};
     // at (0.25, 0.25): a = 1 + 0.5 + 0.25 = 1.75
     // b = 0.5625 * 2 + 0.1875 * 1.5 + 0.1875 * 2.5 + 0.0625 * 3.1 = 1.125 + 0.28125 + 0.46875 + 0.19375 = 2.06875
-    EXPECT_EQ(setting_history({a, b}, figure("rise_delay"), slews, loads, 0.25, 0.25), "zero_read");
-    EXPECT_EQ(setting_history({b, a}, figure("fall_delay"), slews, loads, 0.25, 0.25), "one_read");
+    EXPECT_EQ(setting_history({a, b}, &HistoryTables::rise_delay, true, slews, loads, 0.25, 0.25), "zero_read");
+    EXPECT_EQ(setting_history({b, a}, &HistoryTables::fall_delay, false, slews, loads, 0.25, 0.25), "one_read");
     // at (0.9, 0.8) in the last interval: a = 1 + 1.8 + 0.8 = 3.6; b = 0.02 * 2 + 0.18 * 2.5 + 0.08 * 1.5 + 0.72 * 3.1 = 2.842
-    EXPECT_EQ(setting_history({b, a}, figure("rise_delay"), slews, loads, 0.9, 0.8), "one_read");
-    EXPECT_EQ(setting_history({a, b}, figure("fall_delay"), slews, loads, 0.9, 0.8), "zero_read");
+    EXPECT_EQ(setting_history({b, a}, &HistoryTables::rise_delay, true, slews, loads, 0.9, 0.8), "one_read");
+    EXPECT_EQ(setting_history({a, b}, &HistoryTables::fall_delay, false, slews, loads, 0.9, 0.8), "zero_read");
 }
 
 // CACHED MEASUREMENTS

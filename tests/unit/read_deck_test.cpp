@@ -78,6 +78,11 @@ std::string output(const std::vector<std::string>& drop = {}, const std::string&
                     std::string name = "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle);
                     text << (name == replace_name ? name + " = " + replace_value : name + " =  1.200000e-02 at=  3.8e-08") << "\n";
                 }
+        for (int bit = 0; bit < 2; ++bit) {
+            std::string name = "write_peak_" + std::to_string(bit) + "_c2";
+            text << (name == replace_name ? name + " = " + replace_value : name + " =  " + std::to_string(1.1 + 0.1 * bit + 0.01 * run) + " at=  2.1e-08")
+                 << "\n";
+        }
     }
     return text.str();
 }
@@ -188,15 +193,16 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
     ASSERT_NE(second, std::string::npos);
 
     // six cycles of 8 ns and one more for the last read's window
-    EXPECT_EQ(count(deck, "tran 10p 56n 0 50p"), 2);
+    EXPECT_EQ(count(deck, "tran 10p 56n 0 0.05n"), 2);
     for (const std::string& run : {deck.substr(0, second), deck.substr(second)}) {
         for (const std::string& figure : figures)
             for (const char* tag : {"0_0", "0_1", "1_0", "1_1"})
                 for (const char* history : {"zero_read", "one_read"})
                     EXPECT_EQ(count(run, "meas tran " + figure + "_" + tag + "_" + history + " "), 1) << figure << "_" << tag << "_" << history;
         EXPECT_EQ(count(run, "meas tran zero_peak_"), 2 * 2 * 2);
+        EXPECT_EQ(count(run, "meas tran write_peak_"), 2);
     }
-    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 4 + 8));
+    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 4 + 8 + 2));
 }
 
 TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
@@ -246,6 +252,14 @@ TEST(ParseRead, GoodOutputInNanosecondsByHistory)
     EXPECT_NEAR(last.rise_delay_ns, 1.23, 1e-9);
     EXPECT_NEAR(last.fall_delay_ns, 0.93, 1e-9);
     EXPECT_NEAR(result.zero_peak_v, 0.012, 1e-12);
+    // write of ones in cycle 2: the higher bit of the later run
+    EXPECT_NEAR(result.write_one_peak_v, 1.21, 1e-9);
+    EXPECT_NEAR(result.write_zero_peak_v, 0, 1e-12);
+}
+
+TEST(ParseRead, MissingWritePeakFails)
+{
+    EXPECT_TRUE(contains(error_of(output({}, "write_peak_1_c2", "failed")), "write_peak_1_c2 failed"));
 }
 
 TEST(ParseRead, MissingHistoryNamesMeasureAndSlew)
@@ -302,15 +316,20 @@ TEST(MeasuredRuns, RunsOutOfOrderThrow)
 // HOLD DECK
 namespace {
 
+// four deselected cycles, the clock stopped after them, the run ending at 200 ns
 ReadPlan hold_plan()
 {
     ReadPlan plan = two_slew_plan();
     plan.cycles = hold_sequence(4);
+    plan.clock_edges = 7;
+    plan.stop_ns = 200;
+    plan.max_step_ns = 2;
     plan.slews_ns = {0.0125};
     return plan;
 }
 
-// Every bit falls 20 ns after the first deselected edge and ends at 0.1 V, unless a figure is given
+// Every bit falls 20 ns after the first deselected edge to 0.1 V, unless a figure is given;
+// "absent" leaves the line out, as ngspice does for a measure that did not trigger
 std::string hold_output(const std::map<std::string, std::string>& given = {})
 {
     std::ostringstream text;
@@ -318,7 +337,7 @@ std::string hold_output(const std::map<std::string, std::string>& given = {})
     for (int port = 0; port < 2; ++port)
         for (int bit = 0; bit < 2; ++bit) {
             std::string tag = std::to_string(port) + "_" + std::to_string(bit);
-            for (const auto& [name, value] : std::map<std::string, std::string>{{"rise_delay_", "1.5e-09"}, {"hold_", "2.0e-08"}, {"end_", "0.1"}}) {
+            for (const auto& [name, value] : std::map<std::string, std::string>{{"rise_delay_", "1.5e-09"}, {"hold_", "2.0e-08"}, {"lowest_", "0.1"}}) {
                 auto found = given.find(name + tag);
                 if (found == given.end())
                     text << name << tag << " = " << value << "\n";
@@ -343,11 +362,15 @@ std::string hold_error(const std::string& text)
 
 TEST(HoldDeck, MeasuresFromTheFirstDeselectedEdge)
 {
-    const std::string deck = hold_deck("{runs}", two_bit_pins(), hold_plan());
-    // the read is cycle 3; cycle 4 is the first deselected rising edge at 32 ns, the run ends at 64 ns
+    const std::string deck = hold_deck("{stimulus}\n{runs}", two_bit_pins(), hold_plan());
+    // the read is cycle 3; cycle 4 is the first deselected rising edge at 32 ns
     EXPECT_TRUE(contains(deck, "meas tran hold_0_1 trig v(clk0) val=0.8 td=31n rise=1 targ v(dout0[1]) val=0.8 td=31n fall=1")) << deck;
-    EXPECT_TRUE(contains(deck, "meas tran end_1_0 find v(dout1[0]) at=63n")) << deck;
-    EXPECT_TRUE(contains(deck, "tran 10p 64n 0 50p")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran lowest_1_0 min v(dout1[0]) from=32n to=200n")) << deck;
+    EXPECT_TRUE(contains(deck, "tran 10p 200n 0 2n")) << deck;
+    EXPECT_FALSE(contains(deck, "alter @vclock")) << deck;
+    // a ramp of 0.015625 ns on each edge; the seventh and last falls at 60 ns
+    EXPECT_TRUE(contains(deck, "VCLOCK0 clk0 0 PWL(0 0 7.99219n 0 8.00781n 1.6 11.9922n 1.6 12.0078n 0 ")) << deck;
+    EXPECT_TRUE(contains(deck, " 59.9922n 1.6 60.0078n 0)\n")) << deck;
 }
 
 TEST(HoldDeck, EarliestFallOfAPortIsItsHold)
@@ -362,35 +385,43 @@ TEST(HoldDeck, EarliestFallOfAPortIsItsHold)
     EXPECT_NEAR(reversed[1].held_ns, 12, 1e-9);
 }
 
-TEST(HoldDeck, HighAtTheEndIsALowerBound)
+TEST(HoldDeck, NoFallHoldsTheWholeWindow)
 {
-    // one bit falls, the other is still high: the port holds until the earliest fall
-    const auto hold = parse_hold(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "1.5"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    // one bit falls, the other stays high: the port holds until the earliest fall
+    const auto hold = parse_hold(hold_output({{"hold_1_1", "absent"}, {"lowest_1_1", "1.5"}}), two_bit_pins(), hold_plan(), "hold.sp");
     EXPECT_TRUE(hold[1].fell);
     EXPECT_NEAR(hold[1].held_ns, 20, 1e-9);
 
-    // neither bit of port 0 falls: four deselected cycles of 8 ns, and the lower bit's level at the end
-    const auto held = parse_hold(hold_output({{"hold_0_0", "failed"}, {"end_0_0", "1.5"}, {"hold_0_1", "failed"}, {"end_0_1", "1.45"}}),
+    // neither bit of port 0 falls: the window from 32 ns to 200 ns, and the lower bit's lowest level
+    const auto held = parse_hold(hold_output({{"hold_0_0", "absent"}, {"lowest_0_0", "1.5"}, {"hold_0_1", "absent"}, {"lowest_0_1", "1.45"}}),
                                  two_bit_pins(), hold_plan(), "hold.sp");
     EXPECT_FALSE(held[0].fell);
-    EXPECT_NEAR(held[0].held_ns, 4 * 8, 1e-9);
-    EXPECT_NEAR(held[0].end_v, 1.45, 1e-12);
+    EXPECT_NEAR(held[0].held_ns, 168, 1e-9);
+    EXPECT_NEAR(held[0].lowest_v, 1.45, 1e-12);
     EXPECT_TRUE(held[1].fell);
 }
 
-TEST(HoldDeck, FailedMeasureWithLowEndFails)
+TEST(HoldDeck, MissingHoldWithLowDoutFails)
 {
-    // fall threshold 0.8 V: a failed measure with dout at 0.79 V at the end is garbled, not held
-    const std::string message = hold_error(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "0.79"}}));
-    EXPECT_TRUE(contains(message, "dout1[1]: hold measure failed")) << message;
-    EXPECT_EQ(hold_error(hold_output({{"hold_1_1", "failed"}, {"end_1_1", "0.81"}})), "no error");
+    // fall threshold 0.8 V: no hold measure with dout down to 0.79 V is garbled, not held
+    const std::string message = hold_error(hold_output({{"hold_1_1", "absent"}, {"lowest_1_1", "0.79"}}));
+    EXPECT_TRUE(contains(message, "dout1[1]: no measure hold_1_1 though dout fell to 0.79 V")) << message;
+    EXPECT_EQ(hold_error(hold_output({{"hold_1_1", "absent"}, {"lowest_1_1", "0.81"}})), "no error");
 }
 
-TEST(HoldDeck, MissingMeasureFails)
+TEST(HoldDeck, HoldWithHighDoutFails)
 {
-    EXPECT_TRUE(contains(hold_error(hold_output({{"end_0_1", "absent"}})), "no measure end_0_1"));
-    EXPECT_TRUE(contains(hold_error(hold_output({{"hold_1_0", "absent"}})), "no measure hold_1_0"));
-    EXPECT_TRUE(contains(hold_error(hold_output({{"rise_delay_0_0", "failed"}})), "rise_delay_0_0 failed"));
+    const std::string message = hold_error(hold_output({{"lowest_0_1", "0.81"}}));
+    EXPECT_TRUE(contains(message, "dout0[1]: hold_0_1 = 20 ns though dout stayed above 0.81 V")) << message;
+}
+
+TEST(HoldDeck, MissingOrFailedMeasureFails)
+{
+    EXPECT_TRUE(contains(hold_error(hold_output({{"lowest_0_1", "absent"}})), "no measure lowest_0_1"));
+    EXPECT_TRUE(contains(hold_error(hold_output({{"hold_1_0", "2.0e-08x"}})), "hold_1_0 failed"));
+    EXPECT_TRUE(contains(hold_error(hold_output({{"rise_delay_0_0", "absent"}})), "no measure rise_delay_0_0"));
+    const std::string whole = hold_output();
+    EXPECT_TRUE(contains(hold_error(whole.substr(whole.find('\n') + 1)), "0 of 1 runs finished"));
 }
 
 TEST(HoldDeck, NeedsDeselectedCyclesAfterTheRead)

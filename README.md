@@ -41,7 +41,9 @@ Our own read and pin-capacitance benches therefore stand in, as signoff provides
 simulate generically: `poram publish` writes them beside each published library with `[[spec]]`
 rows whose bounds are that library's own values (5 percent or 2 ps on delays and slews at a grid
 point and between grid points, a factor of 1.35 on capacitance, 10 percent of the supply on a read
-of 0), and `signoff/<macro>.toml` includes them.
+of 0), and `signoff/<macro>.toml` includes them. Each bench re-simulates every read history: the
+history that set a value is held to it on both sides, every other history on one side (no later
+rise, no earlier return to 0).
 
 ## Notes on the kit
 
@@ -51,10 +53,19 @@ only as an alias of `sky130_fd_pr__special_pfet_latch`, so the netlist reader ma
 the new one.
 
 The Verilog view of a macro (`verilog/<macro>.v.in`, filled by `poram publish`) returns `dout` to 0
-on the rising edge as the transistors do. A one-bit bus such as `wmask0` is declared by its bit name
+on a rising edge that selects the port, as the transistors do, and holds it through deselected
+cycles. A one-bit bus such as `wmask0` is declared by its bit name
 (`\wmask0[0]`), because signoff reads a `[0:0]` vector as a scalar and would not match it with
 Liberty's `wmask0[0]`.
 
 The macros' `dout` is a return-to-zero output: a read of 1 rises after the falling clock edge and
 returns to 0 after the next rising edge, and a read of 0 never moves. We write the rise under
-`falling_edge` and the return to 0 under `rising_edge`.
+`falling_edge` and the return to 0 under `rising_edge`. Precharge is gated by chip select, so the
+`rising_edge` arc is the earliest fall, taken when the next cycle selects the port; in deselected
+cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report).
+
+The sense amplifier keeps its last decision between reads, so a read depends on what came before
+it. The read deck measures every read of 1 after each history that can precede it (the port's
+previous read of the same or the opposite value, a write on port 0, a deselected cycle, the other
+port idle or reading the same row), and the library takes the slowest rise and the earliest return
+to 0, entry by entry. The run report names the history that set each value.
