@@ -301,3 +301,32 @@ read histories, row 29 from a probe of the first macro cut with deselected cycle
      - ``Histories.ReadOfOneBeforeDeselectedCycleFails``, the ``HoldDeck`` tests,
        ``verilog_view_holds_when_deselected`` and its failing twin in CTest, and the hold line
        of ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
+
+Rows 34 and 35 come from the runs of the read histories themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - During a write of port 0 the write drivers reach the sense amplifier through the nMOS
+       column mux and the open isolation devices, so ``dout0`` rises to the supply in the low
+       phase of a write of ones (1.594 V at ss_100C_1v60). A view that leaves ``dout0`` at 0 in a
+       write cycle is wrong, and no Liberty arc gives the delay of this event.
+     - medium
+     - The Verilog view drives ``dout0`` with the written word. The Liberty arc is not built.
+     - ``verilog_view_without_write_through`` (must fail) in CTest, the write peaks of the run
+       report; pending: poram:write_through.
+   * - 35
+     - The read sessions step at 50 ps at most. Halving the step moved rise delays by up to 1.1
+       percent and rise slews by up to 1.6 percent at ss_100C_1v60; a step of 200 ps moved a slew
+       by 25 percent. The bench uses the same step, so it cannot see this error.
+     - low
+     - None yet. The error at 50 ps is under a third of the 5 percent bound, and halving the step
+       costs half again the session time, which CI cannot afford.
+     - The step probe recorded in the method note.

@@ -142,9 +142,19 @@ meets a write of the same row. Every read of 1 is followed by a selected cycle o
 because precharge is gated by chip select and ``dout`` returns to 0 only when the next cycle is
 selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next cycle
 selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
-pulls the sense amplifier over. A separate hold deck per corner reads a 1 on both ports and then
-deselects both for 40 cycles, and the run report gives the time from the first deselected rising
-edge to the output fall threshold. The Verilog view holds ``dout`` in deselected cycles to match.
+pulls the sense amplifier over. A hold deck reads a 1 on both ports and then deselects both, for 8
+clocked cycles and then with the clock stopped low until 100 us, at ss_100C_1v60 and at the
+hottest corner characterised. The run report gives the time from the first deselected rising edge
+to the output fall threshold. Only leakage moves in the long part, so that deck allows steps of up
+to 10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, probe run of
+2026-12-20) gave a hold of 22.278 us on ``dout0`` against 22.277 us. The Verilog view holds
+``dout`` in deselected cycles to match.
+
+During a write of port 0 the write drivers pull the bitlines of the written column, and through
+the nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so
+``dout0`` shows the written word in the low phase of the write. The read decks measure the highest
+``dout0`` in every write cycle, and the hold deck's write of ones gives a second reading. The
+Verilog view drives ``dout0`` with the written word. No Liberty arc describes this event yet.
 
 The live cells start from ``.ic`` at the stored values, because a dual-port cell with no initial
 state resolves to whichever port fires first. Each data bit carries its own load, so one transient
@@ -152,6 +162,11 @@ gives every load of the index. The clock slews run in one ngspice session each, 
 ``alter`` on the clock sources. Each session starts with the kit's own ngspice set-up
 (``libs.tech/combined/spinit``, written as ``.spiceinit``), which drops the per-instance model
 check; without it a session spent over 200 s in set-up on this cut, with it about 20 s.
+
+Every read session steps at 50 ps at most. A probe of the read deck at ss_100C_1v60 (clock slew
+0.04763 ns, 0.01299 pF on every bit) moved the rise delays by up to 1.1 percent and the rise slews
+by up to 1.6 percent when the step was halved to 25 ps, and by up to 25 percent on a slew when it
+was raised to 200 ps.
 
 Delays run from the clock's input threshold to the output threshold, and slews between the slew
 thresholds, all read from the shipped Liberty header. A measure of any history that does not

@@ -429,7 +429,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     hold_plan.max_step_ns = setup.hold_max_step_ns;
     hold_plan.slews_ns = {setup.slews_ns.at(std::min<size_t>(1, setup.slews_ns.size() - 1))};
     hold_plan.bit_loads_pf.assign(pins.data_bits, setup.loads_pf.at(std::min<size_t>(1, setup.loads_pf.size() - 1)));
-    std::vector<Hold> hold;
+    HoldResult hold;
     std::string hold_folder = folder + "/runs/hold";
     if (std::find(setup.hold_corners.begin(), setup.hold_corners.end(), corner.name) != setup.hold_corners.end())
         jobs.push_back({hold_folder, hold_deck(read_template, pins, hold_plan), spiceinit,
@@ -502,14 +502,14 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
             text << line;
         }
 
-        std::snprintf(line, sizeof line, "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros (the Verilog view holds 0)\n",
+        std::snprintf(line, sizeof line, "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros (read decks)\n",
                       run.write_one_peak_v, run.write_zero_peak_v);
         text << line;
 
         // DESELECTED CYCLES AFTER A READ OF 1
         const double clocked_ns = setup.hold_cycles * setup.period_ns;
-        for (size_t port = 0; port < run.hold.size(); ++port) {
-            const Hold& hold = run.hold[port];
+        for (size_t port = 0; port < run.hold.ports.size(); ++port) {
+            const Hold& hold = run.hold.ports[port];
             if (hold.fell)
                 std::snprintf(line, sizeof line, "  dout%zu: a read 1 falls %.1f ns after the first deselected rising edge (%d deselected cycles clocked, then the clock stopped low)\n",
                               port, hold.held_ns, setup.hold_cycles);
@@ -519,8 +519,12 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
                               port, setup.hold_cycles, clocked_ns, hold.held_ns - clocked_ns, hold.lowest_v);
             text << line;
         }
-        if (run.hold.empty())
+        if (run.hold.ports.empty()) {
             text << "  hold deck not run at this corner\n";
+        } else {
+            std::snprintf(line, sizeof line, "  highest dout0 in the low phase of the hold deck's write of ones: %.3f V\n", run.hold.write_one_peak_v);
+            text << line;
+        }
 
         for (size_t port = 0; port < measured.histories.size(); ++port) {
             const auto& histories = measured.histories[port];

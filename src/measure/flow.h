@@ -27,8 +27,8 @@ struct Setup {
     // low until the end; its steps may be long, because only leakage moves
     std::vector<std::string> hold_corners;
     int hold_cycles = 8;
-    double hold_stop_ns = 20000;
-    double hold_max_step_ns = 2;
+    double hold_stop_ns = 100000;
+    double hold_max_step_ns = 10;
 };
 
 struct Paths {
@@ -94,8 +94,8 @@ struct SessionUsage {
 
 struct CornerRun {
     Measured measured;
-    std::vector<Hold> hold;              // [port], deselected cycles after a read of 1
-    double write_one_peak_v = 0;         // highest dout0 while ones are written, then zeros
+    HoldResult hold;                     // deselected cycles after a read of 1, where the hold deck ran
+    double write_one_peak_v = 0;         // highest dout0 while ones are written, then zeros, in the read decks
     double write_zero_peak_v = 0;
     std::vector<SessionUsage> sessions;
     double seconds = 0;

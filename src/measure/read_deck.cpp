@@ -268,6 +268,14 @@ std::string loads(const MacroPins& pins, const ReadPlan& plan)
     return text.str();
 }
 
+// "meas tran" from one crossing to the next, both counted after td
+std::string crossing(const std::string& name, const std::string& from, double from_volts, const char* from_edge, const std::string& to, double to_volts,
+                     const char* to_edge, double td_ns)
+{
+    return "meas tran " + name + " trig " + from + " val=" + format(from_volts) + " td=" + seconds(td_ns) + " " + from_edge + "=1 targ " + to +
+           " val=" + format(to_volts) + " td=" + seconds(td_ns) + " " + to_edge + "=1\n";
+}
+
 double stop_time(const ReadPlan& plan)
 {
     return plan.stop_ns > 0 ? plan.stop_ns : (plan.cycles.size() + 1) * plan.period_ns;
@@ -320,6 +328,33 @@ double figure(const std::map<std::string, std::string>& run, const std::string& 
     if (end == found->second.c_str() || *end != '\0' || !std::isfinite(number))
         throw Error(point + ": measure " + name + " failed (" + found->second + ")");
     return number;
+}
+
+// WRITES: WHAT DOUT0 DOES WHILE THE WRITE DRIVERS HOLD THE BITLINES, FOR THE REPORT
+std::string write_peak_measures(const MacroPins& pins, const ReadPlan& plan)
+{
+    std::ostringstream text;
+    for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
+        if (writes(operation(plan.cycles, cycle, 0)))
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                text << "meas tran write_peak_" << bit << "_c" << cycle << " max v(" << pin("dout0", bit) << ") from="
+                     << seconds(cycle * plan.period_ns + plan.high_ns) << " to=" << seconds((cycle + 1) * plan.period_ns) << "\n";
+    return text.str();
+}
+
+void write_peaks(const std::map<std::string, std::string>& run, const MacroPins& pins, const ReadPlan& plan, const std::string& point, double& ones,
+                 double& zeros)
+{
+    for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle) {
+        Operation op = operation(plan.cycles, cycle, 0);
+        if (!writes(op))
+            continue;
+        for (int bit = 0; bit < pins.data_bits; ++bit) {
+            double peak = figure(run, "write_peak_" + std::to_string(bit) + "_c" + std::to_string(cycle), point);
+            double& highest = op == Operation::write_one ? ones : zeros;
+            highest = std::max(highest, peak);
+        }
+    }
 }
 
 }  // namespace
@@ -380,16 +415,12 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                 std::string clock = "v(clk" + std::to_string(read.port) + ")";
                 std::string out = "v(" + pin("dout" + std::to_string(read.port), bit) + ")";
                 std::string tag = std::to_string(read.port) + "_" + std::to_string(bit) + "_" + read.name + suffix;
-                std::string after_fall = seconds(read.cycle * period + plan.high_ns - guard);
-                std::string after_rise = seconds((read.cycle + 1) * period - guard);
-                runs << "meas tran rise_delay_" << tag << " trig " << clock << " val=" << format(threshold.input_fall * supply) << " td=" << after_fall
-                     << " fall=1 targ " << out << " val=" << format(threshold.output_rise * supply) << " td=" << after_fall << " rise=1\n";
-                runs << "meas tran rise_transition_" << tag << " trig " << out << " val=" << format(threshold.slew_lower * supply) << " td=" << after_fall
-                     << " rise=1 targ " << out << " val=" << format(threshold.slew_upper * supply) << " td=" << after_fall << " rise=1\n";
-                runs << "meas tran fall_delay_" << tag << " trig " << clock << " val=" << format(threshold.input_rise * supply) << " td=" << after_rise
-                     << " rise=1 targ " << out << " val=" << format(threshold.output_fall * supply) << " td=" << after_rise << " fall=1\n";
-                runs << "meas tran fall_transition_" << tag << " trig " << out << " val=" << format(threshold.slew_upper * supply) << " td=" << after_rise
-                     << " fall=1 targ " << out << " val=" << format(threshold.slew_lower * supply) << " td=" << after_rise << " fall=1\n";
+                const double after_fall = read.cycle * period + plan.high_ns - guard;
+                const double after_rise = (read.cycle + 1) * period - guard;
+                runs << crossing("rise_delay_" + tag, clock, threshold.input_fall * supply, "fall", out, threshold.output_rise * supply, "rise", after_fall);
+                runs << crossing("rise_transition_" + tag, out, threshold.slew_lower * supply, "rise", out, threshold.slew_upper * supply, "rise", after_fall);
+                runs << crossing("fall_delay_" + tag, clock, threshold.input_rise * supply, "rise", out, threshold.output_fall * supply, "fall", after_rise);
+                runs << crossing("fall_transition_" + tag, out, threshold.slew_upper * supply, "fall", out, threshold.slew_lower * supply, "fall", after_rise);
             }
 
         // READS OF 0: DOUT STAYS LOW FROM THE FALLING EDGE TO THE NEXT RISING EDGE
@@ -399,13 +430,8 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                      << pin("dout" + std::to_string(read.port), bit) << ") from=" << seconds(read.cycle * period + plan.high_ns) << " to="
                      << seconds((read.cycle + 1) * period) << "\n";
 
-        // WRITES: WHAT DOUT0 DOES WHILE THE WRITE DRIVERS HOLD THE BITLINES, FOR THE REPORT
         if (plan.run_names.empty())
-            for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
-                if (writes(operation(plan.cycles, cycle, 0)))
-                    for (int bit = 0; bit < pins.data_bits; ++bit)
-                        runs << "meas tran write_peak_" << bit << "_c" << cycle << " max v(" << pin("dout0", bit) << ") from="
-                             << seconds(cycle * period + plan.high_ns) << " to=" << seconds((cycle + 1) * period) << "\n";
+            runs << write_peak_measures(pins, plan);
     }
     return fill(deck_template, deck_fields(pins, plan, runs.str()));
 }
@@ -452,19 +478,18 @@ std::string hold_deck(const std::string& deck_template, const MacroPins& pins, c
             std::string clock = "v(clk" + std::to_string(port) + ")";
             std::string out = "v(" + pin("dout" + std::to_string(port), bit) + ")";
             std::string tag = std::to_string(port) + "_" + std::to_string(bit);
-            std::string after_fall = seconds(read * period + plan.high_ns - guard);
-            std::string after_rise = seconds((read + 1) * period - guard);
-            runs << "meas tran rise_delay_" << tag << " trig " << clock << " val=" << format(plan.thresholds.input_fall * supply) << " td=" << after_fall
-                 << " fall=1 targ " << out << " val=" << format(plan.thresholds.output_rise * supply) << " td=" << after_fall << " rise=1\n";
-            runs << "meas tran hold_" << tag << " trig " << clock << " val=" << format(plan.thresholds.input_rise * supply) << " td=" << after_rise
-                 << " rise=1 targ " << out << " val=" << format(plan.thresholds.output_fall * supply) << " td=" << after_rise << " fall=1\n";
+            const auto& threshold = plan.thresholds;
+            runs << crossing("rise_delay_" + tag, clock, threshold.input_fall * supply, "fall", out, threshold.output_rise * supply, "rise",
+                             read * period + plan.high_ns - guard);
+            runs << crossing("hold_" + tag, clock, threshold.input_rise * supply, "rise", out, threshold.output_fall * supply, "fall", (read + 1) * period - guard);
             runs << "meas tran lowest_" << tag << " min " << out << " from=" << seconds((read + 1) * period) << " to=" << seconds(stop_time(plan))
                  << "\n";
         }
+    runs << write_peak_measures(pins, plan);
     return fill(deck_template, deck_fields(pins, plan, runs.str()));
 }
 
-std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck)
+HoldResult parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck)
 {
     auto runs = measured_runs(output);
     if (runs.size() != 1)
@@ -472,9 +497,11 @@ std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, c
     const int read = hold_read_cycle(plan);
     const double window = stop_time(plan) - (read + 1) * plan.period_ns;
     const double threshold = plan.thresholds.output_fall * plan.corner.supply;
-    std::vector<Hold> result(2);
+    HoldResult result;
+    result.ports.resize(2);
+    write_peaks(runs[0], pins, plan, deck, result.write_one_peak_v, result.write_zero_peak_v);
     for (int port = 0; port < 2; ++port) {
-        Hold& hold = result[port];
+        Hold& hold = result.ports[port];
         hold.held_ns = window;
         hold.lowest_v = plan.corner.supply;
         for (int bit = 0; bit < pins.data_bits; ++bit) {
@@ -560,13 +587,7 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
                 result.zero_peak_v = std::max(result.zero_peak_v, peak);
             }
         if (plan.run_names.empty())
-            for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle)
-                if (writes(operation(plan.cycles, cycle, 0)))
-                    for (int bit = 0; bit < pins.data_bits; ++bit) {
-                        double peak = figure(runs[run], "write_peak_" + std::to_string(bit) + "_c" + std::to_string(cycle), point);
-                        double& highest = operation(plan.cycles, cycle, 0) == Operation::write_one ? result.write_one_peak_v : result.write_zero_peak_v;
-                        highest = std::max(highest, peak);
-                    }
+            write_peaks(runs[run], pins, plan, point, result.write_one_peak_v, result.write_zero_peak_v);
         result.arcs.push_back(reads);
     }
     return result;

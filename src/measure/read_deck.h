@@ -120,8 +120,14 @@ struct Hold {
     double lowest_v = 0;             // lowest dout of the port over the window
 };
 
+struct HoldResult {
+    std::vector<Hold> ports;
+    double write_one_peak_v = 0;     // the write of ones before the read, as in ReadResult
+    double write_zero_peak_v = 0;
+};
+
 std::string hold_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
-std::vector<Hold> parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);  // [port]
+HoldResult parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
 
 // "name = value" lines of an ngspice log, grouped by the "poram run N" echo before them.
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output);

@@ -345,6 +345,8 @@ std::string hold_output(const std::map<std::string, std::string>& given = {})
                     text << name << tag << " = " << found->second << "\n";
             }
         }
+    // the write of ones in cycle 2
+    text << "write_peak_0_c2 = 1.55\nwrite_peak_1_c2 = 1.58\n";
     return text.str();
 }
 
@@ -375,30 +377,39 @@ TEST(HoldDeck, MeasuresFromTheFirstDeselectedEdge)
 
 TEST(HoldDeck, EarliestFallOfAPortIsItsHold)
 {
-    const auto hold = parse_hold(hold_output({{"hold_1_1", "1.2e-08"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    const auto hold = parse_hold(hold_output({{"hold_1_1", "1.2e-08"}}), two_bit_pins(), hold_plan(), "hold.sp").ports;
     ASSERT_EQ(hold.size(), 2u);
     EXPECT_TRUE(hold[0].fell);
     EXPECT_NEAR(hold[0].held_ns, 20, 1e-9);
     EXPECT_NEAR(hold[1].held_ns, 12, 1e-9);
     // the earlier bit first
-    const auto reversed = parse_hold(hold_output({{"hold_1_0", "1.2e-08"}, {"hold_1_1", "2.5e-08"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    const auto reversed = parse_hold(hold_output({{"hold_1_0", "1.2e-08"}, {"hold_1_1", "2.5e-08"}}), two_bit_pins(), hold_plan(), "hold.sp").ports;
     EXPECT_NEAR(reversed[1].held_ns, 12, 1e-9);
 }
 
 TEST(HoldDeck, NoFallHoldsTheWholeWindow)
 {
     // one bit falls, the other stays high: the port holds until the earliest fall
-    const auto hold = parse_hold(hold_output({{"hold_1_1", "absent"}, {"lowest_1_1", "1.5"}}), two_bit_pins(), hold_plan(), "hold.sp");
+    const auto hold = parse_hold(hold_output({{"hold_1_1", "absent"}, {"lowest_1_1", "1.5"}}), two_bit_pins(), hold_plan(), "hold.sp").ports;
     EXPECT_TRUE(hold[1].fell);
     EXPECT_NEAR(hold[1].held_ns, 20, 1e-9);
 
     // neither bit of port 0 falls: the window from 32 ns to 200 ns, and the lower bit's lowest level
     const auto held = parse_hold(hold_output({{"hold_0_0", "absent"}, {"lowest_0_0", "1.5"}, {"hold_0_1", "absent"}, {"lowest_0_1", "1.45"}}),
-                                 two_bit_pins(), hold_plan(), "hold.sp");
+                                 two_bit_pins(), hold_plan(), "hold.sp")
+                          .ports;
     EXPECT_FALSE(held[0].fell);
     EXPECT_NEAR(held[0].held_ns, 168, 1e-9);
     EXPECT_NEAR(held[0].lowest_v, 1.45, 1e-12);
     EXPECT_TRUE(held[1].fell);
+}
+
+TEST(HoldDeck, WritePeakOfTheHigherBit)
+{
+    const HoldResult result = parse_hold(hold_output(), two_bit_pins(), hold_plan(), "hold.sp");
+    EXPECT_NEAR(result.write_one_peak_v, 1.58, 1e-12);
+    EXPECT_NEAR(result.write_zero_peak_v, 0, 1e-12);
+    EXPECT_TRUE(contains(hold_deck("{runs}", two_bit_pins(), hold_plan()), "meas tran write_peak_1_c2 max v(dout0[1]) from=20n to=24n"));
 }
 
 TEST(HoldDeck, MissingHoldWithLowDoutFails)

@@ -1,4 +1,5 @@
-// Reads a word on both ports, then deselects both: dout must hold the word until a selected cycle.
+// Writes a word and reads it on both ports, then deselects both: dout0 shows the word while it is
+// written, and dout holds the read word until a selected cycle.
 `timescale 1ns/1ps
 
 module deselect_tb;
@@ -26,6 +27,10 @@ module deselect_tb;
     initial begin
         @(negedge clk) csb0 = 0; web0 = 0; addr0 = 3; din0 = 8'ha5;
         @(negedge clk) web0 = 1; csb1 = 0; addr1 = 3;
+        #5 if (dout0 !== 8'ha5) begin
+            $display("FAIL write at %0t: dout0 %h, expected the written a5", $time, dout0);
+            errors = errors + 1;
+        end
         @(negedge clk) csb0 = 1; csb1 = 1;
         #5 expect_out(8'ha5, "read");
         repeat (3) @(negedge clk);

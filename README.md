@@ -53,8 +53,9 @@ only as an alias of `sky130_fd_pr__special_pfet_latch`, so the netlist reader ma
 the new one.
 
 The Verilog view of a macro (`verilog/<macro>.v.in`, filled by `poram publish`) returns `dout` to 0
-on a rising edge that selects the port, as the transistors do, and holds it through deselected
-cycles. A one-bit bus such as `wmask0` is declared by its bit name
+on a rising edge that selects the port, as the transistors do, holds it through deselected cycles,
+and shows the written word on `dout0` during a write, because the write drivers reach the sense
+amplifier through the column mux. A one-bit bus such as `wmask0` is declared by its bit name
 (`\wmask0[0]`), because signoff reads a `[0:0]` vector as a scalar and would not match it with
 Liberty's `wmask0[0]`.
 
