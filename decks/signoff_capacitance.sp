@@ -1,4 +1,5 @@
 * Poram pin capacitance bench for signoff: {macro} at {corner}
+.option klu
 VSUPPLY {power} 0 {vdd}
 VRETURN {ground} 0 0
 

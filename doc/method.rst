@@ -169,10 +169,21 @@ by up to 1.6 percent when the step was halved to 25 ps, and by up to 25 percent 
 was raised to 200 ps.
 
 Delays run from the clock's input threshold to the output threshold, and slews between the slew
-thresholds, all read from the shipped Liberty header. A measure of any history that does not
-trigger, a read of 1 that has not risen before the next rising edge, a return to 0 that has not
-happened while the clock is high, and any read of 0 that rises above 10 percent of the supply are
-errors for that point.
+thresholds, all read from the shipped Liberty header. A slew runs from the first crossing of the
+near threshold to the last crossing of the far threshold before the next clock edge, because
+``dout`` need not rise monotonically. Before ``s_en`` fires it follows ``dint_bar`` through the
+output inverter, and the amplifier's kickback then dips it (from 1.471 V to 1.428 V at 4 fF) before
+it settles at the supply. At ss_100C_1v60 and light loads the dip lies on the 90 percent threshold
+(1.44 V), so a first-crossing slew of ``dout0`` after ``zero_idle`` jumped from 0.78 ns to 0.98 ns
+between 4.0 and 4.5 fF. With the last crossing the jump remains but moves to between 3.2 and 3.7 fF
+(0.717 ns to 0.958 ns at a clock slew of 0.005 ns; probe runs of 2026-12-20), and it goes away on
+``dout1`` and at tt_025C_1v80. No table can interpolate across such a jump, so the ss_100C_1v60
+library covers loads from 4 fF up (its own load index, given in the Makefile) and the lighter loads
+stand on the pending list.
+
+A measure of any history that does not trigger, a read of 1 that has not risen before the next
+rising edge, a return to 0 that has not happened while the clock is high, and any read of 0 that
+rises above 10 percent of the supply are errors for that point.
 
 Within each history a bus arc takes its worst bit: the slowest for the rise and the fastest for
 the return to 0. The library then takes, entry by entry, the largest rise over the histories and

@@ -380,6 +380,11 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     // The kit's set-up drops the per-instance model check, which otherwise dominates the start of a session.
     std::string spiceinit = read_text(paths.spiceinit);
 
+    auto own_loads = setup.corner_loads_pf.find(corner.name);
+    const std::vector<double>& loads = own_loads == setup.corner_loads_pf.end() ? setup.loads_pf : own_loads->second;
+    if (loads.empty() || loads.size() > static_cast<size_t>(pins.data_bits))
+        throw Error(corner.name + ": " + std::to_string(loads.size()) + " loads for " + std::to_string(pins.data_bits) + " data bits");
+
     // READ DECKS: CLOCK SLEWS SPREAD OVER THE WORKERS
     std::string read_template = read_text(setup.decks + "/read.sp");
     size_t sessions = std::min<size_t>(setup.slews_ns.size(), std::max(1, workers - 1));
@@ -397,7 +402,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
         for (size_t slew = session; slew < setup.slews_ns.size(); slew += sessions)
             plan.slews_ns.push_back(setup.slews_ns[slew]);
         for (int bit = 0; bit < pins.data_bits; ++bit)
-            plan.bit_loads_pf.push_back(setup.loads_pf[bit % setup.loads_pf.size()]);
+            plan.bit_loads_pf.push_back(loads[bit % loads.size()]);
         plan.word_address = files.cut.report.word_address;
         plan.other_address = files.cut.report.other_address;
         plan.state = files.cut.state;
@@ -428,7 +433,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     hold_plan.stop_ns = setup.hold_stop_ns;
     hold_plan.max_step_ns = setup.hold_max_step_ns;
     hold_plan.slews_ns = {setup.slews_ns.at(std::min<size_t>(1, setup.slews_ns.size() - 1))};
-    hold_plan.bit_loads_pf.assign(pins.data_bits, setup.loads_pf.at(std::min<size_t>(1, setup.loads_pf.size() - 1)));
+    hold_plan.bit_loads_pf.assign(pins.data_bits, loads.at(std::min<size_t>(1, loads.size() - 1)));
     HoldResult hold;
     std::string hold_folder = folder + "/runs/hold";
     if (std::find(setup.hold_corners.begin(), setup.hold_corners.end(), corner.name) != setup.hold_corners.end())
@@ -447,7 +452,7 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
         for (size_t run = 0; run < plans[session].slews_ns.size(); ++run)
             by_slew.arcs[session + run * sessions] = results[session].arcs[run];
     }
-    Measured measured = worst_bits(by_slew, setup.slews_ns, setup.loads_pf);
+    Measured measured = worst_bits(by_slew, setup.slews_ns, loads);
     measured.corner = corner.name;
     measured.capacitance_pf = pin_capacitance;
     std::ofstream(folder + "/measured.txt") << write_measured(measured);

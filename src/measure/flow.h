@@ -21,6 +21,7 @@ struct Setup {
     int workers = 0;                     // 0: from cores and free memory
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
+    std::map<std::string, std::vector<double>> corner_loads_pf;  // a corner's own load index, in place of loads_pf
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
     // Hold deck: deselected cycles after a read of 1 with the clock running, then the clock stopped

@@ -276,6 +276,18 @@ std::string crossing(const std::string& name, const std::string& from, double fr
            " val=" + format(to_volts) + " td=" + seconds(td_ns) + " " + to_edge + "=1\n";
 }
 
+// Slew to the last crossing of the far threshold within a window. When the sense amplifier fires,
+// its kickback can dip dout back under 90 percent of the supply, and a first crossing then jumps
+// with the load; the last crossing is where dout settles.
+std::string settled_transition(const std::string& name, const std::string& out, double near_volts, double far_volts, const char* edge, double from_ns,
+                               double to_ns)
+{
+    const std::string window = " from=" + seconds(from_ns) + " to=" + seconds(to_ns) + "\n";
+    return "meas tran " + name + "_start when " + out + "=" + format(near_volts) + " " + edge + "=1" + window + "meas tran " + name + "_end when " +
+           out + "=" + format(far_volts) + " " + edge + "=LAST" + window + "let " + name + " = " + name + "_end - " + name + "_start\nprint " + name +
+           "\n";
+}
+
 double stop_time(const ReadPlan& plan)
 {
     return plan.stop_ns > 0 ? plan.stop_ns : (plan.cycles.size() + 1) * plan.period_ns;
@@ -418,9 +430,11 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                 const double after_fall = read.cycle * period + plan.high_ns - guard;
                 const double after_rise = (read.cycle + 1) * period - guard;
                 runs << crossing("rise_delay_" + tag, clock, threshold.input_fall * supply, "fall", out, threshold.output_rise * supply, "rise", after_fall);
-                runs << crossing("rise_transition_" + tag, out, threshold.slew_lower * supply, "rise", out, threshold.slew_upper * supply, "rise", after_fall);
+                runs << settled_transition("rise_transition_" + tag, out, threshold.slew_lower * supply, threshold.slew_upper * supply, "rise", after_fall,
+                                           (read.cycle + 1) * period);
                 runs << crossing("fall_delay_" + tag, clock, threshold.input_rise * supply, "rise", out, threshold.output_fall * supply, "fall", after_rise);
-                runs << crossing("fall_transition_" + tag, out, threshold.slew_upper * supply, "fall", out, threshold.slew_lower * supply, "fall", after_rise);
+                runs << settled_transition("fall_transition_" + tag, out, threshold.slew_upper * supply, threshold.slew_lower * supply, "fall", after_rise,
+                                           (read.cycle + 1) * period + plan.high_ns);
             }
 
         // READS OF 0: DOUT STAYS LOW FROM THE FALLING EDGE TO THE NEXT RISING EDGE

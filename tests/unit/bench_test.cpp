@@ -138,8 +138,9 @@ TEST(Bench, RowsHoldTheLibraryValues)
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
     EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_one_read_grid trig v(clk0) val=0.8 "), std::string::npos);
-    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_read_grid trig v(dout0[0]) val=0.16 "), std::string::npos);
-    EXPECT_NE(grid_deck.find("targ v(dout0[0]) val=1.44 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_read_grid_start when v(dout0[0])=0.16 rise=1 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_read_grid_end when v(dout0[0])=1.44 rise=LAST "), std::string::npos);
+    EXPECT_NE(grid_deck.find("print rise_transition_0_0_one_read_grid\n"), std::string::npos);
 }
 
 TEST(Bench, OtherHistoriesGetOneSidedRows)

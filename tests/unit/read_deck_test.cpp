@@ -195,14 +195,21 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
     // six cycles of 8 ns and one more for the last read's window
     EXPECT_EQ(count(deck, "tran 10p 56n 0 0.05n"), 2);
     for (const std::string& run : {deck.substr(0, second), deck.substr(second)}) {
-        for (const std::string& figure : figures)
-            for (const char* tag : {"0_0", "0_1", "1_0", "1_1"})
-                for (const char* history : {"zero_read", "one_read"})
+        for (const char* tag : {"0_0", "0_1", "1_0", "1_1"})
+            for (const std::string history : {"zero_read", "one_read"}) {
+                for (const std::string figure : {"rise_delay", "fall_delay"})
                     EXPECT_EQ(count(run, "meas tran " + figure + "_" + tag + "_" + history + " "), 1) << figure << "_" << tag << "_" << history;
+                for (const std::string figure : {"rise_transition", "fall_transition"}) {
+                    const std::string name = figure + "_" + tag + "_" + history;
+                    EXPECT_EQ(count(run, "meas tran " + name + "_start "), 1) << name;
+                    EXPECT_EQ(count(run, "meas tran " + name + "_end "), 1) << name;
+                    EXPECT_EQ(count(run, "let " + name + " = " + name + "_end - " + name + "_start\nprint " + name + "\n"), 1) << name;
+                }
+            }
         EXPECT_EQ(count(run, "meas tran zero_peak_"), 2 * 2 * 2);
         EXPECT_EQ(count(run, "meas tran write_peak_"), 2);
     }
-    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 4 + 8 + 2));
+    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 6 + 8 + 2));
 }
 
 TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
@@ -214,6 +221,14 @@ TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
     EXPECT_TRUE(contains(deck, "meas tran fall_delay_1_0_zero_read trig v(clk1) val=0.8 td=39n rise=1 targ v(dout1[0]) val=0.8 td=39n fall=1"))
         << deck;
     EXPECT_TRUE(contains(deck, "meas tran zero_peak_1_1_c6 max v(dout1[1]) from=52n to=56n")) << deck;
+
+    // slews end at the last crossing of the far threshold before the next edge of the clock
+    EXPECT_TRUE(contains(deck, "meas tran rise_transition_0_1_one_read_start when v(dout0[1])=0.16 rise=1 from=43n to=48n\n"
+                               "meas tran rise_transition_0_1_one_read_end when v(dout0[1])=1.44 rise=LAST from=43n to=48n\n"))
+        << deck;
+    EXPECT_TRUE(contains(deck, "meas tran fall_transition_1_0_zero_read_start when v(dout1[0])=1.44 fall=1 from=39n to=44n\n"
+                               "meas tran fall_transition_1_0_zero_read_end when v(dout1[0])=0.16 fall=LAST from=39n to=44n\n"))
+        << deck;
 }
 
 TEST(ReadDeck, StimulusFollowsTheCycles)
