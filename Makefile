@@ -2,10 +2,13 @@ MACRO   ?= sky130_sram_1kbyte_1rw1r_8x1024_8
 CORNERS ?= ss_100C_1v60 tt_025C_1v80
 OUT     ?= build/runs/$(MACRO)
 JOBS    ?= $(shell nproc)
+# At ss_100C_1v60 the sense amplifier's kickback makes the dout0 rise slew jump between 3.2 and 3.7 fF,
+# so that corner's library covers loads from 4 fF up
+SS_LOADS ?= ss_100C_1v60=0.004,0.0055,0.00689,0.009,0.012,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
-.PHONY: all build unit characterise publish yosys-map signoff fault-liberty test clean
+.PHONY: all build unit characterise publish yosys-map signoff fault-liberty devices devices-ci test clean
 
 all: characterise
 
@@ -18,7 +21,8 @@ unit: build
 
 # MAIN JOB: CUT, NGSPICE RUNS, LIBERTY, KIT COMPARISON
 characterise: build
-	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT) --report reports/characterisation_$(MACRO).txt
+	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT) --report reports/characterisation_$(MACRO).txt \
+	    --corner-loads $(SS_LOADS)
 	$(MAKE) publish
 
 # KIT COMPARISON; LIBRARIES THAT MEET IT GO TO build/lib
@@ -38,6 +42,16 @@ yosys-map:
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
 
+# DEVICE TABLES FOR THE SOLVER, CHECKED AGAINST NGSPICE AT POINTS THAT BUILT NONE OF THEM
+devices: build
+	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report reports/devices_$(MACRO).txt
+
+# CI SAMPLE: THE MOST USED GEOMETRY OF EACH MODEL BY INSTANCE COUNT, AND THE W = 7 NFET OF THE HAND CALCULATION
+CI_GEOMETRIES ?= sky130_fd_pr__nfet_01v8_w1_l0.15,sky130_fd_pr__nfet_01v8_w7_l0.15,sky130_fd_pr__pfet_01v8_w1.12_l0.15,sky130_fd_pr__special_nfet_01v8_w0.36_l0.15,sky130_fd_pr__special_nfet_latch_w0.21_l0.15,sky130_fd_pr__special_pfet_latch_w0.14_l0.08
+devices-ci: build
+	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
+	    --geometries $(CI_GEOMETRIES)
+
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS
 fault-liberty:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -47,7 +61,7 @@ fault-liberty:
 	./build/fault/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports build/reports \
 	    --verilog verilog/$(MACRO).v.in
 
-test: unit characterise yosys-map signoff
+test: unit characterise yosys-map signoff devices-ci
 
 clean:
 	rm -rf build

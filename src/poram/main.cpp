@@ -1,5 +1,6 @@
 #include "compare/kit.h"
 #include "compare/publish.h"
+#include "devices/run.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 #include "measure/runner.h"
@@ -9,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 namespace {
@@ -18,8 +20,10 @@ using namespace poram;
 const char* usage =
     "usage: poram cut MACRO --out DIR\n"
     "       poram characterise MACRO CORNER [CORNER...] --out DIR [--report FILE] [--workers N] [--slews NS,..] [--loads PF,..]\n"
+    "           [--corner-loads CORNER=PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
-    "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n";
+    "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n"
+    "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n";
 
 struct Arguments {
     std::vector<std::string> words;
@@ -83,6 +87,13 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
         setup.slews_ns = numbers(arguments.options.at("slews"));
     if (arguments.options.count("loads"))
         setup.loads_pf = numbers(arguments.options.at("loads"));
+    if (arguments.options.count("corner-loads")) {
+        const std::string& given = arguments.options.at("corner-loads");
+        const size_t equals = given.find('=');
+        if (equals == std::string::npos)
+            throw std::runtime_error("--corner-loads takes CORNER=PF,PF,..., not '" + given + "'");
+        setup.corner_loads_pf[measure::corner(given.substr(0, equals)).name] = numbers(given.substr(equals + 1));
+    }
     return setup;
 }
 
@@ -151,6 +162,27 @@ int run(int argc, char** argv)
         for (const auto& problem : result.problems)
             std::cerr << "poram: " << problem << "\n";
         return result.problems.empty() && !result.published.empty() ? 0 : 1;
+    }
+
+    if (command == "devices" && arguments.words.size() >= 3) {
+        auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        if (!std::filesystem::exists(setup.out + "/cut.sp"))
+            measure::write_cut(setup);
+        devices::DevicesSetup devices;
+        devices.pdk_root = setup.pdk_root;
+        devices.macro = setup.macro;
+        devices.out = setup.out;
+        devices.decks = setup.decks;
+        devices.workers = setup.workers;
+        if (arguments.options.count("geometries")) {
+            std::stringstream list(arguments.options.at("geometries"));
+            for (std::string key; std::getline(list, key, ',');)
+                devices.only.push_back(key);
+        }
+        std::string line = argv[0];
+        for (int i = 1; i < argc; ++i)
+            line += std::string(" ") + argv[i];
+        return devices::run_devices(devices, {arguments.words.begin() + 2, arguments.words.end()}, option(arguments, "report"), line);
     }
 
     throw std::runtime_error(usage);

@@ -16,12 +16,28 @@ pass into `build/lib`:
     make characterise
 
 The tests build the code, run the unit tests, run the main job, map a small design around the macro
-with Yosys and every published library (`synth/map.tcl`), and then run `signoff run` whole on what
-was just written. `.ci/run` calls this command:
+with Yosys and every published library (`synth/map.tcl`), run `signoff run` whole on what was just
+written, and sweep and check the CI sample of device tables. `.ci/run` calls this command:
 
     make test
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
+
+`make devices` sweeps the device tables that the solver will read: drain current and terminal
+charges of every device geometry of the macro cut (21 for the CI macro) at tt_025C_1v80 and
+ss_100C_1v60, each checked against ngspice at bias points that built none of them
+(`reports/devices_<macro>.txt`, method in `doc/devices.rst`). The whole set costs about 45
+core-minutes, so CI sweeps a fixed sample (`make devices-ci`): the geometry of each model with the
+most instance cards in the cut, and the W = 7 um nFET of the hand calculation:
+
+| model | W (um) | L (um) | cards in the cut |
+|---|---|---|---|
+| `sky130_fd_pr__nfet_01v8` | 1 | 0.15 | 368 |
+| `sky130_fd_pr__nfet_01v8` | 7 | 0.15 | 4 |
+| `sky130_fd_pr__pfet_01v8` | 1.12 | 0.15 | 374 |
+| `sky130_fd_pr__special_nfet_01v8` | 0.36 | 0.15 | 199 |
+| `sky130_fd_pr__special_nfet_latch` | 0.21 | 0.15 | 470 |
+| `sky130_fd_pr__special_pfet_latch` | 0.14 | 0.08 | 41 |
 
 ## Tools
 
