@@ -302,7 +302,7 @@ read histories, row 29 from a probe of the first macro cut with deselected cycle
        ``verilog_view_holds_when_deselected`` and its failing twin in CTest, and the hold line
        of ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
 
-Rows 34 and 35 come from the runs of the read histories themselves.
+Rows 34 to 36 come from the runs of the read histories themselves.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,72 @@ Rows 34 and 35 come from the runs of the read histories themselves.
      - None yet. The error at 50 ps is under a third of the 5 percent bound, and halving the step
        costs half again the session time, which CI cannot afford.
      - The step probe recorded in the method note.
+   * - 36
+     - ``dout`` does not rise monotonically: the sense amplifier's kickback dips it (from 1.471 V to
+       1.428 V at 4 fF and ss_100C_1v60). Where the dip lies on the 90 percent threshold the slew
+       jumps with the load, and the first signoff run of the read histories failed the middle of the
+       second load interval at ss_100C_1v60 (``dout0`` after ``zero_idle`` rose in 0.989 ns against
+       a library value of 0.897 ns).
+     - high
+     - Slews end at the last crossing of the far threshold, which removes the jump on ``dout1``
+       and at tt_025C_1v80. The ss_100C_1v60 library has its own load index from 4 fF up, above
+       the remaining jump of ``dout0`` (3.2 to 3.7 fF), and the lighter loads are listed.
+     - The bench rows in ``signoff run``, ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending:
+       poram:dout_light_load:ss_100C_1v60.
+
+Row 33 keeps the number of the review of the changed plan in *Design review of the architecture*
+(section "Review of the changed plan").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - The latch devices are BSIM3 and report no ``qs``. A charge floor in fF read as fC would let
+       the access device's table lose a fifth of its 0.47 fC gate-charge swing, and a tenth of the
+       wordline's charge at 64 columns. The CI netlist uses ``special_nfet_01v8``, not
+       ``special_nfet_pass``.
+     - medium
+     - ``qs`` is minus the sum of the other three charges where the model does not report it, and
+       the same sum on the BSIM4 devices is at most 5.6e-10 of the gate swing. Charge is bounded
+       on its change between random points, at 2 percent of each device's own gate swing in fC.
+       The geometry list is read from the cut (21 geometries, ``special_nfet_01v8`` among them).
+     - ``Devices.LatchSourceChargeIsMinusTheSum``, ``Devices.ChargeChangeJustPastItsBound`` and
+       ``Devices.ListsEachGeometryOnce`` in ``tests/unit``; the accuracy checks of ``poram
+       devices`` (all 21 geometries in ``reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``,
+       six of them in CI).
+
+Rows 37 and 38 come from the extraction of the bitcell's wire RC for the read slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 37
+     - The plan's per-cell wire figures (0.42 fF from ``bl0`` to substrate, 0.29 fF from ``bl0`` to
+       ``br0``) come from the cell extracted on its own. Its bitlines are drawn 2.62 um long over a
+       1.975 um pitch, and in the array part of the field ends on neighbouring wires, so the lone
+       cell overstates the per-cell load (``bl0`` to ground 0.269 fF, ``bl0`` to ``br0`` 0.214 fF,
+       ``br0`` to ground 0.065 fF in the array).
+     - medium
+     - The figures are extracted from windows of the kit's own array (8 against 6 rows or
+       columns), so every neighbour is in place.
+     - ``tests/unit/wire_test.cpp`` on ``tests/cases/wire/openram_dp_cell.rc``, made by
+       ``tests/cases/wire/extract_rc.tcl``.
+   * - 38
+     - The slice's ladders were to couple the bitlines of a pair and the two ports' bitlines. A
+       wordline couples 0.556 fF a cell to the wordline of the next row, as much as to ground.
+     - medium
+     - The coupling to the next row's wordline is extracted; the ladder must keep it (the next
+       row's wordline is held low, so it loads the ladder as ground).
+     - pending: poram:wire_rc (the ladders are not built).

@@ -31,7 +31,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1("0.00125, 0.005, 0.04, 0.15, 0.5") ;
-        index_2("0.0017225, 0.0035, 0.00689, 0.012, 0.02756, 0.05, 0.075") ;
+        index_2("0.004, 0.0055, 0.00689, 0.009, 0.012, 0.02756, 0.05, 0.075") ;
     }
     type(data){
         base_type : array ;
@@ -129,7 +129,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.0017225 ;
+            min_capacitance : 0.004 ;
             memory_read(){
                 address : addr0 ;
             }
@@ -139,18 +139,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("2.35042, 2.45784, 2.62903, 2.84473, 3.41654, 3.57232, 3.70203", \
-                               "2.35018, 2.4576, 2.62879, 2.84449, 3.41641, 3.57222, 3.70193", \
-                               "2.35697, 2.46435, 2.63547, 2.85118, 3.42067, 3.57803, 3.70763", \
-                               "2.36465, 2.47223, 2.64344, 2.85915, 3.42912, 3.58992, 3.71964", \
-                               "2.42584, 2.53325, 2.70441, 2.9201, 3.49318, 3.64601, 3.77598") ;
+                        values("3.09299, 3.16991, 3.24042, 3.41391, 3.46135, 3.55659, 3.67525, 3.80974", \
+                               "3.09278, 3.1697, 3.24019, 3.41379, 3.46125, 3.55648, 3.67515, 3.80964", \
+                               "3.09925, 3.17623, 3.24652, 3.4176, 3.46656, 3.56328, 3.68181, 3.81635", \
+                               "3.10902, 3.18599, 3.25533, 3.42821, 3.47771, 3.57655, 3.69473, 3.82942", \
+                               "3.16866, 3.24541, 3.31627, 3.48952, 3.53091, 3.63033, 3.74847, 3.88342") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.608178, 0.743444, 0.981045, 1.27486, 1.32464, 1.42237, 1.56816", \
-                               "0.60819, 0.743438, 0.981054, 1.27499, 1.32478, 1.4225, 1.5683", \
-                               "0.607317, 0.745057, 0.981285, 1.27425, 1.32403, 1.42215, 1.56753", \
-                               "0.608197, 0.743083, 0.9804, 1.27815, 1.32734, 1.42692, 1.57137", \
-                               "0.608096, 0.743435, 0.98043, 1.27476, 1.32126, 1.42211, 1.56612") ;
+                        values("0.9675, 0.9943, 0.9998, 1.11134, 1.30302, 1.4435, 1.5523, 1.7056", \
+                               "0.9675, 0.9943, 0.9999, 1.11138, 1.30315, 1.4434, 1.5524, 1.7055", \
+                               "0.978, 0.9931, 0.999, 1.11064, 1.30185, 1.4435, 1.5511, 1.7047", \
+                               "0.9805, 0.9915, 0.999, 1.11063, 1.30669, 1.4448, 1.5506, 1.7055", \
+                               "0.97524, 0.993, 0.9994, 1.11187, 1.30243, 1.4445, 1.5524, 1.7062") ;
                     }
                 }
                 timing(){
@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.03021, 3.1398, 3.31463, 3.54069, 4.14217, 4.90309, 5.67622", \
-                               "3.03108, 3.14067, 3.31548, 3.54153, 4.14306, 4.90401, 5.67717", \
-                               "3.04433, 3.15392, 3.32863, 3.55467, 4.15618, 4.9171, 5.69026", \
-                               "3.1134, 3.22273, 3.39556, 3.62217, 4.22568, 4.98848, 5.76335", \
-                               "3.16627, 3.27587, 3.45066, 3.6767, 4.27816, 5.03904, 5.81215") ;
+                        values("2.7765, 2.85703, 2.92724, 3.02786, 3.16206, 3.75763, 4.50905, 5.27243", \
+                               "2.77673, 2.85726, 2.92746, 3.02808, 3.16228, 3.75786, 4.50929, 5.27267", \
+                               "2.78966, 2.87019, 2.94041, 3.04103, 3.17524, 3.77068, 4.52202, 5.28535", \
+                               "2.82929, 2.9098, 2.97995, 3.08054, 3.21459, 3.80967, 4.56145, 5.32524", \
+                               "2.91285, 2.99337, 3.0636, 3.16422, 3.29842, 3.89392, 4.64529, 5.40863") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.694237, 0.831246, 1.07946, 1.4244, 2.3536, 3.54297, 4.7676", \
-                               "0.694171, 0.831239, 1.07944, 1.42444, 2.35364, 3.5431, 4.76783", \
-                               "0.694006, 0.830984, 1.07933, 1.42428, 2.35358, 3.54303, 4.76772", \
-                               "0.692022, 0.828558, 1.07922, 1.4257, 2.35795, 3.55211, 4.78066", \
-                               "0.694165, 0.831077, 1.07939, 1.42427, 2.35353, 3.54286, 4.76741") ;
+                        values("0.8677, 0.9784, 1.078, 1.22088, 1.41458, 2.32607, 3.49507, 4.69523", \
+                               "0.868, 0.9787, 1.0782, 1.2209, 1.41456, 2.3261, 3.49512, 4.69528", \
+                               "0.8673, 0.9783, 1.0779, 1.22089, 1.41479, 2.32599, 3.49482, 4.69489", \
+                               "0.8662, 0.9776, 1.0774, 1.22167, 1.41548, 2.32761, 3.49717, 4.6979", \
+                               "0.8671, 0.9782, 1.078, 1.22088, 1.41472, 2.326, 3.49488, 4.69499") ;
                     }
                 }
             }
@@ -178,7 +178,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.0017225 ;
+            min_capacitance : 0.004 ;
             memory_read(){
                 address : addr1 ;
             }
@@ -188,18 +188,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.14833, 3.25447, 3.42924, 3.67966, 3.78101, 3.8994, 4.03432", \
-                               "3.14912, 3.25526, 3.43004, 3.68017, 3.7817, 3.9001, 4.03504", \
-                               "3.15214, 3.25831, 3.43311, 3.68244, 3.78466, 3.90305, 4.03805", \
-                               "3.18993, 3.29599, 3.47055, 3.72325, 3.82284, 3.94128, 4.07607", \
-                               "3.22111, 3.32731, 3.5014, 3.75837, 3.8569, 3.97551, 4.11018") ;
+                        values("3.66353, 3.67633, 3.68895, 3.70945, 3.72808, 3.81334, 3.93289, 4.06797", \
+                               "3.66382, 3.67676, 3.68956, 3.71023, 3.72866, 3.81404, 3.93357, 4.06866", \
+                               "3.66478, 3.67826, 3.69176, 3.71233, 3.73079, 3.8166, 3.93603, 4.07117", \
+                               "3.70402, 3.72047, 3.73156, 3.74923, 3.77072, 3.85523, 3.97479, 4.10979", \
+                               "3.72708, 3.75412, 3.76478, 3.78066, 3.80356, 3.88823, 4.00743, 4.14276") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.810325, 0.802649, 0.799332, 0.794885, 0.83013, 0.924242, 1.00183", \
-                               "0.810171, 0.802447, 0.798976, 0.794555, 0.829958, 0.924144, 1.00229", \
-                               "0.807698, 0.803396, 0.798477, 0.794013, 0.829584, 0.92406, 1.00427", \
-                               "0.810832, 0.804887, 0.80126, 0.797105, 0.830749, 0.924378, 1.00335", \
-                               "0.81472, 0.807856, 0.805573, 0.801923, 0.834333, 0.927292, 1.01323") ;
+                        values("0.8579, 0.884, 0.9866, 1.1396, 1.2629, 1.3119, 1.4127, 1.5617", \
+                               "0.8575, 0.8841, 0.9869, 1.1396, 1.2629, 1.3121, 1.4127, 1.5619", \
+                               "0.8601, 0.8838, 0.988, 1.1397, 1.2628, 1.3122, 1.4122, 1.5618", \
+                               "0.8603, 0.8845, 0.9845, 1.1397, 1.2619, 1.308, 1.4108, 1.5586", \
+                               "0.8586, 0.8837, 0.9867, 1.1407, 1.2624, 1.3086, 1.4122, 1.5598") ;
                     }
                 }
                 timing(){
@@ -207,18 +207,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.02547, 3.13464, 3.31263, 3.54311, 4.14434, 4.89857, 5.66173", \
-                               "3.02742, 3.13659, 3.3146, 3.54506, 4.14629, 4.90052, 5.66369", \
-                               "3.0144, 3.12375, 3.30182, 3.53257, 4.13358, 4.88758, 5.65051", \
-                               "3.03849, 3.14767, 3.32574, 3.55677, 4.15754, 4.9113, 5.67399", \
-                               "3.14454, 3.25382, 3.43182, 3.66251, 4.26359, 5.01767, 5.78066") ;
+                        values("3.02699, 3.10696, 3.1767, 3.27662, 3.40907, 4.00921, 4.76225, 5.52402", \
+                               "3.02896, 3.10894, 3.17867, 3.2786, 3.41104, 4.01118, 4.76422, 5.52599", \
+                               "3.02417, 3.10417, 3.17387, 3.27381, 3.40639, 4.00652, 4.75948, 5.52116", \
+                               "3.06628, 3.14638, 3.21601, 3.31597, 3.44861, 4.04875, 4.8017, 5.56336", \
+                               "3.15065, 3.23061, 3.30034, 3.40027, 3.53281, 4.13295, 4.88593, 5.64764") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.703184, 0.841018, 1.08679, 1.42697, 2.34064, 3.50331, 4.69326", \
-                               "0.703919, 0.840906, 1.08667, 1.42698, 2.34063, 3.50324, 4.69323", \
-                               "0.707232, 0.839122, 1.08555, 1.42667, 2.33942, 3.50246, 4.69164", \
-                               "0.704167, 0.841409, 1.08658, 1.4261, 2.33913, 3.50121, 4.68989", \
-                               "0.706522, 0.83953, 1.086, 1.42691, 2.33977, 3.50289, 4.69229") ;
+                        values("0.8729, 0.9817, 1.0804, 1.2246, 1.4199, 2.3318, 3.4924, 4.6791", \
+                               "0.8729, 0.9816, 1.0804, 1.2246, 1.4198, 2.3318, 3.4925, 4.6791", \
+                               "0.8725, 0.9813, 1.0798, 1.224, 1.4199, 2.3315, 3.4921, 4.6785", \
+                               "0.8727, 0.9817, 1.0799, 1.2242, 1.4195, 2.3312, 3.4922, 4.6784", \
+                               "0.8722, 0.9815, 1.0797, 1.2239, 1.42, 2.3317, 3.4922, 4.6786") ;
                     }
                 }
             }
