@@ -399,3 +399,89 @@ Rows 37 and 38 come from the extraction of the bitcell's wire RC for the read sl
      - The coupling to the next row's wordline is extracted; the ladder must keep it (the next
        row's wordline is held low, so it loads the ladder as ground).
      - pending: poram:wire_rc (the ladders are not built).
+
+Rows 39 to 47 come from a review of the changed plan (settled slews, the ss load index, the hold
+deck, the write-through and the CI budget) by a reviewer who had no part in it and read only the
+requirements and the plan. The reviewer ran a reduced deck of the kit's own subcircuits (bitcell,
+sense amplifier, column mux, precharge and write driver, port 0 only, two columns) with ideal
+control waveforms, so its absolute times differ from the macro cut's and only its ratios and
+mechanisms carry over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - Where the slew jumps depends on when ``s_en`` fires against the bitline, which moves with the
+       history, the other port, the bit and the row. In the reduced deck, moving ``s_en`` by 0.1 ns
+       put a jump of 0.849 to 1.008 ns between 5.0 and 5.5 fF, inside the ss index.
+     - high
+     - Open. Every history is measured at every index point and the bench re-simulates every
+       history at four points of each table, which found no jump on the macro cut; a fine load
+       scan per corner is not built.
+     - pending: poram:load_scan.
+   * - 40
+     - A slew to the last crossing of 90 percent overstates the downstream delay across the dip.
+       Driving ``sky130_fd_sc_hd__inv_1`` in the reduced deck, the real delay moved 0.1684 to
+       0.1724 ns, while a ramp of the last-crossing slew gave 0.1744 to 0.1902 ns (+10.3 percent).
+     - high
+     - Open. A slew that predicts the downstream delay (for example through the 10 and 70 percent
+       points) needs a measured reason under the header's thresholds and the same definition in
+       the bench.
+     - pending: poram:slew_definition.
+   * - 41
+     - A ``min_capacitance`` of 4 fF on ``dout`` at ss_100C_1v60 is above the input of one
+       ``sky130_fd_sc_hd__dfxtp_1`` (1.578 fF at that corner), and the index no longer covers the
+       kit's range.
+     - medium
+     - The README says that a minimum-capacitance check is needed with this library; the light
+       loads stay on the pending list.
+     - pending: poram:dout_light_load:ss_100C_1v60.
+   * - 42
+     - With one load a bit, each table point comes from one bit, and the eight bits leave no room
+       for extra load points. In the reduced deck the delay bends where its 50 percent crossing
+       passes ``s_en``, and linear interpolation between 12 and 27.56 fF missed by 6.0 percent at
+       16 fF.
+     - medium
+     - Open. The bits are one circuit while the cut has no wire RC (spread 0.0000 ns). A second
+       transient per slew for extra points does not fit the CI budget.
+     - pending: poram:load_scan, poram:wire_rc.
+   * - 43
+     - The column address flops are clocked by the ungated clock, so a new column in a deselected
+       cycle connects ``dint_bar`` to another bitline. In the reduced deck ``dout0`` fell through 50
+       percent 2.81 ns after that edge at ss_100C_1v60, against a hold of microseconds with the
+       address held.
+     - high
+     - The Verilog view makes ``dout`` unknown after a deselected edge with a new column. The hold
+       deck holds the address; a run with a new column on the macro cut is not built.
+     - ``verilog_view_holding_after_new_column`` (must fail) in CTest; pending: poram:hold.
+   * - 44
+     - ss_100C_1v60 is not the corner with the shortest hold: in the reduced deck tt_100C_1v80 held
+       5.7 times shorter. Two characterised corners can sit at the same top temperature.
+     - medium
+     - Open. The hold deck runs at ss_100C_1v60 and the hottest corner of the run.
+     - pending: poram:hold.
+   * - 45
+     - A masked write leaves the write drivers off while the wordline fires, so ``dout0`` shows the
+       stored word, not the written one (1.594 V with a stored 1 in the reduced deck).
+     - medium
+     - The Verilog view drives ``dout0`` with the stored word in a masked write; not yet confirmed
+       on the macro cut.
+     - ``verilog_view_masked_write_shows_din`` (must fail) in CTest; pending: poram:write_through.
+   * - 46
+     - After a write of ones ``dout0`` returns to 0 earlier than after any read: in the reduced deck
+       2.50 ns (2.39 ns after a masked write) against 3.35 ns, so a ``rising_edge`` arc taken over
+       reads alone is late for a hold check downstream.
+     - medium
+     - Open. Write cycles are not yet among the histories of the ``rising_edge`` arc.
+     - pending: poram:write_through.
+   * - 47
+     - CI needs about 170 core-minutes and cannot end within 60 minutes on 2 cores.
+     - high
+     - Open. A sample chosen from the core count and a predicted run count is not built.
+     - pending: poram:ci_two_cores.

@@ -150,11 +150,14 @@ to 10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, 
 2026-12-20) gave a hold of 22.278 us on ``dout0`` against 22.277 us. The Verilog view holds
 ``dout`` in deselected cycles to match.
 
-During a write of port 0 the write drivers pull the bitlines of the written column, and through
-the nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so
+During a write of port 0 the write drivers pull the bitlines of the written column, and through the
+nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so
 ``dout0`` shows the written word in the low phase of the write. The read decks measure the highest
-``dout0`` in every write cycle, and the hold deck's write of ones gives a second reading. The
-Verilog view drives ``dout0`` with the written word. No Liberty arc describes this event yet.
+``dout0`` in every write cycle, and the hold deck's write of ones gives a second reading. A masked
+write leaves the drivers off while the wordline fires, so ``dout0`` then shows the stored word. The
+Verilog view drives ``dout0`` with the written word, or the stored word under a mask, and makes
+``dout`` unknown after a deselected rising edge with a new column address, because the column
+address flops take the ungated clock. No Liberty arc describes the write-through yet.
 
 The live cells start from ``.ic`` at the stored values, because a dual-port cell with no initial
 state resolves to whichever port fires first. Each data bit carries its own load, so one transient

@@ -1,5 +1,5 @@
 // Writes a word and reads it on both ports, then deselects both: dout0 shows the word while it is
-// written, and dout holds the read word until a selected cycle.
+// written, and dout holds the read word until a selected cycle or a new column.
 `timescale 1ns/1ps
 
 module deselect_tb;
@@ -38,6 +38,19 @@ module deselect_tb;
         @(negedge clk) csb0 = 0; csb1 = 0; addr0 = 0; addr1 = 0;
         @(posedge clk) #5 expect_out(8'h00, "selected, high phase");
         @(negedge clk) #5 expect_out(8'h00, "read of 0");
+
+        // masked write of 00 to word 3: the drivers stay off and dout0 shows the stored a5
+        csb1 = 1; web0 = 0; mask = 0; addr0 = 3; din0 = 8'h00;
+        @(negedge clk) web0 = 1; mask = 1; csb1 = 0; addr1 = 3;
+        #5 if (dout0 !== 8'ha5) begin
+            $display("FAIL masked write at %0t: dout0 %h, expected the stored a5", $time, dout0);
+            errors = errors + 1;
+        end
+        @(negedge clk) csb0 = 1; csb1 = 1; addr0 = 2; addr1 = 2;
+        #5 expect_out(8'ha5, "read after the masked write");
+
+        // deselected with another column: dout is unknown
+        @(negedge clk) #5 expect_out(8'hxx, "deselected, new column");
         if (errors == 0)
             $display("PASS");
         $finish;

@@ -79,7 +79,10 @@ The macros' `dout` is a return-to-zero output: a read of 1 rises after the falli
 returns to 0 after the next rising edge, and a read of 0 never moves. We write the rise under
 `falling_edge` and the return to 0 under `rising_edge`. Precharge is gated by chip select, so the
 `rising_edge` arc is the earliest fall, taken when the next cycle selects the port; in deselected
-cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report).
+cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report), as
+long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 4 fF
+up (`min_capacitance`), because the rise slew jumps with the load below that, so a design timed
+with it needs a minimum-capacitance check.
 
 The sense amplifier keeps its last decision between reads, so a read depends on what came before
 it. The read deck measures every read of 1 after each history that can precede it (the port's
