@@ -478,7 +478,10 @@ mechanisms carry over.
        2.50 ns (2.39 ns after a masked write) against 3.35 ns, so a ``rising_edge`` arc taken over
        reads alone is late for a hold check downstream.
      - medium
-     - Open. Write cycles are not yet among the histories of the ``rising_edge`` arc.
+     - Open, and confirmed on the macro cut at ss_100C_1v60 (clock slew 0.005 ns): after a write
+       of ones ``dout0`` returns to 0 2.251 ns after the rising edge at 4 fF and 4.556 ns at 75 fF,
+       against 2.777 and 5.273 ns in the library. Write cycles are not yet among the histories of
+       the ``rising_edge`` arc.
      - pending: poram:write_through.
    * - 47
      - CI needs about 170 core-minutes and cannot end within 60 minutes on 2 cores.
