@@ -8,7 +8,7 @@ SS_LOADS ?= ss_100C_1v60=0.004,0.0055,0.00689,0.009,0.012,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
-.PHONY: all build unit characterise publish yosys-map signoff fault-liberty devices devices-ci test clean
+.PHONY: all build unit characterise publish yosys-map signoff fault-liberty devices devices-ci slices slice-bench fault-slice test clean
 
 all: characterise
 
@@ -39,8 +39,26 @@ yosys-map:
 	        tests/cases/synth/macro_user.v > build/yosys_map_$$corner.log 2>&1 || { cat build/yosys_map_$$corner.log; exit 1; }; \
 	done
 
-signoff:
+signoff: slice-bench
 	signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
+
+# READ SLICE: FIGURES AT THREE HEIGHTS AND TWO WIDTHS, AND THE REFERENCE SIZE WITHOUT WIRE RC AGAINST THE MACRO CUT
+WIRE        ?= tests/cases/wire/openram_dp_cell.rc
+SLICE_SIZES ?= 32x64,64x64,128x64,256x64,32x128,128x128,256x128
+slices: build
+	./build/poram slice $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --sizes $(SLICE_SIZES) \
+	    --report reports/slice_$(MACRO).txt
+
+# PASS-GATE BENCH: THE REFERENCE SLICE WITH WIRE RC, HELD TO THE FIGURES RECORDED BY make slices
+slice-bench: build
+	./build/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
+	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
+
+fault-slice:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake --build build/fault -j $(JOBS) --target poram
+	./build/fault/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
+	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
 
 # DEVICE TABLES FOR THE SOLVER, CHECKED AGAINST NGSPICE AT POINTS THAT BUILT NONE OF THEM
 devices: build

@@ -302,6 +302,53 @@ read histories, row 29 from a probe of the first macro cut with deselected cycle
        ``verilog_view_holds_when_deselected`` and its failing twin in CTest, and the hold line
        of ``reports/characterisation_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
 
+Rows 30 to 32 come from *Design review of the architecture* and are answered by the read slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30
+     - Bitline swing time taken at the sense amplifier never triggers, because its inputs keep the
+       previous decision's differential (0.62 V at tt_025C_1v80), so the pass-gate fault cannot be
+       caught on it.
+     - high
+     - Fixed. The swing is taken between the live column's own bitlines above the column mux
+       (``bl0`` and ``br0`` at the mux, which the precharge pulse equalises every cycle), from the
+       far end of ``wl0`` at 50 percent to ``bl0 - br0`` at 10 percent of the supply. Every slice
+       run reads the other cell (0) on both ports in the cycle before, so the amplifier starts from
+       the opposite decision.
+     - The slice figures in ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt`` (``make
+       slices``); the rows ``slice_tt_025C_1v80.bitline_swing`` and
+       ``slice_ss_100C_1v60.bitline_swing`` in ``signoff run``, which the ``pass_gate_swing``
+       ``[[fault]]`` fails.
+   * - 31
+     - A slice with one port's control and one live cell cannot reproduce the slowest history, and a
+       second port on the row takes 22 to 24 percent of a port's read current.
+     - high
+     - Fixed. The slice keeps both ports' control logic and wordline drivers, and a second live cell
+       of the same mux group storing 0, read on both ports in the cycle before the read of 1 on both
+       ports. Without wire ladders at ``N = 128``, ``M = 64`` its clk-to-dout is 2.2694 ns at
+       tt_025C_1v80 and 3.4783 ns at ss_100C_1v60, against 2.2581 and 3.4672 ns on the macro cut
+       under the same four cycles (0.50 and 0.32 percent).
+     - The ``compare`` lines of ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
+   * - 32
+     - A ladder of capacitance to ground alone drops the coupling within a bitline pair, and the
+       swing comes out fast.
+     - high
+     - Fixed. Coupling capacitors join the lines of each kept column (``bl0``, ``br0``, ``bl1``,
+       ``br1``) and the two wordlines at every ladder position. Coupling to a line that is not
+       laddered at that place goes to ground. The unit tests check the ladder's totals against
+       hand calculations from the wire file, the pair coupling among them.
+     - ``SliceHand.BitlineResistance``, ``SliceHand.WordlineResistance``,
+       ``SliceHand.BitlinePairCoupling`` and ``SliceHand.BitlineCapacitanceToGround`` in
+       ``tests/unit/slice_test.cpp``; ``tests/unit/wire_test.cpp``.
+
 Rows 34 to 36 come from the runs of the read histories themselves.
 
 .. list-table::
@@ -396,9 +443,10 @@ Rows 37 and 38 come from the extraction of the bitcell's wire RC for the read sl
      - The slice's ladders were to couple the bitlines of a pair and the two ports' bitlines. A
        wordline couples 0.556 fF a cell to the wordline of the next row, as much as to ground.
      - medium
-     - The coupling to the next row's wordline is extracted; the ladder must keep it (the next
-       row's wordline is held low, so it loads the ladder as ground).
-     - pending: poram:wire_rc (the ladders are not built).
+     - Fixed in the read slice. The coupling to the next row's wordline is placed to ground at every
+       ladder position, because that wordline is held low.
+     - ``SliceHand.WordlineResistance`` in ``tests/unit/slice_test.cpp``; pending: poram:wire_rc
+       (the macro cut has no ladders).
 
 Rows 39 to 47 come from a review of the changed plan (settled slews, the ss load index, the hold
 deck, the write-through and the CI budget) by a reviewer who had no part in it and read only the
@@ -488,3 +536,139 @@ mechanisms carry over.
      - high
      - Open. A sample chosen from the core count and a predicted run count is not built.
      - pending: poram:ci_two_cores.
+
+Rows 48 to 50 come from the runs of the read slice (``make slices`` and probes of 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 48
+     - With the extracted wire ladders the slice reads wrongly from ``N = 128`` at both corners:
+       ``dout0`` never rises in the read of 1. The sense amplifier's latch pFETs are always on and
+       its inputs reach the bitlines through an nMOS column mux, so after a read of 0
+       ``dint_bar`` sits at 1.80 V and ``dint`` at 1.18 V. A probe at ``N = 128``, tt_025C_1v80
+       showed ``br0`` at only 0.88 V (``bl0`` at 1.49 V, pulled down by the pair coupling) when
+       ``s_en`` fired 1.9 ns after the wordline, with ``dint_bar`` still at 1.64 V, so the latch
+       kept 0. Without wire ``br0`` was at 0.16 V by then.
+     - high
+     - Open. The finding is reported, not dropped, and the macro cut and its libraries stay
+       without wire RC as the plan allows. The full-netlist neighbourhood study must confirm or
+       refute it before wire RC enters a library.
+     - The ``WRONG`` lines and findings of ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``;
+       pending: poram:slice, poram:wire_rc.
+   * - 49
+     - The precharge is a pulse of about 2 ns after the rising edge. With the wire ladders it
+       leaves the bitlines of ``N = 128`` at 1.735 V (1.877 V without, where the pulse's end
+       kicks them above the supply), so every read starts below the supply.
+     - medium
+     - None. It is the macro's own precharge; the slice's figures include it.
+     - The probe of row 48.
+   * - 50
+     - The pass-gate fault moves the wired swing by 37 and 42 percent, but the clk-to-dout of the
+       slice without wire by only 1.6 and 2.4 percent, because ``s_en`` and not the bitline sets
+       that slice's access time. With wire the read is wrong with and without the fault, so no
+       clk-to-dout row can be held there.
+     - medium
+     - The bench holds clk-to-dout of the slice without wire (the wired read is wrong). The
+       ``pass_gate_clk_to_dout`` fault is a listed miss.
+     - ``pass_gate_swing`` and ``pass_gate_clk_to_dout`` in ``[[fault]]``; pending:
+       sky130_sram_1kbyte_1rw1r_8x1024_8:faults:pass_gate_clk_to_dout, poram:fault:pass_gate.
+
+Rows 51 to 60 come from a review of the read slice by a reviewer who had no part in it and read only
+the requirements, the plan and the slice's method note, with the figures of row 48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 51
+     - The wrong reads of row 48 were put down to a race, but at ``s_en`` the bitlines already
+       differ by 0.61 V, so the reviewer suspected a wiring error of the slice (the sense amplifier
+       seeing the wrong column).
+     - high
+     - Probed (``N = 128``, tt_025C_1v80): in the read of 1 the word column's select is high and the
+       other column's low, as in the read of 0 before it the other way round. ``br_out`` (the mux
+       output) stays at 1.80 V while ``br0`` falls to 0.88 V, because the latch pFET whose gate is
+       ``dint`` (1.18 V, the mux's threshold drop below the precharged ``bl0``) holds ``dint_bar``
+       and, through the isolation pFET, ``br_out`` at the supply. The mux must sink that pFET's
+       current before ``dint_bar`` falls, and with the wire capacitance ``br0`` has not fallen far
+       enough when ``s_en`` fires. The slice is wired as the netlist is. A test that the wired slice
+       with zero wire figures equals the bare one node for node is not built.
+     - The probe recorded here; pending: poram:wire_rc.
+   * - 52
+     - The bench holds figures of a slice that reads wrongly.
+     - high
+     - The wired swing is taken before ``s_en`` and does not depend on the latch's outcome, so it is
+       held. Clk-to-dout, which does, is held on the slice without wire, and the bare slice's swing
+       is held as well. Rows keep the 5 percent or 2 ps of the specification.
+     - The ``slice_*`` rows in ``signoff run``.
+   * - 53
+     - The pass-gate fault does not push access time past its bound: clk-to-dout of the bare slice
+       moves 1.6 and 2.4 percent. The swing of the bare slice was not measured with the fault.
+     - high
+     - The bare slice's swing is now a row too; the fault moves it from 0.0971 to 0.1314 ns at
+       tt_025C_1v80 and from 0.1812 to 0.2564 ns at ss_100C_1v60 (runs before the pi sections of row
+       60; the bare slice has no ladder, so they do not change it). The access-time catch is unmet
+       and listed.
+     - ``pass_gate_swing`` in ``[[fault]]``; pending:
+       sky130_sram_1kbyte_1rw1r_8x1024_8:faults:pass_gate_clk_to_dout.
+   * - 54
+     - Release 0.1's comparison needs three heights and two widths of a slice that reads; with wire
+       only ``N = 32`` is known to.
+     - high
+     - ``N = 64`` is added to the slice runs to find where the reads start to fail. The solver is not
+       built, and its comparison must print the read verdict of every point.
+     - ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``; pending: poram:slice.
+   * - 55
+     - Libraries from the plain cut understate access time: the wired slice at ``N = 32`` is already
+       10.4 percent (tt_025C_1v80) and 13.7 percent (ss_100C_1v60) slower than the bare slice at
+       ``N = 128``, and wire adds 48 and 45 percent to the wordline delay.
+     - high
+     - Open. The README and the pending list say so; wire RC enters no library until row 48 is
+       settled by the neighbourhood study.
+     - pending: poram:wire_rc.
+   * - 56
+     - The precharge is a self-timed pulse of about 2 ns, not the clock's high phase, and the
+       bitlines then float for the rest of the cycle while the held cells leak, so the figures depend
+       on the deck's high time.
+     - medium
+     - Open. The method note says so; the high-time dependence is not swept.
+     - pending: poram:min_pulse_width.
+   * - 57
+     - A slice at ``M = 128`` cut from a 64-column macro keeps that macro's wordline driver, sized for
+       64 cells.
+     - medium
+     - Open. The kit's 128-column macro (``sky130_sram_2kbyte_1rw1r_32x512_8``) is the natural donor
+       for that width; slices from other macros are not built.
+     - pending: poram:unshipped_sizes, poram:macro:sky130_sram_2kbyte_1rw1r_32x512_8.
+   * - 58
+     - The bitline-pair coupling in use (0.214 fF a cell) is 27 percent under the plan's 0.292 fF.
+     - low
+     - None. The plan's figure is the lone cell's; row 37 gives the reason for the array windows.
+     - Row 37.
+   * - 59
+     - The live cells sit at port 0's far corner, so port 1 reads next to its own periphery and its
+       figures are the best case of the array.
+     - medium
+     - The method note labels port 1's figures as best case; they feed no arc. A mirrored slice for
+       port 1 is not built.
+     - pending: poram:slice.
+   * - 60
+     - Lumping each section's capacitance at its far node makes the far end's Elmore delay
+       (G + 1) / 2G of the line's, 12.5 percent high at 8 sections.
+     - low
+     - Fixed. Each piece of wire puts half its capacitance at either end (pi sections), which gives
+       the distributed line's Elmore delay at any section count.
+     - ``SliceHand`` totals in ``tests/unit/slice_test.cpp``; a doubling of the section count is
+       not run.

@@ -218,3 +218,315 @@ for the rise and a lower bound for the return to 0. A history slower than the li
 its row, and a library whose delay and slew were set by different histories passes. The direction
 of these rows is fixed by the arc, not taken from the writer. Every read of 0 in the sequence must
 stay under 10 percent of the supply.
+
+The read slice
+--------------
+
+The read slice is the read critical path of one data bit, cut from the macro's own netlist by the
+same code as the macro cut, with the same held loads and merging. It is the reference that the
+solver will be held to, and its height and width are parameters, so that a slice can be built for
+sizes that no macro has. ``poram slice`` builds and runs it, and ``make slices`` writes
+``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
+
+The slice keeps live:
+
+- the control logic of both ports with the delay chain and the replica columns, and the address
+  flops, predecoders and decoder gates of the target row;
+- the wordline driver of each port for that row;
+- the live cell (the target word's cell of the bit, storing 1) and a second live cell of the same
+  mux group on the same row (the other word's cell, storing 0);
+- the precharge and column-mux devices of those two columns, and the bit's sense amplifier, whose
+  output inverter drives ``dout``. These macros have no output latch after the sense amplifier,
+  which is itself the latch.
+
+The other bits' sense amplifiers and write drivers, and every cell off the two columns and the
+target row, stay as held loads on the nets that the slice keeps. Both ports read the row in the
+same cycle, so that the slice repeats the slowest read history of the macro cut (``zero_read``, a
+read of 1 after a read of 0 on both ports).
+
+Height and width
+~~~~~~~~~~~~~~~~
+
+``N`` is the number of cells on each kept column, the live one included, and ``M`` the number of
+array cells on the target row, both live cells included. The held cells of a kept column (``N - 1``),
+of each replica column (the macro's count plus ``N`` less its rows) and of the row (``M - 2``) are
+written as one cell's devices with ``m`` set to a group's size, in up to 8 groups a line. A slice
+keeps the decoder, drivers, delay chain and periphery of the macro it is cut from, and we allow it
+at most one doubling of that macro's array, the step between the kit's sizes: ``N`` from 2 to twice
+the macro's rows and ``M`` from 2 to twice its columns. Any other size, a bit outside the macro and
+a macro without a replica column are errors.
+
+Wire ladders
+~~~~~~~~~~~~
+
+With the wire file of the bitcell (see *Wire RC of the bitcell*), every kept line becomes an RC
+ladder with one section for each held group. The kit's layout places port 0's decoder to the left
+of the array and its sense amplifiers below, and port 1's to the right and above, so the ladders run
+as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - driven end
+     - positions, in order
+     - cells of wire at each position
+   * - ``bl0``, ``br0`` of each kept column
+     - bottom (port 0's precharge and mux)
+     - ``b``, ``g1`` to ``gG``, ``t``
+     - 0, the group sizes, 1
+   * - ``bl1``, ``br1`` of each kept column
+     - top (port 1's precharge and mux)
+     - the same
+     - the same
+   * - ``wl0`` of the target row
+     - left (port 0's driver)
+     - ``l``, ``g1`` to ``gG``, ``o``, ``w``, ``r``
+     - 1, the group sizes, 1, 1, 1
+   * - ``wl1`` of the target row
+     - right (port 1's driver)
+     - the same
+     - the same
+
+The target row is placed at the top of the columns and the live cells at the right end of the row
+(``o`` for the other cell, ``w`` for the live cell), which is the far corner for port 0. Port 1 then
+reads a cell next to its own periphery, so its figures from this slice are the best case of the
+array and feed no arc. The replica column of port 0 sits at ``l`` and that of port
+1 at ``r``, and each replica wordline row next to its port's periphery. A resistor of the cells'
+resistance leads into each position. The capacitance of those cells is split half to each end of
+the resistor (pi sections), so that the far end sees the Elmore delay of the distributed line at
+any section count. It is made of the line's ``ground``, ``cell`` and ``next`` figures to ground, its
+``vdd`` figure to the supply, and a coupling capacitor to every other line of the same column (or
+between ``wl0`` and ``wl1``) at the same position. Coupling to a line that is not laddered at that place (a wordline crossing a held
+cell, a bitline under a held row cell) goes to ground, because that line holds still in a read.
+The storage-node figure goes to ground too, for every cell.
+
+The subcircuit's port list is the macro's inputs and supplies, the bit's ``dout0`` and ``dout1``,
+and the probes ``wl_en0``, ``wl_en1``, ``wl0_far`` (the right end of ``wl0``), ``wl1_far`` (the left
+end of ``wl1``), and ``bl0``, ``br0``, ``bl1``, ``br1`` (the live column's bitlines at their own
+column mux). Without the wire file the same slice is written with no ladders, and a probe that is
+then another net is joined to it by a zero-volt source.
+
+Figures
+~~~~~~~
+
+The deck runs four cycles of 16 ns (10 ns high), the clock slew and load of the run on both ports:
+a deselected cycle that precharges, a read of the other cell (0) on both ports, the read of the
+live cell (1) on both ports, and a read of the other cell again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+   * - wordline delay
+     - ``wl_en0`` rising through 50 percent
+     - ``wl0_far`` rising through 50 percent
+   * - bitline swing time
+     - ``wl0_far`` rising through 50 percent
+     - ``bl0 - br0`` rising through 10 percent of the supply
+   * - clk-to-dout
+     - ``clk0`` falling through its threshold
+     - ``dout0`` rising through its threshold
+
+The swing is taken between the live column's own bitlines above the column mux, because the sense
+amplifier's inputs keep the previous decision's differential. Every run also measures ``dout`` of
+both ports in the reads of 0 (each must stay under 10 percent of the supply), the rise of both
+ports in the read of 1, and the lowest and highest voltage of each live cell's storage nodes from
+the end of the first cycle on (each must stay on its side of half the supply). A wrong read or a
+flipped cell is reported as a finding with the run and makes ``poram slice`` exit non-zero; it is
+never dropped.
+
+The slice without wire ladders at ``N = 128``, ``M = 64`` has the macro cut's own array, so the
+same run compares its clk-to-dout with the macro cut's under the same four cycles, clock slew and
+load.
+
+Results
+~~~~~~~
+
+``make slices`` of 2026-12-20 (clock slew 0.04 ns, 0.012 pF on both ``dout`` pins, bit 0), every
+figure in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N
+     - M
+     - wordline delay
+     - bitline swing
+     - clk-to-dout
+     - read
+   * - tt_025C_1v80
+     - 32
+     - 64
+     - 0.2776
+     - 0.2353
+     - 2.5053
+     - correct
+   * - tt_025C_1v80
+     - 64
+     - 64
+     - 0.2776
+     - 0.3506
+     - 2.7166
+     - correct
+   * - tt_025C_1v80
+     - 128
+     - 64
+     - 0.2776
+     - 0.5333
+     - none
+     - wrong
+   * - tt_025C_1v80
+     - 256
+     - 64
+     - 0.2774
+     - 0.3564
+     - none
+     - wrong
+   * - tt_025C_1v80
+     - 32
+     - 128
+     - 0.3829
+     - 0.2921
+     - 2.5854
+     - correct
+   * - tt_025C_1v80
+     - 128
+     - 128
+     - 0.3829
+     - 0.6102
+     - none
+     - wrong
+   * - tt_025C_1v80
+     - 256
+     - 128
+     - 0.3829
+     - 0.4544
+     - none
+     - wrong
+   * - ss_100C_1v60
+     - 32
+     - 64
+     - 0.4071
+     - 0.4601
+     - 3.9556
+     - correct
+   * - ss_100C_1v60
+     - 64
+     - 64
+     - 0.4071
+     - 0.6906
+     - none
+     - wrong
+   * - ss_100C_1v60
+     - 128
+     - 64
+     - 0.4071
+     - 1.1290
+     - none
+     - wrong
+   * - ss_100C_1v60
+     - 256
+     - 64
+     - 0.4071
+     - 1.9410
+     - none
+     - wrong
+   * - ss_100C_1v60
+     - 32
+     - 128
+     - 0.5364
+     - 0.5639
+     - 4.0775
+     - correct
+   * - ss_100C_1v60
+     - 128
+     - 128
+     - 0.5364
+     - 1.2448
+     - none
+     - wrong
+   * - ss_100C_1v60
+     - 256
+     - 128
+     - 0.5364
+     - 2.0621
+     - none
+     - wrong
+
+With the ladders the slice reads wrongly from ``N = 128`` at tt_025C_1v80 and from ``N = 64`` at
+ss_100C_1v60. At ``N = 256`` and tt ``dout0`` even stays high through the reads of 0, since the
+amplifier started from a 1. The sense amplifier is a cross-coupled latch whose pFETs are always on,
+with pFET isolation devices to the column mux and an nMOS mux, so it keeps the previous decision
+between reads. A probe at ``N = 128``, tt_025C_1v80 shows the mechanism. After the read of 0,
+``dint`` sits at 1.18 V (a threshold below the precharged bitline) and ``dint_bar`` at the supply.
+In the read of 1 the word column's select is high, but the latch pFET whose gate is ``dint`` holds
+``dint_bar``, and through the isolation device the mux output, at 1.80 V, so the mux must sink that
+pFET's current before ``dint_bar`` can fall. With the wire capacitance ``br0`` has fallen only to
+0.88 V (and ``bl0``, pulled by the pair coupling, to 1.49 V) when ``s_en`` fires 1.9 ns after the
+wordline, and the latch keeps 0. Without the ladders ``br0`` is at 0.16 V by then. The swing figure
+depends on the latch's start state for the same reason (at ``N = 256``, tt, the latch already held a
+1 and the swing came out shorter than at ``N = 128``). The precharge is a pulse of about 2 ns after
+the rising edge, and with the ladders it leaves the bitlines of ``N = 128`` at 1.735 V.
+
+Without the ladders at ``N = 128``, ``M = 64``, against the macro cut under the same four cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - slice (ns)
+     - macro cut (ns)
+     - difference
+   * - tt_025C_1v80
+     - clk-to-dout
+     - 2.2694
+     - 2.2581
+     - 0.50 percent
+   * - tt_025C_1v80
+     - wordline delay
+     - 0.1878
+     - 0.1878
+     - 0.03 percent
+   * - tt_025C_1v80
+     - bitline swing
+     - 0.0971
+     - 0.0921
+     - 5.4 percent
+   * - ss_100C_1v60
+     - clk-to-dout
+     - 3.4783
+     - 3.4672
+     - 0.32 percent
+   * - ss_100C_1v60
+     - wordline delay
+     - 0.2798
+     - 0.2796
+     - 0.08 percent
+   * - ss_100C_1v60
+     - bitline swing
+     - 0.1812
+     - 0.1717
+     - 5.5 percent
+
+The macro cut's wordline delay and swing are measured on its own nets under the same stimulus, a
+second simulation of both figures. The swing differs by more than 5 percent because ``bl0`` decays
+further after the precharge pulse in the slice (1.697 V against 1.726 V before the read, probe at
+tt_025C_1v80), so the read starts from a larger opposite differential; ``br0`` falls at the same
+rate in both. The cause of the faster decay is not found, and the difference stands on the pending
+list.
+
+The pass-gate bench
+~~~~~~~~~~~~~~~~~~~
+
+``make slice-bench`` writes signoff's bench for the pass-gate fault from the recorded report,
+without simulating: the slice at ``N = 128``, ``M = 64`` with the ladders at each corner, with rows of
+5 percent or 2 ps around its recorded bitline swing time. Because that slice reads wrongly, its
+clk-to-dout cannot be held, so the bench also runs the slice without ladders and holds its swing and
+clk-to-dout. The ``pass_gate`` patch writes each read pass device of the live cell (the nFETs whose
+gates are the wordlines) as two L = 0.15 um devices in series, since a single device of 0.30 um is
+outside the model's only bin.

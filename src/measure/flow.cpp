@@ -51,18 +51,6 @@ struct CutFiles {
     MacroPins pins;
 };
 
-Thresholds header_thresholds(const liberty::Header& header)
-{
-    Thresholds thresholds;
-    thresholds.input_rise = header.threshold("input_threshold_pct_rise") / 100;
-    thresholds.input_fall = header.threshold("input_threshold_pct_fall") / 100;
-    thresholds.output_rise = header.threshold("output_threshold_pct_rise") / 100;
-    thresholds.output_fall = header.threshold("output_threshold_pct_fall") / 100;
-    thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
-    thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
-    return thresholds;
-}
-
 CutFiles make_cut(const Setup& setup)
 {
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
@@ -89,6 +77,18 @@ std::string grid_text(const Grid& grid)
 }
 
 }  // namespace
+
+Thresholds header_thresholds(const liberty::Header& header)
+{
+    Thresholds thresholds;
+    thresholds.input_rise = header.threshold("input_threshold_pct_rise") / 100;
+    thresholds.input_fall = header.threshold("input_threshold_pct_fall") / 100;
+    thresholds.output_rise = header.threshold("output_threshold_pct_rise") / 100;
+    thresholds.output_fall = header.threshold("output_threshold_pct_fall") / 100;
+    thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
+    thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
+    return thresholds;
+}
 
 Paths kit_paths(const std::string& pdk_root, const std::string& macro)
 {

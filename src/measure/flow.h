@@ -41,6 +41,7 @@ struct Paths {
 };
 
 Paths kit_paths(const std::string& pdk_root, const std::string& macro);
+Thresholds header_thresholds(const liberty::Header& header);
 std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner);  // empty when not shipped
 
 using Grid = std::vector<std::vector<double>>;  // [slew][load]

@@ -226,37 +226,6 @@ Levels levels(const std::vector<Cycle>& cycles, int word, int other)
     return result;
 }
 
-std::string stimulus(const MacroPins& pins, const ReadPlan& plan)
-{
-    const Levels input = levels(plan.cycles, plan.word_address, plan.other_address);
-    auto bits_of = [](const std::vector<int>& words, int bit) {
-        std::vector<int> result;
-        for (int word : words)
-            result.push_back((word >> bit) & 1);
-        return result;
-    };
-    std::ostringstream text;
-    for (int port = 0; port < 2; ++port) {
-        const double slew = plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0];
-        if (plan.clock_edges > 0)
-            text << "VCLOCK" << port << " clk" << port << " 0 " << clock_pwl(plan, slew) << "\n";
-        else
-            text << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, slew) << ")\n";
-        text << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), input.select[port], plan) << "\n";
-        for (int bit = 0; bit < pins.address_bits; ++bit)
-            text << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
-                        bits_of(input.address[port], bit), plan)
-                 << "\n";
-    }
-    text << pwl("VWRITE0", "web0", input.write_bar, plan) << "\n";
-    for (int bit = 0; bit < pins.data_bits; ++bit)
-        text << pwl("VDATA" + std::to_string(bit), pin("din0", bit), input.data, plan) << "\n";
-    const std::vector<int> mask(input.data.size(), 1);
-    for (int bit = 0; bit < pins.mask_bits; ++bit)
-        text << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), mask, plan) << "\n";
-    return text.str();
-}
-
 std::string loads(const MacroPins& pins, const ReadPlan& plan)
 {
     if (plan.bit_loads_pf.size() != static_cast<size_t>(pins.data_bits))
@@ -370,6 +339,37 @@ void write_peaks(const std::map<std::string, std::string>& run, const MacroPins&
 }
 
 }  // namespace
+
+std::string stimulus(const MacroPins& pins, const ReadPlan& plan)
+{
+    const Levels input = levels(plan.cycles, plan.word_address, plan.other_address);
+    auto bits_of = [](const std::vector<int>& words, int bit) {
+        std::vector<int> result;
+        for (int word : words)
+            result.push_back((word >> bit) & 1);
+        return result;
+    };
+    std::ostringstream text;
+    for (int port = 0; port < 2; ++port) {
+        const double slew = plan.slews_ns.empty() ? 0.01 : plan.slews_ns[0];
+        if (plan.clock_edges > 0)
+            text << "VCLOCK" << port << " clk" << port << " 0 " << clock_pwl(plan, slew) << "\n";
+        else
+            text << "VCLOCK" << port << " clk" << port << " 0 PULSE(" << clock_pulse(plan, slew) << ")\n";
+        text << pwl("VSELECT" + std::to_string(port), "csb" + std::to_string(port), input.select[port], plan) << "\n";
+        for (int bit = 0; bit < pins.address_bits; ++bit)
+            text << pwl("VADDRESS" + std::to_string(port) + "_" + std::to_string(bit), pin("addr" + std::to_string(port), bit),
+                        bits_of(input.address[port], bit), plan)
+                 << "\n";
+    }
+    text << pwl("VWRITE0", "web0", input.write_bar, plan) << "\n";
+    for (int bit = 0; bit < pins.data_bits; ++bit)
+        text << pwl("VDATA" + std::to_string(bit), pin("din0", bit), input.data, plan) << "\n";
+    const std::vector<int> mask(input.data.size(), 1);
+    for (int bit = 0; bit < pins.mask_bits; ++bit)
+        text << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), mask, plan) << "\n";
+    return text.str();
+}
 
 std::vector<History> histories(const std::vector<Cycle>& cycles)
 {

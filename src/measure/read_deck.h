@@ -107,6 +107,9 @@ struct ReadResult {
 };
 
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
+
+// Sources of the clocks, selects, addresses, write enable, data and mask over the plan's cycles
+std::string stimulus(const MacroPins& pins, const ReadPlan& plan);
 ReadResult parse_read(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
 
 // Deselected cycles after a read of 1 on both ports: nothing precharges, so dout holds the 1 until

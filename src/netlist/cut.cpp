@@ -1,5 +1,6 @@
 #include "netlist/cut.h"
 
+#include "netlist/cut_analysis.h"
 #include "netlist/state.h"
 
 #include <algorithm>
@@ -16,11 +17,6 @@ bool is_bitcell(const Block& block)
     return block.has("WL0") && block.has("WL1") && block.has("BL0") && block.has("BR1");
 }
 
-bool starts_with(const std::string& text, const std::string& prefix)
-{
-    return text.rfind(prefix, 0) == 0;
-}
-
 int find_block(const Flat& flat, const std::string& master)
 {
     for (size_t i = 0; i < flat.blocks.size(); ++i)
@@ -35,6 +31,13 @@ int count_ports(const Flat& flat, const std::string& prefix)
                                           [&](const std::string& port) { return starts_with(port, prefix); }));
 }
 
+}  // namespace
+
+bool starts_with(const std::string& text, const std::string& prefix)
+{
+    return text.rfind(prefix, 0) == 0;
+}
+
 std::string join_params(const Device& device)
 {
     std::string text;
@@ -43,15 +46,19 @@ std::string join_params(const Device& device)
     return text;
 }
 
-}  // namespace
-
-Cut cut_macro(const Flat& flat, const CutOptions& options)
+bool CutAnalysis::device_live(const Device& device) const
 {
-    Cut cut;
-    CutReport& report = cut.report;
+    for (int owner : {cell_of[device.block], gate_of[device.block], column_of[device.block], bit_of[device.block]})
+        if (owner >= 0)
+            return live_block[owner] != 0;
+    return true;
+}
+
+CutAnalysis analyse_cut(const Flat& flat, const CutOptions& options, CutReport& report, int bit)
+{
+    CutAnalysis analysis;
     report.flat_devices = static_cast<int>(flat.devices.size());
     const size_t block_count = flat.blocks.size();
-
     // ADDRESS OF THE TARGET WORD
     report.address_bits = count_ports(flat, "addr0[");
     int column_dff = find_block(flat, "col_addr_dff");
@@ -67,20 +74,37 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
         throw Error("column addresses must differ and lie in 0.." + std::to_string(columns - 1));
     report.word_address = (options.row << report.column_bits) | options.column;
     report.other_address = (options.row << report.column_bits) | options.other_column;
+    analysis.rows = rows;
+    analysis.ways = columns;
 
     // TARGET WORDLINES
     int array = find_block(flat, "bitcell_array");
-    std::set<int> wordlines = {flat.net(array, "wl_0_" + std::to_string(options.row)),
-                               flat.net(array, "wl_1_" + std::to_string(options.row))};
+    std::set<int>& wordlines = analysis.wordlines;
+    wordlines = {flat.net(array, "wl_0_" + std::to_string(options.row)), flat.net(array, "wl_1_" + std::to_string(options.row))};
     int replica_array = find_block(flat, "replica_bitcell_array");
     for (const auto& port : flat.blocks[replica_array].ports)
         if (starts_with(port, "rbl_wl"))
             wordlines.insert(flat.net(replica_array, port));
 
-    // OWNING CELL, ROW GATE AND COLUMN OF EACH BLOCK
-    std::vector<int> cell_of(block_count, -1);
-    std::vector<int> gate_of(block_count, -1);
-    std::vector<int> column_of(block_count, -1);
+    // ARRAY COLUMN OF EACH BITLINE
+    std::map<int, int> column_of_net;
+    for (const auto& port : flat.blocks[array].ports)
+        for (const char* line : {"bl_0_", "br_0_", "bl_1_", "br_1_"})
+            if (starts_with(port, line)) {
+                int column = std::stoi(port.substr(5));
+                column_of_net[flat.net(array, port)] = column;
+                analysis.columns = std::max(analysis.columns, column + 1);
+            }
+
+    // OWNING CELL, ROW GATE, COLUMN AND BIT OF EACH BLOCK
+    std::vector<int>& cell_of = analysis.cell_of;
+    std::vector<int>& gate_of = analysis.gate_of;
+    std::vector<int>& column_of = analysis.column_of;
+    std::vector<int>& bit_of = analysis.bit_of;
+    cell_of.assign(block_count, -1);
+    gate_of.assign(block_count, -1);
+    column_of.assign(block_count, -1);
+    bit_of.assign(block_count, -1);
     std::vector<int> row_gates;
     for (size_t i = 1; i < block_count; ++i) {
         const Block& block = flat.blocks[i];
@@ -98,6 +122,10 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
             gate_of[i] = static_cast<int>(i);
             row_gates.push_back(static_cast<int>(i));
         }
+        bit_of[i] = bit_of[block.parent];
+        bool bit_array = starts_with(parent.master, "sense_amp_array") || starts_with(parent.master, "write_driver_array");
+        if (bit >= 0 && bit_of[i] < 0 && bit_array && block.has("BL"))
+            bit_of[i] = static_cast<int>(i);
     }
 
     // READ STATES OF THE TWO WORDS
@@ -122,30 +150,35 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
             }
         return settle(flat, seeds);
     };
+    // The slice keeps one bit: the bitlines of its mux group
     auto selected_bitlines = [&](const std::vector<int>& state) {
         std::set<int> nets;
         for (const auto& device : flat.devices)
             if (is_fet(device.model) && !is_pfet(device.model) && state[device.nets[1]] == 1 &&
-                flat.blocks[device.block].path.find("column_mux") != std::string::npos) {
-                nets.insert(device.nets[0]);
-                nets.insert(device.nets[2]);
-            }
+                flat.blocks[device.block].path.find("column_mux") != std::string::npos)
+                for (int net : {device.nets[0], device.nets[2]}) {
+                    auto found = column_of_net.find(net);
+                    if (bit < 0 || (found != column_of_net.end() && found->second / columns == bit))
+                        nets.insert(net);
+                }
         if (nets.empty())
             throw Error(flat.top + ": no column mux passes in the read state");
         return nets;
     };
-    std::vector<int> level = read_state(report.word_address);
-    std::set<int> word_bitlines = selected_bitlines(level);
-    std::set<int> active_bitlines = selected_bitlines(read_state(report.other_address));
-    active_bitlines.insert(word_bitlines.begin(), word_bitlines.end());
+    analysis.level = read_state(report.word_address);
+    const std::vector<int>& level = analysis.level;
+    analysis.word_bitlines = selected_bitlines(level);
+    std::set<int>& active_bitlines = analysis.active_bitlines;
+    active_bitlines = selected_bitlines(read_state(report.other_address));
+    active_bitlines.insert(analysis.word_bitlines.begin(), analysis.word_bitlines.end());
     for (const auto& port : flat.blocks[replica_array].ports)
         if (starts_with(port, "rbl_bl") || starts_with(port, "rbl_br"))
             active_bitlines.insert(flat.net(replica_array, port));
 
-    // LIVE CELLS AND ROW GATES
+    // LIVE CELLS, COLUMNS AND ROW GATES
     int word_line = flat.net(array, "wl_0_" + std::to_string(options.row));
-    std::vector<char> live_block(block_count, 0);
-    std::set<int> word_cells;
+    std::vector<char>& live_block = analysis.live_block;
+    live_block.assign(block_count, 0);
     for (size_t i = 0; i < block_count; ++i)
         if (cell_of[i] == static_cast<int>(i)) {
             const Block& cell = flat.blocks[i];
@@ -153,12 +186,22 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
             bool on_column = active_bitlines.count(cell.net("BL0")) || active_bitlines.count(cell.net("BL1"));
             live_block[i] = on_row && on_column;
             report.live_cells += live_block[i];
-            if (live_block[i] && cell.has("Q_bar") && cell.net("WL0") == word_line && word_bitlines.count(cell.net("BL0")))
-                word_cells.insert(static_cast<int>(i));
+            if (live_block[i] && cell.has("Q_bar") && cell.net("WL0") == word_line && analysis.word_bitlines.count(cell.net("BL0")))
+                analysis.word_cells.insert(static_cast<int>(i));
+        }
+    std::set<int> mux_outputs;
+    for (size_t i = 0; i < block_count; ++i)
+        if (column_of[i] == static_cast<int>(i)) {
+            const Block& block = flat.blocks[i];
+            live_block[i] = active_bitlines.count(block.net("bl")) || active_bitlines.count(block.net("br"));
+            if (live_block[i] && block.has("bl_out")) {
+                mux_outputs.insert(block.net("bl_out"));
+                mux_outputs.insert(block.net("br_out"));
+            }
         }
     for (size_t i = 0; i < block_count; ++i)
-        if (column_of[i] == static_cast<int>(i))
-            live_block[i] = active_bitlines.count(flat.blocks[i].net("bl")) || active_bitlines.count(flat.blocks[i].net("br"));
+        if (bit_of[i] == static_cast<int>(i))
+            live_block[i] = mux_outputs.count(flat.blocks[i].net("BL")) != 0;
     std::set<int> row_nets(wordlines.begin(), wordlines.end());
     for (bool grew = true; grew;) {
         grew = false;
@@ -174,92 +217,115 @@ Cut cut_macro(const Flat& flat, const CutOptions& options)
         }
     }
 
-    auto device_live = [&](const Device& device) {
-        for (int owner : {cell_of[device.block], gate_of[device.block], column_of[device.block]})
-            if (owner >= 0)
-                return live_block[owner] != 0;
-        return true;
-    };
-
     // KEPT NETS
-    std::vector<char> kept(flat.net_names.size(), 0);
+    std::vector<char>& kept = analysis.kept;
+    kept.assign(flat.net_names.size(), 0);
     for (const auto& device : flat.devices)
-        if (device_live(device))
+        if (analysis.device_live(device))
             for (int net : device.nets)
                 kept[net] = 1;
     kept[flat.power] = kept[flat.ground] = 0;
+    return analysis;
+}
 
-    // NET NAMES OF THE CUT
-    std::vector<std::string> name(flat.net_names.size());
+Emitter::Emitter(const Flat& flat, const CutAnalysis& analysis, CutReport& report)
+    : flat_(flat), analysis_(analysis), report_(report), names_(flat.net_names.size())
+{
     for (size_t i = 0; i < flat.ports.size(); ++i)
-        name[flat.blocks[0].net(flat.ports[i])] = flat.ports[i];
+        names_[flat.blocks[0].net(flat.ports[i])] = flat.ports[i];
+}
+
+std::string Emitter::net_name(int net)
+{
+    if (names_[net].empty())
+        names_[net] = "n" + std::to_string(net);
+    return names_[net];
+}
+
+void Emitter::add(const Device& device, double multiplier, const std::function<std::string(int net)>& rename)
+{
+    const std::vector<char>& kept = analysis_.kept;
+    bool live = analysis_.device_live(device);
+    if (!live && std::none_of(device.nets.begin(), device.nets.end(), [&](int net) { return kept[net]; })) {
+        ++report_.dropped_devices;
+        return;
+    }
+    std::string key;
+    for (int net : device.nets) {
+        if (live || kept[net]) {
+            std::string node = rename ? rename(net) : "";
+            key += " " + (node.empty() ? net_name(net) : node);
+            continue;
+        }
+        int held = net == flat_.power ? 1 : net == flat_.ground ? 0 : analysis_.level[net];
+        if (held == unknown) {
+            ++report_.unknown_holds;
+            held = 0;
+        }
+        key += " " + names_[held ? flat_.power : flat_.ground];
+    }
+    key = (live ? "L" : "H") + key + " " + device.model + join_params(device);
+    if (!merged_.count(key))
+        order_.push_back(key);
+    merged_[key] += multiplier;
+    ++(live ? report_.live_devices : report_.loads_before_merge);
+}
+
+std::string Emitter::body()
+{
+    std::ostringstream text;
+    int index = 0;
+    for (const auto& key : order_) {
+        text << "X" << index++ << key.substr(1) << " m=" << merged_[key] << "\n";
+        ++(key[0] == 'L' ? report_.live_after_merge : report_.loads_after_merge);
+    }
+    return text.str() + extra_.str();
+}
+
+std::vector<StateNode> name_live_cells(const Flat& flat, const CutAnalysis& analysis, const CutOptions& options, Emitter& emitter,
+                                       std::vector<std::string>& word_q)
+{
+    std::vector<StateNode> state;
     int state_index = 0;
-    for (size_t i = 0; i < block_count; ++i) {
-        if (cell_of[i] != static_cast<int>(i) || !live_block[i] || !flat.blocks[i].has("Q_bar"))
+    for (size_t i = 0; i < flat.blocks.size(); ++i) {
+        if (analysis.cell_of[i] != static_cast<int>(i) || !analysis.live_block[i] || !flat.blocks[i].has("Q_bar"))
             continue;
         const Block& cell = flat.blocks[i];
         std::string suffix = std::to_string(state_index++);
-        int start = word_cells.count(static_cast<int>(i)) ? options.word_level : options.held_level;
-        name[cell.net("Q")] = "q" + suffix;
-        name[cell.net("Q_bar")] = "qb" + suffix;
-        cut.state.push_back({"q" + suffix, start});
-        cut.state.push_back({"qb" + suffix, 1 - start});
-        if (word_cells.count(static_cast<int>(i)))
-            cut.word_q.push_back("q" + suffix);
+        bool word = analysis.word_cells.count(static_cast<int>(i)) != 0;
+        int start = word ? options.word_level : options.held_level;
+        emitter.name(cell.net("Q")) = "q" + suffix;
+        emitter.name(cell.net("Q_bar")) = "qb" + suffix;
+        state.push_back({"q" + suffix, start});
+        state.push_back({"qb" + suffix, 1 - start});
+        if (word)
+            word_q.push_back("q" + suffix);
     }
-    auto net_name = [&](int net) {
-        if (name[net].empty())
-            name[net] = "n" + std::to_string(net);
-        return name[net];
-    };
+    return state;
+}
+
+Cut cut_macro(const Flat& flat, const CutOptions& options)
+{
+    Cut cut;
+    const CutAnalysis analysis = analyse_cut(flat, options, cut.report);
+    Emitter emitter(flat, analysis, cut.report);
+    cut.state = name_live_cells(flat, analysis, options, emitter, cut.word_q);
 
     // DEVICES
-    // Devices on the same four nets with the same geometry are in parallel, so live ones merge
-    // exactly as well; held loads merge once their far terminals are tied to the rails.
-    std::map<std::string, double> merged;
-    std::vector<std::string> order;
-    for (const auto& device : flat.devices) {
-        bool live = device_live(device);
-        if (!live && std::none_of(device.nets.begin(), device.nets.end(), [&](int net) { return kept[net]; })) {
-            ++report.dropped_devices;
-            continue;
-        }
-        std::string key;
-        for (int net : device.nets) {
-            if (live || kept[net]) {
-                key += " " + net_name(net);
-                continue;
-            }
-            int held = net == flat.power ? 1 : net == flat.ground ? 0 : level[net];
-            if (held == unknown) {
-                ++report.unknown_holds;
-                held = 0;
-            }
-            key += " " + name[held ? flat.power : flat.ground];
-        }
-        key = (live ? "L" : "H") + key + " " + device.model + join_params(device);
-        if (!merged.count(key))
-            order.push_back(key);
-        merged[key] += device.multiplier;
-        ++(live ? report.live_devices : report.loads_before_merge);
-    }
-    std::ostringstream body;
-    int index = 0;
-    for (const auto& key : order) {
-        body << "X" << index++ << key.substr(1) << " m=" << merged[key] << "\n";
-        ++(key[0] == 'L' ? report.live_after_merge : report.loads_after_merge);
-    }
+    for (const auto& device : flat.devices)
+        emitter.add(device, device.multiplier);
+    const std::string body = emitter.body();
 
-    for (size_t net = 0; net < name.size(); ++net)
-        if (!name[net].empty())
-            cut.net_map.emplace_back(name[net], flat.net_names[net]);
+    for (size_t net = 0; net < emitter.names().size(); ++net)
+        if (!emitter.names()[net].empty())
+            cut.net_map.emplace_back(emitter.names()[net], flat.net_names[net]);
 
     // SUBCIRCUIT
     std::ostringstream text;
     text << ".SUBCKT " << flat.top;
     for (size_t i = 0; i < flat.ports.size(); ++i)
         text << (i % 8 == 0 ? "\n+ " : " ") << flat.ports[i];
-    text << "\n" << body.str() << ".ENDS " << flat.top << "\n";
+    text << "\n" << body << ".ENDS " << flat.top << "\n";
     cut.subckt = text.str();
     return cut;
 }

@@ -4,6 +4,7 @@
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 #include "measure/runner.h"
+#include "measure/slice_run.h"
 
 #include <cstdlib>
 #include <ctime>
@@ -23,7 +24,9 @@ const char* usage =
     "           [--corner-loads CORNER=PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
     "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n"
-    "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n";
+    "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n"
+    "       poram slice MACRO CORNER [CORNER...] --out DIR --wire FILE --sizes NxM,.. --report FILE [--workers N]\n"
+    "       poram slice-bench MACRO CORNER [CORNER...] --out DIR --wire FILE --recorded FILE --bench DIR --toml FILE\n";
 
 struct Arguments {
     std::vector<std::string> words;
@@ -183,6 +186,36 @@ int run(int argc, char** argv)
         for (int i = 1; i < argc; ++i)
             line += std::string(" ") + argv[i];
         return devices::run_devices(devices, {arguments.words.begin() + 2, arguments.words.end()}, option(arguments, "report"), line);
+    }
+
+    if ((command == "slice" || command == "slice-bench") && arguments.words.size() >= 3) {
+        measure::SliceSetup slice;
+        slice.macro = setup_for(arguments.words[1], option(arguments, "out"), arguments);
+        slice.wire_file = option(arguments, "wire");
+        const std::vector<std::string> corners(arguments.words.begin() + 2, arguments.words.end());
+        if (command == "slice-bench") {
+            const std::string folder = option(arguments, "bench");
+            auto bench = measure::slice_bench(slice, corners, option(arguments, "recorded"), folder);
+            std::filesystem::create_directories(folder);
+            for (const auto& [name, deck] : bench.decks)
+                std::ofstream(folder + "/" + name + ".sp") << deck;
+            std::ofstream(option(arguments, "toml")) << bench.spec_toml;
+            return 0;
+        }
+        std::stringstream list(option(arguments, "sizes"));
+        for (std::string size; std::getline(list, size, ',');) {
+            const size_t by = size.find('x');
+            if (by == std::string::npos)
+                throw std::runtime_error("--sizes takes NxM,..., not '" + size + "'");
+            slice.sizes.push_back({std::stoi(size.substr(0, by)), std::stoi(size.substr(by + 1))});
+        }
+        std::string line = argv[0];
+        for (int i = 1; i < argc; ++i)
+            line += std::string(" ") + argv[i];
+        auto failures = measure::run_slices(slice, corners, option(arguments, "report"), line);
+        for (const auto& failure : failures)
+            std::cerr << "poram: finding: " << failure << "\n";
+        return failures.empty() ? 0 : 1;
     }
 
     throw std::runtime_error(usage);

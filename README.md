@@ -39,6 +39,13 @@ most instance cards in the cut, and the W = 7 um nFET of the hand calculation:
 | `sky130_fd_pr__special_nfet_latch` | 0.21 | 0.15 | 470 |
 | `sky130_fd_pr__special_pfet_latch` | 0.14 | 0.08 | 41 |
 
+`make slices` builds the read slice of one bit (`doc/method.rst`, "The read slice") at three column
+heights and two row widths with the bitcell's extracted wire ladders, runs it at both corners, and
+compares the slice without ladders with the macro cut (`reports/slice_<macro>.txt`, about 6 minutes
+on 4 workers). `make slice-bench` turns the recorded figures of that report into signoff's pass-gate
+bench, which `make signoff` runs; it does not simulate. With the ladders the slice reads wrongly
+from a column height of 128 cells at both corners, which the report lists as findings.
+
 ## Tools
 
 | tool | use |
