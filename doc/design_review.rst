@@ -618,9 +618,9 @@ the requirements, the plan and the slice's method note, with the figures of row 
        moves 1.6 and 2.4 percent. The swing of the bare slice was not measured with the fault.
      - high
      - The bare slice's swing is now a row too; the fault moves it from 0.0971 to 0.1314 ns at
-       tt_025C_1v80 and from 0.1812 to 0.2564 ns at ss_100C_1v60 (runs before the pi sections of row
-       60; the bare slice has no ladder, so they do not change it). The access-time catch is unmet
-       and listed.
+       tt_025C_1v80 and from 0.1812 to 0.2564 ns at ss_100C_1v60, and the wired swing from 0.5333 to
+       0.7300 ns and from 1.1290 to 1.6076 ns (fault runs of 2026-12-20). The access-time catch is
+       unmet and listed.
      - ``pass_gate_swing`` in ``[[fault]]``; pending:
        sky130_sram_1kbyte_1rw1r_8x1024_8:faults:pass_gate_clk_to_dout.
    * - 54

@@ -530,3 +530,49 @@ clk-to-dout cannot be held, so the bench also runs the slice without ladders and
 clk-to-dout. The ``pass_gate`` patch writes each read pass device of the live cell (the nFETs whose
 gates are the wordlines) as two L = 0.15 um devices in series, since a single device of 0.30 um is
 outside the model's only bin.
+
+The fault moves the figures as follows (``poram slice`` built from a copy with the patch applied,
+``N = 128``, ``M = 64``, runs of 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - without fault (ns)
+     - with fault (ns)
+     - change
+   * - tt_025C_1v80
+     - swing, ladders
+     - 0.5333
+     - 0.7300
+     - +36.9 percent
+   * - tt_025C_1v80
+     - swing, no ladders
+     - 0.0971
+     - 0.1314
+     - +35.3 percent
+   * - tt_025C_1v80
+     - clk-to-dout, no ladders
+     - 2.2694
+     - 2.3049
+     - +1.6 percent
+   * - ss_100C_1v60
+     - swing, ladders
+     - 1.1290
+     - 1.6076
+     - +42.4 percent
+   * - ss_100C_1v60
+     - swing, no ladders
+     - 0.1812
+     - 0.2564
+     - +41.5 percent
+   * - ss_100C_1v60
+     - clk-to-dout, no ladders
+     - 3.4783
+     - 3.5601
+     - +2.4 percent
+
+Both swing rows catch the fault. Clk-to-dout of the slice without ladders does not, because there
+``s_en``, timed by the replica column, and not the bitline sets the access time, and with the
+ladders the read is wrong with and without the fault. That miss stands on the pending list.
