@@ -96,3 +96,11 @@ it. The read deck measures every read of 1 after each history that can precede i
 previous read of the same or the opposite value, a write on port 0, a deselected cycle, the other
 port idle or reading the same row), and the library takes the slowest rise and the earliest return
 to 0, entry by entry. The run report names the history that set each value.
+
+The libraries come from the macro cut without wire RC, as the kit's netlists carry none. With the
+bitcell's extracted wire ladders the read slice of the same array reads wrongly from a column
+height of 128 cells at tt_025C_1v80 (64 at ss_100C_1v60), and where it still reads (32 cells) its
+clk-to-dout is 10.4 percent (tt) and 13.7 percent (ss) later than that of the slice without wire at
+the macro's own 128 cells (`reports/slice_<macro>.txt`). A design timed with these libraries should
+treat the `dout` rise as optimistic until the full-netlist study, which is not built, settles the
+wire's effect (`signoff/pending`, `poram:wire_rc`).
