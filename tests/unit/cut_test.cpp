@@ -3,6 +3,8 @@
 #include "netlist/flat.h"
 #include "netlist/spice.h"
 
+#include "kit_netlist.h"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -14,24 +16,7 @@ using namespace poram::netlist;
 
 namespace {
 
-const std::string macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
-
-const Netlist& kit_netlist()
-{
-    static const Netlist netlist = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root)
-            throw Error("PDK_ROOT is not set");
-        return read_spice(std::string(root) + "/sky130A/libs.ref/sky130_sram_macros/spice/" + macro + ".spice");
-    }();
-    return netlist;
-}
-
-const Flat& kit_flat()
-{
-    static const Flat flat = flatten(kit_netlist(), macro);
-    return flat;
-}
+const std::string macro = kit_macro();
 
 CutOptions options_of(int row, int column, int other_column)
 {

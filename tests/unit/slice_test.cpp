@@ -4,6 +4,8 @@
 #include "netlist/spice.h"
 #include "netlist/wire.h"
 
+#include "kit_netlist.h"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -20,30 +22,13 @@ using namespace poram::netlist;
 
 namespace {
 
-const std::string macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
+const std::string macro = kit_macro();
 
 constexpr double femtofarad = 1e-15;
 
 std::string source(const std::string& path)
 {
     return std::string(PORAM_SOURCE_DIR) + "/" + path;
-}
-
-const Netlist& kit_netlist()
-{
-    static const Netlist netlist = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root)
-            throw Error("PDK_ROOT is not set");
-        return read_spice(std::string(root) + "/sky130A/libs.ref/sky130_sram_macros/spice/" + macro + ".spice");
-    }();
-    return netlist;
-}
-
-const Flat& kit_flat()
-{
-    static const Flat flat = flatten(kit_netlist(), macro);
-    return flat;
 }
 
 const WireRc& wire()
