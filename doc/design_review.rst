@@ -603,9 +603,10 @@ the requirements, the plan and the slice's method note, with the figures of row 
        ``dint`` (1.18 V, the mux's threshold drop below the precharged ``bl0``) holds ``dint_bar``
        and, through the isolation pFET, ``br_out`` at the supply. The mux must sink that pFET's
        current before ``dint_bar`` falls, and with the wire capacitance ``br0`` has not fallen far
-       enough when ``s_en`` fires. The slice is wired as the netlist is. A test that the wired slice
-       with zero wire figures equals the bare one node for node is not built.
-     - The probe recorded here; pending: poram:wire_rc.
+       enough when ``s_en`` fires. With every ladder node folded back onto its line, the wired slice
+       holds exactly the bare slice's devices, nets and multipliers.
+     - ``Slice.LaddersFoldBackToTheBareSlice`` in ``tests/unit/slice_test.cpp``; the probe recorded
+       here; pending: poram:wire_rc.
    * - 52
      - The bench holds figures of a slice that reads wrongly.
      - high

@@ -13,6 +13,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <string>
@@ -335,4 +336,45 @@ TEST(Slice, WordCellOnFarNodes)
     }
     EXPECT_TRUE(port0) << "no access device of " << q << " on bl0_t and wl0_w";
     EXPECT_TRUE(port1) << "no access device of " << q << " on bl1 and wl1_w";
+}
+
+// With every ladder node folded back onto its line, the wired slice must hold exactly the devices of
+// the bare one: the same nets, models and total multiplier on each
+TEST(Slice, LaddersFoldBackToTheBareSlice)
+{
+    auto devices = [](const Slice& slice, bool fold) {
+        std::map<std::string, double> total;
+        std::istringstream lines(slice.subckt);
+        for (std::string line; std::getline(lines, line);) {
+            if (line.empty() || line[0] != 'X')
+                continue;
+            std::istringstream words(line);
+            std::string word, key;
+            words >> word;
+            double multiplier = 0;
+            while (words >> word) {
+                if (word.rfind("m=", 0) == 0) {
+                    multiplier = std::stod(word.substr(2));
+                    continue;
+                }
+                if (fold) {
+                    static const std::regex node("^(.*(bl|br)[01])_(b|t|g[0-9]+)$|^(wl[01])_(l|r|o|w|g[0-9]+|far)$");
+                    std::smatch match;
+                    if (std::regex_match(word, match, node))
+                        word = match[1].matched ? match[1].str() : match[4].str();
+                }
+                key += " " + word;
+            }
+            total[key] += multiplier;
+        }
+        return total;
+    };
+    const auto folded = devices(wired(), true);
+    const auto plain = devices(bare(), false);
+    EXPECT_EQ(folded.size(), plain.size());
+    for (const auto& [key, multiplier] : plain) {
+        auto found = folded.find(key);
+        ASSERT_NE(found, folded.end()) << key;
+        EXPECT_DOUBLE_EQ(found->second, multiplier) << key;
+    }
 }
