@@ -470,19 +470,25 @@ mechanisms carry over.
      - A masked write leaves the write drivers off while the wordline fires, so ``dout0`` shows the
        stored word, not the written one (1.594 V with a stored 1 in the reduced deck).
      - medium
-     - The Verilog view drives ``dout0`` with the stored word in a masked write; not yet confirmed
-       on the macro cut.
-     - ``verilog_view_masked_write_shows_din`` (must fail) in CTest; pending: poram:write_through.
+     - The Verilog view drives ``dout0`` with the stored word in a masked write. Confirmed on the
+       macro cut, where the read deck's masked writes over ones lift ``dout0`` to 1.595 V at
+       ss_100C_1v60 (main job of 2026-12-20) and it returns to 0 at the next rising edge.
+     - ``verilog_view_masked_write_shows_din`` (must fail) in CTest, the masked write peak of the
+       run report; pending: poram:write_through.
    * - 46
      - After a write of ones ``dout0`` returns to 0 earlier than after any read: in the reduced deck
        2.50 ns (2.39 ns after a masked write) against 3.35 ns, so a ``rising_edge`` arc taken over
        reads alone is late for a hold check downstream.
      - medium
-     - Open, and confirmed on the macro cut at ss_100C_1v60 (clock slew 0.005 ns): after a write
-       of ones ``dout0`` returns to 0 2.251 ns after the rising edge at 4 fF and 4.556 ns at 75 fF,
-       against 2.777 and 5.273 ns in the library. Write cycles are not yet among the histories of
-       the ``rising_edge`` arc.
-     - pending: poram:write_through.
+     - Confirmed on the macro cut at ss_100C_1v60 (clock slew 0.005 ns): after a write of ones
+       ``dout0`` returned to 0 2.251 ns after the rising edge at 4 fF and 4.556 ns at 75 fF,
+       against 2.777 and 5.273 ns in the library of the time, and earlier still when the next
+       cycle addresses the same word. Writes of ones and masked writes over ones are now histories
+       of the ``rising_edge`` arc only (*Method*, section "The return to 0 after a write"), and the
+       library's return to 0 comes from the earliest of them. The states that are not measured
+       stand on the pending list.
+     - ``Histories``, ``SelectHistory``, ``Measured`` and ``Bench`` unit tests, the signoff read
+       bench rows of every write history; pending: poram:write_through.
    * - 47
      - CI needs about 170 core-minutes and cannot end within 60 minutes on 2 cores.
      - high

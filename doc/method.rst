@@ -47,8 +47,9 @@ nothing restores its inputs. Until ``s_en`` fires, its isolation pFETs are on, s
 follows the bitline down during a read of 1 and ``dout`` can rise before the amplifier is enabled.
 A read that starts from the opposite decision must first pull ``dint_bar`` down from the full
 supply, so ``dout`` rises later. A read of 1 therefore depends on what came before it, and every
-read arc is measured after each history that can precede it. One transient per clock slew holds
-19 cycles:
+read arc is measured after each history that can precede it. A write of port 0 can also leave
+``dout0`` high, so some writes are histories of the return to 0 (see below). One transient per
+clock slew holds 25 cycles:
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,7 @@ read arc is measured after each history that can precede it. One transient per c
    * - cycle
      - port 0
      - port 1
-     - reads of 1 measured (history)
+     - histories measured
    * - 1
      - deselected
      - deselected
@@ -65,7 +66,7 @@ read arc is measured after each history that can precede it. One transient per c
    * - 2
      - write ones
      - deselected
-     -
+     - port 0 ``write_idle_after_idle_then_zero`` (return to 0 only)
    * - 3
      - read 0
      - read 0
@@ -134,30 +135,140 @@ read arc is measured after each history that can precede it. One transient per c
      - read 0
      - deselected
      -
+   * - 20
+     - write ones
+     - deselected
+     - port 0 ``write_idle_after_zero_then_masked_write`` (return to 0 only)
+   * - 21
+     - masked write
+     - deselected
+     - port 0 ``masked_idle_after_write_then_zero`` (return to 0 only)
+   * - 22
+     - read 0
+     - deselected
+     -
+   * - 23
+     - masked write
+     - deselected
+     - port 0 ``masked_idle_after_zero_then_one`` (return to 0 only)
+   * - 24
+     - read 1
+     - deselected
+     - port 0 ``masked_idle``
+   * - 25
+     - read 0
+     - deselected
+     -
 
-A history is named by the port's own previous cycle (a read of 1 or 0, a write, or deselected)
-and by what the other port does in the same cycle (deselected, or reading the same row, which
-takes part of the cell's read current). Port 1 is deselected in every write cycle, so no read
-meets a write of the same row. Every read of 1 is followed by a selected cycle of its port,
-because precharge is gated by chip select and ``dout`` returns to 0 only when the next cycle is
-selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next cycle
-selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
+A history is named by the port's own previous cycle (a read of 1 or 0, a write, a masked write, or
+deselected) and by what the other port does in the same cycle (deselected, or reading the same row,
+which takes part of the cell's read current). Port 1 is deselected in every write cycle, so no read
+meets a write of the same row. Every read of 1 and every write history is followed by a selected
+cycle of its port, because precharge is gated by chip select and ``dout`` returns to 0 only when the
+next cycle is selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next
+cycle selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
 pulls the sense amplifier over. A hold deck reads a 1 on both ports and then deselects both, for 8
-clocked cycles and then with the clock stopped low until 100 us, at ss_100C_1v60 and at the
-hottest corner characterised. The run report gives the time from the first deselected rising edge
-to the output fall threshold. Only leakage moves in the long part, so that deck allows steps of up
-to 10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, probe run of
+clocked cycles and then with the clock stopped low until 100 us, at ss_100C_1v60 and at the hottest
+corner characterised. The run report gives the time from the first deselected rising edge to the
+output fall threshold. Only leakage moves in the long part, so that deck allows steps of up to
+10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, probe run of
 2026-12-20) gave a hold of 22.278 us on ``dout0`` against 22.277 us. The Verilog view holds
 ``dout`` in deselected cycles to match.
 
 During a write of port 0 the write drivers pull the bitlines of the written column, and through the
 nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so
-``dout0`` shows the written word in the low phase of the write. The read decks measure the highest
-``dout0`` in every write cycle, and the hold deck's write of ones gives a second reading. A masked
-write leaves the drivers off while the wordline fires, so ``dout0`` then shows the stored word. The
-Verilog view drives ``dout0`` with the written word, or the stored word under a mask, and makes
-``dout`` unknown after a deselected rising edge with a new column address, because the column
-address flops take the ungated clock. No Liberty arc describes the write-through yet.
+``dout0`` shows the written word in the low phase of the write. A masked write leaves the drivers
+off while the wordline fires, so ``dout0`` then shows the stored word. The read decks measure the
+highest ``dout0`` in every write cycle (writes of ones, writes of zeros and masked writes apart),
+and the hold deck's write of ones gives a second reading. The Verilog view drives ``dout0`` with
+the written word, or the stored word under a mask, and makes ``dout`` unknown after a deselected
+rising edge with a new column address, because the column address flops take the ungated clock.
+No Liberty arc describes the rise of ``dout0`` in a write.
+
+The return to 0 after a write
+-----------------------------
+
+At the next selected rising edge ``dout0`` returns to 0 after a write as it does after a read, so a
+write that leaves it high is a history of the ``rising_edge`` arc. Such a history has no rise and
+never takes part in the ``falling_edge`` tables. It is named by the write (``write`` for ones
+written, ``masked`` for a masked write over stored ones), by port 1 in the same cycle, by port 0's
+previous cycle and by its next cycle, as in ``masked_idle_after_zero_then_one``. The next cycle
+counts because the column address flops switch the column mux at its edge. A probe of the macro
+cut at ss_100C_1v60 (read deck with a sequence of its own, clock slew 0.005 ns, one load a bit,
+2026-12-20) gave these returns to 0:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - cycles around the rising edge
+     - 4 fF (ns)
+     - 75 fF (ns)
+   * - write of ones over zeros, then a read of 0 of the other word
+     - 2.251
+     - 4.556
+   * - write of ones over ones, then a read of 0 of the other word
+     - 2.249
+     - 4.583
+   * - write of ones with port 1 reading the other word, then a read of 0 of it
+     - 2.244
+     - 4.577
+   * - write of ones, then a write of zeros to the other word
+     - 2.267
+     - 4.651
+   * - write of ones, then a read of 1 or a write of ones of the same word
+     - 1.927
+     - 4.044
+   * - masked write after a write of zeros, then a read of 0 of the other word
+     - 2.239
+     - 4.412
+   * - masked write after a read of 0, then a read of 1 of the same word
+     - 1.915
+     - 3.835
+   * - read of 1, then a read of 0 of the other word
+     - 3.151
+     - 5.658
+   * - read of 1, a deselected cycle, then a read of 0 of the other word
+     - 3.101
+     - 5.599
+
+A write followed by a cycle of the same word returns 0.3 to 0.5 ns earlier than one followed by the
+other word. After a write of ones, a read of 1 and a write of ones of the same word gave the same
+return to 1 ps, so only the column of the next cycle counts. A masked write also depends on the
+cycle before it, because nothing enables the sense amplifier and ``dout0`` follows the bitline
+from where that cycle left it. After a read of 0 or a write of zeros it has not settled by the
+rising edge at heavy loads (1.06 V at 75 fF), so it returns earliest. A write of ones drives the
+bitlines and depends far less on the cycle before it.
+
+The sequence therefore measures, with port 1 deselected, a write of ones before a cycle of each
+word (cycles 2 and 20), a masked write after a write of ones before the other word (cycle 21) and
+a masked write after a read of 0 before the same word (cycle 23). We do not measure:
+
+- a write of ones over stored ones before the other word, or over zeros before the same word. The
+  stored value moved the return by at most 0.6 percent.
+- a write followed by a write of zeros to the other word. It returned 0.8 and 1.5 percent later
+  than before the read of 0 that is measured.
+- a masked write after a read of 0 before the other word, or after a write of ones before the same
+  word. Both return later than the masked write after a read of 0 before the same word. For the
+  first, the probe's masked write after a write of zeros (which leaves ``dout0`` at the same 1.06 V
+  at 75 fF) came 0.32 and 0.58 ns later. The second came 0.24 ns later at 75 fF (4.081 against
+  3.841 ns) in a run of an earlier form of this sequence on 2026-12-20.
+- port 1 reading the row during the write. It moved the return 0.2 percent earlier (2.244 against
+  2.249 ns at 4 fF), and port 1 stays deselected in every write cycle so that no read meets a write
+  of the same row.
+- deselected cycles between a write or a read of 1 and the next selected edge. ``dout`` holds
+  through them, and one deselected cycle after a read of 1 brought the return 1.6 percent earlier
+  (3.101 against 3.151 ns at 4 fF, taken from the selected edge). Every history is measured with
+  its next cycle selected.
+
+The stored value, port 1 and the deselected cycles can make the written return to 0 late by about
+the amount given, so they stand on the pending list.
+
+In the main job of 2026-12-20 (``poram characterise`` as in the Makefile, with ``--workers 4``) the
+masked write after a read of 0 set every ``dout0`` cell_fall entry at ss_100C_1v60, 1.919 ns at
+4 fF and 3.841 ns at 75 fF at a clock slew of 0.005 ns, against 2.777 and 5.273 ns when only reads
+were histories. At tt_025C_1v80 it set all but four entries, and the write of ones before a masked
+write set those. The rise tables did not change.
 
 The live cells start from ``.ic`` at the stored values, because a dual-port cell with no initial
 state resolves to whichever port fires first. Each data bit carries its own load, so one transient
@@ -189,11 +300,15 @@ rising edge, a return to 0 that has not happened while the clock is high, and an
 rises above 10 percent of the supply are errors for that point.
 
 Within each history a bus arc takes its worst bit: the slowest for the rise and the fastest for
-the return to 0. The library then takes, entry by entry, the largest rise over the histories and
-the smallest return to 0, because the return ends valid data and a hold check downstream must
-see the earliest. The history that set each entry is recorded in ``measured.txt`` and printed in
-the run report, with the spread between histories on each load. The largest delay and the
-largest slew can come from different histories.
+the return to 0. The library then takes, entry by entry, the largest rise over the read histories
+and the smallest return to 0 over all histories, writes included, because the return ends valid
+data and a hold check downstream must see the earliest. The history that set each entry is
+recorded in ``measured.txt`` and printed in the run report, with the spread between histories on
+each load, for the rise and for the return to 0. The largest delay and the largest slew can come
+from different histories. In ``measured.txt`` a write history is marked ``write`` on its
+``history`` line and carries the two return tables only. Every Liberty file and every signoff
+bench is written only from measured histories that are exactly those of the sequence, in its order
+and of its kind.
 
 Pin capacitance is the charge drawn from each input's source while it ramps from 0 to the supply
 in 2 ns, divided by the supply, with the other inputs at rest; a bus takes its largest bit.
@@ -211,7 +326,8 @@ return-to-zero Verilog view, whose path delays are taken from the slowest publis
 Each published library gets its signoff read bench: four decks, one a point (a grid point, the
 middle of the next interval in both axes, the table's far corner and the middle of its last
 interval), each running the whole read sequence at that point's clock slew and load. Every table
-of every bit gets a row for each history. The history whose own table, interpolated at the point,
+of every bit gets a row for each history that takes part in it, so a write gets rows on the return
+to 0 and none on the rise. The history whose own table, interpolated at the point,
 is the slowest (for the rise) or the earliest (for the return to 0) gets a two-sided row of 5
 percent or 2 ps around the library value. Every other history gets a one-sided row: an upper bound
 for the rise and a lower bound for the return to 0. A history slower than the library then fails

@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("2.7765, 2.85703, 2.92724, 3.02786, 3.16206, 3.75763, 4.50905, 5.27243", \
-                               "2.77673, 2.85726, 2.92746, 3.02808, 3.16228, 3.75786, 4.50929, 5.27267", \
-                               "2.78966, 2.87019, 2.94041, 3.04103, 3.17524, 3.77068, 4.52202, 5.28535", \
-                               "2.82929, 2.9098, 2.97995, 3.08054, 3.21459, 3.80967, 4.56145, 5.32524", \
-                               "2.91285, 2.99337, 3.0636, 3.16422, 3.29842, 3.89392, 4.64529, 5.40863") ;
+                        values("1.91883, 1.97946, 2.03411, 2.11512, 2.22704, 2.7632, 3.43155, 3.84059", \
+                               "1.919, 1.97963, 2.03427, 2.11528, 2.2272, 2.76335, 3.4317, 3.84085", \
+                               "1.93087, 1.99166, 2.04641, 2.12748, 2.23957, 2.77618, 3.445, 3.85546", \
+                               "1.96261, 2.02405, 2.07948, 2.16127, 2.27415, 2.81359, 3.48486, 3.90145", \
+                               "2.0555, 2.1163, 2.17107, 2.25223, 2.36437, 2.90137, 3.57258, 4.00241") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.8677, 0.9784, 1.078, 1.22088, 1.41458, 2.32607, 3.49507, 4.69523", \
-                               "0.868, 0.9787, 1.0782, 1.2209, 1.41456, 2.3261, 3.49512, 4.69528", \
-                               "0.8673, 0.9783, 1.0779, 1.22089, 1.41479, 2.32599, 3.49482, 4.69489", \
-                               "0.8662, 0.9776, 1.0774, 1.22167, 1.41548, 2.32761, 3.49717, 4.6979", \
-                               "0.8671, 0.9782, 1.078, 1.22088, 1.41472, 2.326, 3.49488, 4.69499") ;
+                        values("0.5047, 0.619, 0.7199, 0.8693, 1.072, 1.999, 3.1718, 4.4225", \
+                               "0.5048, 0.6189, 0.7198, 0.8692, 1.0718, 1.999, 3.1718, 4.4223", \
+                               "0.5052, 0.6205, 0.7211, 0.8707, 1.0737, 2.0008, 3.1736, 4.4257", \
+                               "0.516, 0.6296, 0.7308, 0.8806, 1.0842, 2.0114, 3.1841, 4.4303", \
+                               "0.506, 0.6207, 0.7217, 0.871, 1.074, 2.0014, 3.1739, 4.4216") ;
                     }
                 }
             }

@@ -144,16 +144,49 @@ const std::vector<ArcFigure>& arc_figures()
     return figures;
 }
 
+bool takes_part(const HistoryTables& history, Grid HistoryTables::*grid)
+{
+    return !history.write || grid == &HistoryTables::fall_delay || grid == &HistoryTables::fall_transition;
+}
+
+void match_sequence(const Measured& measured, const std::vector<History>& sequence, const std::string& source)
+{
+    for (int port = 0; port < 2; ++port) {
+        std::vector<std::pair<std::string, bool>> expected, found;
+        for (const History& step : sequence)
+            if (step.port == port)
+                expected.emplace_back(step.name, step.write);
+        if (static_cast<size_t>(port) < measured.histories.size())
+            for (const HistoryTables& tables : measured.histories[port])
+                found.emplace_back(tables.name, tables.write);
+        if (found == expected)
+            continue;
+        std::string differences;
+        for (const auto& step : expected)
+            if (std::find(found.begin(), found.end(), step) == found.end())
+                differences += " missing " + step.first + (step.second ? " (write)" : "");
+        for (const auto& tables : found)
+            if (std::find(expected.begin(), expected.end(), tables) == expected.end())
+                differences += " extra " + tables.first + (tables.second ? " (write)" : "");
+        if (differences.empty())
+            differences = " out of order";
+        throw Error(source + ": the measured histories of port " + std::to_string(port) + " are not those of the read sequence:" + differences);
+    }
+}
+
 Selected select_history(const std::vector<HistoryTables>& histories, const ArcFigure& figure)
 {
-    if (histories.empty())
-        throw Error(std::string("no read history for ") + figure.name);
+    auto first = std::find_if(histories.begin(), histories.end(), [&](const HistoryTables& history) { return takes_part(history, figure.grid); });
+    if (first == histories.end())
+        throw Error(std::string("no history for ") + figure.name);
     Selected selected;
-    selected.values = histories.front().*figure.grid;
+    selected.values = *first.*figure.grid;
     selected.history.assign(selected.values.size(), {});
     for (size_t slew = 0; slew < selected.values.size(); ++slew)
-        selected.history[slew].assign(selected.values[slew].size(), histories.front().name);
+        selected.history[slew].assign(selected.values[slew].size(), first->name);
     for (const HistoryTables& history : histories) {
+        if (!takes_part(history, figure.grid))
+            continue;
         const Grid& grid = history.*figure.grid;
         if (grid.size() != selected.values.size())
             throw Error(history.name + ": " + figure.name + " has " + std::to_string(grid.size()) + " slews, expected " +
@@ -180,6 +213,8 @@ std::string setting_history(const std::vector<HistoryTables>& histories, Grid Hi
     std::string name;
     double best = 0;
     for (const HistoryTables& history : histories) {
+        if (!takes_part(history, grid))
+            continue;
         liberty::Table table;
         table.name = history.name;
         table.index_1 = slews_ns;
@@ -192,7 +227,7 @@ std::string setting_history(const std::vector<HistoryTables>& histories, Grid Hi
         }
     }
     if (name.empty())
-        throw Error("no read history to set a value");
+        throw Error("no history to set a value");
     return name;
 }
 
@@ -208,9 +243,10 @@ std::string write_measured(const Measured& measured)
     text << "\nbit_spread " << format(measured.bit_spread_ns) << "\nzero_peak " << format(measured.zero_peak_v) << "\n";
     for (size_t port = 0; port < measured.histories.size(); ++port)
         for (const HistoryTables& history : measured.histories[port]) {
-            text << "history " << port << " " << history.name << "\n";
+            text << "history " << port << " " << history.name << (history.write ? " write" : "") << "\n";
             for (const ArcFigure& figure : arc_figures())
-                text << figure.name << "\n" << grid_text(history.*figure.grid);
+                if (takes_part(history, figure.grid))
+                    text << figure.name << "\n" << grid_text(history.*figure.grid);
         }
     text << "capacitance\n";
     for (const auto& [pin, value] : measured.capacitance_pf)
@@ -234,7 +270,7 @@ Measured read_measured(const std::string& text, const std::string& source)
         if (!history)
             return;
         for (const ArcFigure& figure : arc_figures())
-            if ((history->*figure.grid).size() != measured.slews_ns.size())
+            if (takes_part(*history, figure.grid) && (history->*figure.grid).size() != measured.slews_ns.size())
                 fail("history " + history->name + " has " + std::to_string((history->*figure.grid).size()) + " rows of " + figure.name + " for " +
                      std::to_string(measured.slews_ns.size()) + " slews");
     };
@@ -264,21 +300,23 @@ Measured read_measured(const std::string& text, const std::string& source)
         } else if (first == "history") {
             check_history();
             size_t port = 0;
-            std::string name;
-            if (!(words >> port >> name) || port > 1)
+            std::string name, kind, more;
+            if (!(words >> port >> name) || port > 1 || (words >> kind && kind != "write") || words >> more)
                 fail("unparsed history line '" + line + "'");
             if (measured.histories.size() <= port)
                 measured.histories.resize(port + 1);
             for (const HistoryTables& earlier : measured.histories[port])
                 if (earlier.name == name)
                     fail("history " + name + " of port " + std::to_string(port) + " appears twice");
-            measured.histories[port].push_back({name, {}, {}, {}, {}});
+            measured.histories[port].push_back({name, {}, {}, {}, {}, kind == "write"});
             history = &measured.histories[port].back();
             grid = nullptr;
             section = "history";
         } else if (figure) {
             if (!history)
                 fail(std::string(figure->name) + " outside a history");
+            if (!takes_part(*history, figure->grid))
+                fail(std::string(figure->name) + " in the write history " + history->name + ", which has no rise");
             grid = &(history->*figure->grid);
             if (!grid->empty())
                 fail(std::string(figure->name) + " appears twice in history " + history->name);
@@ -310,7 +348,10 @@ Measured read_measured(const std::string& text, const std::string& source)
     }
     if (!ended)
         fail("file ends before 'end'");
-    if (measured.histories.size() != 2 || measured.histories[0].empty() || measured.histories[1].empty())
+    auto has_read = [](const std::vector<HistoryTables>& port) {
+        return std::any_of(port.begin(), port.end(), [](const HistoryTables& history) { return !history.write; });
+    };
+    if (measured.histories.size() != 2 || !has_read(measured.histories[0]) || !has_read(measured.histories[1]))
         fail("a port has no read history");
     return measured;
 }
@@ -329,6 +370,7 @@ Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_n
         const History& read = result.histories[index];
         HistoryTables tables;
         tables.name = read.name;
+        tables.write = read.write;
         tables.rise_delay = tables.rise_transition = tables.fall_delay = tables.fall_transition = Grid(slews_ns.size(), std::vector<double>(loads));
         for (size_t slew = 0; slew < slews_ns.size(); ++slew) {
             if (result.arcs[slew].size() != result.histories.size())
@@ -352,13 +394,17 @@ Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_n
                     slowest = std::max(slowest, other.rise_delay_ns);
                     fastest = std::min(fastest, other.rise_delay_ns);
                 }
-                measured.bit_spread_ns = std::max(measured.bit_spread_ns, slowest - fastest);
+                if (!read.write)
+                    measured.bit_spread_ns = std::max(measured.bit_spread_ns, slowest - fastest);
             }
         }
+        if (read.write)
+            tables.rise_delay = tables.rise_transition = {};
         measured.histories.at(read.port).push_back(tables);
     }
-    if (measured.histories[0].empty() || measured.histories[1].empty())
-        throw Error("the read sequence has no read of 1 on a port");
+    for (const auto& port : measured.histories)
+        if (std::none_of(port.begin(), port.end(), [](const HistoryTables& history) { return !history.write; }))
+            throw Error("the read sequence has no read of 1 on a port");
     return measured;
 }
 
@@ -463,12 +509,13 @@ CornerRun characterise(const Setup& setup, const Corner& corner)
     for (const ReadResult& result : results) {
         run.write_one_peak_v = std::max(run.write_one_peak_v, result.write_one_peak_v);
         run.write_zero_peak_v = std::max(run.write_zero_peak_v, result.write_zero_peak_v);
+        run.masked_write_peak_v = std::max(run.masked_write_peak_v, result.masked_write_peak_v);
     }
-    const int reads_of_one = static_cast<int>(by_slew.histories.size());
+    const int history_count = static_cast<int>(by_slew.histories.size());
     for (size_t session = 0; session < jobs.size(); ++session) {
         int points = static_cast<int>(capacitance.inputs.size());
         if (session < sessions)
-            points = static_cast<int>(plans[session].slews_ns.size()) * reads_of_one * pins.data_bits;
+            points = static_cast<int>(plans[session].slews_ns.size()) * history_count * pins.data_bits;
         else if (jobs[session].folder == hold_folder)
             points = 2 * pins.data_bits;
         run.sessions.push_back({std::filesystem::path(jobs[session].folder).filename().string(), points, jobs[session].seconds, jobs[session].peak_mb});
@@ -507,8 +554,9 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
             text << line;
         }
 
-        std::snprintf(line, sizeof line, "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros (read decks)\n",
-                      run.write_one_peak_v, run.write_zero_peak_v);
+        std::snprintf(line, sizeof line,
+                      "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros, %.3f V in a masked write over ones (read decks)\n",
+                      run.write_one_peak_v, run.write_zero_peak_v, run.masked_write_peak_v);
         text << line;
 
         // DESELECTED CYCLES AFTER A READ OF 1
@@ -533,36 +581,52 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
 
         for (size_t port = 0; port < measured.histories.size(); ++port) {
             const auto& histories = measured.histories[port];
-            text << "  dout" << port << " read histories:";
-            for (const auto& history : histories)
-                text << " " << history.name;
-            text << "\n";
+            int name_width = 20;
+            for (const auto& kind : {false, true}) {
+                std::string names;
+                for (const auto& history : histories) {
+                    name_width = std::max(name_width, static_cast<int>(history.name.size()) + 2);
+                    if (history.write == kind)
+                        names += " " + history.name;
+                }
+                if (!names.empty())
+                    text << "  dout" << port << (kind ? " write histories (return to 0 only):" : " read histories:") << names << "\n";
+            }
 
             // SPREAD BETWEEN HISTORIES, LARGEST OVER THE CLOCK SLEWS
-            text << "  dout" << port << " falling_edge cell_rise spread between histories\n    load pF    spread ns   percent   slowest             fastest\n";
-            for (size_t load = 0; load < measured.loads_pf.size(); ++load) {
-                double spread = -1, percent = 0;
-                std::string slowest, fastest;
-                for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
-                    const HistoryTables* high = &histories.front();
-                    const HistoryTables* low = &histories.front();
-                    for (const auto& history : histories) {
-                        if (history.rise_delay[slew][load] > high->rise_delay[slew][load])
-                            high = &history;
-                        if (history.rise_delay[slew][load] < low->rise_delay[slew][load])
-                            low = &history;
-                    }
-                    double difference = high->rise_delay[slew][load] - low->rise_delay[slew][load];
-                    if (difference > spread) {
-                        spread = difference;
-                        percent = 100 * difference / low->rise_delay[slew][load];
-                        slowest = high->name;
-                        fastest = low->name;
-                    }
-                }
-                std::snprintf(line, sizeof line, "    %7.5f %10.4f %9.1f   %-19s %s\n", measured.loads_pf[load], spread, percent, slowest.c_str(), fastest.c_str());
+            auto spread_table = [&](const char* title, Grid HistoryTables::*grid, const char* high_label, const char* low_label) {
+                std::snprintf(line, sizeof line, "  dout%zu %s spread between histories\n    load pF    spread ns   percent   %-*s %s\n", port, title,
+                              name_width - 1, high_label, low_label);
                 text << line;
-            }
+                for (size_t load = 0; load < measured.loads_pf.size(); ++load) {
+                    double spread = -1, percent = 0;
+                    std::string highest, lowest;
+                    for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
+                        const HistoryTables* high = nullptr;
+                        const HistoryTables* low = nullptr;
+                        for (const auto& history : histories) {
+                            if (!takes_part(history, grid))
+                                continue;
+                            if (!high || (history.*grid)[slew][load] > (high->*grid)[slew][load])
+                                high = &history;
+                            if (!low || (history.*grid)[slew][load] < (low->*grid)[slew][load])
+                                low = &history;
+                        }
+                        double difference = (high->*grid)[slew][load] - (low->*grid)[slew][load];
+                        if (difference > spread) {
+                            spread = difference;
+                            percent = 100 * difference / (low->*grid)[slew][load];
+                            highest = high->name;
+                            lowest = low->name;
+                        }
+                    }
+                    std::snprintf(line, sizeof line, "    %7.5f %10.4f %9.1f   %-*s %s\n", measured.loads_pf[load], spread, percent, name_width - 1,
+                                  highest.c_str(), lowest.c_str());
+                    text << line;
+                }
+            };
+            spread_table("falling_edge cell_rise", &HistoryTables::rise_delay, "slowest", "fastest");
+            spread_table("rising_edge cell_fall", &HistoryTables::fall_delay, "latest", "earliest");
 
             // WRITTEN TABLES AND THE HISTORY THAT SET EACH VALUE
             for (const ArcFigure& figure : arc_figures()) {
@@ -578,12 +642,12 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
                     }
                     text << "\n";
                 }
-                heading(title + ", history that set it", measured, 20);
+                heading(title + ", history that set it", measured, name_width);
                 for (size_t slew = 0; slew < measured.slews_ns.size(); ++slew) {
                     std::snprintf(line, sizeof line, "  %7.5f", measured.slews_ns[slew]);
                     text << line;
                     for (const auto& name : selected.history[slew]) {
-                        std::snprintf(line, sizeof line, "%20s", name.c_str());
+                        std::snprintf(line, sizeof line, "%*s", name_width, name.c_str());
                         text << line;
                     }
                     text << "\n";
@@ -601,6 +665,7 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
 
 liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured)
 {
+    match_sequence(measured, histories(read_sequence()), "measured tables of " + corner.name);
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
     auto spice = netlist::read_spice(paths.netlist);
     MacroPins pins = macro_pins(setup.macro, spice.subckt(setup.macro).ports);
@@ -747,16 +812,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     };
     auto bound = [](double value_ns) { return std::max(0.05 * value_ns, 0.002); };
     const auto sequence = histories(read_sequence());
-    for (int port = 0; port < 2; ++port) {
-        std::vector<std::string> expected, found;
-        for (const History& read : sequence)
-            if (read.port == port)
-                expected.push_back(read.name);
-        for (const HistoryTables& tables : measured.histories.at(port))
-            found.push_back(tables.name);
-        if (found != expected)
-            throw Error(library_path + ": the measured histories of port " + std::to_string(port) + " are not those of the read sequence");
-    }
+    match_sequence(measured, sequence, library_path);
     for (const auto& point : points)
         for (int port = 0; port < 2; ++port) {
             std::string pin = "dout" + std::to_string(port);
@@ -768,8 +824,9 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                 double value = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table).at(point.slew_ns, point.load_pf);
                 std::string setter =
                     setting_history(measured.histories.at(port), figure.grid, upper, measured.slews_ns, measured.loads_pf, point.slew_ns, point.load_pf);
-                for (const History& read : sequence) {
-                    if (read.port != port)
+                // The measured histories are the sequence's, so each row names a measure of the deck
+                for (const HistoryTables& read : measured.histories.at(port)) {
+                    if (!takes_part(read, figure.grid))
                         continue;
                     bool setting = read.name == setter;
                     double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;

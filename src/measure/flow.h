@@ -45,10 +45,11 @@ std::string kit_liberty(const std::string& pdk_root, const std::string& macro, c
 
 using Grid = std::vector<std::vector<double>>;  // [slew][load]
 
-// The dout tables of one port after one read history, each entry from the worst bit on that load
+// The dout tables of one port after one history, each entry from the worst bit on that load
 struct HistoryTables {
     std::string name;
     Grid rise_delay, rise_transition, fall_delay, fall_transition;
+    bool write = false;                  // a write of port 0: the return to 0 only, the rise grids empty
 };
 
 // Measured figures of one corner, cached as text in the run folder.
@@ -56,7 +57,7 @@ struct Measured {
     std::string corner;
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;
-    std::vector<std::vector<HistoryTables>> histories;   // [port][history]
+    std::vector<std::vector<HistoryTables>> histories;   // [port][history], in the order of the read sequence
     std::map<std::string, double> capacitance_pf;        // per pin
     double bit_spread_ns = 0;            // largest difference between bits on the same load
     double zero_peak_v = 0;              // highest dout of any read of 0
@@ -74,7 +75,13 @@ struct ArcFigure {
 
 const std::vector<ArcFigure>& arc_figures();
 
-// One written table and the history that set each of its entries
+// A write has no read rise, so it takes part in the return to 0 only
+bool takes_part(const HistoryTables& history, Grid HistoryTables::*grid);
+
+// The measured histories of each port must be the sequence's, in its order and of its kind
+void match_sequence(const Measured& measured, const std::vector<History>& sequence, const std::string& source);
+
+// One written table and the history that set each of its entries, over the histories that take part
 struct Selected {
     Grid values;
     std::vector<std::vector<std::string>> history;
@@ -96,8 +103,9 @@ struct SessionUsage {
 struct CornerRun {
     Measured measured;
     HoldResult hold;                     // deselected cycles after a read of 1, where the hold deck ran
-    double write_one_peak_v = 0;         // highest dout0 while ones are written, then zeros, in the read decks
-    double write_zero_peak_v = 0;
+    double write_one_peak_v = 0;         // highest dout0 while ones are written, zeros are written and
+    double write_zero_peak_v = 0;        // the write is masked, in the read decks
+    double masked_write_peak_v = 0;
     std::vector<SessionUsage> sessions;
     double seconds = 0;
 };
@@ -106,7 +114,7 @@ struct CornerRun {
 std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary);
 
 // Bit k carries load k % loads. Within a history the rise takes the slowest bit on a load and the
-// return to 0 the fastest.
+// return to 0 the fastest. A write history gets the return to 0 only.
 Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_ns, const std::vector<double>& loads_pf);
 
 std::string write_measured(const Measured& measured);
@@ -125,7 +133,7 @@ struct SignoffBench {
 };
 
 // Each point gets a two-sided row on the history that set its value and a one-sided row on every
-// other history: an upper bound on the rise, a lower bound on the return to 0.
+// other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
 SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder);
 

@@ -135,10 +135,13 @@ MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& p
 const std::vector<Cycle>& read_sequence()
 {
     using Op = Operation;
-    // Port 1 is idle in every write cycle, so that no read meets a write of the same row
+    // Port 1 is idle in every write cycle, so that no read meets a write of the same row. The writes
+    // that leave dout0 high are followed by a cycle of the same word and by one of the other word,
+    // because the return to 0 comes earlier when the next cycle keeps the column. A masked write
+    // after a read of 0 leaves dout0 lowest at heavy loads, so it returns earliest.
     static const std::vector<Cycle> cycles = {
         {Op::idle, Op::idle},              // 1
-        {Op::write_one, Op::idle},         // 2  ones into the target word
+        {Op::write_one, Op::idle},         // 2  ones into the target word, port 0 write_idle_after_idle_then_zero
         {Op::read_zero, Op::read_zero},    // 3  both amplifiers decide 0
         {Op::read_one, Op::idle},          // 4  port 0 zero_idle
         {Op::read_one, Op::read_zero},     // 5  port 0 one_read
@@ -156,6 +159,12 @@ const std::vector<Cycle>& read_sequence()
         {Op::idle, Op::read_one},          // 17 port 1 one_idle
         {Op::read_one, Op::read_zero},     // 18 port 0 idle_read
         {Op::read_zero, Op::idle},         // 19
+        {Op::write_one, Op::idle},         // 20 port 0 write_idle_after_zero_then_masked_write
+        {Op::masked_write, Op::idle},      // 21 port 0 masked_idle_after_write_then_zero
+        {Op::read_zero, Op::idle},         // 22
+        {Op::masked_write, Op::idle},      // 23 port 0 masked_idle_after_zero_then_one
+        {Op::read_one, Op::idle},          // 24 port 0 masked_idle
+        {Op::read_zero, Op::idle},         // 25
     };
     return cycles;
 }
@@ -172,7 +181,7 @@ Operation operation(const std::vector<Cycle>& cycles, int cycle, int port)
 
 bool writes(Operation op)
 {
-    return op == Operation::write_one || op == Operation::write_zero;
+    return op == Operation::write_one || op == Operation::write_zero || op == Operation::masked_write;
 }
 
 const char* before_name(Operation op)
@@ -184,8 +193,29 @@ const char* before_name(Operation op)
         return "zero";
     case Operation::idle:
         return "idle";
+    case Operation::masked_write:
+        return "masked";
     default:
         return "write";
+    }
+}
+
+// Port 0's next cycle in the name of a write history
+const char* next_name(Operation op)
+{
+    switch (op) {
+    case Operation::read_one:
+        return "one";
+    case Operation::read_zero:
+        return "zero";
+    case Operation::write_one:
+        return "write_one";
+    case Operation::write_zero:
+        return "write_zero";
+    case Operation::masked_write:
+        return "masked_write";
+    default:
+        return "idle";
     }
 }
 
@@ -195,6 +225,7 @@ struct Levels {
     std::vector<int> address[2];
     std::vector<int> write_bar;
     std::vector<int> data;
+    std::vector<int> mask;
 };
 
 Levels levels(const std::vector<Cycle>& cycles, int word, int other)
@@ -206,6 +237,7 @@ Levels levels(const std::vector<Cycle>& cycles, int word, int other)
     }
     result.write_bar = {1};
     result.data = {0};
+    result.mask = {1};
     for (int cycle = 1; cycle <= static_cast<int>(cycles.size()); ++cycle) {
         for (int port = 0; port < 2; ++port) {
             Operation op = operation(cycles, cycle, port);
@@ -213,7 +245,7 @@ Levels levels(const std::vector<Cycle>& cycles, int word, int other)
                 throw Error("read sequence: port 1 cannot write (cycle " + std::to_string(cycle) + ")");
             result.select[port].push_back(op == Operation::idle ? 1 : 0);
             int address = result.address[port].back();
-            if (op == Operation::read_one || op == Operation::write_one)
+            if (op == Operation::read_one || op == Operation::write_one || op == Operation::masked_write)
                 address = word;
             if (op == Operation::read_zero || op == Operation::write_zero)
                 address = other;
@@ -221,7 +253,8 @@ Levels levels(const std::vector<Cycle>& cycles, int word, int other)
         }
         Operation op = operation(cycles, cycle, 0);
         result.write_bar.push_back(writes(op) ? 0 : 1);
-        result.data.push_back(op == Operation::write_one ? 1 : op == Operation::write_zero ? 0 : result.data.back());
+        result.data.push_back(op == Operation::write_one ? 1 : writes(op) ? 0 : result.data.back());
+        result.mask.push_back(op == Operation::masked_write ? 0 : 1);
     }
     return result;
 }
@@ -251,9 +284,8 @@ std::string stimulus(const MacroPins& pins, const ReadPlan& plan)
     text << pwl("VWRITE0", "web0", input.write_bar, plan) << "\n";
     for (int bit = 0; bit < pins.data_bits; ++bit)
         text << pwl("VDATA" + std::to_string(bit), pin("din0", bit), input.data, plan) << "\n";
-    const std::vector<int> mask(input.data.size(), 1);
     for (int bit = 0; bit < pins.mask_bits; ++bit)
-        text << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), mask, plan) << "\n";
+        text << pwl("VMASK" + std::to_string(bit), pin("wmask0", bit), input.mask, plan) << "\n";
     return text.str();
 }
 
@@ -355,7 +387,7 @@ std::string write_peak_measures(const MacroPins& pins, const ReadPlan& plan)
 }
 
 void write_peaks(const std::map<std::string, std::string>& run, const MacroPins& pins, const ReadPlan& plan, const std::string& point, double& ones,
-                 double& zeros)
+                 double& zeros, double& masked)
 {
     for (int cycle = 1; cycle <= static_cast<int>(plan.cycles.size()); ++cycle) {
         Operation op = operation(plan.cycles, cycle, 0);
@@ -363,7 +395,7 @@ void write_peaks(const std::map<std::string, std::string>& run, const MacroPins&
             continue;
         for (int bit = 0; bit < pins.data_bits; ++bit) {
             double peak = figure(run, "write_peak_" + std::to_string(bit) + "_c" + std::to_string(cycle), point);
-            double& highest = op == Operation::write_one ? ones : zeros;
+            double& highest = op == Operation::write_one ? ones : op == Operation::write_zero ? zeros : masked;
             highest = std::max(highest, peak);
         }
     }
@@ -375,25 +407,39 @@ std::vector<History> histories(const std::vector<Cycle>& cycles)
 {
     std::vector<History> result;
     const int count = static_cast<int>(cycles.size());
-    for (int cycle = 1; cycle <= count; ++cycle)
+    bool ones_stored = false;  // the target word powers up storing 0
+    for (int cycle = 1; cycle <= count; ++cycle) {
         for (int port = 0; port < 2; ++port) {
-            if (operation(cycles, cycle, port) != Operation::read_one)
+            const Operation op = operation(cycles, cycle, port);
+            const bool write_high = port == 0 && (op == Operation::write_one || (op == Operation::masked_write && ones_stored));
+            if (op != Operation::read_one && !write_high)
                 continue;
             const std::string where = "read sequence: port " + std::to_string(port) + " cycle " + std::to_string(cycle);
-            if (cycle == 1)
+            const char* what = write_high ? "the write" : "the read of 1";
+            if (cycle == 1 && !write_high)
                 throw Error(where + ": a read of 1 needs a cycle before it");
             if (cycle == count || operation(cycles, cycle + 1, port) == Operation::idle)
-                throw Error(where + ": the read of 1 is not followed by a selected cycle, so dout would not return to 0");
+                throw Error(where + ": " + what + " is not followed by a selected cycle, so dout would not return to 0");
             Operation other = operation(cycles, cycle, 1 - port);
-            std::string name = std::string(before_name(operation(cycles, cycle - 1, port))) + "_" +
-                               (other == Operation::idle ? "idle" : writes(other) ? "write" : "read");
-            if (writes(operation(cycles, cycle - 1, 1 - port)))
-                name += "_after_write";
+            const std::string other_name = other == Operation::idle ? "idle" : writes(other) ? "write" : "read";
+            std::string name;
+            if (write_high) {
+                name = std::string(op == Operation::write_one ? "write" : "masked") + "_" + other_name + "_after_" +
+                       before_name(operation(cycles, cycle - 1, port)) + "_then_" + next_name(operation(cycles, cycle + 1, port));
+            } else {
+                name = std::string(before_name(operation(cycles, cycle - 1, port))) + "_" + other_name;
+                if (writes(operation(cycles, cycle - 1, 1 - port)))
+                    name += "_after_write";
+            }
             for (const History& earlier : result)
                 if (earlier.port == port && earlier.name == name)
-                    throw Error(where + ": history " + name + " is already read in cycle " + std::to_string(earlier.cycle));
-            result.push_back({port, cycle, name});
+                    throw Error(where + ": history " + name + (earlier.write ? " is already written" : " is already read") + " in cycle " +
+                                std::to_string(earlier.cycle));
+            result.push_back({port, cycle, name, write_high});
         }
+        if (operation(cycles, cycle, 0) == Operation::write_one)
+            ones_stored = true;
+    }
     return result;
 }
 
@@ -421,7 +467,7 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
         runs << run_start(pins, plan, run);
         const std::string suffix = run_suffix(plan, run);
 
-        // READS OF 1: RISE AFTER THE FALLING EDGE, RETURN TO 0 AFTER THE NEXT RISING EDGE
+        // READS OF 1: RISE AFTER THE FALLING EDGE, RETURN TO 0 AFTER THE NEXT RISING EDGE; WRITES: RETURN ONLY
         for (const History& read : reads)
             for (int bit = 0; bit < pins.data_bits; ++bit) {
                 std::string clock = "v(clk" + std::to_string(read.port) + ")";
@@ -429,9 +475,12 @@ std::string read_deck(const std::string& deck_template, const MacroPins& pins, c
                 std::string tag = std::to_string(read.port) + "_" + std::to_string(bit) + "_" + read.name + suffix;
                 const double after_fall = read.cycle * period + plan.high_ns - guard;
                 const double after_rise = (read.cycle + 1) * period - guard;
-                runs << crossing("rise_delay_" + tag, clock, threshold.input_fall * supply, "fall", out, threshold.output_rise * supply, "rise", after_fall);
-                runs << settled_transition("rise_transition_" + tag, out, threshold.slew_lower * supply, threshold.slew_upper * supply, "rise", after_fall,
-                                           (read.cycle + 1) * period);
+                if (!read.write) {
+                    runs << crossing("rise_delay_" + tag, clock, threshold.input_fall * supply, "fall", out, threshold.output_rise * supply, "rise",
+                                     after_fall);
+                    runs << settled_transition("rise_transition_" + tag, out, threshold.slew_lower * supply, threshold.slew_upper * supply, "rise",
+                                               after_fall, (read.cycle + 1) * period);
+                }
                 runs << crossing("fall_delay_" + tag, clock, threshold.input_rise * supply, "rise", out, threshold.output_fall * supply, "fall", after_rise);
                 runs << settled_transition("fall_transition_" + tag, out, threshold.slew_upper * supply, threshold.slew_lower * supply, "fall", after_rise,
                                            (read.cycle + 1) * period + plan.high_ns);
@@ -513,7 +562,8 @@ HoldResult parse_hold(const std::string& output, const MacroPins& pins, const Re
     const double threshold = plan.thresholds.output_fall * plan.corner.supply;
     HoldResult result;
     result.ports.resize(2);
-    write_peaks(runs[0], pins, plan, deck, result.write_one_peak_v, result.write_zero_peak_v);
+    double masked = 0;  // the hold sequence has no masked write
+    write_peaks(runs[0], pins, plan, deck, result.write_one_peak_v, result.write_zero_peak_v, masked);
     for (int port = 0; port < 2; ++port) {
         Hold& hold = result.ports[port];
         hold.held_ns = window;
@@ -579,12 +629,14 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
                 std::string tag = std::to_string(read.port) + "_" + std::to_string(bit) + "_" + read.name + suffix;
                 std::string where = point + ", dout" + std::to_string(read.port) + "[" + std::to_string(bit) + "] after " + read.name;
                 BitArcs arcs;
-                arcs.rise_delay_ns = figure(runs[run], "rise_delay_" + tag, where) * 1e9;
-                arcs.rise_transition_ns = figure(runs[run], "rise_transition_" + tag, where) * 1e9;
+                if (!read.write) {
+                    arcs.rise_delay_ns = figure(runs[run], "rise_delay_" + tag, where) * 1e9;
+                    arcs.rise_transition_ns = figure(runs[run], "rise_transition_" + tag, where) * 1e9;
+                    if (arcs.rise_delay_ns <= 0 || arcs.rise_delay_ns >= plan.period_ns - plan.high_ns)
+                        throw Error(where + ": read of 1 did not rise before the next rising edge");
+                }
                 arcs.fall_delay_ns = figure(runs[run], "fall_delay_" + tag, where) * 1e9;
                 arcs.fall_transition_ns = figure(runs[run], "fall_transition_" + tag, where) * 1e9;
-                if (arcs.rise_delay_ns <= 0 || arcs.rise_delay_ns >= plan.period_ns - plan.high_ns)
-                    throw Error(where + ": read of 1 did not rise before the next rising edge");
                 if (arcs.fall_delay_ns <= 0 || arcs.fall_delay_ns >= plan.high_ns)
                     throw Error(where + ": dout did not return to 0 while the clock was high");
                 bits.push_back(arcs);
@@ -601,7 +653,7 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
                 result.zero_peak_v = std::max(result.zero_peak_v, peak);
             }
         if (plan.run_names.empty())
-            write_peaks(runs[run], pins, plan, point, result.write_one_peak_v, result.write_zero_peak_v);
+            write_peaks(runs[run], pins, plan, point, result.write_one_peak_v, result.write_zero_peak_v, result.masked_write_peak_v);
         result.arcs.push_back(reads);
     }
     return result;

@@ -36,7 +36,9 @@ struct MacroPins {
 MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& ports);
 
 // What a port does in one clock cycle. The target word stores ones and the other word of the row zeros.
-enum class Operation { idle, read_one, read_zero, write_one, write_zero };
+// A masked write addresses the target word with zeros on din and every mask bit low, so the drivers
+// stay off and the word keeps its ones.
+enum class Operation { idle, read_one, read_zero, write_one, write_zero, masked_write };
 
 struct Cycle {
     Operation port0 = Operation::idle;
@@ -44,19 +46,24 @@ struct Cycle {
 };
 
 // A read of 1 and what preceded it: this port's previous cycle, the other port in the same cycle,
-// and "_after_write" when the other port wrote in the previous cycle
+// and "_after_write" when the other port wrote in the previous cycle. A write of port 0 that leaves
+// dout0 high (ones written, or a masked write over stored ones) is a history too, named by the write,
+// the other port, and port 0's previous and next cycles. It has no read rise, so only its return to 0
+// is measured.
 struct History {
     int port = 0;
     int cycle = 0;             // 1 for the cycle of the first rising edge
-    std::string name;          // zero_idle, one_read, write_idle ...
+    std::string name;          // zero_idle, one_read ... masked_idle_after_zero_then_one
+    bool write = false;        // the return to 0 after a write, with no rise
 };
 
-// The characterisation sequence: every history that can precede a read of 1 on either port
+// The characterisation sequence: every history that can precede a read of 1 on either port, and the
+// writes of port 0 after which dout0 returns to 0
 const std::vector<Cycle>& read_sequence();
 
-// Reads of 1 in a sequence, in cycle order. Every read of 1 must be followed by a selected cycle on
-// its port (a deselected cycle does not precharge, so dout would not return to 0), and no two reads
-// of a port may share a history.
+// Reads of 1 and writes that leave dout0 high, in cycle order. Each must be followed by a selected
+// cycle on its port (a deselected cycle does not precharge, so dout would not return to 0), and no
+// two histories of a port may share a name.
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each
@@ -89,7 +96,7 @@ struct ReadPlan {
     std::vector<std::string> run_names;
 };
 
-// Arcs of one bit after one history.
+// Arcs of one bit after one history; the rise stays 0 after a write
 struct BitArcs {
     double rise_delay_ns = 0;        // falling clock to dout rising, read of 1
     double rise_transition_ns = 0;
@@ -102,8 +109,9 @@ struct ReadResult {
     // [slew][history][bit]
     std::vector<std::vector<std::vector<BitArcs>>> arcs;
     double zero_peak_v = 0;          // highest dout of any read of 0
-    double write_one_peak_v = 0;     // highest dout0 in the low phase of a write of ones, then of zeros
-    double write_zero_peak_v = 0;    // (characterisation form only)
+    double write_one_peak_v = 0;     // highest dout0 in the low phase of a write of ones, of zeros and
+    double write_zero_peak_v = 0;    // of a masked write (characterisation form only)
+    double masked_write_peak_v = 0;
 };
 
 std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);

@@ -1,3 +1,4 @@
+#include "compare/kit.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 
@@ -29,8 +30,9 @@ measure::Setup setup()
 
 // Tables that rise by 1 ns a slew step and 0.1 ns a load step. Port 0 after a read of 0 with port 1
 // idle is 0.5 ns slower than every other history, and after a read of 1 with port 1 reading its slew
-// is 0.4 ns larger; the return to 0 after a write is 0.3 ns earlier.
-measure::Measured measured()
+// is 0.4 ns larger; the return to 0 of the read after a write is 0.3 ns earlier. The writes of port 0
+// have the return to 0 only, and the masked write after a read of 0 is shifted by masked_shift.
+measure::Measured measured(double masked_shift = 0)
 {
     measure::Measured result;
     result.corner = "ss_100C_1v60";
@@ -49,13 +51,17 @@ measure::Measured measured()
     };
     result.histories.resize(2);
     for (const auto& read : measure::histories(measure::read_sequence())) {
-        measure::HistoryTables tables{read.name, table, table, table, table};
+        measure::HistoryTables tables{read.name, table, table, table, table, read.write};
+        if (read.write)
+            tables.rise_delay = tables.rise_transition = {};
         if (read.port == 0 && read.name == "zero_idle")
             tables.rise_delay = shifted(0.5);
         if (read.port == 0 && read.name == "one_read")
             tables.rise_transition = shifted(0.4);
         if (read.port == 0 && read.name == "write_idle")
             tables.fall_delay = shifted(-0.3);
+        if (read.name == "masked_idle_after_zero_then_one")
+            tables.fall_delay = shifted(masked_shift);
         result.histories[read.port].push_back(tables);
     }
     for (const char* bus : {"din0[0]", "addr0[0]", "addr1[0]", "wmask0[0]", "csb0", "csb1", "web0", "clk0", "clk1"})
@@ -63,12 +69,18 @@ measure::Measured measured()
     return result;
 }
 
-std::string library_file(const std::string& folder)
+// Named by the test, because CTest runs the tests of this file side by side in one folder
+std::string library_file(const std::string& folder, const measure::Measured& tables = measured())
 {
-    auto model = measure::build_model(setup(), measure::corner("ss_100C_1v60"), measured());
-    std::string path = folder + "/bench.lib";
+    auto model = measure::build_model(setup(), measure::corner("ss_100C_1v60"), tables);
+    std::string path = folder + "/bench_" + testing::UnitTest::GetInstance()->current_test_info()->name() + ".lib";
     std::ofstream(path) << liberty::write_library(model);
     return path;
+}
+
+bool has_row(const std::string& toml, const std::string& name)
+{
+    return toml.find("name = \"" + name + "\"\n") != std::string::npos;
 }
 
 // Lower and upper bound of a row; a bound that the row does not have is NaN
@@ -86,6 +98,17 @@ std::pair<double, double> bounds_of(const std::string& toml, const std::string& 
     if (std::regex_search(row, match, std::regex("\nmax = (\\S+)\n")))
         high = std::stod(match[1]);
     return {low, high};
+}
+
+bool contains_measure(const std::string& deck, const std::string& name)
+{
+    return deck.find("meas tran " + name + " ") != std::string::npos;
+}
+
+// cell_fall of dout0 at the bench's grid point (slew 0.005 ns, load 0.00689 pF), in ns
+double library_fall(const std::string& path)
+{
+    return compare::arc_table_ns_pf(liberty::read_library(path), "dout0", "rising_edge", "cell_fall").at(0.005, 0.00689);
 }
 
 int rows(const std::string& toml)
@@ -176,16 +199,96 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_read_grid").first));
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
-    // 4 points x (7 + 5 histories) x 4 figures x 8 bits, 4 points x 11 reads of 0 x 8 bits, and 34 pins
-    EXPECT_EQ(rows(toml), 4 * 12 * 4 * 8 + 4 * 11 * 8 + 34);
+    // 4 points x (8 + 5 reads) x 4 figures x 8 bits, 4 points x 4 writes x 2 figures x 8 bits, 4 points x 13 reads of 0
+    // x 8 bits, and 34 pins
+    EXPECT_EQ(rows(toml), 4 * 13 * 4 * 8 + 4 * 4 * 2 * 8 + 4 * 13 * 8 + 34);
+}
+
+TEST(Bench, EarliestWriteSetsTheReturnToZero)
+{
+    // the masked write after a read of 0 returns at 3.1 - 0.5 = 2.6 ns at the grid point, before write_idle's 2.8 ns
+    std::string folder = testing::TempDir();
+    const auto tables = measured(-0.5);
+    const std::string path = library_file(folder, tables);
+    const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
+    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_masked_idle_after_zero_then_one_grid");
+    EXPECT_NEAR(own.first, 2.6e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(own.second, 2.6e-9 * 1.05, 1e-15);
+    for (const char* other : {"write_idle", "zero_idle", "masked_idle", "write_idle_after_idle_then_zero", "masked_idle_after_write_then_zero"}) {
+        auto bounds = bounds_of(toml, std::string("read_ss_100C_1v60_grid.fall_delay_0_3_") + other + "_grid");
+        EXPECT_NEAR(bounds.first, 2.6e-9 * 0.95, 1e-15) << other;
+        EXPECT_TRUE(std::isnan(bounds.second)) << other;
+    }
+    // the library itself: cell_fall of dout0 at the grid point
+    EXPECT_NEAR(library_fall(path), 2.6, 1e-9);
+}
+
+TEST(Bench, LaterWriteGetsALowerBound)
+{
+    // 3.1 + 0.2 = 3.3 ns, after write_idle's 2.8 ns, which keeps setting the value
+    std::string folder = testing::TempDir();
+    const auto tables = measured(0.2);
+    const std::string path = library_file(folder, tables);
+    const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
+    auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_masked_idle_after_zero_then_one_grid");
+    EXPECT_NEAR(write.first, 2.8e-9 * 0.95, 1e-15);
+    EXPECT_TRUE(std::isnan(write.second));
+    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_write_idle_grid");
+    EXPECT_NEAR(own.second, 2.8e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(library_fall(path), 2.8, 1e-9);
+}
+
+TEST(Bench, WriteHasNoRiseRows)
+{
+    // rise tables on the writes that would set the rise, were a write to take part
+    std::string folder = testing::TempDir();
+    auto tables = measured();
+    for (auto& history : tables.histories[0])
+        if (history.write)
+            history.rise_delay = history.rise_transition = measure::Grid(3, std::vector<double>(3, 9.0));
+    const std::string path = library_file(folder, tables);
+    const auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder);
+    for (const char* write : {"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
+                            "masked_idle_after_zero_then_one"})
+        for (const char* figure : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) {
+            const std::string name = std::string("read_ss_100C_1v60_grid.") + figure + "_0_3_" + write + "_grid";
+            const bool fall = std::string(figure).rfind("fall", 0) == 0;
+            EXPECT_EQ(has_row(bench.spec_toml, name), fall) << name;
+            const std::string measure = std::string(figure) + "_0_3_" + write + "_grid" + (fall && figure[5] == 't' ? "_start" : "");
+            EXPECT_EQ(contains_measure(bench.decks[0].second, measure), fall) << measure;
+        }
+
+    // zero_idle still sets the rise at 3.6 ns, two-sided
+    auto rise = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_3_zero_idle_grid");
+    EXPECT_NEAR(rise.first, 3.42e-9, 1e-15);
+    EXPECT_NEAR(rise.second, 3.78e-9, 1e-15);
 }
 
 TEST(Bench, MeasuredHistoriesMustMatchTheSequence)
 {
     std::string folder = testing::TempDir();
+    const std::string path = library_file(folder);
     auto missing = measured();
     missing.histories[1].pop_back();
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), missing, folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, missing, folder), measure::Error);
+
+    auto no_write = measured();
+    no_write.histories[0].erase(no_write.histories[0].begin());
+    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, no_write, folder), measure::Error);
+
+    auto extra = measured();
+    extra.histories[0].push_back(extra.histories[0].front());
+    extra.histories[0].back().name = "write_idle_after_idle_then_one";
+    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, extra, folder), measure::Error);
+
+    // the write as a read of 1, with rise tables
+    auto as_read = measured();
+    as_read.histories[0].front().write = false;
+    as_read.histories[0].front().rise_delay = as_read.histories[0].front().rise_transition = as_read.histories[0].front().fall_delay;
+    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, as_read, folder), measure::Error);
+
+    // nor is a library written from them
+    EXPECT_THROW(library_file(folder, no_write), measure::Error);
 }
 
 TEST(Bench, SmallTablesThrow)

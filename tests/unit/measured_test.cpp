@@ -44,6 +44,12 @@ HistoryTables history(const std::string& name, double rise, double fall)
     return {name, grid(rise), grid(0.3), grid(fall), grid(0.25)};
 }
 
+// A write of port 0: the return to 0 only
+HistoryTables write_history(const std::string& name, double fall)
+{
+    return {name, {}, {}, grid(fall), grid(0.2), true};
+}
+
 Measured sample()
 {
     Measured measured;
@@ -54,6 +60,19 @@ Measured sample()
     measured.zero_peak_v = 0.0031;
     measured.histories = {{history("zero_idle", 1.3, 0.9), history("one_read", 1.2, 0.95)}, {history("zero_read", 1.4, 1.0)}};
     measured.capacitance_pf = {{"addr0[0]", 0.00215}, {"clk0", 0.0123}};
+    return measured;
+}
+
+// Tables of every history of the read sequence, each port's reads 0.1 ns apart on the rise
+Measured sequence_sample()
+{
+    Measured measured = sample();
+    measured.histories = {{}, {}};
+    double rise = 1.2;
+    for (const History& step : histories(read_sequence())) {
+        rise += 0.1;
+        measured.histories[step.port].push_back(step.write ? write_history(step.name, 0.7) : history(step.name, rise, 0.9));
+    }
     return measured;
 }
 
@@ -138,6 +157,32 @@ TEST(WorstBits, FindsOneSlowBitAndOneFastReturn)
     EXPECT_NEAR(measured.bit_spread_ns, 1.32 - 1.20, 1e-12);
 }
 
+TEST(WorstBits, WriteGetsTheReturnToZeroOnly)
+{
+    // the write's rise figures are 0, as parse_read leaves them; its bit spread must not count
+    ReadResult result = one_slew({bit(1.40, 0.80), bit(1.10, 0.95)});
+    result.histories.push_back({0, 2, "write_idle_then_zero", true});
+    result.arcs[0].push_back({bit(0, 0.70), bit(0, 0.60)});
+    const Measured measured = worst_bits(result, {0.0125}, {0.005});
+    ASSERT_EQ(measured.histories[0].size(), 2u);
+    const HistoryTables& write = measured.histories[0][1];
+    EXPECT_EQ(write.name, "write_idle_then_zero");
+    EXPECT_TRUE(write.write);
+    EXPECT_TRUE(write.rise_delay.empty());
+    EXPECT_TRUE(write.rise_transition.empty());
+    EXPECT_DOUBLE_EQ(write.fall_delay[0][0], 0.60);
+    EXPECT_NEAR(measured.bit_spread_ns, 0.30, 1e-12);
+    EXPECT_FALSE(measured.histories[0][0].write);
+}
+
+TEST(WorstBits, PortWithOnlyAWriteFails)
+{
+    ReadResult result = one_slew({bit(1.2, 0.9)});
+    result.histories[0].name = "write_idle_then_zero";
+    result.histories[0].write = true;
+    EXPECT_THROW(worst_bits(result, {0.0125}, {0.005}), Error);
+}
+
 TEST(WorstBits, PortWithoutReadFails)
 {
     ReadResult result = one_slew({bit(1.2, 0.9)});
@@ -171,6 +216,62 @@ TEST(SelectHistory, ReturnToZeroTakesTheFastestHistoryInBothOrders)
     selected = select_history(histories, figure("fall_delay"));
     EXPECT_DOUBLE_EQ(selected.values[0][1], 0.701);
     EXPECT_EQ(selected.history[0][1], "one_read");
+}
+
+TEST(SelectHistory, EarlierWriteSetsTheReturnToZeroInBothOrders)
+{
+    std::vector<HistoryTables> histories = {history("zero_idle", 1.3, 0.9), write_history("write_idle_then_zero", 0.7)};
+    for (int order = 0; order < 2; ++order) {
+        Selected delay = select_history(histories, figure("fall_delay"));
+        EXPECT_DOUBLE_EQ(delay.values[1][2], 0.712) << order;
+        EXPECT_EQ(delay.history[1][2], "write_idle_then_zero") << order;
+        Selected slew = select_history(histories, figure("fall_transition"));
+        EXPECT_DOUBLE_EQ(slew.values[0][0], 0.2) << order;
+        EXPECT_EQ(slew.history[0][0], "write_idle_then_zero") << order;
+        std::reverse(histories.begin(), histories.end());
+    }
+}
+
+TEST(SelectHistory, LaterWriteSetsNothingInBothOrders)
+{
+    HistoryTables write = write_history("masked_idle_then_zero", 1.1);
+    write.fall_transition = grid(0.4);
+    std::vector<HistoryTables> histories = {write, history("one_read", 1.2, 0.9)};
+    for (int order = 0; order < 2; ++order) {
+        Selected delay = select_history(histories, figure("fall_delay"));
+        EXPECT_DOUBLE_EQ(delay.values[0][1], 0.901) << order;
+        EXPECT_EQ(delay.history[0][1], "one_read") << order;
+        EXPECT_EQ(select_history(histories, figure("fall_transition")).history[1][0], "one_read") << order;
+        std::reverse(histories.begin(), histories.end());
+    }
+}
+
+TEST(SelectHistory, WriteNeverSetsTheRise)
+{
+    // rise tables that would be the largest and the smallest, were the write to take part
+    HistoryTables write = write_history("write_idle_then_zero", 0.7);
+    write.rise_delay = grid(9.0);
+    write.rise_transition = grid(0.01);
+    std::vector<HistoryTables> histories = {write, history("zero_idle", 1.3, 0.9), history("one_read", 1.2, 0.8)};
+    for (int order = 0; order < 2; ++order) {
+        Selected delay = select_history(histories, figure("rise_delay"));
+        EXPECT_DOUBLE_EQ(delay.values[0][0], 1.3) << order;
+        EXPECT_EQ(delay.history[0][0], "zero_idle") << order;
+        for (const auto& row : select_history(histories, figure("rise_transition")).history)
+            for (const auto& name : row)
+                EXPECT_NE(name, "write_idle_then_zero") << order;
+        EXPECT_EQ(setting_history(histories, &HistoryTables::rise_delay, true, {0.0125, 0.5}, {0.005, 0.04, 0.1}, 0.1, 0.02), "zero_idle") << order;
+        EXPECT_NE(setting_history(histories, &HistoryTables::rise_transition, false, {0.0125, 0.5}, {0.005, 0.04, 0.1}, 0.1, 0.02),
+                  "write_idle_then_zero")
+            << order;
+        EXPECT_EQ(setting_history(histories, &HistoryTables::fall_delay, false, {0.0125, 0.5}, {0.005, 0.04, 0.1}, 0.1, 0.02), "write_idle_then_zero")
+            << order;
+        std::reverse(histories.begin(), histories.end());
+    }
+
+    // a write alone sets no rise
+    EXPECT_THROW(select_history({write}, figure("rise_delay")), Error);
+    EXPECT_THROW(setting_history({write}, &HistoryTables::rise_delay, true, {0.0125, 0.5}, {0.005, 0.04, 0.1}, 0.1, 0.02), Error);
 }
 
 TEST(SelectHistory, EntriesAreSetPointByPoint)
@@ -248,6 +349,91 @@ TEST(Measured, WritesAndReadsBack)
                 expect_near(got.*each.grid, want.*each.grid, want.name + " " + each.name);
         }
     EXPECT_EQ(read.capacitance_pf, written.capacitance_pf);
+}
+
+TEST(Measured, WriteHistoryHasTheReturnToZeroOnly)
+{
+    const Measured written = sequence_sample();
+    const std::string text = write_measured(written);
+    EXPECT_TRUE(contains(text, "history 0 write_idle_after_idle_then_zero write\nfall_delay\n0 0.7 0.701 0.702\n1 0.71 0.711 0.712\nfall_transition\n"))
+        << text;
+    EXPECT_TRUE(contains(text, "history 0 zero_idle\nrise_delay\n")) << text;
+
+    const Measured read = read_measured(text, "measured.txt");
+    ASSERT_EQ(read.histories[0].size(), written.histories[0].size());
+    for (size_t index = 0; index < written.histories[0].size(); ++index) {
+        const HistoryTables& got = read.histories[0][index];
+        EXPECT_EQ(got.name, written.histories[0][index].name);
+        EXPECT_EQ(got.write, written.histories[0][index].write) << got.name;
+        for (const ArcFigure& each : arc_figures())
+            expect_near(got.*each.grid, written.histories[0][index].*each.grid, got.name + " " + each.name);
+    }
+    EXPECT_NO_THROW(match_sequence(read, histories(read_sequence()), "measured.txt"));
+}
+
+TEST(Measured, RiseInAWriteHistoryFails)
+{
+    const std::string text = replaced(write_measured(sequence_sample()), "history 0 write_idle_after_idle_then_zero write\n",
+                                      "history 0 write_idle_after_idle_then_zero write\nrise_delay\n0 1 1 1 1\n1 1 1 1 1\n");
+    const std::string message = error_of(text);
+    EXPECT_TRUE(contains(message, "measured.txt:" + std::to_string(line_of(text, "rise_delay\n0 1 1 1 1")) + ":")) << message;
+    EXPECT_TRUE(contains(message, "rise_delay in the write history write_idle_after_idle_then_zero")) << message;
+}
+
+TEST(Measured, WriteMarkGarbledOrLostFails)
+{
+    const std::string whole = write_measured(sequence_sample());
+    EXPECT_TRUE(contains(error_of(replaced(whole, "_idle_then_zero write\n", "_idle_then_zero writes\n")), "unparsed history line"));
+    EXPECT_TRUE(contains(error_of(replaced(whole, "_idle_then_zero write\n", "_idle_then_zero write fall\n")), "unparsed history line"));
+    // without its mark the write is read as a read of 1 that lacks its rise
+    const std::string message = error_of(replaced(whole, "_idle_then_zero write\n", "_idle_then_zero\n"));
+    EXPECT_TRUE(contains(message, "history write_idle_after_idle_then_zero has 0 rows of rise_delay for 2 slews")) << message;
+}
+
+TEST(Measured, MissingOrExtraHistoryFails)
+{
+    const std::string whole = write_measured(sequence_sample());
+    const auto sequence = histories(read_sequence());
+    auto mismatch = [&](const std::string& text) {
+        try {
+            match_sequence(read_measured(text, "measured.txt"), sequence, "measured.txt");
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    // the write's block left out
+    const size_t start = whole.find("history 0 write_idle_after_idle_then_zero write\n");
+    const size_t end = whole.find("history 0 zero_idle\n");
+    ASSERT_LT(start, end);
+    std::string missing = whole;
+    missing.erase(start, end - start);
+    EXPECT_TRUE(contains(mismatch(missing), "port 0 are not those of the read sequence: missing write_idle_after_idle_then_zero (write)")) << mismatch(missing);
+
+    // a second copy of it under another name
+    std::string extra = whole;
+    extra.insert(end, replaced(whole.substr(start, end - start), "write_idle_after_idle_then_zero", "write_idle_after_idle_then_one"));
+    EXPECT_TRUE(contains(mismatch(extra), "extra write_idle_after_idle_then_one (write)")) << mismatch(extra);
+
+    // a read of port 1 left out
+    const size_t read_start = whole.find("history 1 one_idle\n");
+    std::string no_read = whole;
+    no_read.erase(read_start, whole.find("capacitance\n") - read_start);
+    EXPECT_TRUE(contains(mismatch(no_read), "port 1 are not those of the read sequence: missing one_idle")) << mismatch(no_read);
+
+    // the write read back as a read, and the histories out of order
+    Measured as_read = sequence_sample();
+    as_read.histories[0][0] = history("write_idle_after_idle_then_zero", 1.3, 0.7);
+    EXPECT_THROW(match_sequence(as_read, sequence, "measured"), Error);
+    Measured swapped = sequence_sample();
+    std::swap(swapped.histories[0][0], swapped.histories[0][1]);
+    try {
+        match_sequence(swapped, sequence, "measured");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_TRUE(contains(error.what(), "out of order")) << error.what();
+    }
 }
 
 TEST(Measured, TruncatedFileNamesLine)

@@ -22,7 +22,8 @@ MacroPins two_bit_pins()
                               "wmask0[0]", "dout0[0]", "dout0[1]", "dout1[0]", "dout1[1]", "vccd1", "vssd1"});
 }
 
-// Reads of 1 after a read of 0 (cycle 4) and after a read of 1 (cycle 5), the other port reading too
+// Reads of 1 after a read of 0 (cycle 4) and after a read of 1 (cycle 5), the other port reading too;
+// the write of ones in cycle 2 returns to 0 before the read of 0 of cycle 3
 std::vector<Cycle> short_sequence()
 {
     return {{Op::idle, Op::idle}, {Op::write_one, Op::idle}, {Op::read_zero, Op::read_zero},
@@ -47,41 +48,46 @@ ReadPlan two_slew_plan()
 const std::vector<std::string> figures = {"rise_delay", "rise_transition", "fall_delay", "fall_transition"};
 
 // ngspice's own layout: "name = value targ= ... trig= ..."; value = base + 0.01 per port, bit and run,
-// and 0.1 ns more after a read of 0
-std::string output(const std::vector<std::string>& drop = {}, const std::string& replace_name = "", const std::string& replace_value = "")
+// 0.1 ns more after a read of 0 and 0.2 ns less after a write. A write has its return to 0 only.
+std::string output(const std::vector<std::string>& drop = {}, const std::string& replace_name = "", const std::string& replace_value = "",
+                   const std::vector<Cycle>& cycles = short_sequence())
 {
     std::ostringstream text;
     text << "Circuit: * Poram read deck\n\n";
     const std::vector<double> base = {1.2e-9, 0.3e-9, 0.9e-9, 0.25e-9};
     for (int run = 0; run < 2; ++run) {
         text << "\nporam run " << run << "\nDoing analysis at TEMP = 100.000000 and TNOM = 30.000000\n\n";
-        for (const char* history : {"zero_read", "one_read"})
-            for (int port = 0; port < 2; ++port)
-                for (int bit = 0; bit < 2; ++bit)
-                    for (size_t figure = 0; figure < figures.size(); ++figure) {
-                        std::string name = figures[figure] + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + history;
-                        double value = base[figure] + 0.01e-9 * (port + bit + run) + (std::string(history) == "zero_read" ? 0.1e-9 : 0);
-                        char line[160];
-                        std::snprintf(line, sizeof line, "%-30s =  %e targ=  2.9e-08 trig=  2.8e-08", name.c_str(), value);
-                        std::string written = line;
-                        if (name == replace_name)
-                            written = name + " = " + replace_value;
-                        bool dropped = false;
-                        for (const auto& gone : drop)
-                            dropped = dropped || gone == name;
-                        if (!dropped)
-                            text << written << "\n";
-                    }
-        for (int cycle : {3, 6})
-            for (int port = 0; port < 2; ++port)
-                for (int bit = 0; bit < 2; ++bit) {
-                    std::string name = "zero_peak_" + std::to_string(port) + "_" + std::to_string(bit) + "_c" + std::to_string(cycle);
-                    text << (name == replace_name ? name + " = " + replace_value : name + " =  1.200000e-02 at=  3.8e-08") << "\n";
+        for (const History& history : histories(cycles))
+            for (int bit = 0; bit < 2; ++bit)
+                for (size_t figure = history.write ? 2 : 0; figure < figures.size(); ++figure) {
+                    const int port = history.port;
+                    std::string name = figures[figure] + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + history.name;
+                    double value = base[figure] + 0.01e-9 * (port + bit + run) + (history.name == "zero_read" ? 0.1e-9 : history.write ? -0.2e-9 : 0);
+                    char line[160];
+                    std::snprintf(line, sizeof line, "%-30s =  %e targ=  2.9e-08 trig=  2.8e-08", name.c_str(), value);
+                    std::string written = line;
+                    if (name == replace_name)
+                        written = name + " = " + replace_value;
+                    bool dropped = false;
+                    for (const auto& gone : drop)
+                        dropped = dropped || gone == name;
+                    if (!dropped)
+                        text << written << "\n";
                 }
-        for (int bit = 0; bit < 2; ++bit) {
-            std::string name = "write_peak_" + std::to_string(bit) + "_c2";
-            text << (name == replace_name ? name + " = " + replace_value : name + " =  " + std::to_string(1.1 + 0.1 * bit + 0.01 * run) + " at=  2.1e-08")
-                 << "\n";
+        for (const ZeroRead& read : zero_reads(cycles))
+            for (int bit = 0; bit < 2; ++bit) {
+                std::string name = "zero_peak_" + std::to_string(read.port) + "_" + std::to_string(bit) + "_c" + std::to_string(read.cycle);
+                text << (name == replace_name ? name + " = " + replace_value : name + " =  1.200000e-02 at=  3.8e-08") << "\n";
+            }
+        for (size_t cycle = 1; cycle <= cycles.size(); ++cycle) {
+            const Operation op = cycles[cycle - 1].port0;
+            if (op != Op::write_one && op != Op::write_zero && op != Op::masked_write)
+                continue;
+            for (int bit = 0; bit < 2; ++bit) {
+                std::string name = "write_peak_" + std::to_string(bit) + "_c" + std::to_string(cycle);
+                double peak = (op == Op::masked_write ? 1.4 : op == Op::write_zero ? 0.03 : 1.1) + 0.1 * bit + 0.01 * run;
+                text << (name == replace_name ? name + " = " + replace_value : name + " =  " + std::to_string(peak) + " at=  2.1e-08") << "\n";
+            }
         }
     }
     return text.str();
@@ -134,11 +140,59 @@ TEST(MacroPins, CountsBusesAndSupplies)
 
 TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
 {
-    std::vector<std::string> port0, port1;
-    for (const History& read : histories(read_sequence()))
+    std::vector<std::string> port0, port1, writes;
+    for (const History& read : histories(read_sequence())) {
         (read.port == 0 ? port0 : port1).push_back(read.name);
-    EXPECT_EQ(port0, (std::vector<std::string>{"zero_idle", "one_read", "one_idle", "zero_read", "write_idle", "write_read", "idle_read"}));
+        if (read.write)
+            writes.push_back(read.name);
+    }
+    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_read", "one_idle", "zero_read", "write_idle",
+                                               "write_read", "idle_read", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
+                                               "masked_idle_after_zero_then_one", "masked_idle"}));
     EXPECT_EQ(port1, (std::vector<std::string>{"zero_read", "idle_read_after_write", "one_read", "zero_idle", "one_idle"}));
+    EXPECT_EQ(writes, (std::vector<std::string>{"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write",
+                                                "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one"}));
+}
+
+TEST(Histories, WriteOfOnesIsAReturnOnlyHistory)
+{
+    const std::vector<History> found = histories(short_sequence());
+    ASSERT_EQ(found.size(), 5u);
+    EXPECT_EQ(found[0].name, "write_idle_after_idle_then_zero");
+    EXPECT_EQ(found[0].port, 0);
+    EXPECT_EQ(found[0].cycle, 2);
+    EXPECT_TRUE(found[0].write);
+    for (size_t index = 1; index < found.size(); ++index)
+        EXPECT_FALSE(found[index].write) << found[index].name;
+}
+
+TEST(Histories, WriteBeforeDeselectedCycleFails)
+{
+    auto cycles = short_sequence();
+    cycles.insert(cycles.begin() + 2, Cycle{Op::idle, Op::read_zero});
+    EXPECT_TRUE(contains(history_error(cycles), "port 0 cycle 2: the write is not followed by a selected cycle")) << history_error(cycles);
+}
+
+TEST(Histories, MaskedWriteIsAHistoryOnlyOverOnes)
+{
+    // before the write of ones the target word stores 0, so dout0 stays low and nothing returns
+    std::vector<Cycle> cycles = {{Op::idle, Op::idle}, {Op::masked_write, Op::idle}, {Op::read_zero, Op::idle}, {Op::write_one, Op::idle},
+                                 {Op::masked_write, Op::read_zero}, {Op::read_one, Op::idle}, {Op::read_zero, Op::idle}};
+    std::vector<std::string> names;
+    for (const History& found : histories(cycles))
+        names.push_back(found.name + (found.write ? " write" : ""));
+    EXPECT_EQ(names, (std::vector<std::string>{"write_idle_after_zero_then_masked_write write", "masked_read_after_write_then_one write",
+                                               "masked_idle"}));
+}
+
+TEST(Histories, RepeatedWriteHistoryFails)
+{
+    // cycle 8 writes after a deselected cycle and before a read of 0, as cycle 2 does
+    auto cycles = short_sequence();
+    cycles.push_back({Op::idle, Op::idle});
+    cycles.push_back({Op::write_one, Op::idle});
+    cycles.push_back({Op::read_zero, Op::idle});
+    EXPECT_TRUE(contains(history_error(cycles), "history write_idle_after_idle_then_zero is already written in cycle 2")) << history_error(cycles);
 }
 
 TEST(Histories, ReadOfOneBeforeDeselectedCycleFails)
@@ -209,7 +263,16 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
         EXPECT_EQ(count(run, "meas tran zero_peak_"), 2 * 2 * 2);
         EXPECT_EQ(count(run, "meas tran write_peak_"), 2);
     }
-    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 6 + 8 + 2));
+    // the write of cycle 2: the return to 0 of each bit of port 0, no rise
+    for (const std::string& run : {deck.substr(0, second), deck.substr(second)})
+        for (const char* bit : {"0", "1"}) {
+            const std::string tag = std::string("0_") + bit + "_write_idle_after_idle_then_zero";
+            EXPECT_EQ(count(run, "meas tran fall_delay_" + tag + " "), 1) << tag;
+            EXPECT_EQ(count(run, "meas tran fall_transition_" + tag + "_start "), 1) << tag;
+            EXPECT_EQ(count(run, "rise_delay_" + tag), 0) << tag;
+            EXPECT_EQ(count(run, "rise_transition_" + tag), 0) << tag;
+        }
+    EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 6 + 8 + 2 + 2 * 3));
 }
 
 TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
@@ -231,6 +294,17 @@ TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
         << deck;
 }
 
+TEST(ReadDeck, MaskedWriteHoldsTheMaskLow)
+{
+    ReadPlan plan = two_slew_plan();
+    plan.cycles.insert(plan.cycles.begin() + 2, Cycle{Op::masked_write, Op::idle});
+    const std::string deck = read_deck("{stimulus}", two_bit_pins(), plan);
+    // cycle 3 at 24 ns: web0 stays low from the write of cycle 2, din0 goes to 0, wmask0 is low for that cycle only
+    EXPECT_TRUE(contains(deck, "VWRITE0 web0 0 PWL(0 1.6 14n 1.6 14.05n 0 30n 0 30.05n 1.6)")) << deck;
+    EXPECT_TRUE(contains(deck, "VDATA0 din0[0] 0 PWL(0 0 14n 0 14.05n 1.6 22n 1.6 22.05n 0)")) << deck;
+    EXPECT_TRUE(contains(deck, "VMASK0 wmask0[0] 0 PWL(0 1.6 22n 1.6 22.05n 0 30n 0 30.05n 1.6)")) << deck;
+}
+
 TEST(ReadDeck, StimulusFollowsTheCycles)
 {
     const std::string deck = read_deck("{stimulus}", two_bit_pins(), two_slew_plan());
@@ -247,29 +321,61 @@ TEST(ReadDeck, StimulusFollowsTheCycles)
 TEST(ParseRead, GoodOutputInNanosecondsByHistory)
 {
     const ReadResult result = parse_read(output(), two_bit_pins(), two_slew_plan(), "deck.sp");
-    ASSERT_EQ(result.histories.size(), 4u);
-    EXPECT_EQ(result.histories[0].name, "zero_read");
-    EXPECT_EQ(result.histories[0].port, 0);
-    EXPECT_EQ(result.histories[3].name, "one_read");
-    EXPECT_EQ(result.histories[3].port, 1);
+    ASSERT_EQ(result.histories.size(), 5u);
+    EXPECT_EQ(result.histories[1].name, "zero_read");
+    EXPECT_EQ(result.histories[1].port, 0);
+    EXPECT_EQ(result.histories[4].name, "one_read");
+    EXPECT_EQ(result.histories[4].port, 1);
     ASSERT_EQ(result.arcs.size(), 2u);
-    ASSERT_EQ(result.arcs[0].size(), 4u);
+    ASSERT_EQ(result.arcs[0].size(), 5u);
     ASSERT_EQ(result.arcs[0][1].size(), 2u);
 
-    const BitArcs& first = result.arcs[0][0][0];
+    const BitArcs& first = result.arcs[0][1][0];
     EXPECT_NEAR(first.rise_delay_ns, 1.3, 1e-9);
     EXPECT_NEAR(first.rise_transition_ns, 0.4, 1e-9);
     EXPECT_NEAR(first.fall_delay_ns, 1.0, 1e-9);
     EXPECT_NEAR(first.fall_transition_ns, 0.35, 1e-9);
 
     // second run, port 1 bit 1 after a read of 1: 1.2 + 0.03
-    const BitArcs& last = result.arcs[1][3][1];
+    const BitArcs& last = result.arcs[1][4][1];
     EXPECT_NEAR(last.rise_delay_ns, 1.23, 1e-9);
     EXPECT_NEAR(last.fall_delay_ns, 0.93, 1e-9);
     EXPECT_NEAR(result.zero_peak_v, 0.012, 1e-12);
     // write of ones in cycle 2: the higher bit of the later run
     EXPECT_NEAR(result.write_one_peak_v, 1.21, 1e-9);
     EXPECT_NEAR(result.write_zero_peak_v, 0, 1e-12);
+
+    // the write of cycle 2 returns to 0 0.2 ns earlier than a read and has no rise
+    const BitArcs& write = result.arcs[1][0][1];
+    EXPECT_NEAR(write.fall_delay_ns, 0.9 + 0.02 - 0.2, 1e-9);
+    EXPECT_NEAR(write.fall_transition_ns, 0.25 + 0.02 - 0.2, 1e-9);
+    EXPECT_EQ(write.rise_delay_ns, 0);
+    EXPECT_EQ(write.rise_transition_ns, 0);
+}
+
+TEST(ParseRead, WriteReturnMissingOrLateFails)
+{
+    const std::string missing = error_of(output({"fall_transition_0_1_write_idle_after_idle_then_zero"}));
+    EXPECT_TRUE(contains(missing, "no measure fall_transition_0_1_write_idle_after_idle_then_zero")) << missing;
+    EXPECT_TRUE(contains(missing, "after write_idle_after_idle_then_zero")) << missing;
+
+    // high phase 4 ns: a return 4.1 ns after the edge fails, 3.9 ns passes
+    const std::string late = error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "4.1e-09"));
+    EXPECT_TRUE(contains(late, "dout0[0] after write_idle_after_idle_then_zero: dout did not return to 0 while the clock was high")) << late;
+    EXPECT_EQ(error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "3.9e-09")), "no error");
+}
+
+TEST(ParseRead, MaskedWritePeakApart)
+{
+    // a masked write over the ones of cycle 2, then a read of 0
+    ReadPlan plan = two_slew_plan();
+    plan.cycles.insert(plan.cycles.begin() + 2, Cycle{Op::masked_write, Op::idle});
+    const ReadResult result = parse_read(output({}, "", "", plan.cycles), two_bit_pins(), plan, "deck.sp");
+    EXPECT_NEAR(result.write_one_peak_v, 1.21, 1e-9);
+    EXPECT_NEAR(result.masked_write_peak_v, 1.51, 1e-9);
+    ASSERT_EQ(result.histories.size(), 6u);
+    EXPECT_EQ(result.histories[0].name, "write_idle_after_idle_then_masked_write");
+    EXPECT_EQ(result.histories[1].name, "masked_idle_after_write_then_zero");
 }
 
 TEST(ParseRead, MissingWritePeakFails)

@@ -57,9 +57,9 @@ Our own read and pin-capacitance benches therefore stand in, as signoff provides
 simulate generically: `poram publish` writes them beside each published library with `[[spec]]`
 rows whose bounds are that library's own values (5 percent or 2 ps on delays and slews at a grid
 point and between grid points, a factor of 1.35 on capacitance, 10 percent of the supply on a read
-of 0), and `signoff/<macro>.toml` includes them. Each bench re-simulates every read history: the
+of 0), and `signoff/<macro>.toml` includes them. Each bench re-simulates every history: the
 history that set a value is held to it on both sides, every other history on one side (no later
-rise, no earlier return to 0).
+rise, no earlier return to 0). A write history has rows on the return to 0 only.
 
 ## Notes on the kit
 
@@ -89,3 +89,10 @@ it. The read deck measures every read of 1 after each history that can precede i
 previous read of the same or the opposite value, a write on port 0, a deselected cycle, the other
 port idle or reading the same row), and the library takes the slowest rise and the earliest return
 to 0, entry by entry. The run report names the history that set each value.
+
+A write of port 0 that leaves `dout0` high (ones written, or a masked write over stored ones) is
+also followed by a return to 0 at the next selected rising edge, and it comes earlier than after
+any read, most of all when the next cycle addresses the same word. Those writes are histories of
+the `rising_edge` arc only. Their return to 0 joins the earliest-fall selection, and they never
+take part in the rise. The rise of `dout0` during a write has no Liberty arc. *Method*, section
+"The return to 0 after a write", lists the write states that are measured and those that are not.
