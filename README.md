@@ -16,8 +16,9 @@ pass into `build/lib`:
     make characterise
 
 The tests build the code, run the unit tests, run the main job, map a small design around the macro
-with Yosys and every published library (`synth/map.tcl`), run `signoff run` whole on what was just
-written, and sweep and check the CI sample of device tables. `.ci/run` calls this command:
+with Yosys and every published library (`synth/map.tcl`), write the pass-gate bench from the
+recorded slice figures, run `signoff run` whole on what was just written, and sweep and check the CI
+sample of device tables. `.ci/run` calls this command:
 
     make test
 
