@@ -633,8 +633,12 @@ The macro cut's wordline delay and swing are measured on its own nets under the 
 second simulation of both figures. The swing differs by more than 5 percent because ``bl0`` decays
 further after the precharge pulse in the slice (1.697 V against 1.726 V before the read, probe at
 tt_025C_1v80), so the read starts from a larger opposite differential; ``br0`` falls at the same
-rate in both. The cause of the faster decay is not found, and the difference stands on the pending
-list.
+rate in both. In the slice the column select ``sel0_0`` rises later during the precharge pulse
+(1.534 V against 1.642 V at 49.0 ns), so the mux output and ``dint`` charge later and draw more
+charge from ``bl0`` after the pulse. The one difference on ``sel0_0`` is that the other bits' mux
+devices on it (14 of 16) are held loads with both channel terminals at the supply, where the macro
+cut keeps them live. That this alone delays the select is not yet shown by a run, and the difference
+stands on the pending list.
 
 The pass-gate bench
 ~~~~~~~~~~~~~~~~~~~
