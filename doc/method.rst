@@ -635,10 +635,11 @@ further after the precharge pulse in the slice (1.697 V against 1.726 V before t
 tt_025C_1v80), so the read starts from a larger opposite differential; ``br0`` falls at the same
 rate in both. In the slice the column select ``sel0_0`` rises later during the precharge pulse
 (1.534 V against 1.642 V at 49.0 ns), so the mux output and ``dint`` charge later and draw more
-charge from ``bl0`` after the pulse. The one difference on ``sel0_0`` is that the other bits' mux
-devices on it (14 of 16) are held loads with both channel terminals at the supply, where the macro
-cut keeps them live. That this alone delays the select is not yet shown by a run, and the difference
-stands on the pending list.
+charge from ``bl0`` after the pulse. The other bits' mux devices on ``sel0_0`` (14 of 16, and as many
+on ``sel1_0``) are held loads with both channel terminals at the supply, where the macro cut keeps
+them live. The macro cut with those 28 devices held the same way gives the slice's select edge,
+``bl0`` level and swing (0.0971 ns, probe run at tt_025C_1v80), so the holding rule is the cause. The
+difference stands on the pending list.
 
 The pass-gate bench
 ~~~~~~~~~~~~~~~~~~~
