@@ -679,3 +679,27 @@ the requirements, the plan and the slice's method note, with the figures of row 
        the distributed line's Elmore delay at any section count.
      - ``SliceHand`` totals in ``tests/unit/slice_test.cpp``; a doubling of the section count is
        not run.
+
+Row 61 comes from the slice's comparison with the macro cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 61
+     - Without wire the slice's bitline swing is 5.4 percent (tt_025C_1v80) and 5.5 percent
+       (ss_100C_1v60) longer than the macro cut's. The slice holds the other bits' column-mux devices
+       on the live column's select with both channel terminals at the supply, which delays the select
+       during the precharge pulse (1.534 against 1.642 V at 49.0 ns), so the read starts from a 27 mV
+       larger opposite differential. The macro cut with those 28 devices held the same way gives the
+       slice's swing, 0.0971 ns.
+     - medium
+     - Open. A hold that keeps those devices' gate charge as in a live read is not built;
+       clk-to-dout and wordline delay agree within 0.5 percent.
+     - The ``compare`` lines of ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``; pending:
+       poram:slice:swing_against_macro_cut.
