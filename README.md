@@ -45,7 +45,9 @@ heights and two row widths with the bitcell's extracted wire ladders, runs it at
 compares the slice without ladders with the macro cut (`reports/slice_<macro>.txt`, about 6 minutes
 on 4 workers). `make slice-bench` turns the recorded figures of that report into signoff's pass-gate
 bench, which `make signoff` runs; it does not simulate. With the ladders the slice reads wrongly
-from a column height of 128 cells at both corners, which the report lists as findings.
+from a column height of 128 cells at both corners (64 at ss_100C_1v60), and without them its swing
+misses the macro cut's by 5.4 percent; the report lists both as findings, and `make slices` exits
+non-zero while any finding stands, which is so today.
 
 ## Tools
 
