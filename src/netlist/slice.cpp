@@ -93,13 +93,14 @@ Slice slice_macro(const Flat& flat, const SliceOptions& options)
     bool replica = std::any_of(flat.blocks.begin(), flat.blocks.end(), [](const Block& block) { return block.master == "replica_bitcell_array"; });
     if (!replica)
         throw Error(flat.top + ": no replica column (replica_bitcell_array), so a slice has no sense-enable timing to keep");
+    const int data_bits = static_cast<int>(
+        std::count_if(flat.ports.begin(), flat.ports.end(), [](const std::string& port) { return port.rfind("dout0[", 0) == 0; }));
+    if (options.bit < 0 || options.bit >= data_bits)
+        throw Error("slice of " + flat.top + ": bit " + std::to_string(options.bit) + " outside 0.." + std::to_string(data_bits - 1));
     const CutAnalysis analysis = analyse_cut(flat, cut_options, slice.cut, options.bit);
     SliceReport& report = slice.report;
     report.macro_rows = analysis.rows;
     report.macro_columns = analysis.columns;
-    const int data_bits = analysis.columns / analysis.ways;
-    if (options.bit < 0 || options.bit >= data_bits)
-        throw Error("slice of " + flat.top + ": bit " + std::to_string(options.bit) + " outside 0.." + std::to_string(data_bits - 1));
     // The periphery of one shipped macro stands in for at most one doubling of its array, the step between the kit's sizes
     if (options.rows < 2 || options.rows > 2 * analysis.rows)
         throw Error("slice of " + flat.top + ": N = " + std::to_string(options.rows) + " outside 2.." + std::to_string(2 * analysis.rows) +

@@ -192,6 +192,17 @@ TEST(Slice, ColumnsAboveTwiceMacroFail)
     EXPECT_TRUE(contains(error, "M = 129 outside 2..128")) << error;
 }
 
+TEST(Slice, BitOutsideTheMacroFails)
+{
+    SliceOptions options = options_of(32, 64, nullptr);
+    options.bit = 8;
+    EXPECT_TRUE(contains(error_of([&] { slice_macro(kit_flat(), options); }), "bit 8 outside 0..7"));
+    options.bit = -1;
+    EXPECT_TRUE(contains(error_of([&] { slice_macro(kit_flat(), options); }), "bit -1 outside 0..7"));
+    options.bit = 7;
+    EXPECT_EQ(slice_macro(kit_flat(), options).report.column_held, 31);
+}
+
 TEST(Slice, SmallestSliceBuilds)
 {
     EXPECT_NO_THROW(slice_macro(kit_flat(), options_of(2, 2, &wire())));
