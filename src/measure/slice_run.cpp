@@ -63,6 +63,19 @@ std::string size_name(const SliceSize& size, bool wire)
     return "n" + std::to_string(size.rows) + "_m" + std::to_string(size.columns) + (wire ? "_rc" : "");
 }
 
+netlist::SliceOptions slice_options(const SliceSetup& setup, const SliceSize& size, const netlist::WireRc* wire)
+{
+    netlist::SliceOptions options;
+    options.rows = size.rows;
+    options.columns = size.columns;
+    options.bit = setup.bit;
+    options.row = setup.macro.row;
+    options.column = setup.macro.column;
+    options.other_column = setup.macro.other_column;
+    options.wire = wire;
+    return options;
+}
+
 std::string figure_text(double value)
 {
     char buffer[32];
@@ -124,13 +137,10 @@ std::string slice_deck(const std::string& deck_template, const netlist::Slice& s
     for (int port = 0; port < 2; ++port)
         crossing(port ? "clk_to_dout1" : "clk_to_dout", "v(clk" + std::to_string(port) + ")", threshold.input_fall * supply, "fall",
                  "v(" + bus_pin("dout" + std::to_string(port), bit) + ")", threshold.output_rise * supply);
-    for (int cycle = 1; cycle <= static_cast<int>(slice_sequence().size()) && !bench; ++cycle) {
-        const Cycle& at = slice_sequence()[cycle - 1];
-        for (int port = 0; port < 2; ++port)
-            if ((port ? at.port1 : at.port0) == Operation::read_zero)
-                runs << "meas tran zero_peak_" << port << "_c" << cycle << " max v(" << bus_pin("dout" + std::to_string(port), bit)
-                     << ") from=" << seconds(cycle * period + plan.high_ns) << " to=" << seconds((cycle + 1) * period) << "\n";
-    }
+    for (const ZeroRead& read : zero_reads(slice_sequence()))
+        if (!bench)
+            runs << "meas tran zero_peak_" << read.port << "_c" << read.cycle << " max v(" << bus_pin("dout" + std::to_string(read.port), bit)
+                 << ") from=" << seconds(read.cycle * period + plan.high_ns) << " to=" << seconds((read.cycle + 1) * period) << "\n";
     for (const auto& node : slice.state)
         if (!bench)
             runs << "meas tran " << (node.level ? "lowest_" : "highest_") << node.net << " " << (node.level ? "min" : "max") << " v(xslice."
@@ -173,20 +183,16 @@ SliceFigures parse_slice(const std::string& output, const netlist::Slice& slice,
         if (!std::isfinite(value) || value <= 0)
             figures.problems.push_back(name + " not measured in the read of 1");
 
-    for (int cycle = 1; cycle <= static_cast<int>(slice_sequence().size()); ++cycle)
-        for (int port = 0; port < 2; ++port) {
-            const Cycle& at = slice_sequence()[cycle - 1];
-            if ((port ? at.port1 : at.port0) != Operation::read_zero)
-                continue;
-            std::string name = "zero_peak_" + std::to_string(port) + "_c" + std::to_string(cycle);
-            double peak = measured(run, name);
-            if (!std::isfinite(peak))
-                throw Error(deck + ": measure " + name + " missing or failed");
-            figures.zero_peak_v = std::max(figures.zero_peak_v, peak);
-            if (peak > 0.1 * supply)
-                figures.problems.push_back("dout" + std::to_string(port) + " rose to " + format(peak) + " V in the read of 0 of cycle " +
-                                           std::to_string(cycle));
-        }
+    for (const ZeroRead& read : zero_reads(slice_sequence())) {
+        std::string name = "zero_peak_" + std::to_string(read.port) + "_c" + std::to_string(read.cycle);
+        double peak = measured(run, name);
+        if (!std::isfinite(peak))
+            throw Error(deck + ": measure " + name + " missing or failed");
+        figures.zero_peak_v = std::max(figures.zero_peak_v, peak);
+        if (peak > 0.1 * supply)
+            figures.problems.push_back("dout" + std::to_string(read.port) + " rose to " + format(peak) + " V in the read of 0 of cycle " +
+                                       std::to_string(read.cycle));
+    }
     for (const auto& node : slice.state) {
         std::string name = (node.level ? "lowest_" : "highest_") + node.net;
         double extreme = measured(run, name);
@@ -227,15 +233,7 @@ std::vector<std::string> run_slices(const SliceSetup& setup, const std::vector<s
     auto slice_of = [&](const SliceSize& size, bool with_wire) {
         std::string key = size_name(size, with_wire);
         if (!built.count(key)) {
-            netlist::SliceOptions options;
-            options.rows = size.rows;
-            options.columns = size.columns;
-            options.bit = setup.bit;
-            options.row = setup.macro.row;
-            options.column = setup.macro.column;
-            options.other_column = setup.macro.other_column;
-            options.wire = with_wire ? &wire : nullptr;
-            built[key] = std::make_shared<netlist::Slice>(netlist::slice_macro(flat, options));
+            built[key] = std::make_shared<netlist::Slice>(netlist::slice_macro(flat, slice_options(setup, size, with_wire ? &wire : nullptr)));
             std::filesystem::create_directories(root);
             std::ofstream(root + "/" + key + ".sp") << "* Poram read slice " << key << " of " << setup.macro.macro << ", written by poram slice\n"
                                                      << built[key]->subckt;
@@ -454,19 +452,8 @@ SignoffBench slice_bench(const SliceSetup& setup, const std::vector<std::string>
     const std::string recorded = read_text(recorded_path);
     const std::string bench_template = read_text(setup.macro.decks + "/signoff_slice.sp");
 
-    auto build = [&](bool with_wire) {
-        netlist::SliceOptions options;
-        options.rows = setup.reference.rows;
-        options.columns = setup.reference.columns;
-        options.bit = setup.bit;
-        options.row = setup.macro.row;
-        options.column = setup.macro.column;
-        options.other_column = setup.macro.other_column;
-        options.wire = with_wire ? &wire : nullptr;
-        return netlist::slice_macro(flat, options);
-    };
-    const netlist::Slice wired = build(true);
-    const netlist::Slice bare = build(false);
+    const netlist::Slice wired = netlist::slice_macro(flat, slice_options(setup, setup.reference, &wire));
+    const netlist::Slice bare = netlist::slice_macro(flat, slice_options(setup, setup.reference, nullptr));
 
     SignoffBench bench;
     std::ostringstream toml;
