@@ -6,24 +6,34 @@ JOBS    ?= $(shell nproc)
 # so that corner's library covers loads from 4 fF up
 SS_LOADS ?= ss_100C_1v60=0.004,0.0055,0.00689,0.009,0.012,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
+FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
-.PHONY: all build unit characterise publish yosys-map signoff fault-liberty devices devices-ci slices slice-bench fault-slice test clean
+# Wall, user and system seconds of each step of make test, for the CI log
+STAGE = /usr/bin/time -a -o build/stages.txt -f "$@ %e s wall, %U s user, %S s system"
+
+.PHONY: all build unit characterise characterise-ci publish yosys-map signoff fault-liberty devices devices-ci slices slice-bench fault-slice test clean
 
 all: characterise
 
 build:
 	cmake -S . -B build -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-	cmake --build build -j $(JOBS)
+	$(STAGE) cmake --build build -j $(JOBS)
 
 unit: build
-	ctest --test-dir build --output-on-failure -j $(JOBS)
+	$(STAGE) ctest --test-dir build --output-on-failure -j $(JOBS)
 
 # MAIN JOB: CUT, NGSPICE RUNS, LIBERTY, KIT COMPARISON
 characterise: build
-	./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT) --report reports/characterisation_$(MACRO).txt \
-	    --corner-loads $(SS_LOADS)
+	$(STAGE) ./build/poram characterise $(MACRO) $(CORNERS) --out $(OUT) --report reports/characterisation_$(MACRO).txt \
+	    --corner-loads $(SS_LOADS) $(CORNER_SLEWS)
 	$(MAKE) publish
+
+# CI SAMPLE: THE WHOLE GRID AT ss_100C_1v60, WHICH IS PUBLISHED AND SIGNED OFF; tt_025C_1v80 IS WITHHELD
+# AND ONLY COMPARED WITH THE KIT, SO CI MEASURES IT AT THE KIT'S OWN CLOCK SLEWS (ITS LOADS COME WITH THE GRID)
+CI_SLEWS ?= tt_025C_1v80=0.00125,0.005,0.04
+characterise-ci:
+	$(MAKE) characterise CORNER_SLEWS="--corner-slews $(CI_SLEWS)"
 
 # KIT COMPARISON; LIBRARIES THAT MEET IT GO TO build/lib
 publish: build
@@ -40,7 +50,7 @@ yosys-map:
 	done
 
 signoff: slice-bench
-	signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
+	$(STAGE) signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
 
 # READ SLICE: FIGURES AT THREE HEIGHTS AND TWO WIDTHS, AND THE REFERENCE SIZE WITHOUT WIRE RC AGAINST THE MACRO CUT
 WIRE        ?= tests/cases/wire/openram_dp_cell.rc
@@ -55,7 +65,7 @@ slice-bench: build
 	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
 
 fault-slice:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake -S . -B build/fault $(FAULT_BUILD) -Wno-dev >/dev/null
 	cmake --build build/fault -j $(JOBS) --target poram
 	./build/fault/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
 	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
@@ -70,16 +80,17 @@ devices-ci: build
 	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
 	    --geometries $(CI_GEOMETRIES)
 
-# FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS
+# FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
+# Without optimisation the compile takes 40 percent less time, and the runs after it take seconds.
 fault-liberty:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake -S . -B build/fault $(FAULT_BUILD) -Wno-dev >/dev/null
 	cmake --build build/fault -j $(JOBS) --target poram
 	./build/fault/poram liberty $(MACRO) ss_100C_1v60 --measured $(OUT)/ss_100C_1v60/measured.txt \
 	    --out $(OUT)/ss_100C_1v60/$(MACRO)_ss_100C_1v60.lib
 	./build/fault/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports build/reports \
 	    --verilog verilog/$(MACRO).v.in
 
-test: unit characterise yosys-map signoff devices-ci
+test: unit characterise-ci yosys-map signoff devices-ci
 
 clean:
 	rm -rf build

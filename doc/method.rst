@@ -168,9 +168,11 @@ cycle of its port, because precharge is gated by chip select and ``dout`` return
 next cycle is selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next
 cycle selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
 pulls the sense amplifier over. A hold deck reads a 1 on both ports and then deselects both, for 8
-clocked cycles and then with the clock stopped low until 100 us, at ss_100C_1v60 and at the hottest
+clocked cycles and then with the clock stopped low until 60 us, at ss_100C_1v60 and at the hottest
 corner characterised. The run report gives the time from the first deselected rising edge to the
-output fall threshold. Only leakage moves in the long part, so that deck allows steps of up to
+output fall threshold, or says that ``dout`` held through the whole window. The window is 1.5 times
+the longest hold seen at ss_100C_1v60 (40.3 us on ``dout1`` in a 100 us run of the main job of
+2026-12-20), which saves 40 percent of the deck's time. Only leakage moves in the long part, so that deck allows steps of up to
 10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, probe run of
 2026-12-20) gave a hold of 22.278 us on ``dout0`` against 22.277 us. The Verilog view holds
 ``dout`` in deselected cycles to match.

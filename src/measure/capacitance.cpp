@@ -1,5 +1,7 @@
 #include "measure/capacitance.h"
 
+#include "measure/runner.h"
+
 #include <cmath>
 #include <sstream>
 
@@ -34,11 +36,14 @@ std::string capacitance_deck(const std::string& deck_template, const MacroPins& 
 
     // Charge flows out of the source's positive node, so the drawn charge is minus the integral.
     std::ostringstream runs;
+    if (plan.usage_marks)
+        runs << usage_mark();
     runs << "echo \"poram run 0\"\n";
     runs << "save";
     for (size_t i = 0; i < plan.inputs.size(); ++i)
         runs << " i(" << source_name(i) << ")";
-    runs << "\ntran 10p " << seconds((plan.inputs.size() + 0.5) * plan.window_ns) << " 0 50p\n";
+    runs << "\n" << (plan.usage_marks ? usage_mark() : "") << "tran 10p " << seconds((plan.inputs.size() + 0.5) * plan.window_ns) << " 0 50p\n"
+         << (plan.usage_marks ? usage_mark() : "");
     for (size_t i = 0; i < plan.inputs.size(); ++i) {
         double start = (i + 0.5) * plan.window_ns;
         runs << "meas tran charge_" << i << " integ i(" << source_name(i) << ") from=" << seconds(start) << " to=" << seconds(start + plan.ramp_ns)

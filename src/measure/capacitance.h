@@ -17,6 +17,7 @@ struct CapacitancePlan {
     std::vector<std::string> inputs;
     std::vector<netlist::StateNode> state;
     bool print_farads = false; // bench form: also print capacitance_N, the charge over the swing
+    bool usage_marks = false;  // elapsed time at the start and around the transient (runner.h)
 };
 
 // Every input rests low, then each ramps 0 to supply in its own window in one transient.

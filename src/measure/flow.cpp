@@ -13,6 +13,7 @@
 #include <fstream>
 #include <iostream>
 #include <limits>
+#include <memory>
 #include <sstream>
 
 namespace poram::measure {
@@ -408,120 +409,166 @@ Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_n
     return measured;
 }
 
-CornerRun characterise(const Setup& setup, const Corner& corner)
+namespace {
+
+// Decks, plans and results of one corner while its sessions wait in the shared queue
+struct CornerWork {
+    Corner corner;
+    std::string folder;
+    std::vector<double> slews, loads;
+    std::vector<ReadPlan> plans;
+    std::vector<ReadResult> results;
+    ReadPlan hold_plan;
+    HoldResult hold;
+    CapacitancePlan capacitance;
+    std::map<std::string, double> pin_capacitance;
+};
+
+const std::vector<double>& corner_index(const std::map<std::string, std::vector<double>>& own, const std::vector<double>& shared,
+                                        const std::string& corner)
+{
+    auto found = own.find(corner);
+    return found == own.end() ? shared : found->second;
+}
+
+}  // namespace
+
+std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner>& corners)
 {
     auto started = std::chrono::steady_clock::now();
     Paths paths = kit_paths(setup.pdk_root, setup.macro);
     CutFiles files = make_cut(setup);
     std::string cut_file = std::filesystem::absolute(save_cut(setup, files)).string();
     const MacroPins& pins = files.pins;
-    liberty::Header header = liberty::read_header(paths.kit_tt_liberty);
-
-    Thresholds thresholds = header_thresholds(header);
-
-    std::string folder = std::filesystem::absolute(setup.out + "/" + corner.name).string();
-    std::filesystem::remove_all(folder + "/runs");
+    Thresholds thresholds = header_thresholds(liberty::read_header(paths.kit_tt_liberty));
     int workers = setup.workers > 0 ? setup.workers : worker_count(3.0);
 
     // The kit's set-up drops the per-instance model check, which otherwise dominates the start of a session.
     std::string spiceinit = read_text(paths.spiceinit);
-
-    auto own_loads = setup.corner_loads_pf.find(corner.name);
-    const std::vector<double>& loads = own_loads == setup.corner_loads_pf.end() ? setup.loads_pf : own_loads->second;
-    if (loads.empty() || loads.size() > static_cast<size_t>(pins.data_bits))
-        throw Error(corner.name + ": " + std::to_string(loads.size()) + " loads for " + std::to_string(pins.data_bits) + " data bits");
-
-    // READ DECKS: CLOCK SLEWS SPREAD OVER THE WORKERS
     std::string read_template = read_text(setup.decks + "/read.sp");
-    size_t sessions = std::min<size_t>(setup.slews_ns.size(), std::max(1, workers - 1));
-    std::vector<ReadPlan> plans(sessions);
-    std::vector<ReadResult> results(sessions);
+    std::string capacitance_template = read_text(setup.decks + "/capacitance.sp");
+
+    std::vector<std::unique_ptr<CornerWork>> work;
+    for (const Corner& corner : corners) {
+        auto& next = *work.emplace_back(std::make_unique<CornerWork>());
+        next.corner = corner;
+        next.folder = std::filesystem::absolute(setup.out + "/" + corner.name).string();
+        std::filesystem::remove_all(next.folder + "/runs");
+        next.loads = corner_index(setup.corner_loads_pf, setup.loads_pf, corner.name);
+        next.slews = corner_index(setup.corner_slews_ns, setup.slews_ns, corner.name);
+        if (next.loads.empty() || next.loads.size() > static_cast<size_t>(pins.data_bits))
+            throw Error(corner.name + ": " + std::to_string(next.loads.size()) + " loads for " + std::to_string(pins.data_bits) + " data bits");
+        if (next.slews.empty())
+            throw Error(corner.name + ": no clock slews");
+    }
+
+    // READ DECKS: ONE SESSION A CLOCK SLEW AND CORNER, ALL CORNERS IN ONE QUEUE, LONGEST FIRST
+    // A session of its own for every slew costs about 20 s of set-up each, and lets a machine with
+    // few cores share the slews and the other decks evenly.
     std::vector<Job> jobs;
-    for (size_t session = 0; session < sessions; ++session) {
-        ReadPlan& plan = plans[session];
-        plan.models = paths.models;
-        plan.cut_file = cut_file;
-        plan.corner = corner;
-        plan.thresholds = thresholds;
-        plan.period_ns = setup.period_ns;
-        plan.high_ns = setup.high_ns;
-        for (size_t slew = session; slew < setup.slews_ns.size(); slew += sessions)
-            plan.slews_ns.push_back(setup.slews_ns[slew]);
-        for (int bit = 0; bit < pins.data_bits; ++bit)
-            plan.bit_loads_pf.push_back(loads[bit % loads.size()]);
-        plan.word_address = files.cut.report.word_address;
-        plan.other_address = files.cut.report.other_address;
-        plan.state = files.cut.state;
-        std::string run_folder = folder + "/runs/read" + std::to_string(session);
-        jobs.push_back({run_folder, read_deck(read_template, pins, plan), spiceinit, [&, session, run_folder](const std::string& output) {
-                            results[session] = parse_read(output, pins, plans[session], run_folder + "/deck.sp");
+    for (auto& corner : work) {
+        corner->plans.resize(corner->slews.size());
+        corner->results.resize(corner->slews.size());
+        for (size_t session = 0; session < corner->slews.size(); ++session) {
+            ReadPlan& plan = corner->plans[session];
+            plan.models = paths.models;
+            plan.cut_file = cut_file;
+            plan.corner = corner->corner;
+            plan.thresholds = thresholds;
+            plan.period_ns = setup.period_ns;
+            plan.high_ns = setup.high_ns;
+            plan.usage_marks = true;
+            plan.slews_ns = {corner->slews[session]};
+            for (int bit = 0; bit < pins.data_bits; ++bit)
+                plan.bit_loads_pf.push_back(corner->loads[bit % corner->loads.size()]);
+            plan.word_address = files.cut.report.word_address;
+            plan.other_address = files.cut.report.other_address;
+            plan.state = files.cut.state;
+            std::string run_folder = corner->folder + "/runs/read" + std::to_string(session);
+            CornerWork* owner = corner.get();
+            jobs.push_back({run_folder, read_deck(read_template, pins, plan), spiceinit, [owner, session, run_folder, &pins](const std::string& output) {
+                                owner->results[session] = parse_read(output, pins, owner->plans[session], run_folder + "/deck.sp");
+                            }});
+        }
+    }
+
+    // HOLD DECKS: DESELECTED CYCLES AFTER A READ OF 1, AT THE SECOND SLEW AND LOAD OF THE INDEX
+    for (auto& corner : work) {
+        if (std::find(setup.hold_corners.begin(), setup.hold_corners.end(), corner->corner.name) == setup.hold_corners.end())
+            continue;
+        ReadPlan& plan = corner->hold_plan;
+        plan = corner->plans.front();
+        plan.cycles = hold_sequence(setup.hold_cycles);
+        plan.clock_edges = static_cast<int>(plan.cycles.size());
+        plan.stop_ns = setup.hold_stop_ns;
+        plan.max_step_ns = setup.hold_max_step_ns;
+        plan.slews_ns = {corner->slews.at(std::min<size_t>(1, corner->slews.size() - 1))};
+        plan.bit_loads_pf.assign(pins.data_bits, corner->loads.at(std::min<size_t>(1, corner->loads.size() - 1)));
+        std::string hold_folder = corner->folder + "/runs/hold";
+        CornerWork* owner = corner.get();
+        jobs.push_back({hold_folder, hold_deck(read_template, pins, plan), spiceinit, [owner, hold_folder, &pins](const std::string& output) {
+                            owner->hold = parse_hold(output, pins, owner->hold_plan, hold_folder + "/deck.sp");
                         }});
     }
 
-    // CAPACITANCE DECK
-    CapacitancePlan capacitance;
-    capacitance.models = paths.models;
-    capacitance.cut_file = cut_file;
-    capacitance.corner = corner;
-    capacitance.state = files.cut.state;
-    for (const auto& port : pins.ports)
-        if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
-            capacitance.inputs.push_back(port);
-    std::map<std::string, double> pin_capacitance;
-    std::string capacitance_folder = folder + "/runs/capacitance";
-    jobs.push_back({capacitance_folder, capacitance_deck(read_text(setup.decks + "/capacitance.sp"), pins, capacitance), spiceinit,
-                    [&](const std::string& output) { pin_capacitance = parse_capacitance(output, capacitance, capacitance_folder + "/deck.sp"); }});
+    // CAPACITANCE DECKS
+    for (auto& corner : work) {
+        CapacitancePlan& capacitance = corner->capacitance;
+        capacitance.models = paths.models;
+        capacitance.cut_file = cut_file;
+        capacitance.corner = corner->corner;
+        capacitance.state = files.cut.state;
+        capacitance.usage_marks = true;
+        for (const auto& port : pins.ports)
+            if (port.rfind("dout", 0) != 0 && port != pins.power && port != pins.ground)
+                capacitance.inputs.push_back(port);
+        std::string capacitance_folder = corner->folder + "/runs/capacitance";
+        CornerWork* owner = corner.get();
+        jobs.push_back({capacitance_folder, capacitance_deck(capacitance_template, pins, capacitance), spiceinit,
+                        [owner, capacitance_folder](const std::string& output) {
+                            owner->pin_capacitance = parse_capacitance(output, owner->capacitance, capacitance_folder + "/deck.sp");
+                        }});
+    }
 
-    // HOLD DECK: DESELECTED CYCLES AFTER A READ OF 1, AT THE SECOND SLEW AND LOAD OF THE INDEX
-    ReadPlan hold_plan = plans.front();
-    hold_plan.cycles = hold_sequence(setup.hold_cycles);
-    hold_plan.clock_edges = static_cast<int>(hold_plan.cycles.size());
-    hold_plan.stop_ns = setup.hold_stop_ns;
-    hold_plan.max_step_ns = setup.hold_max_step_ns;
-    hold_plan.slews_ns = {setup.slews_ns.at(std::min<size_t>(1, setup.slews_ns.size() - 1))};
-    hold_plan.bit_loads_pf.assign(pins.data_bits, loads.at(std::min<size_t>(1, loads.size() - 1)));
-    HoldResult hold;
-    std::string hold_folder = folder + "/runs/hold";
-    if (std::find(setup.hold_corners.begin(), setup.hold_corners.end(), corner.name) != setup.hold_corners.end())
-        jobs.push_back({hold_folder, hold_deck(read_template, pins, hold_plan), spiceinit,
-                        [&](const std::string& output) { hold = parse_hold(output, pins, hold_plan, hold_folder + "/deck.sp"); }});
-
-    std::cerr << "poram: " << setup.macro << " " << corner.name << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
+    std::cerr << "poram: " << setup.macro << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
     run_jobs(jobs, workers);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
     // TABLES: WORST BIT ON EACH LOAD, FOR EVERY HISTORY
-    ReadResult by_slew;
-    by_slew.histories = results.front().histories;
-    by_slew.arcs.resize(setup.slews_ns.size());
-    for (size_t session = 0; session < sessions; ++session) {
-        by_slew.zero_peak_v = std::max(by_slew.zero_peak_v, results[session].zero_peak_v);
-        for (size_t run = 0; run < plans[session].slews_ns.size(); ++run)
-            by_slew.arcs[session + run * sessions] = results[session].arcs[run];
+    std::vector<CornerRun> runs;
+    for (auto& corner : work) {
+        ReadResult by_slew;
+        by_slew.histories = corner->results.front().histories;
+        for (const ReadResult& result : corner->results) {
+            by_slew.zero_peak_v = std::max(by_slew.zero_peak_v, result.zero_peak_v);
+            by_slew.arcs.push_back(result.arcs.at(0));
+        }
+        CornerRun& run = runs.emplace_back();
+        run.measured = worst_bits(by_slew, corner->slews, corner->loads);
+        run.measured.corner = corner->corner.name;
+        run.measured.capacitance_pf = corner->pin_capacitance;
+        std::ofstream(corner->folder + "/measured.txt") << write_measured(run.measured);
+        run.hold = corner->hold;
+        for (const ReadResult& result : corner->results) {
+            run.write_one_peak_v = std::max(run.write_one_peak_v, result.write_one_peak_v);
+            run.write_zero_peak_v = std::max(run.write_zero_peak_v, result.write_zero_peak_v);
+            run.masked_write_peak_v = std::max(run.masked_write_peak_v, result.masked_write_peak_v);
+        }
+        const int history_count = static_cast<int>(by_slew.histories.size());
+        for (const Job& job : jobs) {
+            if (job.folder.rfind(corner->folder + "/", 0) != 0)
+                continue;
+            const std::string name = std::filesystem::path(job.folder).filename().string();
+            int points = static_cast<int>(corner->capacitance.inputs.size());
+            if (name.rfind("read", 0) == 0)
+                points = history_count * pins.data_bits;
+            else if (name == "hold")
+                points = 2 * pins.data_bits;
+            run.sessions.push_back({name, points, job.seconds, job.peak_mb, job.setup_seconds, job.transient_seconds});
+        }
+        run.seconds = seconds;
     }
-    Measured measured = worst_bits(by_slew, setup.slews_ns, loads);
-    measured.corner = corner.name;
-    measured.capacitance_pf = pin_capacitance;
-    std::ofstream(folder + "/measured.txt") << write_measured(measured);
-
-    CornerRun run;
-    run.measured = measured;
-    run.hold = hold;
-    for (const ReadResult& result : results) {
-        run.write_one_peak_v = std::max(run.write_one_peak_v, result.write_one_peak_v);
-        run.write_zero_peak_v = std::max(run.write_zero_peak_v, result.write_zero_peak_v);
-        run.masked_write_peak_v = std::max(run.masked_write_peak_v, result.masked_write_peak_v);
-    }
-    const int history_count = static_cast<int>(by_slew.histories.size());
-    for (size_t session = 0; session < jobs.size(); ++session) {
-        int points = static_cast<int>(capacitance.inputs.size());
-        if (session < sessions)
-            points = static_cast<int>(plans[session].slews_ns.size()) * history_count * pins.data_bits;
-        else if (jobs[session].folder == hold_folder)
-            points = 2 * pins.data_bits;
-        run.sessions.push_back({std::filesystem::path(jobs[session].folder).filename().string(), points, jobs[session].seconds, jobs[session].peak_mb});
-    }
-    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    return run;
+    return runs;
 }
 
 std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, const std::string& cut_summary)
@@ -542,17 +589,38 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
         }
         text << "\n";
     };
+    // SESSIONS OF ALL CORNERS, WHICH SHARED ONE QUEUE
+    double session_seconds = 0;
+    size_t session_count = 0;
+    for (const auto& run : runs)
+        for (const auto& session : run.sessions) {
+            session_seconds += session.seconds;
+            ++session_count;
+        }
+    std::snprintf(line, sizeof line, "SESSIONS\n  %zu ngspice sessions, %.0f s in all, %.0f session seconds\n", session_count,
+                  runs.empty() ? 0.0 : runs.front().seconds, session_seconds);
+    text << line;
+    text << "  corner         session        points   seconds   set-up s   transient s   measures s   peak MB\n";
+    for (const auto& run : runs)
+        for (const auto& session : run.sessions) {
+            std::snprintf(line, sizeof line, "  %-14s %-12s %8d %9.0f", run.measured.corner.c_str(), session.name.c_str(), session.points, session.seconds);
+            text << line;
+            if (session.setup_seconds >= 0)
+                std::snprintf(line, sizeof line, " %10.0f %13.0f %12.0f", session.setup_seconds, session.transient_seconds,
+                              session.seconds - session.setup_seconds - session.transient_seconds);
+            else
+                std::snprintf(line, sizeof line, " %10s %13s %12s", "-", "-", "-");
+            text << line;
+            std::snprintf(line, sizeof line, " %9.0f\n", session.peak_mb);
+            text << line;
+        }
+
     for (const auto& run : runs) {
         const Measured& measured = run.measured;
         text << "\nCORNER " << measured.corner << "\n";
-        std::snprintf(line, sizeof line, "  %.0f s in all; largest spread between bits on one load %.4f ns; highest dout in a read of 0 %.3f V\n",
-                      run.seconds, measured.bit_spread_ns, measured.zero_peak_v);
+        std::snprintf(line, sizeof line, "  grid %zu clock slews x %zu loads; largest spread between bits on one load %.4f ns; highest dout in a read of 0 %.3f V\n",
+                      measured.slews_ns.size(), measured.loads_pf.size(), measured.bit_spread_ns, measured.zero_peak_v);
         text << line;
-        text << "  session        points   seconds   peak MB\n";
-        for (const auto& session : run.sessions) {
-            std::snprintf(line, sizeof line, "  %-12s %8d %9.0f %9.0f\n", session.name.c_str(), session.points, session.seconds, session.peak_mb);
-            text << line;
-        }
 
         std::snprintf(line, sizeof line,
                       "  highest dout0 in the low phase of a write: %.3f V writing ones, %.3f V writing zeros, %.3f V in a masked write over ones (read decks)\n",
@@ -746,26 +814,24 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     const std::string capacitance_name = "capacitance_" + corner.name;
     SignoffBench bench;
 
-    // POINTS: ON THE GRID AND IN THE MIDDLE OF AN INTERVAL IN BOTH AXES, AT BOTH ENDS OF THE TABLE
+    // POINTS: EACH BIT OF A PORT TAKES ITS OWN LOAD, ON THE GRID AND BETWEEN GRID POINTS AT BOTH ENDS OF
+    // THE INDEX; EACH DECK RUNS ONE CLOCK SLEW
     const liberty::Table rise = compare::arc_table_ns_pf(library, "dout0", "falling_edge", "cell_rise");
     const std::vector<double>& slews = rise.index_1;
     const std::vector<double>& loads = rise.index_2;
     if (slews.size() < 3 || loads.size() < 3)
         throw Error(library_path + ": the bench needs at least 3 x 3 tables");
-    struct Point {
-        std::string name;
-        double slew_ns;
-        double load_pf;
-    };
     const size_t last_slew = slews.size() - 1, last_load = loads.size() - 1;
-    const std::vector<Point> points = {{"grid", slews[1], loads[1]},
-                                       {"between", (slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2},
-                                       {"corner", slews[last_slew], loads[last_load]},
-                                       {"last", (slews[last_slew - 1] + slews[last_slew]) / 2, (loads[last_load - 1] + loads[last_load]) / 2}};
+    auto middle = [](const std::vector<double>& index, size_t low) { return (index[low] + index[low + 1]) / 2; };
+    const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
+                                             loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
+    const std::vector<BenchDeck> bench_decks = {{"grid", slews[1], read_sequence()},
+                                                {"last", middle(slews, last_slew - 1), read_sequence()},
+                                                {"fresh", middle(slews, 1), fresh_sequence()}};
 
-    // One bench a point, so that signoff runs them side by side
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
-    for (const auto& point : points) {
+    std::vector<ReadPlan> plans;
+    for (const auto& deck : bench_decks) {
         ReadPlan plan;
         plan.corner = corner;
         plan.thresholds = header_thresholds(library.header);
@@ -774,11 +840,13 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         plan.word_address = files.cut.report.word_address;
         plan.other_address = files.cut.report.other_address;
         plan.state = files.cut.state;
-        plan.slews_ns = {point.slew_ns};
-        plan.run_loads_pf = {point.load_pf};
-        plan.run_names = {point.name};
-        plan.bit_loads_pf.assign(pins.data_bits, point.load_pf);
-        bench.decks.emplace_back("read_" + corner.name + "_" + point.name, read_deck(read_template, pins, plan));
+        plan.cycles = deck.cycles;
+        plan.slews_ns = {deck.slew_ns};
+        plan.run_names = {deck.name};
+        for (int bit = 0; bit < pins.data_bits; ++bit)
+            plan.bit_loads_pf.push_back(bench_loads[bit % bench_loads.size()]);
+        bench.decks.emplace_back("read_" + corner.name + "_" + deck.name, read_deck(read_template, pins, plan));
+        plans.push_back(plan);
     }
 
     CapacitancePlan capacitance;
@@ -811,41 +879,50 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
              << corner.name << "\"]\nreason = \"the bounds are this corner's library values\"\n";
     };
     auto bound = [](double value_ns) { return std::max(0.05 * value_ns, 0.002); };
-    const auto sequence = histories(read_sequence());
-    match_sequence(measured, sequence, library_path);
-    for (const auto& point : points)
+    match_sequence(measured, histories(read_sequence()), library_path);
+    for (size_t index = 0; index < bench_decks.size(); ++index) {
+        const BenchDeck& deck = bench_decks[index];
+        const ReadPlan& plan = plans[index];
+        const std::string bench_name = "read_" + corner.name + "_" + deck.name;
+        const auto deck_histories = histories(deck.cycles);
         for (int port = 0; port < 2; ++port) {
-            std::string pin = "dout" + std::to_string(port);
-            const std::string bench_name = "read_" + corner.name + "_" + point.name;
+            const std::string pin = "dout" + std::to_string(port);
             for (const ArcFigure& figure : arc_figures()) {
                 // What the library promises, whichever way the writer picked: the rise is no earlier than any
                 // history's, the return to 0 no later
                 const bool upper = std::string(figure.timing_type) == "falling_edge";
-                double value = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table).at(point.slew_ns, point.load_pf);
-                std::string setter =
-                    setting_history(measured.histories.at(port), figure.grid, upper, measured.slews_ns, measured.loads_pf, point.slew_ns, point.load_pf);
-                // The measured histories are the sequence's, so each row names a measure of the deck
-                for (const HistoryTables& read : measured.histories.at(port)) {
-                    if (!takes_part(read, figure.grid))
-                        continue;
-                    bool setting = read.name == setter;
-                    double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;
-                    double high = setting || upper ? (value + bound(value)) * 1e-9 : none;
-                    std::string about = " " + std::string(figure.table) + " at " + format(point.slew_ns) + " ns, " + format(point.load_pf) + " pF after " +
-                                        read.name + (setting ? ", the history that sets it" : "");
-                    for (int bit = 0; bit < pins.data_bits; ++bit)
-                        row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + read.name + "_" + point.name,
-                            low, high, "s", pin + "[" + std::to_string(bit) + "]" + about);
+                const liberty::Table table = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table);
+                for (int bit = 0; bit < pins.data_bits; ++bit) {
+                    const double load = plan.bit_loads_pf[bit];
+                    const double value = table.at(deck.slew_ns, load);
+                    const std::string setter =
+                        setting_history(measured.histories.at(port), figure.grid, upper, measured.slews_ns, measured.loads_pf, deck.slew_ns, load);
+                    for (const History& step : deck_histories) {
+                        if (step.port != port)
+                            continue;
+                        auto read = std::find_if(measured.histories.at(port).begin(), measured.histories.at(port).end(),
+                                                 [&](const HistoryTables& tables) { return tables.name == step.name; });
+                        if (read == measured.histories.at(port).end())
+                            throw Error(library_path + ": the bench history " + step.name + " of port " + std::to_string(port) + " was not measured");
+                        if (!takes_part(*read, figure.grid))
+                            continue;
+                        const bool setting = read->name == setter;
+                        const double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;
+                        const double high = setting || upper ? (value + bound(value)) * 1e-9 : none;
+                        const std::string about = pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(deck.slew_ns) + " ns, " +
+                                                  format(load) + " pF after " + read->name + (setting ? ", the history that sets it" : "");
+                        row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + read->name + "_" + deck.name,
+                            low, high, "s", about);
+                    }
                 }
             }
         }
-    for (const auto& point : points)
-        for (const ZeroRead& read : zero_reads(read_sequence()))
+        for (const ZeroRead& read : zero_reads(deck.cycles))
             for (int bit = 0; bit < pins.data_bits; ++bit)
-                row("read_" + corner.name + "_" + point.name,
-                    "zero_peak_" + std::to_string(read.port) + "_" + std::to_string(bit) + "_c" + std::to_string(read.cycle) + "_" + point.name, -1,
+                row(bench_name, "zero_peak_" + std::to_string(read.port) + "_" + std::to_string(bit) + "_c" + std::to_string(read.cycle) + "_" + deck.name, -1,
                     0.1 * corner.supply, "V",
                     "dout" + std::to_string(read.port) + "[" + std::to_string(bit) + "] in the read of 0 of cycle " + std::to_string(read.cycle));
+    }
     const double farads = library.header.capacitance_scale();
     for (size_t i = 0; i < capacitance.inputs.size(); ++i) {
         const std::string& input = capacitance.inputs[i];

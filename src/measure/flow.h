@@ -22,13 +22,14 @@ struct Setup {
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;        // one per data bit at most; bit k takes loads_pf[k % size]
     std::map<std::string, std::vector<double>> corner_loads_pf;  // a corner's own load index, in place of loads_pf
+    std::map<std::string, std::vector<double>> corner_slews_ns;  // a corner's own slew index, in place of slews_ns
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
     // Hold deck: deselected cycles after a read of 1 with the clock running, then the clock stopped
     // low until the end; its steps may be long, because only leakage moves
     std::vector<std::string> hold_corners;
     int hold_cycles = 8;
-    double hold_stop_ns = 100000;
+    double hold_stop_ns = 60000;         // 1.5 times the longest hold at ss_100C_1v60 (40.3 us, dout1)
     double hold_max_step_ns = 10;
 };
 
@@ -99,6 +100,8 @@ struct SessionUsage {
     int points = 0;
     double seconds = 0;
     double peak_mb = 0;
+    double setup_seconds = -1;           // ngspice start to the first analysis; the rest of the session
+    double transient_seconds = -1;       // after the transients reads the measures and quits
 };
 
 struct CornerRun {
@@ -108,7 +111,7 @@ struct CornerRun {
     double write_zero_peak_v = 0;        // the write is masked, in the read decks
     double masked_write_peak_v = 0;
     std::vector<SessionUsage> sessions;
-    double seconds = 0;
+    double seconds = 0;                  // the whole run, which every corner shares
 };
 
 // A short text report of a characterisation run: the cut, every session's time and memory, the dout tables
@@ -121,13 +124,21 @@ Measured worst_bits(const ReadResult& result, const std::vector<double>& slews_n
 std::string write_measured(const Measured& measured);
 Measured read_measured(const std::string& text, const std::string& source);
 
-// Cut, decks, ngspice runs; writes OUT/cut.sp, OUT/CORNER/runs/... and OUT/CORNER/measured.txt
-CornerRun characterise(const Setup& setup, const Corner& corner);
+// Cut, decks, ngspice runs of every corner in one queue; writes OUT/cut.sp, OUT/CORNER/runs/... and
+// OUT/CORNER/measured.txt
+std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner>& corners);
 std::string write_cut(const Setup& setup);
 
-// Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut:
-// a read at one grid point and one point between grid points, and every input's charge over swing,
-// bounded by the library's own values.
+// Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
+// bounded by the library's own values: the read sequence at a clock slew on the grid and at one in the
+// index's last interval, the fresh sequence at one between the second and third slews, each bit of a
+// port on its own load, and every input's charge over swing.
+struct BenchDeck {
+    std::string name;                    // grid, last, fresh
+    double slew_ns = 0;
+    std::vector<Cycle> cycles;
+};
+
 struct SignoffBench {
     std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp
     std::string spec_toml;

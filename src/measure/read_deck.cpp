@@ -1,5 +1,7 @@
 #include "measure/read_deck.h"
 
+#include "measure/runner.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -169,6 +171,19 @@ const std::vector<Cycle>& read_sequence()
     return cycles;
 }
 
+const std::vector<Cycle>& fresh_sequence()
+{
+    using Op = Operation;
+    static const std::vector<Cycle> cycles = {
+        {Op::idle, Op::idle},              // 1
+        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3
+        {Op::read_one, Op::read_one},      // 4  both zero_read
+        {Op::read_zero, Op::read_zero},    // 5
+    };
+    return cycles;
+}
+
 namespace {
 
 Operation operation(const std::vector<Cycle>& cycles, int cycle, int port)
@@ -295,25 +310,24 @@ double stop_time(const ReadPlan& plan)
     return plan.stop_ns > 0 ? plan.stop_ns : (plan.cycles.size() + 1) * plan.period_ns;
 }
 
-// Clock slew and, in the bench form, the load of every bit; then the saved vectors and the transient
+// Clock slew, then the saved vectors and the transient
 std::string run_start(const MacroPins& pins, const ReadPlan& plan, size_t run)
 {
     std::ostringstream text;
+    if (plan.usage_marks && run == 0)
+        text << usage_mark();
     text << "echo \"poram run " << run << "\"\n";
     if (plan.clock_edges == 0)
         for (int port = 0; port < 2; ++port)
             text << "alter @vclock" << port << "[pulse] = [ " << clock_pulse(plan, plan.slews_ns[run]) << " ]\n";
     else if (plan.slews_ns.size() != 1)
         throw Error("a clock that stops runs one slew");
-    if (!plan.run_loads_pf.empty())
-        for (int port = 0; port < 2; ++port)
-            for (int bit = 0; bit < pins.data_bits; ++bit)
-                text << "alter cload" << port << "_" << bit << " = " << format(plan.run_loads_pf.at(run) * 1e-12) << "\n";
     text << "save v(clk0) v(clk1)";
     for (int port = 0; port < 2; ++port)
         for (int bit = 0; bit < pins.data_bits; ++bit)
             text << " v(" << pin("dout" + std::to_string(port), bit) << ")";
-    text << "\ntran 10p " << seconds(stop_time(plan)) << " 0 " << seconds(plan.max_step_ns) << "\n";
+    text << "\n" << (plan.usage_marks ? usage_mark() : "") << "tran 10p " << seconds(stop_time(plan)) << " 0 " << seconds(plan.max_step_ns) << "\n"
+         << (plan.usage_marks ? usage_mark() : "");
     return text.str();
 }
 

@@ -66,6 +66,11 @@ const std::vector<Cycle>& read_sequence();
 // two histories of a port may share a name.
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
+// A short sequence from a fresh start: ones written into the target word, both ports read 0 and then
+// 1 (each port's zero_read, the slowest rise at light loads) and then 0 again. Its three histories are
+// histories of read_sequence() too, reached by another stimulus.
+const std::vector<Cycle>& fresh_sequence();
+
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each
 struct ZeroRead {
     int port = 0;
@@ -91,8 +96,8 @@ struct ReadPlan {
     int clock_edges = 0;                 // the clock stops low after this many rising edges (0: it runs on)
     double stop_ns = 0;                  // end of the transient (0: one period after the last cycle)
     double max_step_ns = 0.05;
-    // Bench form: every bit takes run_loads_pf[run] in its run, and each measure is named with the run's suffix
-    std::vector<double> run_loads_pf;
+    bool usage_marks = false;            // elapsed time at the start and around each transient (runner.h)
+    // Bench form: each measure is named with its run's suffix, and the write peaks are left out
     std::vector<std::string> run_names;
 };
 

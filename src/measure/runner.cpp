@@ -2,11 +2,14 @@
 
 #include "measure/read_deck.h"
 
+#include <sched.h>
+
 #include <algorithm>
 #include <atomic>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -45,11 +48,54 @@ std::string ngspice_command()
     return command ? command : "ngspice";
 }
 
+// hardware_concurrency() counts every online core, also those that taskset leaves out
+int usable_cores()
+{
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0)
+        return std::max(1, CPU_COUNT(&set));
+    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 int worker_count(double memory_gb_per_run)
 {
-    int cores = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     int by_memory = static_cast<int>(free_memory_gb() / memory_gb_per_run);
-    return std::max(1, std::min(cores, by_memory));
+    return std::max(1, std::min(usable_cores(), by_memory));
+}
+
+std::string usage_mark()
+{
+    return "rusage totalcputime\n";
+}
+
+SessionTimes session_times(const std::string& output, const std::string& source)
+{
+    static const std::string key = "Total elapsed time (seconds) =";
+    std::vector<double> marks;
+    std::istringstream lines(output);
+    for (std::string line; std::getline(lines, line);) {
+        size_t at = line.find(key);
+        if (at == std::string::npos)
+            continue;
+        std::istringstream value(line.substr(at + key.size()));
+        double seconds = 0;
+        if (!(value >> seconds))
+            throw Error(source + ": unparsed usage mark '" + line + "'");
+        if (!marks.empty() && seconds < marks.back())
+            throw Error(source + ": usage marks go back in time");
+        marks.push_back(seconds);
+    }
+    SessionTimes times;
+    if (marks.empty())
+        return times;
+    if (marks.size() % 2 != 1)
+        throw Error(source + ": " + std::to_string(marks.size()) + " usage marks, expected one at the start and a pair around every transient");
+    times.setup_seconds = marks.front();
+    times.transient_seconds = 0;
+    for (size_t mark = 1; mark + 1 < marks.size(); mark += 2)
+        times.transient_seconds += marks[mark + 1] - marks[mark];
+    return times;
 }
 
 void run_jobs(std::vector<Job>& jobs, int workers)
@@ -57,6 +103,7 @@ void run_jobs(std::vector<Job>& jobs, int workers)
     std::atomic<size_t> next{0};
     std::mutex lock;
     std::vector<std::string> failures;
+    size_t ended = 0;
 
     auto work = [&]() {
         for (size_t index = next++; index < jobs.size(); index = next++) {
@@ -77,11 +124,21 @@ void run_jobs(std::vector<Job>& jobs, int workers)
                 if (!(usage >> job.seconds >> kilobytes))
                     throw Error(job.folder + "/usage.txt: no time and memory of the session");
                 job.peak_mb = kilobytes / 1024;
+                SessionTimes times = session_times(output, job.folder + "/ngspice.out");
+                job.setup_seconds = times.setup_seconds;
+                job.transient_seconds = times.transient_seconds;
                 job.read(output);
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> guard(lock);
                 failures.push_back(error.what());
             }
+            std::lock_guard<std::mutex> guard(lock);
+            std::filesystem::path folder(job.folder), owner = folder.parent_path();
+            if (owner.filename() == "runs")
+                owner = owner.parent_path();
+            std::cerr << "poram: " << owner.filename().string() << "/" << folder.filename().string() << " ended after "
+                      << static_cast<long>(job.seconds + 0.5) << " s, " << static_cast<long>(job.peak_mb + 0.5) << " MB; " << jobs.size() - ++ended
+                      << " of " << jobs.size() << " sessions left\n";
         }
     };
 

@@ -21,7 +21,7 @@ using namespace poram;
 const char* usage =
     "usage: poram cut MACRO --out DIR\n"
     "       poram characterise MACRO CORNER [CORNER...] --out DIR [--report FILE] [--workers N] [--slews NS,..] [--loads PF,..]\n"
-    "           [--corner-loads CORNER=PF,..]\n"
+    "           [--corner-loads CORNER=PF,..] [--corner-slews CORNER=NS,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
     "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n"
     "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n"
@@ -90,13 +90,17 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
         setup.slews_ns = numbers(arguments.options.at("slews"));
     if (arguments.options.count("loads"))
         setup.loads_pf = numbers(arguments.options.at("loads"));
-    if (arguments.options.count("corner-loads")) {
-        const std::string& given = arguments.options.at("corner-loads");
+    auto corner_index = [&](const std::string& key, std::map<std::string, std::vector<double>>& index) {
+        if (!arguments.options.count(key))
+            return;
+        const std::string& given = arguments.options.at(key);
         const size_t equals = given.find('=');
         if (equals == std::string::npos)
-            throw std::runtime_error("--corner-loads takes CORNER=PF,PF,..., not '" + given + "'");
-        setup.corner_loads_pf[measure::corner(given.substr(0, equals)).name] = numbers(given.substr(equals + 1));
-    }
+            throw std::runtime_error("--" + key + " takes CORNER=VALUE,VALUE,..., not '" + given + "'");
+        index[measure::corner(given.substr(0, equals)).name] = numbers(given.substr(equals + 1));
+    };
+    corner_index("corner-loads", setup.corner_loads_pf);
+    corner_index("corner-slews", setup.corner_slews_ns);
     return setup;
 }
 
@@ -133,12 +137,12 @@ int run(int argc, char** argv)
             if (!hottest || measure::corner(arguments.words[i]).temperature > hottest->temperature)
                 hottest = &measure::corner(arguments.words[i]);
         setup.hold_corners = {"ss_100C_1v60", hottest->name};
-        std::vector<measure::CornerRun> runs;
-        for (size_t i = 2; i < arguments.words.size(); ++i) {
-            const auto& corner = measure::corner(arguments.words[i]);
-            runs.push_back(measure::characterise(setup, corner));
-            write_liberty(setup, corner, runs.back().measured, setup.out + "/" + corner.name + "/" + setup.macro + "_" + corner.name + ".lib");
-        }
+        std::vector<measure::Corner> corners;
+        for (size_t i = 2; i < arguments.words.size(); ++i)
+            corners.push_back(measure::corner(arguments.words[i]));
+        std::vector<measure::CornerRun> runs = measure::characterise(setup, corners);
+        for (size_t i = 0; i < corners.size(); ++i)
+            write_liberty(setup, corners[i], runs[i].measured, setup.out + "/" + corners[i].name + "/" + setup.macro + "_" + corners[i].name + ".lib");
         std::string report = arguments.options.count("report") ? arguments.options.at("report") : setup.out + "/characterisation.txt";
         std::ofstream(report) << measure::run_report(setup, runs, measure::read_text(setup.out + "/cut.txt"));
         return 0;

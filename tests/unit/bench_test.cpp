@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -127,12 +128,12 @@ TEST(Bench, RowsHoldTheLibraryValues)
     auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
 
     // Grid point: slew 0.005 ns, load 0.00689 pF holds 2 + 1 + 0.1 + 0.5 = 3.6 ns after zero_idle; 5 percent is 0.18 ns
-    auto grid = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_3_zero_idle_grid");
+    auto grid = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
     EXPECT_NEAR(grid.first, 3.42e-9, 1e-15);
     EXPECT_NEAR(grid.second, 3.78e-9, 1e-15);
 
-    // Between: slew 0.0225 ns (half way to 0.04), load 0.017225 pF (half way to 0.02756): 2 + 1.5 + 0.15 = 3.65 ns
-    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_between.fall_transition_1_7_zero_read_between");
+    // Fresh sequence: slew 0.0225 ns (half way to 0.04), bit 1 at 0.017225 pF (half way to 0.02756): 2 + 1.5 + 0.15 = 3.65 ns
+    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_transition_1_1_zero_read_fresh");
     EXPECT_NEAR(between.first, 3.65e-9 * 0.95, 1e-15);
     EXPECT_NEAR(between.second, 3.65e-9 * 1.05, 1e-15);
 
@@ -141,22 +142,28 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(capacitance.first, 2e-15 / 1.35, 1e-21);
     EXPECT_NEAR(capacitance.second, 2e-15 * 1.35, 1e-21);
 
-    // Last point: slew 0.04, load 0.02756 holds 2 + 2 + 0.2 = 4.2 ns; the last interval's middle 2 + 1.5 + 0.15 = 3.65 ns
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_corner.rise_delay_1_0_zero_read_corner").first, 4.2e-9 * 0.95, 1e-15);
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_last.rise_delay_1_0_one_idle_last").second, 3.65e-9 * 1.05, 1e-15);
+    // Bit 6 takes the last load, 0.02756 pF: 2 + 1 + 0.2 = 3.2 ns at the grid slew; the last interval's
+    // middle, slew 0.0225 ns and bit 5 at 0.017225 pF: 2 + 1.5 + 0.15 = 3.65 ns
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_1_6_zero_read_grid").first, 3.2e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_last.rise_delay_1_5_one_idle_last").second, 3.65e-9 * 1.05, 1e-15);
 
     // Every read of 0 stays under 10 percent of 1.6 V (cycle 7 reads 0 on port 0)
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_c7_grid").second, 0.16, 1e-12);
 
-    // The decks measure what the rows name, each bit at the point's own load
-    ASSERT_EQ(bench.decks.size(), 5u);
+    // The decks measure what the rows name, each bit at its own load
+    ASSERT_EQ(bench.decks.size(), 4u);
     const std::string& grid_deck = bench.decks[0].second;
-    const std::string& between_deck = bench.decks[1].second;
+    const std::string& fresh_deck = bench.decks[2].second;
     EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
-    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_3_zero_idle_grid "), std::string::npos);
+    EXPECT_EQ(bench.decks[1].first, "read_ss_100C_1v60_last");
+    EXPECT_EQ(bench.decks[2].first, "read_ss_100C_1v60_fresh");
+    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_zero_idle_grid "), std::string::npos);
     EXPECT_NE(grid_deck.find("meas tran zero_peak_0_0_c7_grid "), std::string::npos);
-    EXPECT_NE(between_deck.find("alter cload1_7 = 1.7225e-14"), std::string::npos);
-    EXPECT_NE(bench.decks[4].second.find("print capacitance_0"), std::string::npos);
+    EXPECT_NE(grid_deck.find("CLOAD0_6 dout0[6] 0 0.02756p"), std::string::npos);
+    EXPECT_NE(grid_deck.find("CLOAD1_2 dout1[2] 0 0.0017225p"), std::string::npos);
+    EXPECT_NE(fresh_deck.find("CLOAD1_1 dout1[1] 0 0.017225p"), std::string::npos);
+    EXPECT_EQ(grid_deck.find("alter cload"), std::string::npos);
+    EXPECT_NE(bench.decks[3].second.find("print capacitance_0"), std::string::npos);
     EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
@@ -174,10 +181,10 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
 
     // The delay is set by zero_idle and the slew by one_read: each is two-sided on its own history and
     // an upper bound on the other, so a correct library never fails because the two differ
-    auto delay_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_3_zero_idle_grid");
-    auto delay_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_3_one_read_grid");
-    auto slew_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_3_one_read_grid");
-    auto slew_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_3_zero_idle_grid");
+    auto delay_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
+    auto delay_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_0_one_read_grid");
+    auto slew_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_one_read_grid");
+    auto slew_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_zero_idle_grid");
     EXPECT_FALSE(std::isnan(delay_own.first));
     EXPECT_TRUE(std::isnan(delay_other.first));
     EXPECT_NEAR(delay_other.second, 3.78e-9, 1e-15);
@@ -188,8 +195,8 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_NEAR(slew_other.second, 3.5e-9 * 1.05, 1e-15);
 
     // The return to 0 is set by the earliest history (write_idle, 3.1 - 0.3 = 2.8 ns); the others get a lower bound
-    auto fall_own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_write_idle_grid");
-    auto fall_other = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_zero_idle_grid");
+    auto fall_own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
+    auto fall_other = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_zero_idle_grid");
     EXPECT_NEAR(fall_own.first, 2.8e-9 * 0.95, 1e-15);
     EXPECT_NEAR(fall_own.second, 2.8e-9 * 1.05, 1e-15);
     EXPECT_NEAR(fall_other.first, 2.8e-9 * 0.95, 1e-15);
@@ -199,9 +206,10 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_read_grid").first));
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
-    // 4 points x (8 + 5 reads) x 4 figures x 8 bits, 4 points x 4 writes x 2 figures x 8 bits, 4 points x 13 reads of 0
-    // x 8 bits, and 34 pins
-    EXPECT_EQ(rows(toml), 4 * 13 * 4 * 8 + 4 * 4 * 2 * 8 + 4 * 13 * 8 + 34);
+    // Two decks of the read sequence: (8 + 5 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
+    // 13 reads of 0 x 8 bits each; the fresh sequence: 2 reads x 4 figures x 8 bits, 1 write x 2 figures x
+    // 8 bits and 4 reads of 0 x 8 bits; and 34 pins
+    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 2 * 4 * 8 + 2 * 8 + 4 * 8 + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
@@ -211,11 +219,11 @@ TEST(Bench, EarliestWriteSetsTheReturnToZero)
     const auto tables = measured(-0.5);
     const std::string path = library_file(folder, tables);
     const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
-    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_masked_idle_after_zero_then_one_grid");
+    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(own.first, 2.6e-9 * 0.95, 1e-15);
     EXPECT_NEAR(own.second, 2.6e-9 * 1.05, 1e-15);
     for (const char* other : {"write_idle", "zero_idle", "masked_idle", "write_idle_after_idle_then_zero", "masked_idle_after_write_then_zero"}) {
-        auto bounds = bounds_of(toml, std::string("read_ss_100C_1v60_grid.fall_delay_0_3_") + other + "_grid");
+        auto bounds = bounds_of(toml, std::string("read_ss_100C_1v60_grid.fall_delay_0_0_") + other + "_grid");
         EXPECT_NEAR(bounds.first, 2.6e-9 * 0.95, 1e-15) << other;
         EXPECT_TRUE(std::isnan(bounds.second)) << other;
     }
@@ -230,10 +238,10 @@ TEST(Bench, LaterWriteGetsALowerBound)
     const auto tables = measured(0.2);
     const std::string path = library_file(folder, tables);
     const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
-    auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_masked_idle_after_zero_then_one_grid");
+    auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(write.first, 2.8e-9 * 0.95, 1e-15);
     EXPECT_TRUE(std::isnan(write.second));
-    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_3_write_idle_grid");
+    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
     EXPECT_NEAR(own.second, 2.8e-9 * 1.05, 1e-15);
     EXPECT_NEAR(library_fall(path), 2.8, 1e-9);
 }
@@ -251,15 +259,15 @@ TEST(Bench, WriteHasNoRiseRows)
     for (const char* write : {"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
                             "masked_idle_after_zero_then_one"})
         for (const char* figure : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) {
-            const std::string name = std::string("read_ss_100C_1v60_grid.") + figure + "_0_3_" + write + "_grid";
+            const std::string name = std::string("read_ss_100C_1v60_grid.") + figure + "_0_0_" + write + "_grid";
             const bool fall = std::string(figure).rfind("fall", 0) == 0;
             EXPECT_EQ(has_row(bench.spec_toml, name), fall) << name;
-            const std::string measure = std::string(figure) + "_0_3_" + write + "_grid" + (fall && figure[5] == 't' ? "_start" : "");
+            const std::string measure = std::string(figure) + "_0_0_" + write + "_grid" + (fall && figure[5] == 't' ? "_start" : "");
             EXPECT_EQ(contains_measure(bench.decks[0].second, measure), fall) << measure;
         }
 
     // zero_idle still sets the rise at 3.6 ns, two-sided
-    auto rise = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_3_zero_idle_grid");
+    auto rise = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
     EXPECT_NEAR(rise.first, 3.42e-9, 1e-15);
     EXPECT_NEAR(rise.second, 3.78e-9, 1e-15);
 }
@@ -289,6 +297,32 @@ TEST(Bench, MeasuredHistoriesMustMatchTheSequence)
 
     // nor is a library written from them
     EXPECT_THROW(library_file(folder, no_write), measure::Error);
+}
+
+TEST(Bench, FreshSequenceReachesMeasuredHistories)
+{
+    // Its histories carry the read sequence's names, each on its own port
+    const auto all = measure::histories(measure::read_sequence());
+    const auto fresh = measure::histories(measure::fresh_sequence());
+    ASSERT_EQ(fresh.size(), 3u);
+    for (const auto& step : fresh)
+        EXPECT_TRUE(std::any_of(all.begin(), all.end(), [&](const measure::History& read) {
+            return read.port == step.port && read.name == step.name && read.write == step.write;
+        })) << step.name;
+
+    // zero_idle (0.5 ns slower) sets the rise of port 0, so the fresh zero_read gets an upper bound only,
+    // and port 1's zero_read, its first history, is held on both sides
+    std::string folder = testing::TempDir();
+    const auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    auto port0 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_read_fresh");
+    EXPECT_TRUE(std::isnan(port0.first));
+    EXPECT_NEAR(port0.second, (2 + 1.5 + 0.1 + 0.5) * 1.05e-9, 1e-15);
+    auto port1 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_0_zero_read_fresh");
+    EXPECT_NEAR(port1.first, (2 + 1.5 + 0.1) * 0.95e-9, 1e-15);
+    EXPECT_NEAR(port1.second, (2 + 1.5 + 0.1) * 1.05e-9, 1e-15);
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_delay_0_0_write_idle_after_idle_then_zero_fresh"));
+    EXPECT_FALSE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_idle_fresh"));
+    EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c5_fresh"));
 }
 
 TEST(Bench, SmallTablesThrow)

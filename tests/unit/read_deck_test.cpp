@@ -275,6 +275,18 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
     EXPECT_EQ(count(deck, "meas tran "), 2 * (2 * 2 * 2 * 6 + 8 + 2 + 2 * 3));
 }
 
+TEST(ReadDeck, UsageMarksAroundEveryTransient)
+{
+    EXPECT_EQ(count(read_deck("{runs}", two_bit_pins(), two_slew_plan()), "rusage"), 0);
+    ReadPlan plan = two_slew_plan();
+    plan.usage_marks = true;
+    const std::string deck = read_deck("{runs}", two_bit_pins(), plan);
+    // one at the start of the control block, and a pair around each of the two transients
+    EXPECT_EQ(count(deck, "rusage totalcputime\n"), 5);
+    EXPECT_EQ(deck.find("rusage totalcputime\necho \"poram run 0\""), 0u) << deck;
+    EXPECT_EQ(count(deck, "rusage totalcputime\ntran 10p 56n 0 0.05n\nrusage totalcputime\n"), 2);
+}
+
 TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
 {
     const std::string deck = read_deck("{runs}", two_bit_pins(), two_slew_plan());

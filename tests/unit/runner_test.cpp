@@ -1,0 +1,65 @@
+#include "measure/read_deck.h"
+#include "measure/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <sched.h>
+
+using namespace poram;
+
+namespace {
+
+std::string mark(double seconds)
+{
+    return "Total elapsed time (seconds) = " + std::to_string(seconds) + " \n";
+}
+
+}  // namespace
+
+TEST(SessionTimes, SetupAndTransientsFromTheMarks)
+{
+    // set-up 18 s; transients of 400 s and 380 s with 10 s of measures between them
+    const std::string output = "Circuit: deck\n" + mark(18) + "poram run 0\n" + mark(19) + "No. of Data Rows : 9000\n" + mark(419) +
+                               "rise_delay_0_0_zero_idle = 3e-09\n" + mark(429) + mark(809) + "ngspice-45 done\n";
+    auto times = measure::session_times(output, "deck");
+    EXPECT_DOUBLE_EQ(times.setup_seconds, 18);
+    EXPECT_DOUBLE_EQ(times.transient_seconds, 780);
+}
+
+TEST(SessionTimes, NoMarksLeaveTheSplitUnknown)
+{
+    auto times = measure::session_times("poram run 0\nrise_delay_0_0_zero_idle = 3e-09\n", "deck");
+    EXPECT_LT(times.setup_seconds, 0);
+    EXPECT_LT(times.transient_seconds, 0);
+}
+
+TEST(SessionTimes, BrokenMarksFail)
+{
+    // a transient without its closing mark, marks that run backwards, and a garbled value
+    EXPECT_THROW(measure::session_times(mark(18) + mark(19), "deck"), measure::Error);
+    EXPECT_THROW(measure::session_times(mark(18) + mark(419) + mark(19), "deck"), measure::Error);
+    EXPECT_THROW(measure::session_times("Total elapsed time (seconds) = soon\n", "deck"), measure::Error);
+}
+
+TEST(Workers, FollowTheCoresThisProcessMayUse)
+{
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    ASSERT_EQ(sched_getaffinity(0, sizeof set, &set), 0);
+    EXPECT_EQ(measure::usable_cores(), CPU_COUNT(&set));
+
+    // one core left to the process
+    cpu_set_t one;
+    CPU_ZERO(&one);
+    for (int core = 0; core < CPU_SETSIZE; ++core)
+        if (CPU_ISSET(core, &set)) {
+            CPU_SET(core, &one);
+            break;
+        }
+    ASSERT_EQ(sched_setaffinity(0, sizeof one, &one), 0);
+    const int cores = measure::usable_cores();
+    const int workers = measure::worker_count(0.001);
+    sched_setaffinity(0, sizeof set, &set);
+    EXPECT_EQ(cores, 1);
+    EXPECT_EQ(workers, 1);
+}
