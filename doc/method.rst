@@ -325,17 +325,50 @@ meet the 25 percent median is withheld whole, so that no library carries ``dout`
 it must stand on ``signoff/pending``. The published libraries go to ``build/lib`` with a
 return-to-zero Verilog view, whose path delays are taken from the slowest published library.
 
-Each published library gets its signoff read bench: four decks, one a point (a grid point, the
-middle of the next interval in both axes, the table's far corner and the middle of its last
-interval), each running the whole read sequence at that point's clock slew and load. Every table
-of every bit gets a row for each history that takes part in it, so a write gets rows on the return
-to 0 and none on the rise. The history whose own table, interpolated at the point,
-is the slowest (for the rise) or the earliest (for the return to 0) gets a two-sided row of 5
-percent or 2 ps around the library value. Every other history gets a one-sided row: an upper bound
-for the rise and a lower bound for the return to 0. A history slower than the library then fails
-its row, and a library whose delay and slew were set by different histories passes. The direction
-of these rows is fixed by the arc, not taken from the writer. Every read of 0 in the sequence must
-stay under 10 percent of the supply.
+Each published library gets its signoff read bench, in which every bit of a port carries its own
+load, as in the read decks. The bits take the second load of the index, the middle of the next
+interval, the first load, the middle of the first interval, the last two loads, the middle of the
+last interval and the middle of the interval before it. Three decks run these eight loads a port:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - clock slew
+     - sequence
+   * - ``grid``
+     - the last of the index, so the table's far corner is a point
+     - the whole read sequence
+   * - ``between``
+     - the middle of the interval after the second
+     - the whole read sequence
+   * - ``fresh``
+     - the middle of the last interval
+     - ten cycles from power-up (below)
+
+The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_read``, the
+slowest rise at light loads), writes zeros with port 1 deselected, reads 1 on both (port 0's
+``write_read``, the slowest at heavy loads, and port 1's ``idle_read_after_write``), and then lets
+port 1 read 0 and 1 alone (its ``zero_idle``) with port 0 deselected. It reaches six measured
+histories by a stimulus other than the measuring one, so its two-sided rows at both ends of the
+load index are not replays of a measuring transient. It is the shortest deck, so signoff's logic
+check and the two Liberty faults run on it.
+
+Every table of every bit gets a row for each history of its deck that takes part in it, so a write
+gets rows on the return to 0 and none on the rise. The history whose own table, interpolated at the
+bit's point, is the slowest (for the rise) or the earliest (for the return to 0) gets a two-sided
+row of 5 percent or 2 ps around the library value. Every other history gets a one-sided row: an
+upper bound for the rise and a lower bound for the return to 0. A history slower than the library
+then fails its row, and a library whose delay and slew were set by different histories passes. The
+direction of these rows is fixed by the arc, not taken from the writer. Every read of 0 in a
+sequence must stay under 10 percent of the supply.
+
+Before this layout the bench ran four decks of the whole sequence with every bit on one load, at a
+grid point, the middle of the next interval, the table's far corner and the middle of its last
+interval. The bits of the cut agree to 0.0000 ns on one load, so those decks checked four points a
+table. The decks above check 16 points of every history and 8 more of the six fresh histories. The
+second clock slew of the index is no longer a grid point of the bench, and every history but the
+fresh six is checked in the last slew interval only at its end.
 
 The read slice
 --------------

@@ -475,8 +475,9 @@ std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner
             plan.cut_file = cut_file;
             plan.corner = corner->corner;
             plan.thresholds = thresholds;
-            plan.period_ns = setup.period_ns;
-            plan.high_ns = setup.high_ns;
+            auto clock = setup.corner_clock_ns.find(corner->corner.name);
+            plan.period_ns = clock == setup.corner_clock_ns.end() ? setup.period_ns : clock->second.first;
+            plan.high_ns = clock == setup.corner_clock_ns.end() ? setup.high_ns : clock->second.second;
             plan.usage_marks = true;
             plan.slews_ns = {corner->slews[session]};
             for (int bit = 0; bit < pins.data_bits; ++bit)
@@ -549,6 +550,8 @@ std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner
         run.measured.capacitance_pf = corner->pin_capacitance;
         std::ofstream(corner->folder + "/measured.txt") << write_measured(run.measured);
         run.hold = corner->hold;
+        run.period_ns = corner->plans.front().period_ns;
+        run.high_ns = corner->plans.front().high_ns;
         for (const ReadResult& result : corner->results) {
             run.write_one_peak_v = std::max(run.write_one_peak_v, result.write_one_peak_v);
             run.write_zero_peak_v = std::max(run.write_zero_peak_v, result.write_zero_peak_v);
@@ -618,8 +621,10 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
     for (const auto& run : runs) {
         const Measured& measured = run.measured;
         text << "\nCORNER " << measured.corner << "\n";
-        std::snprintf(line, sizeof line, "  grid %zu clock slews x %zu loads; largest spread between bits on one load %.4f ns; highest dout in a read of 0 %.3f V\n",
-                      measured.slews_ns.size(), measured.loads_pf.size(), measured.bit_spread_ns, measured.zero_peak_v);
+        std::snprintf(line, sizeof line,
+                      "  grid %zu clock slews x %zu loads; clock period %.4g ns, high %.4g ns; largest spread between bits on one load %.4f ns; highest "
+                      "dout in a read of 0 %.3f V\n",
+                      measured.slews_ns.size(), measured.loads_pf.size(), run.period_ns, run.high_ns, measured.bit_spread_ns, measured.zero_peak_v);
         text << line;
 
         std::snprintf(line, sizeof line,
@@ -628,7 +633,7 @@ std::string run_report(const Setup& setup, const std::vector<CornerRun>& runs, c
         text << line;
 
         // DESELECTED CYCLES AFTER A READ OF 1
-        const double clocked_ns = setup.hold_cycles * setup.period_ns;
+        const double clocked_ns = setup.hold_cycles * run.period_ns;
         for (size_t port = 0; port < run.hold.ports.size(); ++port) {
             const Hold& hold = run.hold.ports[port];
             if (hold.fell)
@@ -825,9 +830,9 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     auto middle = [](const std::vector<double>& index, size_t low) { return (index[low] + index[low + 1]) / 2; };
     const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
                                              loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
-    const std::vector<BenchDeck> bench_decks = {{"grid", slews[1], read_sequence()},
-                                                {"last", middle(slews, last_slew - 1), read_sequence()},
-                                                {"fresh", middle(slews, 1), fresh_sequence()}};
+    const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence()},
+                                                {"between", middle(slews, 1), read_sequence()},
+                                                {"fresh", middle(slews, last_slew - 1), fresh_sequence()}};
 
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     std::vector<ReadPlan> plans;

@@ -25,6 +25,7 @@ struct Setup {
     std::map<std::string, std::vector<double>> corner_slews_ns;  // a corner's own slew index, in place of slews_ns
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
+    std::map<std::string, std::pair<double, double>> corner_clock_ns;  // a corner's own period and high time
     // Hold deck: deselected cycles after a read of 1 with the clock running, then the clock stopped
     // low until the end; its steps may be long, because only leakage moves
     std::vector<std::string> hold_corners;
@@ -112,6 +113,8 @@ struct CornerRun {
     double masked_write_peak_v = 0;
     std::vector<SessionUsage> sessions;
     double seconds = 0;                  // the whole run, which every corner shares
+    double period_ns = 0;                // clock of the read decks
+    double high_ns = 0;
 };
 
 // A short text report of a characterisation run: the cut, every session's time and memory, the dout tables
@@ -130,11 +133,11 @@ std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner
 std::string write_cut(const Setup& setup);
 
 // Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
-// bounded by the library's own values: the read sequence at a clock slew on the grid and at one in the
-// index's last interval, the fresh sequence at one between the second and third slews, each bit of a
-// port on its own load, and every input's charge over swing.
+// bounded by the library's own values: the read sequence at the last clock slew of the index and at the
+// middle of the interval after the second, the fresh sequence at the middle of the last interval, each
+// bit of a port on its own load, and every input's charge over swing.
 struct BenchDeck {
-    std::string name;                    // grid, last, fresh
+    std::string name;                    // grid, between, fresh
     double slew_ns = 0;
     std::vector<Cycle> cycles;
 };

@@ -180,6 +180,11 @@ const std::vector<Cycle>& fresh_sequence()
         {Op::read_zero, Op::read_zero},    // 3
         {Op::read_one, Op::read_one},      // 4  both zero_read
         {Op::read_zero, Op::read_zero},    // 5
+        {Op::write_zero, Op::idle},        // 6  zeros into the other word, port 1 deselected
+        {Op::read_one, Op::read_one},      // 7  port 0 write_read, port 1 idle_read_after_write
+        {Op::read_zero, Op::read_zero},    // 8
+        {Op::idle, Op::read_one},          // 9  port 1 zero_idle, port 0 deselected
+        {Op::idle, Op::read_zero},         // 10
     };
     return cycles;
 }

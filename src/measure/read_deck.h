@@ -66,9 +66,10 @@ const std::vector<Cycle>& read_sequence();
 // two histories of a port may share a name.
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
-// A short sequence from a fresh start: ones written into the target word, both ports read 0 and then
-// 1 (each port's zero_read, the slowest rise at light loads) and then 0 again. Its three histories are
-// histories of read_sequence() too, reached by another stimulus.
+// A short sequence from a fresh start that reaches the slowest read histories by another stimulus than
+// read_sequence(): ones written, both ports read 0, then 1 (each port's zero_read, the slowest rise at
+// light loads), a write of zeros, a read of 1 on both (port 0's write_read, the slowest at heavy loads),
+// and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of read_sequence()'s.
 const std::vector<Cycle>& fresh_sequence();
 
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each

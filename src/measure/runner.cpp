@@ -48,14 +48,45 @@ std::string ngspice_command()
     return command ? command : "ngspice";
 }
 
-// hardware_concurrency() counts every online core, also those that taskset leaves out
+int quota_cores(const std::string& cpu_max, const std::string& source)
+{
+    std::istringstream words(cpu_max);
+    std::string quota;
+    double period = 0;
+    if (!(words >> quota >> period) || period <= 0)
+        throw Error(source + ": unparsed CPU quota '" + cpu_max + "'");
+    if (quota == "max")
+        return 0;
+    double microseconds = 0;
+    try {
+        size_t used = 0;
+        microseconds = std::stod(quota, &used);
+        if (used != quota.size())
+            throw std::invalid_argument(quota);
+    } catch (const std::exception&) {
+        throw Error(source + ": unparsed CPU quota '" + cpu_max + "'");
+    }
+    return std::max(1, static_cast<int>(microseconds / period));
+}
+
+// hardware_concurrency() counts every online core, also those that taskset leaves out, and a
+// container's CPU quota shows in neither
 int usable_cores()
 {
+    int cores = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     cpu_set_t set;
     CPU_ZERO(&set);
     if (sched_getaffinity(0, sizeof set, &set) == 0)
-        return std::max(1, CPU_COUNT(&set));
-    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+        cores = std::max(1, CPU_COUNT(&set));
+    const std::string cpu_max = "/sys/fs/cgroup/cpu.max";
+    std::ifstream quota(cpu_max);
+    std::string text;
+    if (quota && std::getline(quota, text)) {
+        int limit = quota_cores(text, cpu_max);
+        if (limit > 0)
+            cores = std::min(cores, limit);
+    }
+    return cores;
 }
 
 int worker_count(double memory_gb_per_run)

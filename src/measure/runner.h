@@ -39,6 +39,9 @@ struct RunLimits {
 int worker_count(double memory_gb_per_run);
 int usable_cores();
 
+// Whole cores of a cgroup's cpu.max ("QUOTA PERIOD" in microseconds, at least 1), or 0 for "max"
+int quota_cores(const std::string& cpu_max, const std::string& source);
+
 // Runs each deck once in ngspice (batch mode, one thread) and hands its log to the reader, in the
 // order given, so the longest sessions go first. A line goes to standard error as each session ends.
 // Every failure is collected and rethrown together once all jobs have ended.

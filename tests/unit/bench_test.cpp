@@ -106,10 +106,10 @@ bool contains_measure(const std::string& deck, const std::string& name)
     return deck.find("meas tran " + name + " ") != std::string::npos;
 }
 
-// cell_fall of dout0 at the bench's grid point (slew 0.005 ns, load 0.00689 pF), in ns
+// cell_fall of dout0 at the bench's grid point of bit 0 (slew 0.04 ns, load 0.00689 pF), in ns
 double library_fall(const std::string& path)
 {
-    return compare::arc_table_ns_pf(liberty::read_library(path), "dout0", "rising_edge", "cell_fall").at(0.005, 0.00689);
+    return compare::arc_table_ns_pf(liberty::read_library(path), "dout0", "rising_edge", "cell_fall").at(0.04, 0.00689);
 }
 
 int rows(const std::string& toml)
@@ -127,10 +127,11 @@ TEST(Bench, RowsHoldTheLibraryValues)
     std::string folder = testing::TempDir();
     auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
 
-    // Grid point: slew 0.005 ns, load 0.00689 pF holds 2 + 1 + 0.1 + 0.5 = 3.6 ns after zero_idle; 5 percent is 0.18 ns
+    // Grid point: the last slew, 0.04 ns, and bit 0 at 0.00689 pF hold 2 + 2 + 0.1 + 0.5 = 4.6 ns after zero_idle;
+    // 5 percent is 0.23 ns
     auto grid = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
-    EXPECT_NEAR(grid.first, 3.42e-9, 1e-15);
-    EXPECT_NEAR(grid.second, 3.78e-9, 1e-15);
+    EXPECT_NEAR(grid.first, 4.37e-9, 1e-15);
+    EXPECT_NEAR(grid.second, 4.83e-9, 1e-15);
 
     // Fresh sequence: slew 0.0225 ns (half way to 0.04), bit 1 at 0.017225 pF (half way to 0.02756): 2 + 1.5 + 0.15 = 3.65 ns
     auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_transition_1_1_zero_read_fresh");
@@ -142,10 +143,10 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(capacitance.first, 2e-15 / 1.35, 1e-21);
     EXPECT_NEAR(capacitance.second, 2e-15 * 1.35, 1e-21);
 
-    // Bit 6 takes the last load, 0.02756 pF: 2 + 1 + 0.2 = 3.2 ns at the grid slew; the last interval's
-    // middle, slew 0.0225 ns and bit 5 at 0.017225 pF: 2 + 1.5 + 0.15 = 3.65 ns
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_1_6_zero_read_grid").first, 3.2e-9 * 0.95, 1e-15);
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_last.rise_delay_1_5_one_idle_last").second, 3.65e-9 * 1.05, 1e-15);
+    // The table's far corner: bit 6 takes the last load, 0.02756 pF, at the last slew: 2 + 2 + 0.2 = 4.2 ns;
+    // between grid points, slew 0.0225 ns and bit 5 at 0.017225 pF: 2 + 1.5 + 0.15 = 3.65 ns
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_1_6_zero_read_grid").first, 4.2e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_between.rise_delay_1_5_one_idle_between").second, 3.65e-9 * 1.05, 1e-15);
 
     // Every read of 0 stays under 10 percent of 1.6 V (cycle 7 reads 0 on port 0)
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_c7_grid").second, 0.16, 1e-12);
@@ -155,7 +156,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
     const std::string& grid_deck = bench.decks[0].second;
     const std::string& fresh_deck = bench.decks[2].second;
     EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
-    EXPECT_EQ(bench.decks[1].first, "read_ss_100C_1v60_last");
+    EXPECT_EQ(bench.decks[1].first, "read_ss_100C_1v60_between");
     EXPECT_EQ(bench.decks[2].first, "read_ss_100C_1v60_fresh");
     EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_zero_idle_grid "), std::string::npos);
     EXPECT_NE(grid_deck.find("meas tran zero_peak_0_0_c7_grid "), std::string::npos);
@@ -187,19 +188,19 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     auto slew_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_zero_idle_grid");
     EXPECT_FALSE(std::isnan(delay_own.first));
     EXPECT_TRUE(std::isnan(delay_other.first));
-    EXPECT_NEAR(delay_other.second, 3.78e-9, 1e-15);
-    // slew 3.1 + 0.4 = 3.5 ns
-    EXPECT_NEAR(slew_own.first, 3.5e-9 * 0.95, 1e-15);
-    EXPECT_NEAR(slew_own.second, 3.5e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(delay_other.second, 4.83e-9, 1e-15);
+    // slew 4.1 + 0.4 = 4.5 ns
+    EXPECT_NEAR(slew_own.first, 4.5e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(slew_own.second, 4.5e-9 * 1.05, 1e-15);
     EXPECT_TRUE(std::isnan(slew_other.first));
-    EXPECT_NEAR(slew_other.second, 3.5e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(slew_other.second, 4.5e-9 * 1.05, 1e-15);
 
-    // The return to 0 is set by the earliest history (write_idle, 3.1 - 0.3 = 2.8 ns); the others get a lower bound
+    // The return to 0 is set by the earliest history (write_idle, 4.1 - 0.3 = 3.8 ns); the others get a lower bound
     auto fall_own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
     auto fall_other = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_zero_idle_grid");
-    EXPECT_NEAR(fall_own.first, 2.8e-9 * 0.95, 1e-15);
-    EXPECT_NEAR(fall_own.second, 2.8e-9 * 1.05, 1e-15);
-    EXPECT_NEAR(fall_other.first, 2.8e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(fall_own.first, 3.8e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(fall_own.second, 3.8e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(fall_other.first, 3.8e-9 * 0.95, 1e-15);
     EXPECT_TRUE(std::isnan(fall_other.second));
 
     // Port 1 has no slower history: every tie is set by its first history
@@ -207,43 +208,43 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
     // Two decks of the read sequence: (8 + 5 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
-    // 13 reads of 0 x 8 bits each; the fresh sequence: 2 reads x 4 figures x 8 bits, 1 write x 2 figures x
-    // 8 bits and 4 reads of 0 x 8 bits; and 34 pins
-    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 2 * 4 * 8 + 2 * 8 + 4 * 8 + 34);
+    // 13 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
+    // figures x 8 bits and 7 reads of 0 x 8 bits; and 34 pins
+    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
 {
-    // the masked write after a read of 0 returns at 3.1 - 0.5 = 2.6 ns at the grid point, before write_idle's 2.8 ns
+    // the masked write after a read of 0 returns at 4.1 - 0.5 = 3.6 ns at the grid point, before write_idle's 3.8 ns
     std::string folder = testing::TempDir();
     const auto tables = measured(-0.5);
     const std::string path = library_file(folder, tables);
     const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
     auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
-    EXPECT_NEAR(own.first, 2.6e-9 * 0.95, 1e-15);
-    EXPECT_NEAR(own.second, 2.6e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(own.first, 3.6e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(own.second, 3.6e-9 * 1.05, 1e-15);
     for (const char* other : {"write_idle", "zero_idle", "masked_idle", "write_idle_after_idle_then_zero", "masked_idle_after_write_then_zero"}) {
         auto bounds = bounds_of(toml, std::string("read_ss_100C_1v60_grid.fall_delay_0_0_") + other + "_grid");
-        EXPECT_NEAR(bounds.first, 2.6e-9 * 0.95, 1e-15) << other;
+        EXPECT_NEAR(bounds.first, 3.6e-9 * 0.95, 1e-15) << other;
         EXPECT_TRUE(std::isnan(bounds.second)) << other;
     }
     // the library itself: cell_fall of dout0 at the grid point
-    EXPECT_NEAR(library_fall(path), 2.6, 1e-9);
+    EXPECT_NEAR(library_fall(path), 3.6, 1e-9);
 }
 
 TEST(Bench, LaterWriteGetsALowerBound)
 {
-    // 3.1 + 0.2 = 3.3 ns, after write_idle's 2.8 ns, which keeps setting the value
+    // 4.1 + 0.2 = 4.3 ns, after write_idle's 3.8 ns, which keeps setting the value
     std::string folder = testing::TempDir();
     const auto tables = measured(0.2);
     const std::string path = library_file(folder, tables);
     const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
     auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
-    EXPECT_NEAR(write.first, 2.8e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(write.first, 3.8e-9 * 0.95, 1e-15);
     EXPECT_TRUE(std::isnan(write.second));
     auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
-    EXPECT_NEAR(own.second, 2.8e-9 * 1.05, 1e-15);
-    EXPECT_NEAR(library_fall(path), 2.8, 1e-9);
+    EXPECT_NEAR(own.second, 3.8e-9 * 1.05, 1e-15);
+    EXPECT_NEAR(library_fall(path), 3.8, 1e-9);
 }
 
 TEST(Bench, WriteHasNoRiseRows)
@@ -266,10 +267,10 @@ TEST(Bench, WriteHasNoRiseRows)
             EXPECT_EQ(contains_measure(bench.decks[0].second, measure), fall) << measure;
         }
 
-    // zero_idle still sets the rise at 3.6 ns, two-sided
+    // zero_idle still sets the rise at 4.6 ns, two-sided
     auto rise = bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
-    EXPECT_NEAR(rise.first, 3.42e-9, 1e-15);
-    EXPECT_NEAR(rise.second, 3.78e-9, 1e-15);
+    EXPECT_NEAR(rise.first, 4.37e-9, 1e-15);
+    EXPECT_NEAR(rise.second, 4.83e-9, 1e-15);
 }
 
 TEST(Bench, MeasuredHistoriesMustMatchTheSequence)
@@ -304,7 +305,7 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     // Its histories carry the read sequence's names, each on its own port
     const auto all = measure::histories(measure::read_sequence());
     const auto fresh = measure::histories(measure::fresh_sequence());
-    ASSERT_EQ(fresh.size(), 3u);
+    ASSERT_EQ(fresh.size(), 6u);
     for (const auto& step : fresh)
         EXPECT_TRUE(std::any_of(all.begin(), all.end(), [&](const measure::History& read) {
             return read.port == step.port && read.name == step.name && read.write == step.write;
@@ -322,7 +323,12 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     EXPECT_NEAR(port1.second, (2 + 1.5 + 0.1) * 1.05e-9, 1e-15);
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_delay_0_0_write_idle_after_idle_then_zero_fresh"));
     EXPECT_FALSE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_idle_fresh"));
-    EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c5_fresh"));
+    EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c10_fresh"));
+
+    // the slowest history at heavy loads, and port 1 reading alone
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_read_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_read_after_write_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_zero_idle_fresh"));
 }
 
 TEST(Bench, SmallTablesThrow)

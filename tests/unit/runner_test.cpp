@@ -46,7 +46,7 @@ TEST(Workers, FollowTheCoresThisProcessMayUse)
     cpu_set_t set;
     CPU_ZERO(&set);
     ASSERT_EQ(sched_getaffinity(0, sizeof set, &set), 0);
-    EXPECT_EQ(measure::usable_cores(), CPU_COUNT(&set));
+    EXPECT_LE(measure::usable_cores(), CPU_COUNT(&set));  // less under a cgroup quota
 
     // one core left to the process
     cpu_set_t one;
@@ -62,4 +62,17 @@ TEST(Workers, FollowTheCoresThisProcessMayUse)
     sched_setaffinity(0, sizeof set, &set);
     EXPECT_EQ(cores, 1);
     EXPECT_EQ(workers, 1);
+}
+
+TEST(Workers, CgroupQuotaInWholeCores)
+{
+    EXPECT_EQ(measure::quota_cores("max 100000", "cpu.max"), 0);
+    EXPECT_EQ(measure::quota_cores("200000 100000", "cpu.max"), 2);
+    // just short of two cores, and a quota under one core
+    EXPECT_EQ(measure::quota_cores("199999 100000", "cpu.max"), 1);
+    EXPECT_EQ(measure::quota_cores("50000 100000", "cpu.max"), 1);
+    EXPECT_THROW(measure::quota_cores("", "cpu.max"), measure::Error);
+    EXPECT_THROW(measure::quota_cores("two 100000", "cpu.max"), measure::Error);
+    EXPECT_THROW(measure::quota_cores("200000x 100000", "cpu.max"), measure::Error);
+    EXPECT_THROW(measure::quota_cores("200000 0", "cpu.max"), measure::Error);
 }
