@@ -1,13 +1,13 @@
 MACRO   ?= sky130_sram_1kbyte_1rw1r_8x1024_8
 CORNERS ?= ss_100C_1v60 tt_025C_1v80
 OUT     ?= build/runs/$(MACRO)
-JOBS    ?= $(shell nproc)
+# nproc follows taskset, and OMP_NUM_THREADS too unless it is cleared
+JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # At ss_100C_1v60 the sense amplifier's kickback makes the dout0 rise slew jump between 3.2 and 3.7 fF,
 # so that corner's library covers loads from 4 fF up
 SS_LOADS ?= ss_100C_1v60=0.004,0.0055,0.00689,0.009,0.012,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
-FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0
-SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
 # Wall, user and system seconds of each step of make test, for the CI log
 STAGE = /usr/bin/time -a -o build/stages.txt -f "$@ %e s wall, %U s user, %S s system"
@@ -81,7 +81,8 @@ devices-ci: build
 	    --geometries $(CI_GEOMETRIES)
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
-# Without optimisation the compile takes 40 percent less time, and the runs after it take seconds.
+# Without optimisation the compile takes 40 percent less time, and poram's own runs after it take seconds.
+FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0
 fault-liberty:
 	cmake -S . -B build/fault $(FAULT_BUILD) -Wno-dev >/dev/null
 	cmake --build build/fault -j $(JOBS) --target poram

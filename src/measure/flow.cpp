@@ -475,9 +475,8 @@ std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner
             plan.cut_file = cut_file;
             plan.corner = corner->corner;
             plan.thresholds = thresholds;
-            auto clock = setup.corner_clock_ns.find(corner->corner.name);
-            plan.period_ns = clock == setup.corner_clock_ns.end() ? setup.period_ns : clock->second.first;
-            plan.high_ns = clock == setup.corner_clock_ns.end() ? setup.high_ns : clock->second.second;
+            plan.period_ns = setup.period_ns;
+            plan.high_ns = setup.high_ns;
             plan.usage_marks = true;
             plan.slews_ns = {corner->slews[session]};
             for (int bit = 0; bit < pins.data_bits; ++bit)

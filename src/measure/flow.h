@@ -25,7 +25,6 @@ struct Setup {
     std::map<std::string, std::vector<double>> corner_slews_ns;  // a corner's own slew index, in place of slews_ns
     double period_ns = 16;               // the return to 0 at the largest load ends about 9 ns after the rising edge at ss_100C_1v60
     double high_ns = 10;
-    std::map<std::string, std::pair<double, double>> corner_clock_ns;  // a corner's own period and high time
     // Hold deck: deselected cycles after a read of 1 with the clock running, then the clock stopped
     // low until the end; its steps may be long, because only leakage moves
     std::vector<std::string> hold_corners;

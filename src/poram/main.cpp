@@ -21,7 +21,7 @@ using namespace poram;
 const char* usage =
     "usage: poram cut MACRO --out DIR\n"
     "       poram characterise MACRO CORNER [CORNER...] --out DIR [--report FILE] [--workers N] [--slews NS,..] [--loads PF,..]\n"
-    "           [--corner-loads CORNER=PF,..] [--corner-slews CORNER=NS,..] [--corner-clock CORNER=PERIOD,HIGH]\n"
+    "           [--corner-loads CORNER=PF,..] [--corner-slews CORNER=NS,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
     "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n"
     "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n"
@@ -101,13 +101,6 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
     };
     corner_index("corner-loads", setup.corner_loads_pf);
     corner_index("corner-slews", setup.corner_slews_ns);
-    std::map<std::string, std::vector<double>> clocks;
-    corner_index("corner-clock", clocks);
-    for (const auto& [name, clock] : clocks) {
-        if (clock.size() != 2 || clock[1] <= 0 || clock[1] >= clock[0])
-            throw std::runtime_error("--corner-clock takes CORNER=PERIOD,HIGH in ns, with 0 < HIGH < PERIOD");
-        setup.corner_clock_ns[name] = {clock[0], clock[1]};
-    }
     return setup;
 }
 
