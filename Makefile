@@ -60,15 +60,16 @@ fault-slice:
 	./build/fault/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
 	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
 
-# DEVICE TABLES FOR THE SOLVER, CHECKED AGAINST NGSPICE AT POINTS THAT BUILT NONE OF THEM
+# DEVICE TABLES FOR THE SOLVER, CHECKED AGAINST NGSPICE AT POINTS THAT BUILT NONE OF THEM, AND THEIR AXES FOR CI
 devices: build
-	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report reports/devices_$(MACRO).txt
+	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report reports/devices_$(MACRO).txt \
+	    --rounds 12 --record-axes tests/cases/devices/axes_$(MACRO).txt $(if $(WORKERS),--workers $(WORKERS))
 
-# CI SAMPLE: THE MOST USED GEOMETRY OF EACH MODEL BY INSTANCE COUNT, AND THE W = 7 NFET OF THE HAND CALCULATION
+# CI SAMPLE FROM THE RECORDED AXES: THE MOST USED GEOMETRY OF EACH MODEL BY INSTANCE COUNT, AND THE W = 7 NFET OF THE HAND CALCULATION
 CI_GEOMETRIES ?= sky130_fd_pr__nfet_01v8_w1_l0.15,sky130_fd_pr__nfet_01v8_w7_l0.15,sky130_fd_pr__pfet_01v8_w1.12_l0.15,sky130_fd_pr__special_nfet_01v8_w0.36_l0.15,sky130_fd_pr__special_nfet_latch_w0.21_l0.15,sky130_fd_pr__special_pfet_latch_w0.14_l0.08
 devices-ci: build
 	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
-	    --geometries $(CI_GEOMETRIES)
+	    --geometries $(CI_GEOMETRIES) --axes tests/cases/devices/axes_$(MACRO).txt $(if $(WORKERS),--workers $(WORKERS))
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS
 fault-liberty:

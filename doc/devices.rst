@@ -154,9 +154,10 @@ Grid
 The first grid steps vgs and vds by 0.1 vdd and vbs by 0.2 vdd, with 0, vdd and the ends of the
 box on the axes (23 x 12 x 8 points). A refinement round sweeps the grid together with the
 mid-point of every interval along each axis, on every line of the other two axes. An interval is
-split when its mid-point misses half of a bound (current or charge, see below) on any line. Up to 6
-rounds are run, and a table stops early when no interval is split. The same session layout then
-sweeps the final grid.
+split when its mid-point misses half of a bound (current or charge, see below) on any line. A table
+has settled when a round splits no interval. A run allows 6 rounds unless ``--rounds`` says
+otherwise, and ``make devices`` allows 12 so that its tables settle (see Recorded axes). The same
+session layout then sweeps the final grid.
 
 No transform of the current is needed. The refinement puts the points where the current is
 exponential. In the ``nfet_01v8`` W = 0.55 um table at tt_025C_1v80 (run below), the current at
@@ -196,7 +197,8 @@ Checks
 
 Each table is checked at 1000 bias points drawn uniformly over the box from a fixed seed (1). A
 point is redrawn when any of its coordinates lies within 1 mV of a grid value or of a mid-point of
-any round, so no check point took part in building the table.
+any round, so no check point took part in building the table. A check that compared no point
+fails, and so does a charge check without a pair of points or a ratio that is not a number.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +237,8 @@ Hand calculation
 ----------------
 
 The wide nFET of the cut (``nfet_01v8``, W = 7 um, L = 0.15 um) is compared in strong inversion
-with the textbook charge of its gate:
+with the textbook charge of its gate. Every device run must make this comparison, so a cut without
+the device, or a ``--geometries`` list that leaves it out, stops the run before any session.
 
 - Cox = 3.9 x 8.854e-12 F/m / toxe, with toxe = 4.148 nm from the model card, is 8.325e-3 F/m2
   (8.325 fF/um2).
@@ -251,31 +254,85 @@ surface, takes off most of the rest. A bound of 30 percent
 still catches a factor of 2 either way. A unit test repeats the check on recorded ngspice figures
 (``tests/cases/devices/hand_nfet_w7_tt.txt``) and fails when the charge is doubled or halved.
 
+Recorded axes
+-------------
+
+Nearly all the ngspice time of a table goes into its refinement rounds, although only the final
+grid makes the table. ``make devices`` therefore records the axes of every table
+(``--record-axes``) in ``tests/cases/devices/axes_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``, which is
+committed with the report. For each geometry and corner the file holds the final vgs, vds and vbs
+axes exactly as the table holds them, and every mid-point that any round swept on each axis. Each
+value is written with the fewest digits that read back to the same double, so the axes read back
+bit for bit. The first line names the job and the run that wrote it, and the last line counts the
+blocks:
+
+.. code-block:: text
+
+   Axes recorded by poram devices (make devices) on 2026-12-20 17:32 UTC from the run: ./build/poram ...
+   ...
+   device sky130_fd_pr__nfet_01v8_w1_l0.15
+   corner tt_025C_1v80
+   supply_v 1.8
+   vgs_v 49 -1.98 -1.8 ...
+   vds_v 17 0 0.0225 0.045 ...
+   vbs_v 37 -1.98 -1.89 ...
+   vgs_mid_v 74 -1.89 -1.71 ...
+   vds_mid_v 21 0.01125 0.0225 ...
+   vbs_mid_v 65 -1.935 -1.89 ...
+   end
+   ...
+   blocks 42
+
+The file is written only when every table met every check. The axes of a table that stopped at the
+round limit were never swept with their own mid-points, so ``make devices`` allows enough rounds for
+every table to settle.
+
+With ``--axes FILE`` a run starts each table from its recorded axes instead of the first grid, and
+``make devices-ci`` runs its sample this way. One session a table sweeps the recorded grid with the
+mid-point of every interval, as a refinement round does, together with the check points, the swing
+and the ramps. The grid of that session is the table, so no final sweep is needed. The table must
+need no split. A mid-point that misses half of a bound fails the table, the report names the
+mid-points that would have been added, no table file is written and nothing is refined further.
+It means that the recorded axes no longer fit the models, and ``make devices`` has to be run again.
+
+A check point is redrawn when it lies within 1 mV of the recorded grid, of its mid-points or of a
+recorded mid-point of any round of ``make devices``. The check points, the swing and the ramps are
+therefore the same as in the run that recorded the axes, and so are the checks and their bounds.
+
+A run from recorded axes stops before any session, with an error that names the file and line,
+when:
+
+- the file has no block for a geometry and corner of the run,
+- the file is garbled or cut short (a bad number, a count that does not match its values, a block
+  without its ``end``, or a closing count that does not match the blocks),
+- an axis or a list of mid-points does not rise,
+- a block's supply differs from that of its corner, or its axes do not span the corner's bias box.
+
 Results
 -------
 
-The report ``reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt`` comes from this
-run of 2026-12-20, which took 485 s on 6 workers:
+The report ``reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt`` and the recorded axes come
+from this run of 2026-12-20 (``make devices WORKERS=4``), which took 765 s on 4 workers:
 
 .. code-block:: text
 
    ./build/poram devices sky130_sram_1kbyte_1rw1r_8x1024_8 tt_025C_1v80 ss_100C_1v60 \
        --out build/devices/sky130_sram_1kbyte_1rw1r_8x1024_8 \
-       --report reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt --workers 6
+       --report reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt --rounds 12 \
+       --record-axes tests/cases/devices/axes_sky130_sram_1kbyte_1rw1r_8x1024_8.txt --workers 4
 
-``make devices`` runs the same command without ``--workers``, so the worker count then comes from
-the cores and the free memory.
+Without ``WORKERS`` the worker count comes from the cores and the free memory.
 
 - The macro cut holds 21 geometries: 9 of ``nfet_01v8``, 7 of ``pfet_01v8`` (``w=2`` and
   ``w=2.0`` are one), 1 of ``special_nfet_01v8`` and 2 each of the latch models. That makes 42
   tables.
-- A table has 10,944 to 34,153 points (881,112 in all). The BSIM4 nFETs need the most, mainly for
+- A table has 10,944 to 34,850 points (882,285 in all). The BSIM4 nFETs need the most, mainly for
   the linear interpolation in vbs.
-- 22 tables settled in 4 rounds, 1 in 5 and 8 in the sixth. The other 11 stopped at the limit of 6
-  rounds with a largest mid-point error of 0.502 to 0.813 of the bound, so they would have split
-  further. The checks below are the verdict on them.
-- A final sweep session takes 7 to 14 s and 77 to 78 MB (``/usr/bin/time``). All sessions of one
-  table take 41 to 91 s, and 2,607 s in all.
+- 22 tables settled in 4 rounds, 1 in 5, 8 in 6, 9 in 7 and 2 in 8, so none reached the limit of
+  12. With the default limit of 6, the 11 tables that needed 7 or 8 rounds would have stopped
+  before settling.
+- A final sweep session takes 8 to 13 s and 77 to 78 MB (``/usr/bin/time``). All sessions of one
+  table take 40 to 112 s, and 2,819 s in all.
 
 Every table met every check. The largest errors over their bounds were:
 
@@ -313,3 +370,8 @@ The gate swing runs from 0.0365 fC (``special_pfet_latch`` W = 0.14, L = 0.08 at
 to 16.0 fC (``nfet_01v8`` W = 7 at tt_025C_1v80). The smallest is a third of the same device's
 0.116 fC at tt_025C_1v80. It comes from the kit's ss card, and the transient agrees with the table
 within 0.009 of the bound, so it is not an artefact of the sweep.
+
+``make devices-ci`` from these recorded axes took 29 s on 4 workers and 101 s of ngspice in its 12
+sessions. Every table fitted its recorded axes, and every check figure in its report is the same
+as that of the same table above. The same sample swept from the first grid with the default 6
+rounds, run just before on the same machine, took 161 s and 565 s of ngspice in 70 sessions.

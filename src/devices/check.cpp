@@ -1,6 +1,8 @@
 #include "devices/check.h"
 
 #include <algorithm>
+#include <cstdio>
+#include <iterator>
 #include <random>
 
 namespace poram::devices {
@@ -9,9 +11,10 @@ namespace {
 
 const Quantity charges[] = {gate_charge, drain_charge, source_charge, bulk_charge};
 
+// A ratio that is not a number is kept, so that it fails the check
 void take(Worst& worst, double ratio, Quantity quantity, const Bias& at, const Bias& from, double table, double ngspice)
 {
-    if (ratio > worst.ratio) {
+    if (std::isnan(ratio) || ratio > worst.ratio) {
         worst.ratio = ratio;
         worst.quantity = quantity;
         worst.at = at;
@@ -39,6 +42,13 @@ public:
 private:
     std::mt19937_64 generator_;
 };
+
+std::string text_of(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
 
 bool near_any(double value, const std::vector<double>& avoid)
 {
@@ -171,6 +181,28 @@ Refinement refine(const Table& table, const std::array<Table, 3>& midpoints, dou
     return refinement;
 }
 
+Fit check_fit(const Table& table, const std::array<Table, 3>& midpoints, double gate_swing, const Bounds& bounds, double target)
+{
+    Refinement refinement = refine(table, midpoints, gate_swing, bounds, target);
+    Fit fit;
+    fit.splits = refinement.added;
+    fit.worst = refinement.worst;
+    const char* names[3] = {"vgs", "vds", "vbs"};
+    const std::vector<double>* before[3] = {&table.vgs, &table.vds, &table.vbs};
+    const std::vector<double>* after[3] = {&refinement.axes.vgs, &refinement.axes.vds, &refinement.axes.vbs};
+    for (int axis = 0; axis < 3; ++axis) {
+        std::vector<double> added;
+        std::set_difference(after[axis]->begin(), after[axis]->end(), before[axis]->begin(), before[axis]->end(), std::back_inserter(added));
+        if (added.empty())
+            continue;
+        fit.where += std::string(fit.where.empty() ? "" : "; ") + names[axis];
+        for (size_t i = 0; i < added.size(); ++i)
+            fit.where += (i ? ", " : " ") + text_of(added[i]);
+        fit.where += " V";
+    }
+    return fit;
+}
+
 std::vector<Bias> random_points(const Box& box, const Axes& avoid, size_t count, unsigned long long seed)
 {
     Uniform uniform(seed);
@@ -202,6 +234,8 @@ std::vector<Bias> reversed_points(double supply, size_t count, unsigned long lon
 }
 
 // HAND CALCULATION
+const Geometry hand_geometry{"sky130_fd_pr__nfet_01v8", 7, 0.15};
+
 HandCheck gate_charge_by_hand(double toxe, double w_um, double l_um, double overdrive, double simulated, double tolerance)
 {
     if (!(toxe > 0) || !(w_um > 0) || !(l_um > 0) || !(overdrive > 0))

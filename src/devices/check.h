@@ -31,7 +31,8 @@ struct Accuracy {
     Worst current, charge;
     size_t points = 0;
     size_t pairs = 0;
-    bool met() const { return current.ratio <= 1 && charge.ratio <= 1; }
+    // A check that compared nothing leaves a ratio at -1 and fails
+    bool met() const { return current.ratio >= 0 && charge.ratio >= 0 && current.ratio <= 1 && charge.ratio <= 1; }
 };
 
 // Current at every point, and each terminal charge as its change from one point to the next
@@ -56,6 +57,17 @@ struct Refinement {
 // Splits every interval whose mid-point, on any line of the other two axes, misses target times the bound
 Refinement refine(const Table& table, const std::array<Table, 3>& midpoints, double gate_swing, const Bounds& bounds, double target);
 
+// Recorded axes must need no split: every interval whose mid-point misses target times a bound fails
+// the table, and nothing is refined further
+struct Fit {
+    size_t splits = 0;
+    double worst = 0;                // largest error over its bound at any mid-point
+    std::string where;               // mid-points that would be added, by axis
+    bool met() const { return splits == 0; }
+};
+
+Fit check_fit(const Table& table, const std::array<Table, 3>& midpoints, double gate_swing, const Bounds& bounds, double target);
+
 // Points drawn from a fixed seed inside the box, each coordinate at least 1 mV from every value in avoid
 std::vector<Bias> random_points(const Box& box, const Axes& avoid, size_t count, unsigned long long seed);
 
@@ -63,6 +75,8 @@ std::vector<Bias> random_points(const Box& box, const Axes& avoid, size_t count,
 std::vector<Bias> reversed_points(double supply, size_t count, unsigned long long seed);
 
 // HAND CALCULATION
+extern const Geometry hand_geometry;  // sky130_fd_pr__nfet_01v8 W = 7 um, L = 0.15 um
+
 // Gate charge in strong inversion against Cox W L (vgs - Vt), Cox = 3.9 eps0 / toxe
 struct HandCheck {
     double toxe = 0;                 // m

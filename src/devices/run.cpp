@@ -1,5 +1,6 @@
 #include "devices/run.h"
 
+#include "devices/recorded.h"
 #include "measure/corner.h"
 #include "measure/flow.h"
 #include "measure/runner.h"
@@ -36,7 +37,7 @@ struct Work {
     std::string folder;
     Family kind;
     Axes axes;
-    Axes seen;                       // every grid value and mid-point that a round swept
+    Axes midpoints_swept;            // by every round, those of make devices included for recorded axes
     bool settled = false;
     std::vector<Round> rounds;
     Refinement refinement;
@@ -47,12 +48,24 @@ struct Work {
     std::vector<Bias> random, reversed;
     Table table;
     Accuracy accuracy, symmetry, ramps;
-    double session_seconds = 0;    // of the latest session
+    std::optional<Fit> fit;          // of recorded axes
+    double session_seconds = 0;      // of the latest session
     double session_peak_mb = 0;
     std::optional<HandCheck> hand;
 
     std::string name() const { return geometry.key() + " at " + corner->name; }
-    bool met() const { return accuracy.met() && symmetry.met() && ramps.met() && (!hand || hand->met()); }
+    bool met() const
+    {
+        return accuracy.met() && symmetry.met() && ramps.met() && (!fit || fit->met()) && (!(geometry == hand_geometry) || (hand && hand->met()));
+    }
+
+    double total_seconds() const
+    {
+        double total = session_seconds;
+        for (const Round& round : rounds)
+            total += round.seconds;
+        return total;
+    }
 };
 
 std::string text_of(const char* format, double value)
@@ -79,14 +92,11 @@ void add_values(std::vector<double>& into, const std::vector<double>& values)
     into.erase(std::unique(into.begin(), into.end()), into.end());
 }
 
-void remember(Axes& seen, const Axes& axes)
+void remember(Axes& swept, const Axes& axes)
 {
-    add_values(seen.vgs, axes.vgs);
-    add_values(seen.vgs, midpoints(axes.vgs));
-    add_values(seen.vds, axes.vds);
-    add_values(seen.vds, midpoints(axes.vds));
-    add_values(seen.vbs, axes.vbs);
-    add_values(seen.vbs, midpoints(axes.vbs));
+    add_values(swept.vgs, midpoints(axes.vgs));
+    add_values(swept.vds, midpoints(axes.vds));
+    add_values(swept.vbs, midpoints(axes.vbs));
 }
 
 // Drops the printed rows from a log once read, because the table file keeps the values
@@ -147,46 +157,77 @@ std::string worst_text(const Worst& worst, bool pair)
     return text.str();
 }
 
+struct Recording {
+    const AxesFile* file = nullptr;  // the axes each table started from, or none
+    std::string written;             // what became of --record-axes
+};
+
 std::string report(const DevicesSetup& setup, const std::vector<std::unique_ptr<Work>>& works, const std::map<Geometry, int>& geometries,
-                   const std::string& command, double seconds, int workers)
+                   const std::string& command, const std::string& date, double seconds, int workers, const Recording& recording)
 {
-    std::time_t now = std::time(nullptr);
-    char date[32];
-    std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
+    double ngspice_seconds = 0;
+    size_t sessions = 0;
+    for (const auto& work : works) {
+        ngspice_seconds += work->total_seconds();
+        sessions += work->rounds.size() + 1;
+    }
 
     std::ostringstream text;
     text << "Poram device tables of " << setup.macro << "\n\n"
          << "command: " << command << "\n"
          << "date: " << date << "\n"
          << "whole run: " << text_of("%.0f", seconds) << " s on " << workers << " workers\n"
+         << "ngspice: " << sessions << " sessions, " << text_of("%.0f", ngspice_seconds) << " s in all\n"
          << "cut: " << setup.out << "/cut.sp\n"
          << "geometries: " << geometries.size() << "\n"
          << "bounds: drain current within " << text_of("%g", 100 * setup.bounds.current_share) << " percent or "
          << text_of("%g", 1e9 * setup.bounds.current_floor) << " nA; the change of each terminal charge between consecutive random points within "
-         << text_of("%g", 100 * setup.bounds.charge_share) << " percent of the full-swing gate charge\n"
-         << "refinement: up to " << setup.rounds << " rounds, an interval is split when its mid-point misses "
-         << text_of("%g", setup.target) << " of a bound\n"
-         << "random points: " << setup.random_points << " a table (seed " << setup.seed << "), reversed points: " << setup.reversed_points << "\n\n";
+         << text_of("%g", 100 * setup.bounds.charge_share) << " percent of the full-swing gate charge\n";
+    if (recording.file)
+        text << "axes: recorded, from " << recording.file->source << " (" << recording.file->origin << "); one session a table sweeps them with "
+             << "their mid-points, and a mid-point that misses " << text_of("%g", setup.target) << " of a bound fails the table\n";
+    else
+        text << "refinement: from the first grid, up to " << setup.rounds << " rounds, an interval is split when its mid-point misses "
+             << text_of("%g", setup.target) << " of a bound\n";
+    if (!recording.written.empty())
+        text << "recorded axes: " << recording.written << "\n";
+    text << "random points: " << setup.random_points << " a table (seed " << setup.seed << "), reversed points: " << setup.reversed_points << "\n\n";
 
     text << "GEOMETRIES (instance cards in the cut)\n";
     for (const auto& [geometry, count] : geometries)
         text << "  " << geometry.key() << " " << count << "\n";
 
-    text << "\nTABLES (points are vgs x vds x vbs; time and memory of the final sweep session, then of all sessions)\n";
-    for (const auto& work : works) {
-        double total = work->session_seconds, peak = work->session_peak_mb;
-        for (const Round& round : work->rounds) {
-            total += round.seconds;
-            peak = std::max(peak, round.peak_mb);
+    if (recording.file) {
+        text << "\nTABLES (points are vgs x vds x vbs; time and memory of the one session, which swept the recorded grid, its mid-points and the "
+                "check points)\n";
+        for (const auto& work : works)
+            text << "  " << work->name() << ": " << work->axes.vgs.size() << " x " << work->axes.vds.size() << " x " << work->axes.vbs.size() << " = "
+                 << work->axes.points() << " points, session " << text_of("%.1f", work->session_seconds) << " s "
+                 << text_of("%.0f", work->session_peak_mb) << " MB\n";
+
+        text << "\nRECORDED AXES (largest mid-point error over bound; any interval that would split fails the table)\n";
+        for (const auto& work : works) {
+            const Fit& fit = *work->fit;
+            text << "  " << work->name() << (fit.met() ? " met" : " MISSED") << ": " << text_of("%.3f", fit.worst);
+            if (!fit.met())
+                text << ", " << fit.splits << " intervals would split at " << fit.where;
+            text << "\n";
         }
-        text << "  " << work->name() << ": " << work->axes.vgs.size() << " x " << work->axes.vds.size() << " x " << work->axes.vbs.size() << " = "
-             << work->axes.points() << " points, " << work->rounds.size() << " rounds (last mid-point ratio "
-             << text_of("%.3f", work->rounds.empty() ? 0.0 : work->rounds.back().worst) << "), final sweep " << text_of("%.1f", work->session_seconds)
-             << " s " << text_of("%.0f", work->session_peak_mb) << " MB, all sessions " << text_of("%.1f", total) << " s " << text_of("%.0f", peak)
-             << " MB\n    by round, points and largest mid-point error over bound:";
-        for (const Round& round : work->rounds)
-            text << " " << round.points << "/" << text_of("%.3g", round.worst);
-        text << "\n";
+    } else {
+        text << "\nTABLES (points are vgs x vds x vbs; time and memory of the final sweep session, then of all sessions)\n";
+        for (const auto& work : works) {
+            double peak = work->session_peak_mb;
+            for (const Round& round : work->rounds)
+                peak = std::max(peak, round.peak_mb);
+            text << "  " << work->name() << ": " << work->axes.vgs.size() << " x " << work->axes.vds.size() << " x " << work->axes.vbs.size() << " = "
+                 << work->axes.points() << " points, " << work->rounds.size() << " rounds (last mid-point ratio "
+                 << text_of("%.3f", work->rounds.empty() ? 0.0 : work->rounds.back().worst) << "), final sweep "
+                 << text_of("%.1f", work->session_seconds) << " s " << text_of("%.0f", work->session_peak_mb) << " MB, all sessions "
+                 << text_of("%.1f", work->total_seconds()) << " s " << text_of("%.0f", peak) << " MB\n    by round, points and largest mid-point error over bound:";
+            for (const Round& round : work->rounds)
+                text << " " << round.points << "/" << text_of("%.3g", round.worst);
+            text << "\n";
+        }
     }
 
     text << "\nACCURACY AT RANDOM POINTS (error over bound; largest current error, then largest charge-change error)\n";
@@ -217,10 +258,12 @@ std::string report(const DevicesSetup& setup, const std::vector<std::unique_ptr<
         text << "  " << work->name() << (work->ramps.met() ? " met" : " MISSED") << ": " << worst_text(work->ramps.charge, true) << "\n";
 
     text << "\nHAND CALCULATION (intrinsic gate charge from vgs = Vt to the supply at vds = vbs = 0 against Cox W L (vgs - Vt))\n";
-    bool any_hand = false;
     for (const auto& work : works)
-        if (work->hand) {
-            any_hand = true;
+        if (work->geometry == hand_geometry) {
+            if (!work->hand) {
+                text << "  " << work->name() << " MISSED: not run\n";
+                continue;
+            }
             const HandCheck& hand = *work->hand;
             text << "  " << work->name() << (hand.met() ? " met" : " MISSED") << ": toxe " << text_of("%.4g", hand.toxe * 1e9) << " nm, Cox "
                  << text_of("%.4g", hand.oxide * 1e3) << " fF/um2, W L " << text_of("%.4g", hand.w_um * hand.l_um) << " um2, overdrive "
@@ -228,8 +271,6 @@ std::string report(const DevicesSetup& setup, const std::vector<std::unique_ptr<
                  << text_of("%.4g", hand.simulated * 1e15) << " fC, ratio " << text_of("%.3f", hand.ratio) << " (within "
                  << text_of("%g", 100 * hand.tolerance) << " percent)\n";
         }
-    if (!any_hand)
-        text << "  not run: the cut has no sky130_fd_pr__nfet_01v8 W=7 L=0.15\n";
 
     size_t missed = std::count_if(works.begin(), works.end(), [](const auto& work) { return !work->met(); });
     text << "\nVERDICT: " << (missed ? std::to_string(missed) + " of " + std::to_string(works.size()) + " tables missed a check"
@@ -243,6 +284,14 @@ std::string report(const DevicesSetup& setup, const std::vector<std::unique_ptr<
 int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corner_names, const std::string& report_path, const std::string& command)
 {
     auto start = std::chrono::steady_clock::now();
+    std::time_t now = std::time(nullptr);
+    char date[32];
+    std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
+
+    if (setup.rounds < 1)
+        throw Error("refinement needs at least one round");
+    if (!setup.axes.empty() && !setup.record_axes.empty())
+        throw Error("a run from recorded axes refines nothing, so it cannot record axes");
     measure::Paths paths = measure::kit_paths(setup.pdk_root, setup.macro);
     if (!std::filesystem::exists(paths.models))
         throw Error("model library " + paths.models + " not found");
@@ -250,6 +299,7 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
     std::string template_text = measure::read_text(setup.decks + "/device_sweep.sp");
     std::string cut_path = setup.out + "/cut.sp";
     auto geometries = list_geometries(measure::read_text(cut_path), cut_path);
+    bool cut_has_hand = geometries.count(hand_geometry) > 0;
     if (!setup.only.empty()) {
         decltype(geometries) chosen;
         for (const auto& key : setup.only) {
@@ -261,6 +311,10 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
         geometries = chosen;
     }
     int workers = setup.workers > 0 ? setup.workers : measure::worker_count(1.0);
+
+    std::optional<AxesFile> recorded;
+    if (!setup.axes.empty())
+        recorded = read_recorded(measure::read_text(setup.axes), setup.axes);
 
     // WORK LIST
     std::vector<std::unique_ptr<Work>> works;
@@ -277,13 +331,23 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
             } catch (const Error& error) {
                 throw Error(work->name() + ": " + error.what());
             }
-            work->axes = initial_axes(corner.supply);
+            if (recorded) {
+                const RecordedAxes& block = recorded->find(geometry, corner);
+                work->axes = block.axes;
+                work->midpoints_swept = block.midpoints;
+            } else {
+                work->axes = initial_axes(corner.supply);
+            }
             works.push_back(std::move(work));
         }
     }
+    if (!cut_has_hand)
+        throw Error(cut_path + " has no " + hand_geometry.key() + ", which the hand calculation needs");
+    if (!geometries.count(hand_geometry))
+        throw Error("the geometries asked for leave out " + hand_geometry.key() + ", which the hand calculation needs");
 
     // REFINEMENT ROUNDS
-    for (int round = 0; round < setup.rounds; ++round) {
+    for (int round = 0; !recorded && round < setup.rounds; ++round) {
         std::vector<Work*> pending;
         for (auto& work : works)
             if (!work->settled) {
@@ -301,7 +365,7 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
         for (Work* work : pending) {
             const Refinement& refinement = work->refinement;
             work->rounds.push_back({work->axes.points(), refinement.added, refinement.worst, work->session_seconds, work->session_peak_mb});
-            remember(work->seen, work->axes);
+            remember(work->midpoints_swept, work->axes);
             if (refinement.added == 0)
                 work->settled = true;
             else
@@ -310,46 +374,77 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
     }
 
     // FINAL SWEEPS WITH THE CHECK POINTS
+    // From recorded axes this one session is also the round that must split nothing, so it sweeps the mid-points too.
     std::vector<Work*> all;
     for (auto& work : works) {
-        Axes avoid = work->seen;
-        remember(avoid, work->axes);
         Box box = sweep_box(work->corner->supply);
-        work->random = random_points(box, avoid, setup.random_points, setup.seed);
+        work->random = random_points(box, swept_values(work->axes, work->midpoints_swept), setup.random_points, setup.seed);
         work->reversed = reversed_points(work->corner->supply, setup.reversed_points, setup.seed + 1);
         work->plan = SweepPlan();
         work->plan.axes = work->axes;
+        work->plan.midpoints = recorded.has_value();
         work->plan.checks = work->random;
         work->plan.checks.insert(work->plan.checks.end(), work->reversed.begin(), work->reversed.end());
         work->plan.ramps = true;
         all.push_back(work.get());
     }
+
     // TABLES AND CHECKS
-    run_sessions(all, "final", template_text, paths.models, spiceinit, workers, [&](Work& work) {
-        const SweepResult& result = work.result;
+    run_sessions(all, recorded ? "recorded" : "final", template_text, paths.models, spiceinit, workers, [&](Work& work) {
+        SweepResult& result = work.result;
         std::string path = table_path(setup.out, work.geometry, work.corner->name);
-        std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-        std::ofstream(path) << table_text(result.table);
-        TableRequest request{work.geometry, work.corner->name, work.corner->supply, work.corner->temperature, result.ngspice};
-        work.table = read_table(measure::read_text(path), path, request);
+        if (recorded) {
+            work.fit = check_fit(result.table, result.midpoints, result.gate_swing, setup.bounds, setup.target);
+            result.midpoints = {};
+        }
+        if (work.fit && !work.fit->met()) {
+            // Axes that no longer fit make no table, so none is left from an earlier run either
+            std::filesystem::remove(path);
+            work.table = result.table;
+        } else {
+            std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+            std::ofstream(path) << table_text(result.table);
+            TableRequest request{work.geometry, work.corner->name, work.corner->supply, work.corner->temperature, result.ngspice};
+            work.table = read_table(measure::read_text(path), path, request);
+        }
 
         std::vector<Values> random(result.checks.begin(), result.checks.begin() + work.random.size());
         std::vector<Values> reversed(result.checks.begin() + work.random.size(), result.checks.end());
         work.accuracy = check_accuracy(work.table, work.random, random, result.gate_swing, setup.bounds);
         work.symmetry = check_symmetry(work.table, work.reversed, reversed, result.gate_swing, setup.bounds);
         work.ramps = check_ramps(work.table, result.gate_ramp, result.drain_ramp, result.gate_swing, setup.bounds);
-        if (work.geometry == Geometry{"sky130_fd_pr__nfet_01v8", 7, 0.15})
+        if (work.geometry == hand_geometry)
             work.hand = hand_check(result.swing, result.toxe, work.geometry, setup.hand_tolerance);
     });
+    for (const auto& work : works)
+        if (work->fit && !work->fit->met())
+            std::cerr << "poram: devices: the recorded axes of " << work->name() << " no longer fit the models: " << work->fit->splits
+                      << " intervals would split at " << work->fit->where << "\n";
+
+    // RECORDED AXES FOR CI
+    bool met = std::all_of(works.begin(), works.end(), [](const auto& work) { return work->met(); });
+    Recording recording;
+    recording.file = recorded ? &*recorded : nullptr;
+    if (!setup.record_axes.empty() && !met) {
+        recording.written = "not written to " + setup.record_axes + ", because a table missed a check";
+    } else if (!setup.record_axes.empty()) {
+        std::vector<RecordedAxes> blocks;
+        for (const auto& work : works)
+            blocks.push_back({work->geometry.key(), work->corner->name, work->corner->supply, work->axes, work->midpoints_swept});
+        std::filesystem::path file(setup.record_axes);
+        if (file.has_parent_path())
+            std::filesystem::create_directories(file.parent_path());
+        std::ofstream(setup.record_axes) << recorded_text(std::string(axes_origin) + " on " + date + " from the run: " + command, blocks);
+        recording.written = "written to " + setup.record_axes;
+    }
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::string text = report(setup, works, geometries, command, seconds, workers);
+    std::string text = report(setup, works, geometries, command, date, seconds, workers, recording);
     std::filesystem::path report_file(report_path);
     if (report_file.has_parent_path())
         std::filesystem::create_directories(report_file.parent_path());
     std::ofstream(report_path) << text;
     std::cout << text;
-    bool met = std::all_of(works.begin(), works.end(), [](const auto& work) { return work->met(); });
     return met ? 0 : 1;
 }
 

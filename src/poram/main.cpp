@@ -24,7 +24,8 @@ const char* usage =
     "           [--corner-loads CORNER=PF,..]\n"
     "       poram liberty MACRO CORNER --measured FILE --out FILE\n"
     "       poram publish MACRO --out DIR --lib DIR --pending FILE --reports DIR --verilog TEMPLATE\n"
-    "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..]\n"
+    "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..] [--rounds N]\n"
+    "           [--record-axes FILE | --axes FILE]\n"
     "       poram slice MACRO CORNER [CORNER...] --out DIR --wire FILE --sizes NxM,.. --report FILE [--workers N]\n"
     "       poram slice-bench MACRO CORNER [CORNER...] --out DIR --wire FILE --recorded FILE --bench DIR --toml FILE\n";
 
@@ -182,6 +183,12 @@ int run(int argc, char** argv)
             for (std::string key; std::getline(list, key, ',');)
                 devices.only.push_back(key);
         }
+        if (arguments.options.count("rounds"))
+            devices.rounds = std::stoi(arguments.options.at("rounds"));
+        if (arguments.options.count("record-axes"))
+            devices.record_axes = arguments.options.at("record-axes");
+        if (arguments.options.count("axes"))
+            devices.axes = arguments.options.at("axes");
         std::string line = argv[0];
         for (int i = 1; i < argc; ++i)
             line += std::string(" ") + argv[i];

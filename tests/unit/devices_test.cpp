@@ -1,4 +1,5 @@
 #include "devices/check.h"
+#include "devices/recorded.h"
 #include "devices/run.h"
 #include "measure/corner.h"
 #include "measure/runner.h"
@@ -8,6 +9,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cstring>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -101,6 +103,69 @@ SweepPlan latch_plan()
     plan.axes.vbs = {-0.9, 0};
     plan.checks = {{0.7, 1.1, -0.3}, {1.3, -0.4, 0}};
     return plan;
+}
+
+// Mid-point tables that the table's own interpolation reproduces, so that no interval splits
+std::array<Table, 3> exact_midpoints(const Table& table)
+{
+    std::array<Table, 3> mids;
+    for (int axis = 0; axis < 3; ++axis) {
+        Table& mid = mids[axis];
+        mid = table;
+        if (axis == 0)
+            mid.vgs = midpoints(table.vgs);
+        if (axis == 1)
+            mid.vds = midpoints(table.vds);
+        if (axis == 2)
+            mid.vbs = midpoints(table.vbs);
+        for (auto& values : mid.values)
+            values.clear();
+        for (size_t k = 0; k < mid.vbs.size(); ++k)
+            for (size_t j = 0; j < mid.vds.size(); ++j)
+                for (size_t i = 0; i < mid.vgs.size(); ++i)
+                    for (int quantity = 0; quantity < quantities; ++quantity)
+                        mid.values[quantity].push_back(interpolate(table, static_cast<Quantity>(quantity), mid.vgs[i], mid.vds[j], mid.vbs[k]).value);
+    }
+    return mids;
+}
+
+DevicesSetup kit_setup(const std::string& folder)
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    DevicesSetup setup;
+    setup.pdk_root = pdk_root;
+    setup.macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
+    setup.out = folder;
+    setup.decks = std::string(PORAM_SOURCE_DIR) + "/decks";
+    setup.workers = 1;
+    return setup;
+}
+
+bool same_bits(const std::vector<double>& a, const std::vector<double>& b)
+{
+    return a.size() == b.size() && std::memcmp(a.data(), b.data(), a.size() * sizeof(double)) == 0;
+}
+
+RecordedAxes recorded_block(const std::string& corner_name)
+{
+    const auto& corner = poram::measure::corner(corner_name);
+    RecordedAxes block;
+    block.key = nfet.key();
+    block.corner = corner.name;
+    block.supply = corner.supply;
+    block.axes = initial_axes(corner.supply);
+    block.midpoints.vgs = midpoints(block.axes.vgs);
+    block.midpoints.vds = midpoints(block.axes.vds);
+    block.midpoints.vbs = midpoints(block.axes.vbs);
+    return block;
+}
+
+// Line 1 the origin, then a block of lines 3 to 12 at tt_025C_1v80 and one of lines 14 to 23 at ss_100C_1v60
+std::string recorded_file()
+{
+    return recorded_text(std::string(axes_origin) + " on 2026-12-20 06:24 UTC from the run: test", {recorded_block("tt_025C_1v80"), recorded_block("ss_100C_1v60")});
 }
 
 }  // namespace
@@ -340,7 +405,7 @@ TEST(Devices, CurrentJustPastItsBounds)
         Values ngspice = node_values(small, 2, 1, 1);
         ngspice[drain_current] = tiny - error;
         auto accuracy = check_accuracy(small, points, {ngspice}, 1e-15, bounds);
-        EXPECT_EQ(accuracy.met(), error < 1e-9) << error;
+        EXPECT_EQ(accuracy.current.ratio <= 1, error < 1e-9) << error;
     }
 }
 
@@ -424,24 +489,7 @@ TEST(Devices, MissingNgspiceValuesFail)
 TEST(Devices, RefinementSplitsOnlyIntervalsPastTheTarget)
 {
     Table table = linear_table();
-    std::array<Table, 3> mids;
-    for (int axis = 0; axis < 3; ++axis) {
-        Table& mid = mids[axis];
-        mid = table;
-        if (axis == 0)
-            mid.vgs = midpoints(table.vgs);
-        if (axis == 1)
-            mid.vds = midpoints(table.vds);
-        if (axis == 2)
-            mid.vbs = midpoints(table.vbs);
-        for (auto& values : mid.values)
-            values.clear();
-        for (size_t k = 0; k < mid.vbs.size(); ++k)
-            for (size_t j = 0; j < mid.vds.size(); ++j)
-                for (size_t i = 0; i < mid.vgs.size(); ++i)
-                    for (int quantity = 0; quantity < quantities; ++quantity)
-                        mid.values[quantity].push_back(interpolate(table, static_cast<Quantity>(quantity), mid.vgs[i], mid.vds[j], mid.vbs[k]).value);
-    }
+    std::array<Table, 3> mids = exact_midpoints(table);
 
     // vgs interval 1 (0 to 0.9 V) misses half its bound just past, vgs interval 2 just short
     double swing = 1e-15;
@@ -523,15 +571,9 @@ TEST(Devices, DeckNeedsEveryField)
 // RUNS THAT FAIL
 TEST(Devices, MissingModelNamesDeviceAndCorner)
 {
-    const char* pdk_root = std::getenv("PDK_ROOT");
-    ASSERT_NE(pdk_root, nullptr);
     auto folder = temporary_folder("missing_model");
     std::ofstream(folder + "/cut.sp") << ".SUBCKT a x\nX1 x x x x sky130_fd_pr__nokit_01v8 w=1 l=0.15\n.ENDS a\n";
-    DevicesSetup setup;
-    setup.pdk_root = pdk_root;
-    setup.macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
-    setup.out = folder;
-    setup.decks = std::string(PORAM_SOURCE_DIR) + "/decks";
+    DevicesSetup setup = kit_setup(folder);
     auto message = error_of([&] { run_devices(setup, {"ss_100C_1v60"}, folder + "/report.txt", "test"); });
     EXPECT_TRUE(contains(message, "sky130_fd_pr__nokit_01v8_w1_l0.15 at ss_100C_1v60")) << message;
     std::filesystem::remove_all(folder);
@@ -539,20 +581,13 @@ TEST(Devices, MissingModelNamesDeviceAndCorner)
 
 TEST(Devices, FailedNgspiceRunNamesDeviceAndCorner)
 {
-    const char* pdk_root = std::getenv("PDK_ROOT");
-    ASSERT_NE(pdk_root, nullptr);
     auto folder = temporary_folder("failed_run");
-    std::ofstream(folder + "/cut.sp") << ".SUBCKT a x\nX1 x x x x sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ENDS a\n";
-    DevicesSetup setup;
-    setup.pdk_root = pdk_root;
-    setup.macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
-    setup.out = folder;
-    setup.decks = std::string(PORAM_SOURCE_DIR) + "/decks";
-    setup.workers = 1;
+    std::ofstream(folder + "/cut.sp") << ".SUBCKT a x\nX1 x x x x sky130_fd_pr__nfet_01v8 w=7 l=0.15\n.ENDS a\n";
+    DevicesSetup setup = kit_setup(folder);
     ::setenv("PORAM_NGSPICE", ("sh " + cases("ngspice_fails.sh")).c_str(), 1);
     auto message = error_of([&] { run_devices(setup, {"tt_025C_1v80"}, folder + "/report.txt", "test"); });
     ::unsetenv("PORAM_NGSPICE");
-    EXPECT_TRUE(contains(message, "tt_025C_1v80/sky130_fd_pr__nfet_01v8_w1_l0.15")) << message;
+    EXPECT_TRUE(contains(message, "tt_025C_1v80/sky130_fd_pr__nfet_01v8_w7_l0.15")) << message;
     EXPECT_TRUE(contains(message, "exited with status")) << message;
     std::filesystem::remove_all(folder);
 }
@@ -599,4 +634,166 @@ TEST(Devices, RecordedWideNfetAgreesWithHand)
     }
     Swing empty;
     EXPECT_THROW(hand_check(empty, toxe, wide, 0.3), Error);
+}
+
+TEST(Devices, CutWithoutHandNfetFailsTheRun)
+{
+    auto folder = temporary_folder("no_hand");
+    std::ofstream(folder + "/cut.sp") << ".SUBCKT a x\nX1 x x x x sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ENDS a\n";
+    DevicesSetup setup = kit_setup(folder);
+    auto message = error_of([&] { run_devices(setup, {"tt_025C_1v80"}, folder + "/report.txt", "test"); });
+    EXPECT_TRUE(contains(message, "cut.sp has no sky130_fd_pr__nfet_01v8_w7_l0.15")) << message;
+
+    // nor may a run leave it out of the geometries it sweeps
+    std::ofstream(folder + "/cut.sp") << ".SUBCKT a x\nX1 x x x x sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX2 x x x x sky130_fd_pr__nfet_01v8 w=7 l=0.15\n.ENDS a\n";
+    setup.only = {nfet.key()};
+    message = error_of([&] { run_devices(setup, {"tt_025C_1v80"}, folder + "/report.txt", "test"); });
+    EXPECT_TRUE(contains(message, "leave out sky130_fd_pr__nfet_01v8_w7_l0.15")) << message;
+    EXPECT_FALSE(std::filesystem::exists(folder + "/tt_025C_1v80")) << "no session may start";
+    std::filesystem::remove_all(folder);
+}
+
+// ZERO POINTS
+TEST(Devices, AccuracyOverZeroPointsFails)
+{
+    Table table = linear_table();
+    EXPECT_FALSE(Accuracy().met());
+    EXPECT_FALSE(check_accuracy(table, {}, {}, 1e-15, Bounds()).met());
+    EXPECT_FALSE(check_symmetry(table, {}, {}, 1e-15, Bounds()).met());
+
+    // one point has no pair, so its charge change is unchecked
+    EXPECT_FALSE(check_accuracy(table, {{0.9, 0.9, 0}}, {node_values(table, 2, 1, 1)}, 1e-15, Bounds()).met());
+    std::vector<Values> two = {node_values(table, 1, 0, 0), node_values(table, 2, 1, 1)};
+    EXPECT_TRUE(check_accuracy(table, {{0, 0, -1.8}, {0.9, 0.9, 0}}, two, 1e-15, Bounds()).met());
+}
+
+TEST(Devices, RatioThatIsNotANumberFails)
+{
+    Table table = linear_table();
+    std::vector<Bias> points = {{0, 0, -1.8}, {0.9, 0.9, 0}, {1.8, 1.8, 0}};
+    std::vector<Values> ngspice = {node_values(table, 1, 0, 0), node_values(table, 2, 1, 1), node_values(table, 3, 2, 1)};
+    ngspice[1][drain_current] = std::nan("");
+    EXPECT_FALSE(check_accuracy(table, points, ngspice, 1e-15, Bounds()).met());
+}
+
+// RECORDED AXES
+TEST(Devices, RecordedAxesReadBackBitForBit)
+{
+    RecordedAxes block = recorded_block("tt_025C_1v80");
+    block.axes.vgs = {-1.98, 0.1 + 0.2 - 0.3, 0.1 + 0.2, 1.0 / 3, 0.7000000000000001, 1.98};
+    block.midpoints.vbs = {-1.0 / 7, 2.0 / 3, 1e-17};
+    std::sort(block.midpoints.vbs.begin(), block.midpoints.vbs.end());
+    std::string text = recorded_text(std::string(axes_origin) + " on 2026-12-20 06:24 UTC from the run: test", {block});
+    AxesFile file = read_recorded(text, "axes.txt");
+    ASSERT_EQ(file.blocks.size(), 1u);
+    const RecordedAxes& read = file.find(nfet, poram::measure::corner("tt_025C_1v80"));
+    EXPECT_TRUE(same_bits(read.axes.vgs, block.axes.vgs));
+    EXPECT_TRUE(same_bits(read.axes.vds, block.axes.vds));
+    EXPECT_TRUE(same_bits(read.axes.vbs, block.axes.vbs));
+    EXPECT_TRUE(same_bits(read.midpoints.vgs, block.midpoints.vgs));
+    EXPECT_TRUE(same_bits(read.midpoints.vbs, block.midpoints.vbs));
+    EXPECT_EQ(read.supply, 1.8);
+    EXPECT_EQ(recorded_text(file.origin, file.blocks), text);
+}
+
+TEST(Devices, RecordedAxesWithoutTheGeometryOrCornerFail)
+{
+    AxesFile file = read_recorded(recorded_file(), "axes.txt");
+    const auto& tt = poram::measure::corner("tt_025C_1v80");
+    auto message = error_of([&] { file.find(Geometry{"sky130_fd_pr__pfet_01v8", 1.12, 0.15}, tt); });
+    EXPECT_TRUE(contains(message, "axes.txt line 25: the file ends without a block for sky130_fd_pr__pfet_01v8_w1.12_l0.15 at tt_025C_1v80")) << message;
+
+    AxesFile tt_only = read_recorded(recorded_text(file.origin, {file.blocks[0]}), "axes.txt");
+    message = error_of([&] { tt_only.find(nfet, poram::measure::corner("ss_100C_1v60")); });
+    EXPECT_TRUE(contains(message, "axes.txt line 14: the file ends without a block for sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60")) << message;
+}
+
+TEST(Devices, TruncatedOrGarbledRecordedAxesFail)
+{
+    std::string text = recorded_file();
+    std::string vgs = text.substr(text.find("vgs_v 23 "));
+    vgs = vgs.substr(0, vgs.find('\n'));
+    std::vector<std::pair<std::string, std::string>> broken = {
+        {text.substr(0, text.find("vbs_mid_v", text.find("corner ss"))), "axes.txt line 21: ends inside the block of sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60"},
+        {text.substr(0, text.find("blocks 2")), "axes.txt line 24: ends without its closing 'blocks' line"},
+        {text.substr(0, text.find("vgs_v 23 ") + 40), "axes.txt line 6: vgs_v count 23 does not match"},
+        {replaced(text, vgs, replaced(vgs, " 0.18 ", " 0.1q8 ")), "axes.txt line 6: bad number '0.1q8'"},
+        {replaced(text, vgs, replaced(vgs, " 0.18 0.36 ", " 0.36 0.18 ")), "axes.txt line 6: vgs_v does not rise at '0.18'"},
+        {replaced(text, "blocks 2", "blocks 3"), "axes.txt line 25: the file holds 2 blocks"},
+        {replaced(text, "Axes recorded", "Axes made up"), "axes.txt line 1: not a file of recorded axes"},
+    };
+    for (const auto& [variant, expected] : broken) {
+        auto message = error_of([&] { read_recorded(variant, "axes.txt"); });
+        EXPECT_TRUE(contains(message, expected)) << message;
+    }
+}
+
+TEST(Devices, RecordedAxesForAnotherSupplyFail)
+{
+    // the tt block relabelled as ss: its supply line, then its axes once the supply line is mended
+    std::string text = replaced(recorded_file(), "corner tt_025C_1v80", "corner ss_100C_1v60");
+    text = replaced(text, "corner ss_100C_1v60\nsupply_v 1.6", "corner tt_025C_1v80\nsupply_v 1.6");
+    AxesFile file = read_recorded(text, "axes.txt");
+    const auto& ss = poram::measure::corner("ss_100C_1v60");
+    auto message = error_of([&] { file.find(nfet, ss); });
+    EXPECT_TRUE(contains(message, "axes.txt line 5: sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60: recorded for a supply of 1.8 V")) << message;
+
+    file = read_recorded(replaced(text, "supply_v 1.8", "supply_v 1.6"), "axes.txt");
+    message = error_of([&] { file.find(nfet, ss); });
+    EXPECT_TRUE(contains(message, "axes.txt line 6: sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60: vgs axis runs from -1.98 V to 1.98 V")) << message;
+}
+
+TEST(Devices, MidpointThatWouldSplitFailsRecordedTable)
+{
+    Table table = linear_table();
+    std::array<Table, 3> mids = exact_midpoints(table);
+    double swing = 1e-15;
+    Fit fit = check_fit(table, mids, swing, Bounds(), 0.5);
+    EXPECT_TRUE(fit.met());
+    EXPECT_EQ(fit.where, "");
+
+    // vds interval 0 to 0.9 V misses half its bound at one mid-point, on one line only
+    mids[1].values[bulk_charge][mids[1].index(3, 0, 1)] += 0.0102 * swing;
+    fit = check_fit(table, mids, swing, Bounds(), 0.5);
+    EXPECT_FALSE(fit.met());
+    EXPECT_EQ(fit.splits, 1u);
+    EXPECT_EQ(fit.where, "vds 0.45 V");
+    EXPECT_NEAR(fit.worst, 0.51, 1e-6);
+}
+
+TEST(Devices, CheckPointNearRecordedMidpointIsRedrawn)
+{
+    const auto& tt = poram::measure::corner("tt_025C_1v80");
+    RecordedAxes block = recorded_block("tt_025C_1v80");
+    Box box = sweep_box(tt.supply);
+    auto before = random_points(box, swept_values(block.axes, block.midpoints), 50, 1);
+
+    // a mid-point of an earlier round 0.4 mV from the first point's vgs
+    double near = before[0].vgs + 0.0004;
+    block.midpoints.vgs.push_back(near);
+    std::sort(block.midpoints.vgs.begin(), block.midpoints.vgs.end());
+    std::string text = recorded_text(std::string(axes_origin) + " on 2026-12-20 06:24 UTC from the run: test", {block});
+    AxesFile file = read_recorded(text, "axes.txt");
+    const RecordedAxes& read = file.find(nfet, tt);
+    auto after = random_points(box, swept_values(read.axes, read.midpoints), 50, 1);
+    EXPECT_NE(after[0].vgs, before[0].vgs);
+    for (const Bias& bias : after)
+        EXPECT_GE(std::fabs(bias.vgs - near), 1e-3);
+
+    // the grid's own mid-points are kept clear too
+    Axes swept = swept_values(block.axes, Axes());
+    EXPECT_TRUE(std::binary_search(swept.vgs.begin(), swept.vgs.end(), midpoints(block.axes.vgs)[3]));
+}
+
+TEST(Devices, CommittedRecordedAxesReadBackWhole)
+{
+    auto path = cases("axes_sky130_sram_1kbyte_1rw1r_8x1024_8.txt");
+    std::string text = poram::measure::read_text(path);
+    AxesFile file = read_recorded(text, path);
+    EXPECT_EQ(file.blocks.size(), 42u);
+    EXPECT_EQ(recorded_text(file.origin, file.blocks), text);
+    for (const RecordedAxes& block : file.blocks)
+        EXPECT_EQ(block.supply, poram::measure::corner(block.corner).supply) << block.key;
+    for (const char* corner : {"tt_025C_1v80", "ss_100C_1v60"})
+        EXPECT_NO_THROW(file.find(hand_geometry, poram::measure::corner(corner)));
 }

@@ -27,9 +27,16 @@ sample of device tables. `.ci/run` calls this command:
 `make devices` sweeps the device tables that the solver will read: drain current and terminal
 charges of every device geometry of the macro cut (21 for the CI macro) at tt_025C_1v80 and
 ss_100C_1v60, each checked against ngspice at bias points that built none of them
-(`reports/devices_<macro>.txt`, method in `doc/devices.rst`). The whole set costs about 45
-core-minutes, so CI sweeps a fixed sample (`make devices-ci`): the geometry of each model with the
-most instance cards in the cut, and the W = 7 um nFET of the hand calculation:
+(`reports/devices_<macro>.txt`, method in "Device tables"). It also records the final axes of
+every table and the mid-points that its refinement rounds swept
+(`tests/cases/devices/axes_<macro>.txt`), and both files are committed. The whole set costs about 47
+core-minutes of ngspice and 13 minutes on 4 workers. CI (`make devices-ci`) sweeps a fixed sample
+from the recorded axes: one ngspice session a table sweeps the recorded grid with its mid-points
+and the check points, and runs every check of the whole set. A mid-point that would split an
+interval fails the run, so the recorded axes must then be refreshed with `make devices` ("Device
+tables", section "Recorded axes"). On 4 workers the sample takes 29 s and 101 s of ngspice, against
+161 s and 565 s from the first grid. It holds the geometry of each model with the most instance
+cards in the cut, and the W = 7 um nFET of the hand calculation:
 
 | model | W (um) | L (um) | cards in the cut |
 |---|---|---|---|
