@@ -78,7 +78,7 @@ devices: build
 # CI SAMPLE FROM THE RECORDED AXES: THE MOST USED GEOMETRY OF EACH MODEL BY INSTANCE COUNT, AND THE W = 7 NFET OF THE HAND CALCULATION
 CI_GEOMETRIES ?= sky130_fd_pr__nfet_01v8_w1_l0.15,sky130_fd_pr__nfet_01v8_w7_l0.15,sky130_fd_pr__pfet_01v8_w1.12_l0.15,sky130_fd_pr__special_nfet_01v8_w0.36_l0.15,sky130_fd_pr__special_nfet_latch_w0.21_l0.15,sky130_fd_pr__special_pfet_latch_w0.14_l0.08
 devices-ci: build
-	./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
+	$(STAGE) ./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
 	    --geometries $(CI_GEOMETRIES) --axes tests/cases/devices/axes_$(MACRO).txt $(if $(WORKERS),--workers $(WORKERS))
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
