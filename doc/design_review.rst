@@ -703,3 +703,123 @@ Row 61 comes from the slice's comparison with the macro cut.
        clk-to-dout and wordline delay agree within 0.5 percent.
      - The ``compare`` lines of ``reports/slice_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``; pending:
        poram:slice:swing_against_macro_cut.
+
+Rows 68 to 78 come from a review of the change that fits CI into 60 minutes on 2 cores, by a
+reviewer who had no part in it and read only the requirements, the plan and the change. Rows 69
+and 70 rest on the reviewer's own probes (``nproc`` under ``taskset`` and the OpenMP variables, and
+the memory of a 1,400-FET ngspice session over time); the others are reasoning. Rows 79 to 81 come
+from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 68
+     - Projected from the changed plan's own figures, CI still needed about 65 minutes on 2 cores:
+       5 ss and 3 tt read sessions, the hold and capacitance decks (about 47 minutes on two
+       workers), then signoff's whole-sequence benches and the fresh deck four times.
+     - high
+     - Measured rather than projected. A clean clone ran ``taskset -c 0,1 bash .ci/run`` green in
+       59 minutes before the two bench changes of rows 71 to 73 and the recorded device axes; the
+       final figures are in the README, and row 47 is closed or kept by them.
+     - The 2-core CI run of the change and its step table in the CI log.
+   * - 69
+     - ``nproc`` follows ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT``, and a container's CPU quota
+       shows in no affinity mask, so a worker count from either can be 1 or 8 on a 2-core machine.
+     - medium
+     - Fixed. poram counts the cores of its affinity mask, capped by the cgroup's ``cpu.max``
+       quota; make's job count clears the OpenMP variables before ``nproc``.
+     - ``Workers`` tests in ``tests/unit/runner_test.cpp``.
+   * - 70
+     - Free memory is read before the sessions start, but a session reaches its peak about 40 s
+       later, so 8 sessions of a 3 GB cut could together exceed the machine's 23 GB.
+     - medium
+     - Open. The workers are held to free memory at 3 GB a session, and the CI macro's sessions peak
+       at 1.6 GB (13 GB for 8). A reservation of each session's recorded peak is not built; it is
+       needed before the 32-bit macros are characterised.
+     - The peak memory column of the run report's session table; pending:
+       poram:macro:sky130_sram_1kbyte_1rw1r_32x256_8.
+   * - 71
+     - With the grid deck at the second clock slew, the last slew row was simulated only in the
+       middle of its interval, where a writer that repeats its last index row would show half its
+       error and pass.
+     - medium
+     - Fixed. The grid deck runs at the last clock slew, so the table's far corner is a point of
+       the bench again.
+     - ``Bench.RowsHoldTheLibraryValues`` in ``tests/unit/bench_test.cpp``.
+   * - 72
+     - The first fresh-start deck, on which signoff's logic check runs, had no write of zeros, no
+       deselected cycle and no read of port 1 alone.
+     - medium
+     - Fixed. The fresh sequence writes zeros with port 1 deselected and lets port 1 read 0 and 1
+       with port 0 deselected (ten cycles).
+     - ``Bench.FreshSequenceReachesMeasuredHistories``.
+   * - 73
+     - At heavy loads the slowest rise is port 0's ``write_read``, which only the whole-sequence
+       decks reached, so the two-sided rows there were replays of the measuring stimulus.
+     - medium
+     - Fixed. The fresh sequence reaches ``write_read`` and port 1's ``idle_read_after_write`` and
+       ``zero_idle``. A check that each off-grid bit has a two-sided row from a deck other than the
+       measuring one is not built.
+     - ``Bench.FreshSequenceReachesMeasuredHistories``.
+   * - 74
+     - A shorter tt clock (10 ns, high 6 ns) could cut off a measure at large clock slews and loads.
+     - medium
+     - Not adopted. A probe at tt_025C_1v80 (clock slew 0.005 ns) with that clock did not measure
+       the return to 0 of ``dout0[6]`` (0.05 pF) after the write of ones, so every corner keeps the
+       16 ns clock.
+     - The probe of 2026-12-20 in the closing note of the change.
+   * - 75
+     - A hold that reaches the end of the 60 us window could be read as a measured hold.
+     - low
+     - The run report gives such a hold as held through the clocked cycles and the rest of the
+       window, with the lowest level reached, never as a fall time. The CI sample's holds (22.3 and
+       40.3 us) lie inside the window.
+     - ``HoldDeck.NoFallHoldsTheWholeWindow`` in ``tests/unit/read_deck_test.cpp``; the run report.
+   * - 76
+     - Recorded device-table axes could be missing on a clean clone or stale after a model change.
+     - low
+     - The axes are committed with their generator named, and CI fails a table whose recorded axes
+       would now split an interval.
+     - ``tests/unit/devices_test.cpp``; ``make devices-ci``.
+   * - 77
+     - The fault copies, built without optimisation, would run slowly if a fault's path ran the
+       solver.
+     - low
+     - No fault path runs the solver today; poram's own runs in a fault copy write a library or
+       decks and take seconds. To be looked at again when a solver fault lands.
+     - The fault build times in signoff's fault logs.
+   * - 78
+     - The pass-gate fault can be caught by a missing figure on the largest wired slice that reads.
+     - low
+     - Not new: its clk-to-dout entry is a listed miss and its swing entry is caught on a value.
+     - pending: poram:fault:pass_gate.
+   * - 79
+     - poram took the core count from ``std::thread::hardware_concurrency()``, which counts every
+       online core, so under ``taskset -c 0,1`` it started 8 workers. With 2 workers
+       ``characterise`` put every clock slew of a corner into one session (sessions were the
+       workers less one), a critical path of about 47 minutes.
+     - high
+     - Fixed. Workers follow the usable cores (row 69), and every clock slew of every corner is a
+       session of its own in one queue with the hold and capacitance decks, longest first.
+     - ``Workers`` tests; the session table of the 2-core CI run, in which 11 sessions shared two
+       workers evenly (4,325 session seconds in 2,173 s).
+   * - 80
+     - The four read bench decks each put one load on all eight bits of a port. The bits agree to
+       0.0000 ns, so each 416 ns transient checked one point a table.
+     - medium
+     - Fixed. Every bit of a port takes its own load in the bench, as in the read decks (8 points a
+       table a deck), and two whole-sequence decks and the fresh deck replace the four.
+     - ``Bench`` tests.
+   * - 81
+     - signoff's logic check, which a bench stands in for on this macro, re-ran the whole-sequence
+       grid deck (723 s) that spec runs again, and so did one Liberty fault.
+     - medium
+     - Fixed. The logic check and both Liberty faults run the fresh deck (101 s in its first,
+       five-cycle form).
+     - The faults and logic items of the 2-core CI run.

@@ -172,10 +172,11 @@ clocked cycles and then with the clock stopped low until 60 us, at ss_100C_1v60 
 corner characterised. The run report gives the time from the first deselected rising edge to the
 output fall threshold, or says that ``dout`` held through the whole window. The window is 1.5 times
 the longest hold seen at ss_100C_1v60 (40.3 us on ``dout1`` in a 100 us run of the main job of
-2026-12-20), which saves 40 percent of the deck's time. Only leakage moves in the long part, so that deck allows steps of up to
-10 ns. A second simulation of the same deck with steps of up to 2 ns (30 us, probe run of
-2026-12-20) gave a hold of 22.278 us on ``dout0`` against 22.277 us. The Verilog view holds
-``dout`` in deselected cycles to match.
+2026-12-20), which saves 40 percent of the deck's time. Only leakage moves in the long part, so
+that deck allows steps of up to 20 ns. At ss_100C_1v60 the same deck with steps of up to 10 ns gave
+holds of 22.2778 and 40.2602 us on ``dout0`` and ``dout1``, against 22.2778 and 40.2599 us at
+20 ns, and a run with steps of up to 2 ns (30 us, probe run of 2026-12-20) gave 22.277 us on
+``dout0``. The Verilog view holds ``dout`` in deselected cycles to match.
 
 During a write of port 0 the write drivers pull the bitlines of the written column, and through the
 nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so

@@ -30,7 +30,7 @@ struct Setup {
     std::vector<std::string> hold_corners;
     int hold_cycles = 8;
     double hold_stop_ns = 60000;         // 1.5 times the longest hold at ss_100C_1v60 (40.3 us, dout1)
-    double hold_max_step_ns = 10;
+    double hold_max_step_ns = 20;
 };
 
 struct Paths {

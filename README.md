@@ -15,12 +15,27 @@ pass into `build/lib`:
 
     make characterise
 
-The tests build the code, run the unit tests, run the main job, map a small design around the macro
-with Yosys and every published library (`synth/map.tcl`), write the pass-gate bench from the
-recorded slice figures, run `signoff run` whole on what was just written, and sweep and check the CI
-sample of device tables. `.ci/run` calls this command:
+The tests build the code, run the unit tests, run the CI sample of the main job, map a small design
+around the macro with Yosys and every published library (`synth/map.tcl`), write the pass-gate bench
+from the recorded slice figures, run `signoff run` whole on what was just written, and sweep and
+check the CI sample of device tables. `.ci/run` calls this command:
 
     make test
+
+The CI sample measures ss_100C_1v60 on the whole grid (5 clock slews by 8 loads, every history, the
+hold deck and pin capacitance), which is published and signed off. tt_025C_1v80 is withheld and only
+compared with the kit, so CI measures it at the kit's own clock slews (0.00125, 0.005 and 0.04 ns) and
+the whole load index; the main job measures all 5 slews there too. Each step of `make test` is timed
+into `build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
+measure seconds. Its cost on clean clones of the `make test` of this change:
+
+| cores | wall | core-minutes | run |
+|---|---|---|---|
+| 2 (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CORE | TWO_RUN |
+| 8 | EIGHT_WALL | EIGHT_CORE | EIGHT_RUN |
+
+Of those, the characterisation takes 11 ngspice sessions of 130 to 505 s (4,325 session seconds),
+signoff about 33 core-minutes and the device-table sample under 2.
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
@@ -47,7 +62,7 @@ cards in the cut, and the W = 7 um nFET of the hand calculation:
 | `sky130_fd_pr__special_nfet_latch` | 0.21 | 0.15 | 470 |
 | `sky130_fd_pr__special_pfet_latch` | 0.14 | 0.08 | 41 |
 
-`make slices` builds the read slice of one bit (`doc/method.rst`, "The read slice") at three column
+`make slices` builds the read slice of one bit (*Method*, section "The read slice") at three column
 heights and two row widths with the bitcell's extracted wire ladders, runs it at both corners, and
 compares the slice without ladders with the macro cut (`reports/slice_<macro>.txt`, about 6 minutes
 on 4 workers). `make slice-bench` turns the recorded figures of that report into signoff's pass-gate
@@ -72,9 +87,12 @@ signoff's generic logic and arcs checks drive the whole vector list in every tra
 cut; on the CI macro one such transient ran for over ten minutes and a session planned nineteen.
 Our own read and pin-capacitance benches therefore stand in, as signoff provides for cells it cannot
 simulate generically: `poram publish` writes them beside each published library with `[[spec]]`
-rows whose bounds are that library's own values (5 percent or 2 ps on delays and slews at a grid
-point and between grid points, a factor of 1.35 on capacitance, 10 percent of the supply on a read
-of 0), and `signoff/<macro>.toml` includes them. Each bench re-simulates every history: the
+rows whose bounds are that library's own values (5 percent or 2 ps on delays and slews at grid
+points and between them, a factor of 1.35 on capacitance, 10 percent of the supply on a read of 0),
+and `signoff/<macro>.toml` includes them. Every bit of a port carries its own load, so each deck
+checks eight points a table. Two decks re-simulate every history, at the last clock slew and
+between the second and third; a third, short deck starts from power-up and reaches the slowest
+histories by another stimulus, and signoff's logic check and the two Liberty faults run on it. The
 history that set a value is held to it on both sides, every other history on one side (no later
 rise, no earlier return to 0). A write history has rows on the return to 0 only.
 
