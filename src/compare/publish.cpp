@@ -2,7 +2,9 @@
 
 #include "compare/kit.h"
 #include "measure/flow.h"
-#include "measure/runner.h"
+#include "ngspice/deck.h"
+#include "ngspice/kit.h"
+#include "ngspice/runner.h"
 
 #include <filesystem>
 #include <fstream>
@@ -33,7 +35,7 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
     const std::string& pdk_root = setup.pdk_root;
     const std::string& macro = setup.macro;
     const std::string& out = setup.out;
-    const std::string pending = measure::read_text(pending_file);
+    const std::string pending = ngspice::read_text(pending_file);
 
     fs::create_directories(library_folder);
     fs::create_directories(report_folder);
@@ -44,11 +46,11 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
     PublishResult result;
     std::ostringstream benches;
     const std::string reason = "the kit's falling_edge fall tables describe a transition that the return-to-zero dout never makes";
-    for (const auto& corner : measure::corners()) {
+    for (const auto& corner : ngspice::corners()) {
         fs::path library = fs::path(out) / corner.name / (macro + "_" + corner.name + ".lib");
         if (!fs::exists(library))
             continue;
-        std::string kit = measure::kit_liberty(pdk_root, macro, corner);
+        std::string kit = ngspice::kit_liberty(pdk_root, macro, corner);
         if (!kit.empty()) {
             auto comparison = compare_with_kit(liberty::read_library(library.string()), liberty::read_library(kit),
                                                {{"falling_edge", "cell_fall", reason}, {"falling_edge", "fall_transition", reason}}, bound_pct);
@@ -71,7 +73,7 @@ PublishResult publish(const measure::Setup& setup, const std::string& library_fo
         result.published.push_back(published.string());
 
         std::string measured_path = (fs::path(out) / corner.name / "measured.txt").string();
-        auto measured = measure::read_measured(measure::read_text(measured_path), measured_path);
+        auto measured = measure::read_measured(ngspice::read_text(measured_path), measured_path);
         auto bench = measure::signoff_bench(setup, corner, published.string(), measured, library_folder);
         for (const auto& [name, deck] : bench.decks)
             std::ofstream(library_folder + "/" + name + ".sp") << deck;
@@ -100,12 +102,12 @@ std::string verilog_view(const std::string& template_text, const std::vector<std
             continue;
         slowest = rise;
         fields = {{"corner", fs::path(path).stem().string()},
-                  {"rise0", measure::format(rise)},
-                  {"fall0", measure::format(delay("dout0", "rising_edge", "cell_fall"))},
-                  {"rise1", measure::format(delay("dout1", "falling_edge", "cell_rise"))},
-                  {"fall1", measure::format(delay("dout1", "rising_edge", "cell_fall"))}};
+                  {"rise0", ngspice::format(rise)},
+                  {"fall0", ngspice::format(delay("dout0", "rising_edge", "cell_fall"))},
+                  {"rise1", ngspice::format(delay("dout1", "falling_edge", "cell_rise"))},
+                  {"fall1", ngspice::format(delay("dout1", "rising_edge", "cell_fall"))}};
     }
-    return measure::fill(template_text, fields);
+    return ngspice::fill(template_text, fields);
 }
 
 }  // namespace poram::compare

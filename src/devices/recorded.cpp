@@ -210,7 +210,7 @@ AxesFile read_recorded(const std::string& text, const std::string& source)
     return file;
 }
 
-const RecordedAxes& AxesFile::find(const Geometry& geometry, const measure::Corner& corner) const
+const RecordedAxes& AxesFile::find(const Geometry& geometry, const ngspice::Corner& corner) const
 {
     std::string name = geometry.key() + " at " + corner.name;
     auto found = std::find_if(blocks.begin(), blocks.end(), [&](const RecordedAxes& block) { return block.key == geometry.key() && block.corner == corner.name; });

@@ -1,7 +1,7 @@
 #pragma once
 
 #include "devices/sweep.h"
-#include "measure/corner.h"
+#include "ngspice/corner.h"
 
 #include <string>
 #include <vector>
@@ -28,7 +28,7 @@ struct AxesFile {
 
     // The block of one geometry at one corner, checked against the corner's supply and bias box.
     // Throws with the file and line when it is absent or does not fit the corner.
-    const RecordedAxes& find(const Geometry& geometry, const measure::Corner& corner) const;
+    const RecordedAxes& find(const Geometry& geometry, const ngspice::Corner& corner) const;
 };
 
 extern const char* const axes_origin;  // "Axes recorded by poram devices (make devices)"

@@ -1,9 +1,9 @@
 #include "devices/run.h"
 
 #include "devices/recorded.h"
-#include "measure/corner.h"
-#include "measure/flow.h"
-#include "measure/runner.h"
+#include "ngspice/corner.h"
+#include "ngspice/kit.h"
+#include "ngspice/runner.h"
 
 #include <algorithm>
 #include <cctype>
@@ -33,7 +33,7 @@ struct Round {
 
 struct Work {
     Geometry geometry;
-    const measure::Corner* corner = nullptr;
+    const ngspice::Corner* corner = nullptr;
     std::string folder;
     Family kind;
     Axes axes;
@@ -120,7 +120,7 @@ void trim_log(const std::string& folder, const std::string& output)
 void run_sessions(std::vector<Work*>& works, const std::string& stage, const std::string& template_text, const std::string& models,
                   const std::string& spiceinit, int workers, const std::function<void(Work&)>& after)
 {
-    std::vector<measure::Job> jobs;
+    std::vector<ngspice::Job> jobs;
     for (Work* work : works) {
         std::string folder = work->folder + "/" + stage;
         std::string deck;
@@ -140,7 +140,7 @@ void run_sessions(std::vector<Work*>& works, const std::string& stage, const std
                         }});
     }
     std::cerr << "poram: devices " << stage << ": " << jobs.size() << " ngspice sessions on " << workers << " workers\n";
-    measure::run_jobs(jobs, workers);
+    ngspice::run_jobs(jobs, workers);
     for (size_t i = 0; i < works.size(); ++i) {
         works[i]->session_seconds = jobs[i].seconds;
         works[i]->session_peak_mb = jobs[i].peak_mb;
@@ -292,13 +292,13 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
         throw Error("refinement needs at least one round");
     if (!setup.axes.empty() && !setup.record_axes.empty())
         throw Error("a run from recorded axes refines nothing, so it cannot record axes");
-    measure::Paths paths = measure::kit_paths(setup.pdk_root, setup.macro);
+    ngspice::Paths paths = ngspice::kit_paths(setup.pdk_root, setup.macro);
     if (!std::filesystem::exists(paths.models))
         throw Error("model library " + paths.models + " not found");
-    std::string spiceinit = measure::read_text(paths.spiceinit);
-    std::string template_text = measure::read_text(setup.decks + "/device_sweep.sp");
+    std::string spiceinit = ngspice::read_text(paths.spiceinit);
+    std::string template_text = ngspice::read_text(setup.decks + "/device_sweep.sp");
     std::string cut_path = setup.out + "/cut.sp";
-    auto geometries = list_geometries(measure::read_text(cut_path), cut_path);
+    auto geometries = list_geometries(ngspice::read_text(cut_path), cut_path);
     bool cut_has_hand = geometries.count(hand_geometry) > 0;
     if (!setup.only.empty()) {
         decltype(geometries) chosen;
@@ -310,16 +310,16 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
         }
         geometries = chosen;
     }
-    int workers = setup.workers > 0 ? setup.workers : measure::worker_count(1.0);
+    int workers = setup.workers > 0 ? setup.workers : ngspice::worker_count(1.0);
 
     std::optional<AxesFile> recorded;
     if (!setup.axes.empty())
-        recorded = read_recorded(measure::read_text(setup.axes), setup.axes);
+        recorded = read_recorded(ngspice::read_text(setup.axes), setup.axes);
 
     // WORK LIST
     std::vector<std::unique_ptr<Work>> works;
     for (const auto& name : corner_names) {
-        const measure::Corner& corner = measure::corner(name);
+        const ngspice::Corner& corner = ngspice::corner(name);
         for (const auto& entry : geometries) {
             const Geometry& geometry = entry.first;
             auto work = std::make_unique<Work>();
@@ -405,7 +405,7 @@ int run_devices(const DevicesSetup& setup, const std::vector<std::string>& corne
             std::filesystem::create_directories(std::filesystem::path(path).parent_path());
             std::ofstream(path) << table_text(result.table);
             TableRequest request{work.geometry, work.corner->name, work.corner->supply, work.corner->temperature, result.ngspice};
-            work.table = read_table(measure::read_text(path), path, request);
+            work.table = read_table(ngspice::read_text(path), path, request);
         }
 
         std::vector<Values> random(result.checks.begin(), result.checks.begin() + work.random.size());

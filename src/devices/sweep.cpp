@@ -1,7 +1,7 @@
 #include "devices/sweep.h"
 
-#include "measure/read_deck.h"
 #include "netlist/spice.h"
+#include "ngspice/deck.h"
 
 #include <algorithm>
 #include <cctype>
@@ -112,7 +112,7 @@ void add_segment(Layout& layout, const std::string& name, const std::vector<Bias
     layout.points.insert(layout.points.end(), points.begin(), points.end());
 }
 
-Layout make_layout(const Geometry& geometry, const measure::Corner& corner, const SweepPlan& plan)
+Layout make_layout(const Geometry& geometry, const ngspice::Corner& corner, const SweepPlan& plan)
 {
     Layout layout;
     layout.family = family(geometry.model);
@@ -341,7 +341,7 @@ Raw raw_of(const std::vector<double>& row, const Family& family)
     return raw;
 }
 
-Table empty_table(const Geometry& geometry, const measure::Corner& corner, const std::string& version, std::vector<double> vgs, std::vector<double> vds,
+Table empty_table(const Geometry& geometry, const ngspice::Corner& corner, const std::string& version, std::vector<double> vgs, std::vector<double> vds,
                   std::vector<double> vbs)
 {
     Table table;
@@ -540,7 +540,7 @@ Values terminal_values(const Raw& raw, const Family& family, const Outside& outs
 }
 
 // SESSIONS
-std::string sweep_deck(const std::string& template_text, const Geometry& geometry, const measure::Corner& corner, const std::string& models,
+std::string sweep_deck(const std::string& template_text, const Geometry& geometry, const ngspice::Corner& corner, const std::string& models,
                        const SweepPlan& plan)
 {
     Layout layout = make_layout(geometry, corner, plan);
@@ -603,7 +603,7 @@ std::string sweep_deck(const std::string& template_text, const Geometry& geometr
             runs << "echo poram-block card\nshowmod " << layout.instance << " : toxe cgso\n";
     }
 
-    std::string deck = measure::fill(template_text, {{"model", geometry.model},
+    std::string deck = ngspice::fill(template_text, {{"model", geometry.model},
                                                      {"w", number(geometry.w_um)},
                                                      {"l", number(geometry.l_um)},
                                                      {"corner", corner.name},
@@ -625,7 +625,7 @@ std::string sweep_deck(const std::string& template_text, const Geometry& geometr
     return deck;
 }
 
-SweepResult read_sweep(const std::string& text, const Geometry& geometry, const measure::Corner& corner, const SweepPlan& plan)
+SweepResult read_sweep(const std::string& text, const Geometry& geometry, const ngspice::Corner& corner, const SweepPlan& plan)
 {
     Layout layout = make_layout(geometry, corner, plan);
     const Family& kind = layout.family;

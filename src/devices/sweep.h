@@ -1,7 +1,7 @@
 #pragma once
 
 #include "devices/table.h"
-#include "measure/corner.h"
+#include "ngspice/corner.h"
 
 #include <array>
 #include <map>
@@ -99,8 +99,8 @@ struct SweepResult {
     double toxe = 0, cgso = 0;       // BSIM4 model card, m and F/m
 };
 
-std::string sweep_deck(const std::string& template_text, const Geometry& geometry, const measure::Corner& corner, const std::string& models,
+std::string sweep_deck(const std::string& template_text, const Geometry& geometry, const ngspice::Corner& corner, const std::string& models,
                        const SweepPlan& plan);
-SweepResult read_sweep(const std::string& output, const Geometry& geometry, const measure::Corner& corner, const SweepPlan& plan);
+SweepResult read_sweep(const std::string& output, const Geometry& geometry, const ngspice::Corner& corner, const SweepPlan& plan);
 
 }  // namespace poram::devices

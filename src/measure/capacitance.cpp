@@ -1,11 +1,17 @@
 #include "measure/capacitance.h"
 
-#include "measure/runner.h"
+#include "ngspice/runner.h"
 
 #include <cmath>
 #include <sstream>
 
 namespace poram::measure {
+
+using ngspice::MacroPins;
+using ngspice::common_fields;
+using ngspice::fill;
+using ngspice::format;
+using ngspice::usage_mark;
 
 namespace {
 

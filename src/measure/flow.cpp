@@ -1,8 +1,9 @@
 #include "measure/flow.h"
 
 #include "compare/kit.h"
-#include "measure/runner.h"
 #include "netlist/cut.h"
+#include "ngspice/kit.h"
+#include "ngspice/runner.h"
 
 #include <algorithm>
 #include <chrono>
@@ -17,6 +18,17 @@
 #include <sstream>
 
 namespace poram::measure {
+
+using ngspice::Corner;
+using ngspice::Job;
+using ngspice::MacroPins;
+using ngspice::Paths;
+using ngspice::format;
+using ngspice::kit_paths;
+using ngspice::macro_pins;
+using ngspice::read_text;
+using ngspice::run_jobs;
+using ngspice::worker_count;
 
 namespace {
 
@@ -89,26 +101,6 @@ Thresholds header_thresholds(const liberty::Header& header)
     thresholds.slew_lower = header.threshold("slew_lower_threshold_pct_rise") / 100;
     thresholds.slew_upper = header.threshold("slew_upper_threshold_pct_rise") / 100;
     return thresholds;
-}
-
-Paths kit_paths(const std::string& pdk_root, const std::string& macro)
-{
-    std::string base = pdk_root + "/sky130A/libs.ref/sky130_sram_macros/";
-    Paths paths;
-    paths.netlist = base + "spice/" + macro + ".spice";
-    paths.kit_tt_liberty = base + "lib/" + macro + "_TT_1p8V_25C.lib";
-    paths.lef = base + "lef/" + macro + ".lef";
-    paths.models = pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    paths.spiceinit = pdk_root + "/sky130A/libs.tech/combined/spinit";
-    return paths;
-}
-
-std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner)
-{
-    if (corner.kit_suffix.empty())
-        return "";
-    std::string path = pdk_root + "/sky130A/libs.ref/sky130_sram_macros/lib/" + macro + "_" + corner.kit_suffix + ".lib";
-    return std::filesystem::exists(path) ? path : "";
 }
 
 static std::string save_cut(const Setup& setup, const CutFiles& files)

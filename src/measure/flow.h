@@ -33,17 +33,7 @@ struct Setup {
     double hold_max_step_ns = 20;
 };
 
-struct Paths {
-    std::string netlist;
-    std::string kit_tt_liberty;
-    std::string lef;
-    std::string models;
-    std::string spiceinit;
-};
-
-Paths kit_paths(const std::string& pdk_root, const std::string& macro);
 Thresholds header_thresholds(const liberty::Header& header);
-std::string kit_liberty(const std::string& pdk_root, const std::string& macro, const Corner& corner);  // empty when not shipped
 
 using Grid = std::vector<std::vector<double>>;  // [slew][load]
 
@@ -128,7 +118,7 @@ Measured read_measured(const std::string& text, const std::string& source);
 
 // Cut, decks, ngspice runs of every corner in one queue; writes OUT/cut.sp, OUT/CORNER/runs/... and
 // OUT/CORNER/measured.txt
-std::vector<CornerRun> characterise(const Setup& setup, const std::vector<Corner>& corners);
+std::vector<CornerRun> characterise(const Setup& setup, const std::vector<ngspice::Corner>& corners);
 std::string write_cut(const Setup& setup);
 
 // Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
@@ -148,9 +138,9 @@ struct SignoffBench {
 
 // Each point gets a two-sided row on the history that set its value and a one-sided row on every
 // other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
-SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
+SignoffBench signoff_bench(const Setup& setup, const ngspice::Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder);
 
-liberty::Model build_model(const Setup& setup, const Corner& corner, const Measured& measured);
+liberty::Model build_model(const Setup& setup, const ngspice::Corner& corner, const Measured& measured);
 
 }  // namespace poram::measure

@@ -1,18 +1,15 @@
 #pragma once
 
-#include "measure/corner.h"
 #include "netlist/cut.h"
+#include "ngspice/deck.h"
 
 #include <map>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace poram::measure {
 
-struct Error : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
+using Error = ngspice::Error;  // one type for the failures of a deck, its session and its reading
 
 struct Thresholds {           // fractions of the supply, from the shipped Liberty header
     double input_rise = 0.5;
@@ -22,18 +19,6 @@ struct Thresholds {           // fractions of the supply, from the shipped Liber
     double slew_lower = 0.1;
     double slew_upper = 0.9;
 };
-
-struct MacroPins {
-    std::string macro;
-    std::vector<std::string> ports;  // in subcircuit order
-    std::string power;
-    std::string ground;
-    int address_bits = 0;
-    int data_bits = 0;
-    int mask_bits = 0;
-};
-
-MacroPins macro_pins(const std::string& macro, const std::vector<std::string>& ports);
 
 // What a port does in one clock cycle. The target word stores ones and the other word of the row zeros.
 // A masked write addresses the target word with zeros on din and every mask bit low, so the drivers
@@ -83,7 +68,7 @@ std::vector<ZeroRead> zero_reads(const std::vector<Cycle>& cycles);
 struct ReadPlan {
     std::string models;        // sky130.lib.spice
     std::string cut_file;
-    Corner corner;
+    ngspice::Corner corner;
     Thresholds thresholds;
     double period_ns = 8;
     double high_ns = 4;
@@ -97,7 +82,7 @@ struct ReadPlan {
     int clock_edges = 0;                 // the clock stops low after this many rising edges (0: it runs on)
     double stop_ns = 0;                  // end of the transient (0: one period after the last cycle)
     double max_step_ns = 0.05;
-    bool usage_marks = false;            // elapsed time at the start and around each transient (runner.h)
+    bool usage_marks = false;            // elapsed time at the start and around each transient (ngspice/runner.h)
     // Bench form: each measure is named with its run's suffix, and the write peaks are left out
     std::vector<std::string> run_names;
 };
@@ -120,11 +105,11 @@ struct ReadResult {
     double masked_write_peak_v = 0;
 };
 
-std::string read_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
+std::string read_deck(const std::string& deck_template, const ngspice::MacroPins& pins, const ReadPlan& plan);
 
 // Sources of the clocks, selects, addresses, write enable, data and mask over the plan's cycles
-std::string stimulus(const MacroPins& pins, const ReadPlan& plan);
-ReadResult parse_read(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
+std::string stimulus(const ngspice::MacroPins& pins, const ReadPlan& plan);
+ReadResult parse_read(const std::string& output, const ngspice::MacroPins& pins, const ReadPlan& plan, const std::string& deck);
 
 // Deselected cycles after a read of 1 on both ports: nothing precharges, so dout holds the 1 until
 // leakage pulls the sense amplifier over. The plan's cycles are hold_sequence(n) and it has one slew;
@@ -143,18 +128,10 @@ struct HoldResult {
     double write_zero_peak_v = 0;
 };
 
-std::string hold_deck(const std::string& deck_template, const MacroPins& pins, const ReadPlan& plan);
-HoldResult parse_hold(const std::string& output, const MacroPins& pins, const ReadPlan& plan, const std::string& deck);
+std::string hold_deck(const std::string& deck_template, const ngspice::MacroPins& pins, const ReadPlan& plan);
+HoldResult parse_hold(const std::string& output, const ngspice::MacroPins& pins, const ReadPlan& plan, const std::string& deck);
 
 // "name = value" lines of an ngspice log, grouped by the "poram run N" echo before them.
 std::vector<std::map<std::string, std::string>> measured_runs(const std::string& output);
-
-std::string fill(std::string text, const std::map<std::string, std::string>& fields);
-
-// Fields that every deck template shares: macro, corner, models, section, cut, temperature, supply,
-// power, ground, ports (the instance's nodes) and initial (.ic of the live cells)
-std::map<std::string, std::string> common_fields(const MacroPins& pins, const Corner& corner, const std::string& models, const std::string& cut,
-                                                 const std::vector<netlist::StateNode>& state);
-std::string format(double value);
 
 }  // namespace poram::measure

@@ -1,9 +1,10 @@
 #include "measure/slice_run.h"
 
-#include "measure/runner.h"
 #include "netlist/cut.h"
 #include "netlist/spice.h"
 #include "netlist/wire.h"
+#include "ngspice/kit.h"
+#include "ngspice/runner.h"
 
 #include <algorithm>
 #include <cmath>
@@ -17,6 +18,20 @@
 #include <tuple>
 
 namespace poram::measure {
+
+using ngspice::Corner;
+using ngspice::Job;
+using ngspice::MacroPins;
+using ngspice::Paths;
+using ngspice::corner;
+using ngspice::fill;
+using ngspice::format;
+using ngspice::kit_paths;
+using ngspice::macro_pins;
+using ngspice::ngspice_command;
+using ngspice::read_text;
+using ngspice::run_jobs;
+using ngspice::worker_count;
 
 namespace {
 

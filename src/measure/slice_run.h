@@ -15,7 +15,7 @@ constexpr int slice_read_cycle = 3;
 
 struct SlicePlan {
     std::string models;
-    Corner corner;
+    ngspice::Corner corner;
     Thresholds thresholds;
     double period_ns = 16;
     double high_ns = 10;

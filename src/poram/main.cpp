@@ -3,8 +3,9 @@
 #include "devices/run.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
-#include "measure/runner.h"
 #include "measure/slice_run.h"
+#include "ngspice/corner.h"
+#include "ngspice/runner.h"
 
 #include <cstdlib>
 #include <ctime>
@@ -98,14 +99,14 @@ measure::Setup setup_for(const std::string& macro, const std::string& out, const
         const size_t equals = given.find('=');
         if (equals == std::string::npos)
             throw std::runtime_error("--" + key + " takes CORNER=VALUE,VALUE,..., not '" + given + "'");
-        index[measure::corner(given.substr(0, equals)).name] = numbers(given.substr(equals + 1));
+        index[ngspice::corner(given.substr(0, equals)).name] = numbers(given.substr(equals + 1));
     };
     corner_index("corner-loads", setup.corner_loads_pf);
     corner_index("corner-slews", setup.corner_slews_ns);
     return setup;
 }
 
-void write_liberty(const measure::Setup& setup, const measure::Corner& corner, const measure::Measured& measured, const std::string& path)
+void write_liberty(const measure::Setup& setup, const ngspice::Corner& corner, const measure::Measured& measured, const std::string& path)
 {
     auto model = measure::build_model(setup, corner, measured);
     std::filesystem::create_directories(std::filesystem::path(path).parent_path());
@@ -133,27 +134,27 @@ int run(int argc, char** argv)
     if (command == "characterise" && arguments.words.size() >= 3) {
         auto setup = setup_for(arguments.words[1], option(arguments, "out"), arguments);
         // The hold of a read 1 in deselected cycles is measured at ss_100C_1v60 and at the hottest corner asked for
-        const measure::Corner* hottest = nullptr;
+        const ngspice::Corner* hottest = nullptr;
         for (size_t i = 2; i < arguments.words.size(); ++i)
-            if (!hottest || measure::corner(arguments.words[i]).temperature > hottest->temperature)
-                hottest = &measure::corner(arguments.words[i]);
+            if (!hottest || ngspice::corner(arguments.words[i]).temperature > hottest->temperature)
+                hottest = &ngspice::corner(arguments.words[i]);
         setup.hold_corners = {"ss_100C_1v60", hottest->name};
-        std::vector<measure::Corner> corners;
+        std::vector<ngspice::Corner> corners;
         for (size_t i = 2; i < arguments.words.size(); ++i)
-            corners.push_back(measure::corner(arguments.words[i]));
+            corners.push_back(ngspice::corner(arguments.words[i]));
         std::vector<measure::CornerRun> runs = measure::characterise(setup, corners);
         for (size_t i = 0; i < corners.size(); ++i)
             write_liberty(setup, corners[i], runs[i].measured, setup.out + "/" + corners[i].name + "/" + setup.macro + "_" + corners[i].name + ".lib");
         std::string report = arguments.options.count("report") ? arguments.options.at("report") : setup.out + "/characterisation.txt";
-        std::ofstream(report) << measure::run_report(setup, runs, measure::read_text(setup.out + "/cut.txt"));
+        std::ofstream(report) << measure::run_report(setup, runs, ngspice::read_text(setup.out + "/cut.txt"));
         return 0;
     }
 
     if (command == "liberty" && arguments.words.size() == 3) {
         std::string measured_path = option(arguments, "measured");
         auto setup = setup_for(arguments.words[1], "", arguments);
-        auto measured = measure::read_measured(measure::read_text(measured_path), measured_path);
-        write_liberty(setup, measure::corner(arguments.words[2]), measured, option(arguments, "out"));
+        auto measured = measure::read_measured(ngspice::read_text(measured_path), measured_path);
+        write_liberty(setup, ngspice::corner(arguments.words[2]), measured, option(arguments, "out"));
         return 0;
     }
 
@@ -163,7 +164,7 @@ int run(int argc, char** argv)
         for (const auto& library : result.published)
             std::cout << "published " << library << "\n";
         std::string verilog = option(arguments, "lib") + "/" + arguments.words[1] + ".v";
-        std::ofstream(verilog) << compare::verilog_view(measure::read_text(option(arguments, "verilog")), result.published);
+        std::ofstream(verilog) << compare::verilog_view(ngspice::read_text(option(arguments, "verilog")), result.published);
         std::cout << "wrote " << verilog << "\n";
         for (const auto& corner : result.withheld)
             std::cout << "withheld " << corner << ": a class misses the kit median\n";

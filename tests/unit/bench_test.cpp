@@ -73,7 +73,7 @@ measure::Measured measured(double masked_shift = 0)
 // Named by the test, because CTest runs the tests of this file side by side in one folder
 std::string library_file(const std::string& folder, const measure::Measured& tables = measured())
 {
-    auto model = measure::build_model(setup(), measure::corner("ss_100C_1v60"), tables);
+    auto model = measure::build_model(setup(), ngspice::corner("ss_100C_1v60"), tables);
     std::string path = folder + "/bench_" + testing::UnitTest::GetInstance()->current_test_info()->name() + ".lib";
     std::ofstream(path) << liberty::write_library(model);
     return path;
@@ -125,7 +125,7 @@ int rows(const std::string& toml)
 TEST(Bench, RowsHoldTheLibraryValues)
 {
     std::string folder = testing::TempDir();
-    auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
 
     // Grid point: the last slew, 0.04 ns, and bit 0 at 0.00689 pF hold 2 + 2 + 0.1 + 0.5 = 4.6 ns after zero_idle;
     // 5 percent is 0.23 ns
@@ -177,7 +177,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
 TEST(Bench, OtherHistoriesGetOneSidedRows)
 {
     std::string folder = testing::TempDir();
-    auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
     const std::string& toml = bench.spec_toml;
 
     // The delay is set by zero_idle and the slew by one_read: each is two-sided on its own history and
@@ -219,7 +219,7 @@ TEST(Bench, EarliestWriteSetsTheReturnToZero)
     std::string folder = testing::TempDir();
     const auto tables = measured(-0.5);
     const std::string path = library_file(folder, tables);
-    const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
+    const std::string toml = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
     auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(own.first, 3.6e-9 * 0.95, 1e-15);
     EXPECT_NEAR(own.second, 3.6e-9 * 1.05, 1e-15);
@@ -238,7 +238,7 @@ TEST(Bench, LaterWriteGetsALowerBound)
     std::string folder = testing::TempDir();
     const auto tables = measured(0.2);
     const std::string path = library_file(folder, tables);
-    const std::string toml = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
+    const std::string toml = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, tables, folder).spec_toml;
     auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(write.first, 3.8e-9 * 0.95, 1e-15);
     EXPECT_TRUE(std::isnan(write.second));
@@ -256,7 +256,7 @@ TEST(Bench, WriteHasNoRiseRows)
         if (history.write)
             history.rise_delay = history.rise_transition = measure::Grid(3, std::vector<double>(3, 9.0));
     const std::string path = library_file(folder, tables);
-    const auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, tables, folder);
+    const auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, tables, folder);
     for (const char* write : {"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
                             "masked_idle_after_zero_then_one"})
         for (const char* figure : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) {
@@ -279,22 +279,22 @@ TEST(Bench, MeasuredHistoriesMustMatchTheSequence)
     const std::string path = library_file(folder);
     auto missing = measured();
     missing.histories[1].pop_back();
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, missing, folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, missing, folder), measure::Error);
 
     auto no_write = measured();
     no_write.histories[0].erase(no_write.histories[0].begin());
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, no_write, folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, no_write, folder), measure::Error);
 
     auto extra = measured();
     extra.histories[0].push_back(extra.histories[0].front());
     extra.histories[0].back().name = "write_idle_after_idle_then_one";
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, extra, folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, extra, folder), measure::Error);
 
     // the write as a read of 1, with rise tables
     auto as_read = measured();
     as_read.histories[0].front().write = false;
     as_read.histories[0].front().rise_delay = as_read.histories[0].front().rise_transition = as_read.histories[0].front().fall_delay;
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, as_read, folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, as_read, folder), measure::Error);
 
     // nor is a library written from them
     EXPECT_THROW(library_file(folder, no_write), measure::Error);
@@ -314,7 +314,7 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     // zero_idle (0.5 ns slower) sets the rise of port 0, so the fresh zero_read gets an upper bound only,
     // and port 1's zero_read, its first history, is held on both sides
     std::string folder = testing::TempDir();
-    const auto bench = measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    const auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
     auto port0 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_read_fresh");
     EXPECT_TRUE(std::isnan(port0.first));
     EXPECT_NEAR(port0.second, (2 + 1.5 + 0.1 + 0.5) * 1.05e-9, 1e-15);
@@ -336,5 +336,5 @@ TEST(Bench, SmallTablesThrow)
     std::string folder = testing::TempDir();
     std::string path = folder + "/small.lib";
     std::ofstream(path) << std::ifstream(std::string(PORAM_SOURCE_DIR) + "/tests/cases/liberty/published.lib").rdbuf();
-    EXPECT_THROW(measure::signoff_bench(setup(), measure::corner("ss_100C_1v60"), path, measured(), folder), measure::Error);
+    EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, measured(), folder), measure::Error);
 }

@@ -5,13 +5,14 @@
 #include <string>
 
 using namespace poram::measure;
+namespace ngspice = poram::ngspice;
 
 namespace {
 
 CapacitancePlan two_pin_plan()
 {
     CapacitancePlan plan;
-    plan.corner = corner("ss_100C_1v60");
+    plan.corner = ngspice::corner("ss_100C_1v60");
     plan.inputs = {"clk0", "addr0[3]"};
     return plan;
 }

@@ -1,8 +1,8 @@
 #include "devices/check.h"
 #include "devices/recorded.h"
 #include "devices/run.h"
-#include "measure/corner.h"
-#include "measure/runner.h"
+#include "ngspice/corner.h"
+#include "ngspice/runner.h"
 
 #include <gtest/gtest.h>
 
@@ -150,7 +150,7 @@ bool same_bits(const std::vector<double>& a, const std::vector<double>& b)
 
 RecordedAxes recorded_block(const std::string& corner_name)
 {
-    const auto& corner = poram::measure::corner(corner_name);
+    const auto& corner = poram::ngspice::corner(corner_name);
     RecordedAxes block;
     block.key = nfet.key();
     block.corner = corner.name;
@@ -202,7 +202,7 @@ TEST(Devices, QuantityNames)
 TEST(Devices, ListsEachGeometryOnce)
 {
     auto path = cases("cut_small.sp");
-    auto geometries = list_geometries(poram::measure::read_text(path), path);
+    auto geometries = list_geometries(poram::ngspice::read_text(path), path);
     ASSERT_EQ(geometries.size(), 4u);
     EXPECT_EQ(geometries.at(Geometry{"sky130_fd_pr__pfet_01v8", 2, 0.15}), 3);
     EXPECT_EQ(geometries.at(Geometry{"sky130_fd_pr__nfet_01v8", 0.74, 0.15}), 2);
@@ -213,7 +213,7 @@ TEST(Devices, ListsEachGeometryOnce)
 TEST(Devices, GeometryWithoutWidthFails)
 {
     auto path = cases("cut_no_width.sp");
-    auto message = error_of([&] { list_geometries(poram::measure::read_text(path), path); });
+    auto message = error_of([&] { list_geometries(poram::ngspice::read_text(path), path); });
     EXPECT_TRUE(contains(message, "cut_no_width.sp:3")) << message;
     EXPECT_TRUE(contains(message, "has no w")) << message;
 }
@@ -528,8 +528,8 @@ TEST(Devices, RandomPointsAvoidTheGrid)
 // RECORDED NGSPICE SESSION
 TEST(Devices, ReadsRecordedLatchSweep)
 {
-    const auto& corner = poram::measure::corner("tt_025C_1v80");
-    auto result = read_sweep(poram::measure::read_text(cases("latch_sweep.out")), latch, corner, latch_plan());
+    const auto& corner = poram::ngspice::corner("tt_025C_1v80");
+    auto result = read_sweep(poram::ngspice::read_text(cases("latch_sweep.out")), latch, corner, latch_plan());
     EXPECT_EQ(result.ngspice, "ngspice-45");
     EXPECT_EQ(result.checks.size(), 2u);
     EXPECT_GT(result.table.at(drain_current, 1, 1, 1), 1e-5);                     // on at vgs = vds = 1.8
@@ -540,8 +540,8 @@ TEST(Devices, ReadsRecordedLatchSweep)
 
 TEST(Devices, GarbledOrShortSweepFails)
 {
-    const auto& corner = poram::measure::corner("tt_025C_1v80");
-    std::string text = poram::measure::read_text(cases("latch_sweep.out"));
+    const auto& corner = poram::ngspice::corner("tt_025C_1v80");
+    std::string text = poram::ngspice::read_text(cases("latch_sweep.out"));
     auto row = text.substr(text.find("\n0\t") + 1);
     row = row.substr(0, row.find('\n'));
     std::vector<std::string> broken = {
@@ -559,8 +559,8 @@ TEST(Devices, GarbledOrShortSweepFails)
 
 TEST(Devices, DeckNeedsEveryField)
 {
-    const auto& corner = poram::measure::corner("tt_025C_1v80");
-    std::string deck = sweep_deck(poram::measure::read_text(std::string(PORAM_SOURCE_DIR) + "/decks/device_sweep.sp"), latch, corner, "models.spice",
+    const auto& corner = poram::ngspice::corner("tt_025C_1v80");
+    std::string deck = sweep_deck(poram::ngspice::read_text(std::string(PORAM_SOURCE_DIR) + "/decks/device_sweep.sp"), latch, corner, "models.spice",
                                   latch_plan());
     EXPECT_EQ(deck.rfind("* Poram device sweep: sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 at tt_025C_1v80", 0), 0u);
     EXPECT_TRUE(contains(deck, "set num_threads=1"));
@@ -686,7 +686,7 @@ TEST(Devices, RecordedAxesReadBackBitForBit)
     std::string text = recorded_text(std::string(axes_origin) + " on 2026-12-20 06:24 UTC from the run: test", {block});
     AxesFile file = read_recorded(text, "axes.txt");
     ASSERT_EQ(file.blocks.size(), 1u);
-    const RecordedAxes& read = file.find(nfet, poram::measure::corner("tt_025C_1v80"));
+    const RecordedAxes& read = file.find(nfet, poram::ngspice::corner("tt_025C_1v80"));
     EXPECT_TRUE(same_bits(read.axes.vgs, block.axes.vgs));
     EXPECT_TRUE(same_bits(read.axes.vds, block.axes.vds));
     EXPECT_TRUE(same_bits(read.axes.vbs, block.axes.vbs));
@@ -699,12 +699,12 @@ TEST(Devices, RecordedAxesReadBackBitForBit)
 TEST(Devices, RecordedAxesWithoutTheGeometryOrCornerFail)
 {
     AxesFile file = read_recorded(recorded_file(), "axes.txt");
-    const auto& tt = poram::measure::corner("tt_025C_1v80");
+    const auto& tt = poram::ngspice::corner("tt_025C_1v80");
     auto message = error_of([&] { file.find(Geometry{"sky130_fd_pr__pfet_01v8", 1.12, 0.15}, tt); });
     EXPECT_TRUE(contains(message, "axes.txt line 25: the file ends without a block for sky130_fd_pr__pfet_01v8_w1.12_l0.15 at tt_025C_1v80")) << message;
 
     AxesFile tt_only = read_recorded(recorded_text(file.origin, {file.blocks[0]}), "axes.txt");
-    message = error_of([&] { tt_only.find(nfet, poram::measure::corner("ss_100C_1v60")); });
+    message = error_of([&] { tt_only.find(nfet, poram::ngspice::corner("ss_100C_1v60")); });
     EXPECT_TRUE(contains(message, "axes.txt line 14: the file ends without a block for sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60")) << message;
 }
 
@@ -734,7 +734,7 @@ TEST(Devices, RecordedAxesForAnotherSupplyFail)
     std::string text = replaced(recorded_file(), "corner tt_025C_1v80", "corner ss_100C_1v60");
     text = replaced(text, "corner ss_100C_1v60\nsupply_v 1.6", "corner tt_025C_1v80\nsupply_v 1.6");
     AxesFile file = read_recorded(text, "axes.txt");
-    const auto& ss = poram::measure::corner("ss_100C_1v60");
+    const auto& ss = poram::ngspice::corner("ss_100C_1v60");
     auto message = error_of([&] { file.find(nfet, ss); });
     EXPECT_TRUE(contains(message, "axes.txt line 5: sky130_fd_pr__nfet_01v8_w1_l0.15 at ss_100C_1v60: recorded for a supply of 1.8 V")) << message;
 
@@ -763,7 +763,7 @@ TEST(Devices, MidpointThatWouldSplitFailsRecordedTable)
 
 TEST(Devices, CheckPointNearRecordedMidpointIsRedrawn)
 {
-    const auto& tt = poram::measure::corner("tt_025C_1v80");
+    const auto& tt = poram::ngspice::corner("tt_025C_1v80");
     RecordedAxes block = recorded_block("tt_025C_1v80");
     Box box = sweep_box(tt.supply);
     auto before = random_points(box, swept_values(block.axes, block.midpoints), 50, 1);
@@ -788,12 +788,12 @@ TEST(Devices, CheckPointNearRecordedMidpointIsRedrawn)
 TEST(Devices, CommittedRecordedAxesReadBackWhole)
 {
     auto path = cases("axes_sky130_sram_1kbyte_1rw1r_8x1024_8.txt");
-    std::string text = poram::measure::read_text(path);
+    std::string text = poram::ngspice::read_text(path);
     AxesFile file = read_recorded(text, path);
     EXPECT_EQ(file.blocks.size(), 42u);
     EXPECT_EQ(recorded_text(file.origin, file.blocks), text);
     for (const RecordedAxes& block : file.blocks)
-        EXPECT_EQ(block.supply, poram::measure::corner(block.corner).supply) << block.key;
+        EXPECT_EQ(block.supply, poram::ngspice::corner(block.corner).supply) << block.key;
     for (const char* corner : {"tt_025C_1v80", "ss_100C_1v60"})
-        EXPECT_NO_THROW(file.find(hand_geometry, poram::measure::corner(corner)));
+        EXPECT_NO_THROW(file.find(hand_geometry, poram::ngspice::corner(corner)));
 }

@@ -10,15 +10,16 @@
 #include <vector>
 
 using namespace poram::measure;
+namespace ngspice = poram::ngspice;
 
 namespace {
 
 const std::string macro = "sky130_sram_1kbyte_1rw1r_8x1024_8";
 using Op = Operation;
 
-MacroPins two_bit_pins()
+ngspice::MacroPins two_bit_pins()
 {
-    return macro_pins(macro, {"addr0[0]", "addr0[1]", "addr1[0]", "addr1[1]", "din0[0]", "din0[1]", "csb0", "csb1", "web0", "clk0", "clk1",
+    return ngspice::macro_pins(macro, {"addr0[0]", "addr0[1]", "addr1[0]", "addr1[1]", "din0[0]", "din0[1]", "csb0", "csb1", "web0", "clk0", "clk1",
                               "wmask0[0]", "dout0[0]", "dout0[1]", "dout1[0]", "dout1[1]", "vccd1", "vssd1"});
 }
 
@@ -35,7 +36,7 @@ ReadPlan two_slew_plan()
     ReadPlan plan;
     plan.models = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
     plan.cut_file = "cut.sp";
-    plan.corner = corner("ss_100C_1v60");
+    plan.corner = ngspice::corner("ss_100C_1v60");
     plan.cycles = short_sequence();
     plan.slews_ns = {0.0125, 0.5};
     plan.bit_loads_pf = {0.005, 0.04};
@@ -130,7 +131,7 @@ std::string history_error(const std::vector<Cycle>& cycles)
 
 TEST(MacroPins, CountsBusesAndSupplies)
 {
-    const MacroPins pins = two_bit_pins();
+    const ngspice::MacroPins pins = two_bit_pins();
     EXPECT_EQ(pins.address_bits, 2);
     EXPECT_EQ(pins.data_bits, 2);
     EXPECT_EQ(pins.mask_bits, 1);

@@ -1,6 +1,6 @@
 #include "measure/slice_run.h"
 
-#include "measure/runner.h"
+#include "ngspice/runner.h"
 
 #include <gtest/gtest.h>
 
@@ -13,6 +13,7 @@
 #include <vector>
 
 using namespace poram::measure;
+namespace ngspice = poram::ngspice;
 namespace netlist = poram::netlist;
 
 namespace {
@@ -40,7 +41,7 @@ SlicePlan hand_plan(const std::string& corner_name = "tt_025C_1v80")
 {
     SlicePlan plan;
     plan.models = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
-    plan.corner = corner(corner_name);
+    plan.corner = ngspice::corner(corner_name);
     plan.thresholds.input_rise = 0.3;
     plan.thresholds.input_fall = 0.4;
     plan.thresholds.output_rise = 0.6;
@@ -54,12 +55,12 @@ SlicePlan hand_plan(const std::string& corner_name = "tt_025C_1v80")
 
 std::string run_deck(const SlicePlan& plan = hand_plan())
 {
-    return slice_deck(read_text(source("decks/slice.sp")), hand_slice(), ".include \"/tmp/n128_m64_rc.sp\"", plan, 0);
+    return slice_deck(ngspice::read_text(source("decks/slice.sp")), hand_slice(), ".include \"/tmp/n128_m64_rc.sp\"", plan, 0);
 }
 
 std::string bench_deck(const std::vector<std::string>& figures)
 {
-    return slice_deck(read_text(source("decks/signoff_slice.sp")), hand_slice(), ".subckt sky130_sram_1kbyte_1rw1r_8x1024_8_slice\n.ends", hand_plan(),
+    return slice_deck(ngspice::read_text(source("decks/signoff_slice.sp")), hand_slice(), ".subckt sky130_sram_1kbyte_1rw1r_8x1024_8_slice\n.ends", hand_plan(),
                       0, figures);
 }
 
@@ -109,7 +110,7 @@ int count_of(const std::string& text, const std::string& part)
 
 std::string correct_log()
 {
-    return read_text(source("tests/cases/slice/correct_read.ngspice"));
+    return ngspice::read_text(source("tests/cases/slice/correct_read.ngspice"));
 }
 
 // The log with one measure's line written as "name = value", or left out when value is empty,
@@ -151,7 +152,7 @@ std::string error_of(const std::function<void()>& action)
 
 std::string recorded_report()
 {
-    return read_text(source(report_path));
+    return ngspice::read_text(source(report_path));
 }
 
 // The recorded report with its n-th line (from 1) replaced

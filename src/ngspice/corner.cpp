@@ -1,8 +1,8 @@
-#include "measure/corner.h"
+#include "ngspice/corner.h"
 
 #include <stdexcept>
 
-namespace poram::measure {
+namespace poram::ngspice {
 
 const std::vector<Corner>& corners()
 {
@@ -28,4 +28,4 @@ const Corner& corner(const std::string& name)
     throw std::runtime_error("unknown corner " + name);
 }
 
-}  // namespace poram::measure
+}  // namespace poram::ngspice

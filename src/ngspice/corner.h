@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace poram::measure {
+namespace poram::ngspice {
 
 struct Corner {
     std::string name;          // tt_025C_1v80
@@ -16,4 +16,4 @@ struct Corner {
 const std::vector<Corner>& corners();
 const Corner& corner(const std::string& name);  // throws on an unknown name
 
-}  // namespace poram::measure
+}  // namespace poram::ngspice

@@ -1,6 +1,4 @@
-#include "measure/runner.h"
-
-#include "measure/read_deck.h"
+#include "ngspice/runner.h"
 
 #include <sched.h>
 
@@ -14,7 +12,7 @@
 #include <sstream>
 #include <thread>
 
-namespace poram::measure {
+namespace poram::ngspice {
 
 namespace {
 
@@ -187,4 +185,4 @@ void run_jobs(std::vector<Job>& jobs, int workers)
     }
 }
 
-}  // namespace poram::measure
+}  // namespace poram::ngspice

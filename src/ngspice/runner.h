@@ -1,10 +1,12 @@
 #pragma once
 
+#include "ngspice/error.h"
+
 #include <functional>
 #include <string>
 #include <vector>
 
-namespace poram::measure {
+namespace poram::ngspice {
 
 struct Job {
     std::string folder;        // its own run folder
@@ -51,4 +53,4 @@ std::string ngspice_command();
 
 std::string read_text(const std::string& path);  // throws when the file cannot be opened
 
-}  // namespace poram::measure
+}  // namespace poram::ngspice
