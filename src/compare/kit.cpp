@@ -57,14 +57,6 @@ double median(std::vector<double> values)
     return (values[middle - 1] + values[middle]) / 2;
 }
 
-std::vector<double> scaled(const std::vector<double>& values, double scale)
-{
-    std::vector<double> result;
-    for (double value : values)
-        result.push_back(value * scale);
-    return result;
-}
-
 void compare_class(KitClass& result, const Table& ours, const Table& kit, std::vector<KitPoint>& points)
 {
     std::vector<double> errors;
@@ -125,27 +117,6 @@ bool KitComparison::passed() const
     return any;
 }
 
-Table arc_table_ns_pf(const liberty::Library& library, const std::string& pin, const std::string& timing_type, const std::string& table_name)
-{
-    for (const auto& arc : library.arcs)
-        if (arc.pin == pin && arc.timing_type == timing_type)
-            if (const auto* table = arc.table(table_name))
-                return in_ns_pf(*table, library.header);
-    throw std::runtime_error(library.cell + ": no " + timing_type + " " + table_name + " for " + pin);
-}
-
-Table in_ns_pf(const Table& table, const liberty::Header& header)
-{
-    const double time = header.time_scale() / 1e-9;
-    const double capacitance = header.capacitance_scale() / 1e-12;
-    Table result = table;
-    result.index_1 = scaled(table.index_1, time);
-    result.index_2 = scaled(table.index_2, capacitance);
-    for (std::vector<double>& row : result.values)
-        row = scaled(row, time);
-    return result;
-}
-
 KitComparison compare_with_kit(const Library& ours, const Library& kit, const std::vector<Exclusion>& exclusions,
                                double bound_pct)
 {
@@ -168,7 +139,7 @@ KitComparison compare_with_kit(const Library& ours, const Library& kit, const st
             else if (!kit_table)
                 item.reason = "no kit table";
             else
-                compare_class(item, in_ns_pf(table, ours.header), in_ns_pf(*kit_table, kit.header),
+                compare_class(item, liberty::in_ns_pf(table, ours.header), liberty::in_ns_pf(*kit_table, kit.header),
                               comparison.points);
 
             item.passed = item.compared && item.median_pct <= bound_pct;

@@ -55,13 +55,6 @@ struct KitComparison {
     bool passed() const;
 };
 
-// The table in ns and pF, converted by its own library's header
-liberty::Table in_ns_pf(const liberty::Table& table, const liberty::Header& header);
-
-// One table of an arc, in ns and pF; throws when the library has no such table
-liberty::Table arc_table_ns_pf(const liberty::Library& library, const std::string& pin, const std::string& timing_type,
-                               const std::string& table_name);
-
 KitComparison compare_with_kit(const liberty::Library& ours, const liberty::Library& kit,
                                const std::vector<Exclusion>& exclusions, double bound_pct);
 

@@ -92,7 +92,7 @@ std::string verilog_view(const std::string& template_text, const std::vector<std
     for (const auto& path : libraries) {
         auto library = liberty::read_library(path);
         auto delay = [&](const std::string& pin, const std::string& type, const std::string& table_name) {
-            auto table = arc_table_ns_pf(library, pin, type, table_name);
+            auto table = liberty::arc_table_ns_pf(library, pin, type, table_name);
             if (table.values.size() < 2 || table.values[1].size() < 2)
                 throw std::runtime_error(path + ": " + pin + " " + table_name + " is smaller than 2 x 2");
             return table.values[1][1];

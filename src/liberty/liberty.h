@@ -107,6 +107,12 @@ struct Library {
 
 Library read_library(const std::string& path);
 
+// The table in ns and pF, converted by its own library's header
+Table in_ns_pf(const Table& table, const Header& header);
+
+// One table of an arc, in ns and pF; throws when the library has no such table
+Table arc_table_ns_pf(const Library& library, const std::string& pin, const std::string& timing_type, const std::string& table_name);
+
 // LIBRARY WRITTEN FROM MEASUREMENTS
 struct BusType {
     std::string name;

@@ -24,6 +24,14 @@ Span span(const std::vector<double>& index, size_t size, double x, const std::st
     return {low, low + 1, (x - index[low]) / (index[low + 1] - index[low])};
 }
 
+std::vector<double> scaled(const std::vector<double>& values, double scale)
+{
+    std::vector<double> result;
+    for (double value : values)
+        result.push_back(value * scale);
+    return result;
+}
+
 }  // namespace
 
 double Table::at(double x1, double x2) const
@@ -47,6 +55,27 @@ const Table* Arc::table(const std::string& name) const
         if (candidate.name == name)
             return &candidate;
     return nullptr;
+}
+
+Table arc_table_ns_pf(const Library& library, const std::string& pin, const std::string& timing_type, const std::string& table_name)
+{
+    for (const auto& arc : library.arcs)
+        if (arc.pin == pin && arc.timing_type == timing_type)
+            if (const auto* table = arc.table(table_name))
+                return in_ns_pf(*table, library.header);
+    throw std::runtime_error(library.cell + ": no " + timing_type + " " + table_name + " for " + pin);
+}
+
+Table in_ns_pf(const Table& table, const Header& header)
+{
+    const double time = header.time_scale() / 1e-9;
+    const double capacitance = header.capacitance_scale() / 1e-12;
+    Table result = table;
+    result.index_1 = scaled(table.index_1, time);
+    result.index_2 = scaled(table.index_2, capacitance);
+    for (std::vector<double>& row : result.values)
+        row = scaled(row, time);
+    return result;
 }
 
 }  // namespace poram::liberty

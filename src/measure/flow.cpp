@@ -1,6 +1,5 @@
 #include "measure/flow.h"
 
-#include "compare/kit.h"
 #include "netlist/cut.h"
 #include "ngspice/kit.h"
 #include "ngspice/runner.h"
@@ -812,7 +811,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
 
     // POINTS: EACH BIT OF A PORT TAKES ITS OWN LOAD, ON THE GRID AND BETWEEN GRID POINTS AT BOTH ENDS OF
     // THE INDEX; EACH DECK RUNS ONE CLOCK SLEW
-    const liberty::Table rise = compare::arc_table_ns_pf(library, "dout0", "falling_edge", "cell_rise");
+    const liberty::Table rise = liberty::arc_table_ns_pf(library, "dout0", "falling_edge", "cell_rise");
     const std::vector<double>& slews = rise.index_1;
     const std::vector<double>& loads = rise.index_2;
     if (slews.size() < 3 || loads.size() < 3)
@@ -887,7 +886,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                 // What the library promises, whichever way the writer picked: the rise is no earlier than any
                 // history's, the return to 0 no later
                 const bool upper = std::string(figure.timing_type) == "falling_edge";
-                const liberty::Table table = compare::arc_table_ns_pf(library, pin, figure.timing_type, figure.table);
+                const liberty::Table table = liberty::arc_table_ns_pf(library, pin, figure.timing_type, figure.table);
                 for (int bit = 0; bit < pins.data_bits; ++bit) {
                     const double load = plan.bit_loads_pf[bit];
                     const double value = table.at(deck.slew_ns, load);

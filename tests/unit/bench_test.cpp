@@ -1,4 +1,3 @@
-#include "compare/kit.h"
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 
@@ -109,7 +108,7 @@ bool contains_measure(const std::string& deck, const std::string& name)
 // cell_fall of dout0 at the bench's grid point of bit 0 (slew 0.04 ns, load 0.00689 pF), in ns
 double library_fall(const std::string& path)
 {
-    return compare::arc_table_ns_pf(liberty::read_library(path), "dout0", "rising_edge", "cell_fall").at(0.04, 0.00689);
+    return liberty::arc_table_ns_pf(liberty::read_library(path), "dout0", "rising_edge", "cell_fall").at(0.04, 0.00689);
 }
 
 int rows(const std::string& toml)
