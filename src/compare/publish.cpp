@@ -1,6 +1,7 @@
 #include "compare/publish.h"
 
 #include "compare/kit.h"
+#include "measure/bench.h"
 #include "measure/flow.h"
 #include "ngspice/deck.h"
 #include "ngspice/kit.h"

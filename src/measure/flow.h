@@ -3,6 +3,7 @@
 #include "liberty/liberty.h"
 #include "measure/capacitance.h"
 #include "measure/read_deck.h"
+#include "netlist/cut.h"
 
 #include <map>
 #include <string>
@@ -121,25 +122,13 @@ Measured read_measured(const std::string& text, const std::string& source);
 std::vector<CornerRun> characterise(const Setup& setup, const std::vector<ngspice::Corner>& corners);
 std::string write_cut(const Setup& setup);
 
-// Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
-// bounded by the library's own values: the read sequence at the last clock slew of the index and at the
-// middle of the interval after the second, the fresh sequence at the middle of the last interval, each
-// bit of a port on its own load, and every input's charge over swing.
-struct BenchDeck {
-    std::string name;                    // grid, between, fresh
-    double slew_ns = 0;
-    std::vector<Cycle> cycles;
+// The macro cut of the setup's row and columns, with the macro's pins
+struct CutFiles {
+    netlist::Cut cut;
+    ngspice::MacroPins pins;
 };
 
-struct SignoffBench {
-    std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp
-    std::string spec_toml;
-};
-
-// Each point gets a two-sided row on the history that set its value and a one-sided row on every
-// other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
-SignoffBench signoff_bench(const Setup& setup, const ngspice::Corner& corner, const std::string& library_path, const Measured& measured,
-                           const std::string& folder);
+CutFiles make_cut(const Setup& setup);
 
 liberty::Model build_model(const Setup& setup, const ngspice::Corner& corner, const Measured& measured);
 

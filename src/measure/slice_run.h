@@ -1,5 +1,6 @@
 #pragma once
 
+#include "measure/bench.h"
 #include "measure/flow.h"
 #include "netlist/slice.h"
 

@@ -1,4 +1,5 @@
 #include "liberty/liberty.h"
+#include "measure/bench.h"
 #include "measure/flow.h"
 
 #include <gtest/gtest.h>

@@ -1,0 +1,31 @@
+#pragma once
+
+#include "measure/flow.h"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace poram::measure {
+
+// Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
+// bounded by the library's own values: the read sequence at the last clock slew of the index and at the
+// middle of the interval after the second, the fresh sequence at the middle of the last interval, each
+// bit of a port on its own load, and every input's charge over swing.
+struct BenchDeck {
+    std::string name;                    // grid, between, fresh
+    double slew_ns = 0;
+    std::vector<Cycle> cycles;
+};
+
+struct SignoffBench {
+    std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp
+    std::string spec_toml;
+};
+
+// Each point gets a two-sided row on the history that set its value and a one-sided row on every
+// other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
+SignoffBench signoff_bench(const Setup& setup, const ngspice::Corner& corner, const std::string& library_path, const Measured& measured,
+                           const std::string& folder);
+
+}  // namespace poram::measure
