@@ -53,7 +53,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         plan.other_address = files.cut.report.other_address;
         plan.state = files.cut.state;
         plan.cycles = deck.cycles;
-        plan.slews_ns = {deck.slew_ns};
+        plan.slews_ns.assign(1, deck.slew_ns);
         plan.run_names = {deck.name};
         for (int bit = 0; bit < pins.data_bits; ++bit)
             plan.bit_loads_pf.push_back(bench_loads[bit % bench_loads.size()]);
