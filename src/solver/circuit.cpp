@@ -177,10 +177,16 @@ std::shared_ptr<const devices::Interpolant> FolderTables::find(const devices::Ge
     }
 }
 
-std::string FolderTables::where() const
+FolderTables::FolderTables(std::string folder, std::string macro)
 {
-    return folder_ + " (poram devices " + (macro_.empty() ? "MACRO" : macro_) + " CORNER --out " + folder_ +
-           " --report FILE --geometries KEY)";
+    folder_ = std::move(folder);
+    if (!macro.empty())
+        macro_ = std::move(macro);
+}
+
+std::string Tables::command(const std::string& keys, const Corner& corner) const
+{
+    return "poram devices " + macro_ + " " + corner.name + " --out " + folder_ + " --report FILE --geometries " + keys;
 }
 
 void MemoryTables::add(const devices::Table& table)
@@ -263,7 +269,7 @@ Circuit build(const Deck& deck, const Corner& corner, Tables& tables)
         for (const auto& key : missing)
             keys += (keys.empty() ? "" : ",") + key;
         throw Error(deck.file + ": no table for " + keys + " at " + corner.name + " in " + tables.where() +
-                    "; make it with poram devices MACRO " + corner.name + " --out FOLDER --report FILE --geometries " + keys);
+                    "; make it with " + tables.command(keys, corner));
     }
 
     // PASSIVES AND SOURCES
@@ -291,7 +297,10 @@ Circuit build(const Deck& deck, const Corner& corner, Tables& tables)
                 circuit.breakpoints.push_back(time);
     circuit.breakpoints.push_back(circuit.tran.stop);
     std::sort(circuit.breakpoints.begin(), circuit.breakpoints.end());
-    circuit.breakpoints.erase(std::unique(circuit.breakpoints.begin(), circuit.breakpoints.end()), circuit.breakpoints.end());
+    const double apart = 1e-9 * circuit.tran.stop;
+    const auto close = [apart](double a, double b) { return b - a < apart; };
+    circuit.breakpoints.erase(std::unique(circuit.breakpoints.begin(), circuit.breakpoints.end(), close), circuit.breakpoints.end());
+    circuit.breakpoints.back() = circuit.tran.stop;
     return circuit;
 }
 

@@ -23,17 +23,20 @@ public:
     virtual ~Tables() = default;
     virtual std::shared_ptr<const devices::Interpolant> find(const devices::Geometry& geometry, const Corner& corner) = 0;
     virtual std::string where() const = 0;  // named in the error for a missing table
+    std::string command(const std::string& keys, const Corner& corner) const;  // the poram devices run that makes them
+
+protected:
+    std::string folder_ = "FOLDER", macro_ = "MACRO";
 };
 
 // Tables swept by poram devices into FOLDER/CORNER/KEY.table
 class FolderTables : public Tables {
 public:
-    FolderTables(std::string folder, std::string macro) : folder_(std::move(folder)), macro_(std::move(macro)) {}
+    FolderTables(std::string folder, std::string macro);
     std::shared_ptr<const devices::Interpolant> find(const devices::Geometry& geometry, const Corner& corner) override;
-    std::string where() const override;
+    std::string where() const override { return folder_; }
 
 private:
-    std::string folder_, macro_;
     std::map<std::string, std::shared_ptr<const devices::Interpolant>> loaded_;
 };
 
