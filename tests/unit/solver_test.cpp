@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <string>
 
 using namespace poram::solver;
@@ -17,8 +18,9 @@ namespace {
 
 const Corner typical{"tt_025C_1v80", 1.8, 25};
 
-// Square law with a soft threshold, body effect and a linear charge network whose four charges sum to 0.
-// A pFET table is stored mirrored, so it has the same form.
+// Square law with a soft threshold and body effect, and the charges of fixed capacitors that are the same
+// from either side, so nothing jumps where source and drain exchange. A pFET table is stored mirrored, so
+// it has the same form.
 Table square_law(const std::string& model, double width)
 {
     Table table;
@@ -39,9 +41,9 @@ Table square_law(const std::string& model, double width)
                 const double over = (vgs - 0.45 + 0.15 * vbs) / thermal;
                 const double drive = thermal * (over > 30 ? over : std::log1p(std::exp(over)));
                 const double current = (vds < drive ? gain * (drive - vds / 2) * vds : gain / 2 * drive * drive) * (1 + 0.05 * vds);
-                const double gate = capacitance * (vgs - 0.3 * vds - 0.1 * vbs);
-                const double drain = capacitance * (-0.3 * vgs + 0.4 * vds);
-                const double bulk = capacitance * (-0.1 * vgs + 0.5 * vbs);
+                const double gate = capacitance * (0.5 * vgs + 0.5 * (vgs - vds) + 0.1 * (vgs - vbs));
+                const double drain = capacitance * (0.5 * (vds - vgs) + 0.2 * (vds - vbs));
+                const double bulk = capacitance * (0.1 * (vbs - vgs) + 0.2 * (vbs - vds) + 0.2 * vbs);
                 table.values[poram::devices::drain_current].push_back(current);
                 table.values[poram::devices::gate_charge].push_back(gate);
                 table.values[poram::devices::drain_charge].push_back(drain);
@@ -185,6 +187,47 @@ TEST(Solver, ReadsDeckCards)
     ASSERT_EQ(circuit.breakpoints.size(), corners.size());
     for (size_t k = 0; k < corners.size(); ++k)
         EXPECT_NEAR(circuit.breakpoints[k], corners[k], 1e-18);
+}
+
+// The cut's own subcircuit file is read; the kit's model file is only named
+TEST(Solver, IncludedSubcircuitFileIsRead)
+{
+    const std::string folder = testing::TempDir();
+    std::ofstream(folder + "/pair.sp") << "* pair\n.subckt pair a b\nR1 a mid 1k\nR2 mid b 1k\n.ends pair\n";
+    std::ofstream(folder + "/deck.sp") << "* include\n.lib \"/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice\" ss\n"
+                                          ".include \"pair.sp\"\nV1 a 0 1\nX1 a 0 pair\n.control\ntran 1p 1n\n.endc\n";
+    const Deck deck = read_deck(folder + "/deck.sp");
+    EXPECT_EQ(deck.section, "ss");
+    const Circuit circuit = build(deck, typical, tables());
+    EXPECT_EQ(circuit.resistors.size(), 2u);
+    const Eigen::VectorXd point = operating_point(circuit, {});
+    EXPECT_NEAR(point[circuit.node("x1.mid")], 0.5, 1e-9);
+
+    std::ofstream(folder + "/deck.sp") << "* include\n.include \"absent.sp\"\n.control\ntran 1p 1n\n.endc\n";
+    try {
+        read_deck(folder + "/deck.sp");
+        ADD_FAILURE() << "an absent include was read";
+    } catch (const Error& error) {
+        EXPECT_PRED2(contains, std::string(error.what()), "deck.sp:2: cannot open included file");
+    }
+}
+
+// An inverter's output swings 1.8 V in one step of the input edge. Moves of 0.05 V a Newton iteration need
+// more than the 10 iterations of a step, so those steps are retried smaller, and the result is the same.
+TEST(Solver, LimitingBoundsEachNewtonMove)
+{
+    const std::string deck = "* edge\nVS vdd 0 1.8\nVIN in 0 PWL(0 0 1n 0 1.01n 1.8)\n"
+                             "X1 out in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+                             "C1 out 0 1f\n.control\ntran 10p 3n 0 1n\n.endc\n";
+    const Circuit circuit = circuit_of(deck);
+    Settings settings;
+    const Result wide = run(circuit, settings);
+    settings.terminal_step = 0.05;
+    const Result narrow = run(circuit, settings);
+    const int out = circuit.node("out");
+    EXPECT_NEAR(wide.last[out], 0, 1e-3);
+    EXPECT_NEAR(narrow.last[out], 0, 1e-3);
+    EXPECT_GT(narrow.rejected, wide.rejected);
 }
 
 // Steps of up to 1 ns under ngspice's truncation rule leave backward Euler 4.4 percent late here and the
