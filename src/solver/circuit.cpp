@@ -35,7 +35,7 @@ const std::set<std::string>& fet_models()
 // Flat nets become nodes only when an element touches them, so the top's spare pins do not float
 class Builder {
 public:
-    Builder(const Deck& deck, Circuit& circuit) : deck_(deck), circuit_(circuit)
+    Builder(const Deck& deck, Circuit& circuit) : circuit_(circuit)
     {
         try {
             flat_ = netlist::flatten(deck.netlist, Deck::top());
@@ -100,7 +100,6 @@ public:
     }
 
 private:
-    const Deck& deck_;
     Circuit& circuit_;
     netlist::Flat flat_;
     std::vector<int> node_of_net_;

@@ -199,8 +199,9 @@ void System::stamp_fets(const Eigen::VectorXd& x, double alpha)
 
         // Junction gmin of the side that acts as source; the table's drain current holds the other side's
         const bool reverse = vds < 0;
-        for (int side : {fet.source, fet.drain}) {
-            const bool active = (side == fet.source) != reverse;
+        for (int which = 0; which < 2; ++which) {
+            const int side = which == 0 ? fet.source : fet.drain;
+            const bool active = (which == 0) != reverse;
             const double conductance = active ? gmin * m : 0;
             const double leak = conductance * (voltage(x, side) - voltage(x, fet.bulk));
             if (side >= 0)

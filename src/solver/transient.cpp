@@ -182,8 +182,8 @@ Eigen::VectorXd solve_operating_point(const Circuit& circuit, System& system, LU
         return x;
     x = start;
     how.shunt = 0;
-    for (double share = 0.1; share <= 1 + 1e-9; share += 0.1) {
-        how.source_scale = std::min(share, 1.0);
+    for (int tenth = 1; tenth <= 10; ++tenth) {
+        how.source_scale = tenth / 10.0;
         outcome = newton(system, lu, x, how, settings, settings.dc_iterations);
         if (!outcome.converged)
             throw Error(circuit.deck + ": no operating point; the largest residual is at " + circuit.name_of(outcome.worst));
