@@ -140,13 +140,16 @@ int polarity(const std::string& model)
     throw Error(model + " is neither an nFET nor a pFET");
 }
 
-Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs)
+namespace {
+
+template <typename Read>
+Sample exchanged_lookup(const Read& read, Quantity quantity, double vgs, double vds, double vbs)
 {
     if (vds >= 0)
-        return interpolate(table, quantity, vgs, vds, vbs);
+        return read(quantity, vgs, vds, vbs);
 
     Quantity exchanged = quantity == drain_charge ? source_charge : quantity == source_charge ? drain_charge : quantity;
-    Sample inner = interpolate(table, exchanged, vgs - vds, -vds, vbs - vds);
+    Sample inner = read(exchanged, vgs - vds, -vds, vbs - vds);
     double sign = quantity == drain_current ? -1 : 1;
     Sample sample;
     sample.value = sign * inner.value;
@@ -154,6 +157,19 @@ Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, dou
     sample.d_vds = -sign * (inner.d_vgs + inner.d_vds + inner.d_vbs);
     sample.d_vbs = sign * inner.d_vbs;
     return sample;
+}
+
+}  // namespace
+
+Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs)
+{
+    auto read = [&](Quantity at, double gate, double drain, double bulk) { return interpolate(table, at, gate, drain, bulk); };
+    return exchanged_lookup(read, quantity, vgs, vds, vbs);
+}
+
+Sample lookup(const Interpolant& table, Quantity quantity, double vgs, double vds, double vbs)
+{
+    return exchanged_lookup(table, quantity, vgs, vds, vbs);
 }
 
 std::string table_path(const std::string& folder, const Geometry& geometry, const std::string& corner)

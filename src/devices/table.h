@@ -70,6 +70,7 @@ private:
 // Either sign of vds. Below 0 the source and drain are exchanged: the table is read at vgd, -vds and
 // vbd, the current changes sign and qd and qs trade places.
 Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs);
+Sample lookup(const Interpolant& table, Quantity quantity, double vgs, double vds, double vbs);
 
 // +1 for an nFET, -1 for a pFET. A pFET table holds negated voltages, currents and charges, so that
 // it reads like an nFET table. Throws for a model that is neither.

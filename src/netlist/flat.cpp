@@ -59,6 +59,11 @@ struct Flattener {
                 flat.devices.push_back(device);
                 continue;
             }
+            // ngspice would scale every device inside by m and pass other parameters down; the
+            // flattener does neither, so such an instance is refused rather than read wrongly
+            if (!instance.params.empty())
+                throw Error("instance " + prefix + instance.name + " of subcircuit " + instance.master + " has parameters (" +
+                            instance.params.front().first + "=...), which the flattener does not apply");
             Block child;
             child.path = prefix + instance.name;
             child.master = instance.master;

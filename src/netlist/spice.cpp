@@ -182,6 +182,8 @@ Netlist parse_spice(const std::string& text, const std::string& file)
         if (keyword[0] == '.') {
             if (keyword == ".end")
                 break;
+            if (current && (keyword == ".include" || keyword == ".lib"))
+                fail(file, card.line, tokens[0] + " inside subcircuit " + current->name + " is not read");
             if (keyword == ".include" || keyword == ".lib" || keyword == ".param" || keyword == ".global" || keyword == ".option" || keyword == ".options")
                 continue;
             fail(file, card.line, "unsupported card " + tokens[0]);

@@ -12,24 +12,6 @@ double voltage(const Eigen::VectorXd& x, int node)
     return node < 0 ? 0 : x[node];
 }
 
-// One quantity of the table at either sign of vds, as devices::lookup() reads it
-devices::Sample sample(const devices::Interpolant& table, devices::Quantity quantity, double vgs, double vds, double vbs)
-{
-    if (vds >= 0)
-        return table(quantity, vgs, vds, vbs);
-    const devices::Quantity exchanged = quantity == devices::drain_charge    ? devices::source_charge
-                                        : quantity == devices::source_charge ? devices::drain_charge
-                                                                             : quantity;
-    const devices::Sample inner = table(exchanged, vgs - vds, -vds, vbs - vds);
-    const double sign = quantity == devices::drain_current ? -1 : 1;
-    devices::Sample result;
-    result.value = sign * inner.value;
-    result.d_vgs = sign * inner.d_vgs;
-    result.d_vds = -sign * (inner.d_vgs + inner.d_vds + inner.d_vbs);
-    result.d_vbs = sign * inner.d_vbs;
-    return result;
-}
-
 }  // namespace
 
 System::System(const Circuit& circuit) : circuit_(circuit), nodes_(static_cast<int>(circuit.nodes.size()))
@@ -180,7 +162,7 @@ void System::stamp_fets(const Eigen::VectorXd& x, double alpha)
             out[2] = -(out[0] + out[1] + out[3]);
         };
 
-        const devices::Sample drain = sample(*fet.table, devices::drain_current, vgs, vds, vbs);
+        const devices::Sample drain = devices::lookup(*fet.table, devices::drain_current, vgs, vds, vbs);
         double slope[4];
         by_terminal(drain, slope);
         const double flow = m * p * drain.value;
@@ -215,7 +197,7 @@ void System::stamp_fets(const Eigen::VectorXd& x, double alpha)
         }
 
         for (int row = 0; row < 4; ++row) {
-            const devices::Sample held = sample(*fet.table, charges[row], vgs, vds, vbs);
+            const devices::Sample held = devices::lookup(*fet.table, charges[row], vgs, vds, vbs);
             const int node = terminals[row];
             if (node >= 0)
                 charge_[node] += m * p * held.value;

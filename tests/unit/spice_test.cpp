@@ -142,3 +142,25 @@ TEST(Spice, NodeNamesIgnoreCase)
     EXPECT_EQ(flat.devices[1].nets[2], flat.power);
     EXPECT_EQ(flat.net_names.size(), 4u);
 }
+
+TEST(Spice, SubcircuitInstanceWithParametersFails)
+{
+    // m on a primitive multiplies it; on a subcircuit instance it would be lost, so it must fail
+    const std::string cells = ".SUBCKT inv A Z VDD GND\n"
+                              "X1 Z A GND GND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2\n"
+                              ".ENDS\n";
+    const Netlist good = parse_spice(cells + ".SUBCKT top in out vdd gnd\nXinv in out vdd gnd inv\n.ENDS\n", "inline");
+    EXPECT_EQ(flatten(good, "top").devices.at(0).multiplier, 2);
+    const Netlist bad = parse_spice(cells + ".SUBCKT top in out vdd gnd\nXinv in out vdd gnd inv m=4\n.ENDS\n", "inline");
+    EXPECT_THROW(flatten(bad, "top"), Error);
+}
+
+TEST(Spice, IncludeInsideSubcircuitNamesFileAndLine)
+{
+    try {
+        parse_spice(".SUBCKT top a\n.include \"cells.sp\"\nX1 a a a a sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ENDS\n", "inline.sp");
+        FAIL() << "an .include inside a subcircuit was accepted";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("inline.sp:2"), std::string::npos) << error.what();
+    }
+}
