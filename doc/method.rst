@@ -733,3 +733,75 @@ The fault moves the figures as follows (``poram slice`` built from a copy with t
 Both swing rows catch the fault. Clk-to-dout of the slice without ladders does not, because there
 ``s_en``, timed by the replica column, and not the bitline sets the access time, and with the
 ladders the read is wrong with and without the fault. That miss stands on the pending list.
+
+The solver
+----------
+
+The solver runs a deck of the kind that ``decks/*.sp`` writes, from the same text that ngspice
+reads, with the device behaviour taken from the tables of *Device tables*. ``poram solve DECK``
+prints the deck's ``meas`` figures as ngspice prints them, so that one parser reads both.
+
+It reads ``.temp`` (which must match the corner), ``.option`` lines (reported, never applied, so
+that no deck tunes the solver), subcircuits through the project's netlist reader and flattener,
+``X`` instances of the five ``sky130_fd_pr`` FET models with W, L and ``m``, resistors, capacitors,
+voltage sources (DC, PWL with rising times, PULSE with all seven arguments), a B source of a node
+voltage or a difference of two, ``.ic``, one ``tran`` from 0 with its step, stop and maximum step,
+and ``meas tran`` lines of the trigger and target kind or of a maximum or minimum over a window.
+``.lib`` and ``.include`` of the kit's model file are read for the section only. Any other card or
+element, a parameter on a subcircuit instance and an ``.include`` inside a subcircuit stop the run
+with an error naming the file and line.
+
+Equations
+~~~~~~~~~
+
+The unknowns are the node voltages and one current for each voltage source (modified nodal
+analysis). A FET contributes its drain current and the time derivatives of its four terminal
+charges, all read from the table of its geometry and corner (value and derivatives) and scaled by
+``m``. The table is read as ``devices::lookup`` reads it: with source and drain exchanged for
+negative vds, and with the voltages, current and charges negated for a pFET, whose table is stored
+mirrored. Capacitors are charges too, so the charge that leaves a supply equals the charge that the
+circuit stores. Every node charge is integrated by backward Euler or by the trapezoidal rule; the
+first step after every breakpoint is backward Euler, because the trapezoidal rule rings there on a
+stiff node. Breakpoints lie at every corner of a PWL or PULSE source. Linear systems are solved by
+Eigen's sparse LU, with the symbolic analysis done once a circuit and reused at every step.
+
+Newton and tolerances
+~~~~~~~~~~~~~~~~~~~~~
+
+The tolerances are ngspice's defaults, each set once: reltol 1e-3, vntol 1e-6 V, abstol 1e-12 A,
+chgtol 1e-14 C and trtol 7. A point has converged when the last update of every unknown lies within
+reltol of the larger of its old and new value plus vntol (abstol for a source current), no FET
+terminal was clipped in that iteration, and the residual of every node lies within reltol of the
+largest single current into it plus abstol. Each FET terminal node moves at most 0.5 V in one
+iteration, which keeps Newton on the tables' well-behaved side of a large step. The operating point
+may take 100 iterations and a time step 10 (ngspice's itl1 and itl4).
+
+The operating point at time 0 honours ``.ic`` as ngspice does without ``uic``: the named nodes are
+held through 1e10 S while it is found and released for the transient. A conductance of 1e-12 S
+(ngspice's gmin) is placed from the source-side junction of every FET to its bulk. None is placed
+across drain and source, because the tables' drain current already holds ngspice's drain-junction
+gmin. When the operating point fails, gmin stepping from 1e-3 S and then source stepping in tenths
+are tried. A node with no DC path is an error that names it.
+
+Time step
+~~~~~~~~~
+
+The step follows ngspice's truncation-error rule, applied to the summed charge at each node:
+backward Euler with a factor of one half, the trapezoidal rule with one twelfth and a square root.
+A step whose proposed successor is under 0.9 of it is rejected; the next step is at most twice the
+last and never above the deck's maximum step (``min(tstep, tstop/50)`` when the deck gives none).
+After a Newton failure the step is divided by 8 and taken by backward Euler. Below 1e-11 of the
+maximum step the run stops with an error that names the time and the node of the largest residual.
+The first step is a tenth of ``min(tstop/100, tstep)``; after a breakpoint it is at most a tenth of
+the smaller of the last step and the gap to the next breakpoint. No figure is written from a run
+that did not finish.
+
+What it does not model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The solver knows only what the tables hold: the five FET models inside the bias box of the sweeps
+(a tenth of the supply beyond each rail), at the corner's temperature, with no noise, mismatch or
+self-heating. ``.param`` lines are kept but not applied, a B source can only copy a node voltage or
+a difference of two, ``gnd`` is ground at the top level only, and a subcircuit in one file cannot
+instance one from another file. A missing table is an error that names the geometry, the corner and
+the ``poram devices`` command that sweeps it.

@@ -4,9 +4,12 @@
 #include "liberty/liberty.h"
 #include "measure/flow.h"
 #include "measure/slice_run.h"
+#include "measure/solver_cases.h"
+#include "solver/transient.h"
 #include "ngspice/corner.h"
 #include "ngspice/runner.h"
 
+#include <chrono>
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
@@ -28,7 +31,9 @@ const char* usage =
     "       poram devices MACRO CORNER [CORNER...] --out DIR --report FILE [--workers N] [--geometries KEY,..] [--rounds N]\n"
     "           [--record-axes FILE | --axes FILE]\n"
     "       poram slice MACRO CORNER [CORNER...] --out DIR --wire FILE --sizes NxM,.. --report FILE [--workers N]\n"
-    "       poram slice-bench MACRO CORNER [CORNER...] --out DIR --wire FILE --recorded FILE --bench DIR --toml FILE\n";
+    "       poram slice-bench MACRO CORNER [CORNER...] --out DIR --wire FILE --recorded FILE --bench DIR --toml FILE\n"
+    "       poram solve DECK --corner CORNER --macro MACRO --tables DIR [--method trapezoidal|backward-euler]\n"
+    "       poram solver-cases MACRO CORNER [CORNER...] --tables DIR --out DIR --report FILE [--seed N] [--workers N]\n";
 
 struct Arguments {
     std::vector<std::string> words;
@@ -171,6 +176,51 @@ int run(int argc, char** argv)
         for (const auto& problem : result.problems)
             std::cerr << "poram: " << problem << "\n";
         return result.problems.empty() && !result.published.empty() ? 0 : 1;
+    }
+
+    if (command == "solve" && arguments.words.size() == 2) {
+        const auto& corner = ngspice::corner(option(arguments, "corner"));
+        solver::Settings settings;
+        if (arguments.options.count("method")) {
+            const std::string& method = arguments.options.at("method");
+            if (method == "backward-euler")
+                settings.method = solver::Method::backward_euler;
+            else if (method != "trapezoidal")
+                throw std::runtime_error("--method takes trapezoidal or backward-euler, not '" + method + "'");
+        }
+        solver::FolderTables tables(option(arguments, "tables"), option(arguments, "macro"));
+        auto started = std::chrono::steady_clock::now();
+        const auto deck = solver::read_deck(arguments.words[1]);
+        const auto circuit = solver::build(deck, {corner.name, corner.supply, corner.temperature}, tables);
+        const auto result = solver::run(circuit, settings);
+        std::cout << solver::report(circuit, result);
+        std::cerr << "poram solve: " << result.steps << " steps, " << result.rejected << " rejected, " << result.iterations << " Newton iterations, "
+                  << std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count() << " s\n";
+        for (const auto& line : deck.options)
+            std::cerr << "poram solve: read, not applied: " << line << "\n";
+        return 0;
+    }
+
+    if (command == "solver-cases" && arguments.words.size() >= 3) {
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        if (!pdk_root)
+            throw std::runtime_error("PDK_ROOT is not set");
+        measure::SolverCaseSetup cases;
+        cases.pdk_root = pdk_root;
+        cases.macro = arguments.words[1];
+        cases.tables = option(arguments, "tables");
+        cases.out = option(arguments, "out");
+        cases.fixtures = "tests/fixtures";
+        cases.cases = measure::small_cases(".");
+        cases.corners.assign(arguments.words.begin() + 2, arguments.words.end());
+        if (arguments.options.count("seed"))
+            cases.seed = std::stoull(arguments.options.at("seed"));
+        if (arguments.options.count("workers"))
+            cases.workers = std::stoi(arguments.options.at("workers"));
+        std::string line;
+        for (int i = 0; i < argc; ++i)
+            line += (i ? " " : "") + std::string(argv[i]);
+        return measure::run_solver_cases(cases, option(arguments, "report"), line) == 0 ? 0 : 1;
     }
 
     if (command == "devices" && arguments.words.size() >= 3) {
