@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) '/MemAvailable/ { jobs = int($$2 / 
 # Wall, user and system seconds of each step of make test, for the CI log
 STAGE = /usr/bin/time -a -o build/stages.txt -f "$@ %e s wall, %U s user, %S s system"
 
-.PHONY: all build unit characterise characterise-ci publish yosys-map signoff fault-liberty devices devices-ci slices slice-bench fault-slice test clean
+.PHONY: all build unit characterise characterise-ci publish yosys-map signoff fault-liberty devices devices-ci solver-small slices slice-bench fault-slice test clean
 
 all: characterise
 
@@ -80,6 +80,11 @@ CI_GEOMETRIES ?= sky130_fd_pr__nfet_01v8_w1_l0.15,sky130_fd_pr__nfet_01v8_w7_l0.
 devices-ci: build
 	$(STAGE) ./build/poram devices $(MACRO) tt_025C_1v80 ss_100C_1v60 --out build/devices/$(MACRO) --report build/devices_ci_$(MACRO).txt \
 	    --geometries $(CI_GEOMETRIES) --axes tests/cases/devices/axes_$(MACRO).txt $(if $(WORKERS),--workers $(WORKERS))
+
+# SOLVER AGAINST NGSPICE ON THE SMALL DECKS OF tests/cases/solver, FROM THE TABLES OF make devices
+solver-small: build
+	./build/poram solver-cases $(MACRO) tt_025C_1v80 ss_100C_1v60 --tables build/devices/$(MACRO) --out build/solver_small \
+	    --report reports/solver_small_$(MACRO).txt $(if $(WORKERS),--workers $(WORKERS))
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
 # Without optimisation the compile takes 40 percent less time, and poram's own runs after it take seconds.

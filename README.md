@@ -71,6 +71,13 @@ from a column height of 128 cells at both corners (64 at ss_100C_1v60), and with
 misses the macro cut's by 5.4 percent; the report lists both as findings, and `make slices` exits
 non-zero while any finding stands, which is so today.
 
+`poram solve DECK --corner CORNER --macro MACRO --tables DIR` runs a deck on Poram's own transient
+solver (*Method*, section "The solver") from the device tables, and prints the deck's `meas` figures
+as ngspice does. `make solver-small` runs the small decks of `tests/cases/solver` in ngspice and in
+the solver from the same text at both corners, with input ramps and loads drawn from a fixed seed,
+and writes `reports/solver_small_<macro>.txt`; it needs the tables of `make devices` and exits
+non-zero on any figure that misses 5 percent or 2 ps. It is not part of CI yet.
+
 ## Tools
 
 | tool | use |
