@@ -747,6 +747,8 @@ that no deck tunes the solver), subcircuits through the project's netlist reader
 voltage sources (DC, PWL with rising times, PULSE with all seven arguments), a B source of a node
 voltage or a difference of two, ``.ic``, one ``tran`` from 0 with its step, stop and maximum step,
 and ``meas tran`` lines of the trigger and target kind or of a maximum or minimum over a window.
+A node name of the top that begins with an instance name (``xsense.dint``) is that instance's
+net, in any case, as in ngspice, and an unknown one is an error that names it.
 ``.lib`` and ``.include`` of the kit's model file are read for the section only. Any other card or
 element, a parameter on a subcircuit instance and an ``.include`` inside a subcircuit stop the run
 with an error naming the file and line.

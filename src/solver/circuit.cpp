@@ -35,7 +35,7 @@ const std::set<std::string>& fet_models()
 // Flat nets become nodes only when an element touches them, so the top's spare pins do not float
 class Builder {
 public:
-    Builder(const Deck& deck, Circuit& circuit) : circuit_(circuit)
+    Builder(const Deck& deck, Circuit& circuit) : circuit_(circuit), file_(deck.file)
     {
         try {
             flat_ = netlist::flatten(deck.netlist, Deck::top());
@@ -67,12 +67,27 @@ public:
         const std::string key = netlist::node_key(name);
         if (key == "0" || (block == 0 && key == "gnd"))
             return -1;
+        if (block == 0 && hierarchical(key))
+            return net_node(instance_net(name));
         netlist::Block& owner = flat_.blocks[block];
         if (!owner.has(key)) {
             flat_.net_names.push_back(owner.path.empty() ? name : owner.path + "." + name);
             owner.nets[key] = static_cast<int>(flat_.net_names.size()) - 1;
         }
         return net_node(owner.net(key));
+    }
+
+    // A node of the top named by .ic, which must exist already
+    int named_node(const std::string& name)
+    {
+        const std::string key = netlist::node_key(name);
+        if (key == "0" || key == "gnd")
+            return -1;
+        if (hierarchical(key))
+            return net_node(instance_net(name));
+        if (!flat_.blocks[0].has(key))
+            throw Error(file_ + ": no node " + name);
+        return net_node(flat_.blocks[0].net(key));
     }
 
     void add(const Element& element, int block)
@@ -100,7 +115,30 @@ public:
     }
 
 private:
+    // A name of the top with a dot after an instance name (xsense.dint) reaches into that instance, whatever
+    // its case, as in ngspice. It must never become a net of the top, whose key would shadow the instance's net.
+    static bool hierarchical(const std::string& key)
+    {
+        return key.size() > 2 && key[0] == 'x' && key.find('.') != std::string::npos;
+    }
+
+    int instance_net(const std::string& name)
+    {
+        const std::string key = netlist::node_key(name);
+        const size_t dot = key.rfind('.');
+        const std::string path = key.substr(0, dot), local = key.substr(dot + 1);
+        for (const netlist::Block& block : flat_.blocks) {
+            if (block.path.empty() || netlist::node_key(block.path) != path)
+                continue;
+            if (local.empty() || !block.has(local))
+                throw Error(file_ + ": no node " + name + ", as " + block.path + " (" + block.master + ") has no net " + local);
+            return block.net(local);
+        }
+        throw Error(file_ + ": no node " + name + ", as no subcircuit instance is named " + name.substr(0, dot));
+    }
+
     Circuit& circuit_;
+    std::string file_;
     netlist::Flat flat_;
     std::vector<int> node_of_net_;
 };
@@ -282,7 +320,7 @@ Circuit build(const Deck& deck, const Corner& corner, Tables& tables)
         builder.add(element, 0);
 
     for (const auto& [name, level] : deck.initial) {
-        const int node = circuit.node(name);
+        const int node = builder.named_node(name);
         if (node < 0)
             throw Error(deck.file + ": .ic on ground");
         circuit.initial.emplace_back(node, level);

@@ -212,6 +212,25 @@ TEST(Solver, IncludedSubcircuitFileIsRead)
     }
 }
 
+// A B source and .ic at the top reach the instance's own net, whatever the case, and an unknown name stops
+TEST(Solver, HierarchicalNameReachesInstanceNet)
+{
+    const std::string head = "* t\n.subckt pair a b\nR1 a mid 1k\nR2 mid b 1k\n.ends pair\nV1 a 0 1\nX1 a 0 pair\nR3 copy 0 1k\n";
+    const std::string tail = ".control\ntran 1p 1n\n.endc\n";
+    const Circuit circuit = circuit_of(head + "BMID copy 0 V=v(x1.MID)\n.ic v(X1.mid)=0.2\n" + tail);
+    const int mid = circuit.node("x1.mid");
+    EXPECT_EQ(circuit.nodes.size(), 3u);
+    EXPECT_EQ(circuit.resistors[0].b, mid);
+    EXPECT_EQ(circuit.sources[1].control_plus, mid);
+    ASSERT_EQ(circuit.initial.size(), 1u);
+    EXPECT_EQ(circuit.initial[0].first, mid);
+    EXPECT_NEAR(operating_point(circuit, {})[circuit.node("copy")], 0.2, 1e-9);
+    EXPECT_NEAR(run(circuit, {}).last[circuit.node("copy")], 0.5, 1e-6);
+
+    EXPECT_PRED2(contains, error_of(head + "BMID copy 0 V=v(x1.far)\n" + tail), "case.sp: no node x1.far, as X1 (pair) has no net far");
+    EXPECT_PRED2(contains, error_of(head + "BMID copy 0 V=v(x1.mid)\n.ic v(x2.mid)=0\n" + tail), "case.sp: no node x2.mid, as no subcircuit instance");
+}
+
 // An inverter's output swings 1.8 V in one step of the input edge. Moves of 0.05 V a Newton iteration need
 // more than the 10 iterations of a step, so those steps are retried smaller, and the result is the same.
 TEST(Solver, LimitingBoundsEachNewtonMove)
