@@ -779,7 +779,10 @@ iteration, which keeps Newton on the tables' well-behaved side of a large step. 
 may take 100 iterations and a time step 10 (ngspice's itl1 and itl4).
 
 The operating point at time 0 honours ``.ic`` as ngspice does without ``uic``: the named nodes are
-held through 1e10 S while it is found and released for the transient. A conductance of 1e-12 S
+held through 1e10 S while it is found and released for the transient. The hold counts in the residual
+rule as a conductance to ground beside a current source of 1e10 S times the level, because one last
+bit of a held node at the supply already carries about 2 uA. The update test therefore decides
+convergence at a held node. A conductance of 1e-12 S
 (ngspice's gmin) is placed from the source-side junction of every FET to its bulk. None is placed
 across drain and source, because the tables' drain current already holds ngspice's drain-junction
 gmin. When the operating point fails, gmin stepping from 1e-3 S and then source stepping in tenths

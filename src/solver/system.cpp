@@ -133,6 +133,10 @@ void System::load(const Eigen::VectorXd& x, const Load& how)
         const double conductance = how.hold_initial ? initial_hold : 0;
         add(node, node, conductance);
         residual_[node] += conductance * (x[node] - level);
+
+        // The hold is a conductance to ground beside a source of conductance * level, and both currents
+        // count in the node's scale. Otherwise one last bit of the node leaves a residual of 2 uA.
+        scale_[node] = std::max({scale_[node], conductance * std::fabs(x[node]), conductance * std::fabs(level)});
     }
 
     // Charge currents

@@ -231,6 +231,16 @@ TEST(Solver, HierarchicalNameReachesInstanceNet)
     EXPECT_PRED2(contains, error_of(head + "BMID copy 0 V=v(x1.mid)\n.ic v(x2.mid)=0\n" + tail), "case.sp: no node x2.mid, as no subcircuit instance");
 }
 
+// 0.9 uA through 1 Mohm moves a node held at 1.8 V by less than half its last bit, so the hold cannot
+// balance it in floating point and the residual there stays near 1 uA
+TEST(Solver, HeldNodeConvergesWithinLastBit)
+{
+    const Circuit circuit = circuit_of("* t\nV1 a 0 0.9\nR1 a held 1meg\n.ic v(held)=1.8\n.control\ntran 1p 1n\n.endc\n");
+    const Eigen::VectorXd point = operating_point(circuit, {});
+    EXPECT_NEAR(point[circuit.node("held")], 1.8, 1e-12);
+    EXPECT_NEAR(point[circuit.unknowns() - 1], 0.9e-6, 1e-12);
+}
+
 // An inverter's output swings 1.8 V in one step of the input edge. Moves of 0.05 V a Newton iteration need
 // more than the 10 iterations of a step, so those steps are retried smaller, and the result is the same.
 TEST(Solver, LimitingBoundsEachNewtonMove)
