@@ -63,7 +63,11 @@ std::vector<SolverCase> small_cases(const std::string& source)
 {
     const std::string folder = source + "/tests/cases/solver/";
     return {{"rc_ladder", folder + "rc_ladder.sp", true, false, true, {"far_peak"}},
-            {"inverter", folder + "inverter.sp", true, true, false, {}}};
+            {"inverter", folder + "inverter.sp", true, true, false, {}},
+            {"wordline", folder + "wordline.sp", true, false, false, {}},
+            {"bitcell", folder + "bitcell.sp", true, true, false, {}},
+            {"sense_amp_after_0", folder + "sense_amp_after_0.sp", true, true, false, {}},
+            {"sense_amp_after_1", folder + "sense_amp_after_1.sp", true, true, false, {"dout_max"}}};
 }
 
 std::string case_deck(const std::string& text, const std::string& file, const ngspice::Corner& corner, const std::string& models,

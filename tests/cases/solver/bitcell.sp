@@ -1,6 +1,6 @@
 * Poram solver case: one sky130_fd_bd_sram__openram_dp_cell read through port 0 into its bitline loads
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * SUPPLY AND WORDLINE

@@ -1,6 +1,6 @@
 * Poram solver case: sky130_fd_bd_sram__openram_sense_amp reading a 0 after a 1
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * SUPPLY AND ENABLE

@@ -1,6 +1,6 @@
 * Poram solver case: wordline driver of sky130_sram_1kbyte_1rw1r_8x1024_8 into 96 cells of port 0
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * One cell of wordline 0 (r_wl0 and c_wl0_ground of tests/cases/wire/openram_dp_cell.rc) as a pi section,
