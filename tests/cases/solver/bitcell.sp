@@ -26,6 +26,7 @@ Bwordline wl0_half 0 V=v(wl0)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 4n 0 2p
 meas tran swing_time trig v(wl0_half) val=0 rise=1 targ v(swing) val=-{supply}e-1 fall=1
 quit

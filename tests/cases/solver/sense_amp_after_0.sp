@@ -29,6 +29,7 @@ Bdout dout_half 0 V=v(dout)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 3n 0 2p
 meas tran sense_delay trig v(en_half) val=0 rise=1 targ v(dout_half) val=0 td=1n rise=1
 quit

@@ -32,6 +32,7 @@ Blatch latch_half 0 V=v(xsense.dint)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 3n 0 2p
 meas tran decision_delay trig v(en_half) val=0 rise=1 targ v(latch_half) val=0 td=1n fall=1
 meas tran dout_max max v(dout) from=1n to=3n

@@ -55,6 +55,7 @@ Bfar far_half 0 V=v(far)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 2n 0 2p
 meas tran wordline_delay trig v(en_half) val=0 rise=1 targ v(far_half) val=0 rise=1
 quit
