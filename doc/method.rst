@@ -810,3 +810,14 @@ self-heating. ``.param`` lines are kept but not applied, a B source can only cop
 a difference of two, ``gnd`` is ground at the top level only, and a subcircuit in one file cannot
 instance one from another file. A missing table is an error that names the geometry, the corner and
 the ``poram devices`` command that sweeps it.
+
+A FET whose drain and source sit at the same voltage is read on one side of vds = 0 or the other,
+and the two readings differ. The table's drain current there holds the drain junction's gmin
+current (1.81 pA at 1.8 V of reverse bias in the latch nFET), which the solver passes from drain to
+source and which changes sign with the exchange. The table's drain and source charges at vds = 0
+also differ, by about 2e-26 C. The bitcell case meets both: the port 0 access device of Q_bar has
+its bitline and Q_bar at the supply, and the pull-downs of Q have drain and source at ground.
+Newton then alternates across vds = 0 by about 1e-10 V, within the update test but with a residual
+of several pA at Q_bar (Q at ss), and the residual grows as alpha times the charge step when the
+step is cut, so the run stops in its first steps. ngspice gives 16.3 ps (tt) and 40.0 ps (ss) for
+this case.
