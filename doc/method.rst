@@ -747,6 +747,8 @@ that no deck tunes the solver), subcircuits through the project's netlist reader
 voltage sources (DC, PWL with rising times, PULSE with all seven arguments), a B source of a node
 voltage or a difference of two, ``.ic``, one ``tran`` from 0 with its step, stop and maximum step,
 and ``meas tran`` lines of the trigger and target kind or of a maximum or minimum over a window.
+A node name of the top that begins with an instance name (``xsense.dint``) is that instance's
+net, in any case, as in ngspice, and an unknown one is an error that names it.
 ``.lib`` and ``.include`` of the kit's model file are read for the section only. Any other card or
 element, a parameter on a subcircuit instance and an ``.include`` inside a subcircuit stop the run
 with an error naming the file and line.
@@ -777,7 +779,10 @@ iteration, which keeps Newton on the tables' well-behaved side of a large step. 
 may take 100 iterations and a time step 10 (ngspice's itl1 and itl4).
 
 The operating point at time 0 honours ``.ic`` as ngspice does without ``uic``: the named nodes are
-held through 1e10 S while it is found and released for the transient. A conductance of 1e-12 S
+held through 1e10 S while it is found and released for the transient. The hold counts in the residual
+rule as a conductance to ground beside a current source of 1e10 S times the level, because one last
+bit of a held node at the supply already carries about 2 uA. The update test therefore decides
+convergence at a held node. A conductance of 1e-12 S
 (ngspice's gmin) is placed from the source-side junction of every FET to its bulk. None is placed
 across drain and source, because the tables' drain current already holds ngspice's drain-junction
 gmin. When the operating point fails, gmin stepping from 1e-3 S and then source stepping in tenths
@@ -805,3 +810,14 @@ self-heating. ``.param`` lines are kept but not applied, a B source can only cop
 a difference of two, ``gnd`` is ground at the top level only, and a subcircuit in one file cannot
 instance one from another file. A missing table is an error that names the geometry, the corner and
 the ``poram devices`` command that sweeps it.
+
+A FET whose drain and source sit at the same voltage is read on one side of vds = 0 or the other,
+and the two readings differ. The table's drain current there holds the drain junction's gmin
+current (1.81 pA at 1.8 V of reverse bias in the latch nFET), which the solver passes from drain to
+source and which changes sign with the exchange. The table's drain and source charges at vds = 0
+also differ, by about 2e-26 C. The bitcell case meets both: the port 0 access device of Q_bar has
+its bitline and Q_bar at the supply, and the pull-downs of Q have drain and source at ground.
+Newton then alternates across vds = 0 by about 1e-10 V, within the update test but with a residual
+of several pA at Q_bar (Q at ss), and the residual grows as alpha times the charge step when the
+step is cut, so the run stops in its first steps. ngspice gives 16.3 ps (tt) and 40.0 ps (ss) for
+this case.

@@ -1,6 +1,6 @@
 * Poram solver case: one sky130_fd_bd_sram__openram_dp_cell read through port 0 into its bitline loads
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * SUPPLY AND WORDLINE
@@ -26,6 +26,7 @@ Bwordline wl0_half 0 V=v(wl0)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 4n 0 2p
 meas tran swing_time trig v(wl0_half) val=0 rise=1 targ v(swing) val=-{supply}e-1 fall=1
 quit

@@ -1,6 +1,6 @@
 * Poram solver case: sky130_fd_bd_sram__openram_sense_amp reading a 0 after a 1
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * SUPPLY AND ENABLE
@@ -32,6 +32,7 @@ Blatch latch_half 0 V=v(xsense.dint)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 3n 0 2p
 meas tran decision_delay trig v(en_half) val=0 rise=1 targ v(latch_half) val=0 td=1n fall=1
 meas tran dout_max max v(dout) from=1n to=3n

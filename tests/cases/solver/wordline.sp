@@ -1,6 +1,6 @@
 * Poram solver case: wordline driver of sky130_sram_1kbyte_1rw1r_8x1024_8 into 96 cells of port 0
 .lib "{models}" {section}
-.include ../../fixtures/solver/cells_8x1024.sp
+.include "{fixtures}/solver/cells_8x1024.sp"
 .temp {temperature}
 
 * One cell of wordline 0 (r_wl0 and c_wl0_ground of tests/cases/wire/openram_dp_cell.rc) as a pi section,
@@ -55,6 +55,7 @@ Bfar far_half 0 V=v(far)-v(half)
 
 .control
 set num_threads=1
+echo "poram run 0"
 tran 1p 2n 0 2p
 meas tran wordline_delay trig v(en_half) val=0 rise=1 targ v(far_half) val=0 rise=1
 quit
