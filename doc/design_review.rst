@@ -823,3 +823,64 @@ from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
      - Fixed. The logic check and both Liberty faults run the fresh deck (101 s in its first,
        five-cycle form).
      - The faults and logic items of the 2-core CI run.
+
+Rows 82 to 87 come from the first runs of the solver on the small decks (``make solver-small`` of
+2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 82
+     - A top-level element or ``.ic`` that named a node inside an instance (``xsense.dint``) got a
+       new, unconnected net, whose lower-case key then shadowed the instance's own net, so the
+       ``.ic`` of the sense amplifier case set the wrong node.
+     - high
+     - Fixed. Such names resolve, in any case, to the instance's net; an unknown one is an error
+       that names it.
+     - ``Solver.HierarchicalNameReachesInstanceNet`` in ``tests/unit/solver_test.cpp``.
+   * - 83
+     - The 1e10 S that holds an ``.ic`` node in the operating point was left out of the node's
+       residual scale, so a held node that moved by one last bit carried about 2 uA and Newton
+       reported no operating point.
+     - high
+     - Fixed. The hold counts as a current term of its node; the residual, the Jacobian and the
+       charges are unchanged.
+     - ``Solver.HeldNodeConvergesWithinLastBit``.
+   * - 84
+     - A FET with drain and source at one voltage is read differently on the two sides of vds = 0
+       (the tables' drain-junction gmin current, 1.81 pA, changes sign with the exchange, and the
+       drain and source charges differ by 2e-26 C), so Newton alternates across vds = 0 and the
+       bitcell case stops in its first steps at both corners.
+     - high
+     - Open. The junction currents and charges at the exchange are to be handled in the device
+       lookup, not by a tolerance.
+     - The bitcell rows of ``reports/solver_small_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``;
+       pending: poram:solver.
+   * - 85
+     - The sense amplifier gives ``dout`` no edge in a read of 0: while ``s_en`` is low its pass
+       pFETs copy the bitlines onto its inner nodes, so the prior decision is gone within about
+       40 ps and ``dout`` is low before ``s_en`` rises.
+     - medium
+     - The case of a read of 0 times the inner node's fall and holds ``dout`` under the supply, as
+       the return-to-zero output of *Poram architecture*, section "Read cycle", expects.
+     - ``sense_amp_after_1`` in the small-deck report.
+   * - 86
+     - The netlist reader passed over ``.include`` and ``.lib`` inside a subcircuit, and the
+       flattener dropped ``m`` and every other parameter on a subcircuit instance, where ngspice
+       applies them. No kit netlist has either, but a deck written for the solver could.
+     - medium
+     - Fixed. Both are errors that name the file and line or the instance.
+     - ``Spice.IncludeInsideSubcircuitNamesFileAndLine`` and
+       ``Spice.SubcircuitInstanceWithParametersFails`` in ``tests/unit/spice_test.cpp``.
+   * - 87
+     - A figure can only be measured on a flattened net name; a port seen through an instance
+       (``v(xsense.bl)``) is not found. No case deck does this.
+     - low
+     - Open.
+     - None yet.

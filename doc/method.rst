@@ -821,3 +821,39 @@ Newton then alternates across vds = 0 by about 1e-10 V, within the update test b
 of several pA at Q_bar (Q at ss), and the residual grows as alpha times the charge step when the
 step is cut, so the run stops in its first steps. ngspice gives 16.3 ps (tt) and 40.0 ps (ss) for
 this case.
+
+Held to ngspice on small decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``poram solver-cases`` (``make solver-small``) fills each deck of ``tests/cases/solver`` with a corner
+and with an input ramp and a load drawn log-uniform from a fixed seed (0.005 to 0.5 ns, 2 to 75 fF,
+one draw a case and corner), runs the same text in ngspice and in the solver, reads both logs with
+the read deck's parser, and holds every figure to 5 percent or 2 ps. The cells come from the
+macro's own netlist, copied into a fixture. No tolerance or step rule was set on any of these
+decks, so none of them is a tuning deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - figures
+   * - ``rc_ladder``: 10 sections of 1 kohm and 20 fF
+     - far-end 50 percent delay with both methods, and the far end never above the supply
+   * - ``inverter``: two inverters of the cut's most common geometries
+     - delay and 10 to 90 percent slew of both edges
+   * - ``wordline``: the macro's wordline driver into 96 cells of port 0 as pi sections
+     - enable to far end, 50 percent
+   * - ``bitcell``: one dual-port cell reading its stored 0 into loaded bitlines, from ``.ic``
+     - wordline at 50 percent to a bitline difference of a tenth of the supply
+   * - ``sense_amp_after_0``, ``sense_amp_after_1``: the macro's sense amplifier after each prior
+       decision
+     - enable to ``dout`` (a read of 1); enable to the falling inner node, with ``dout`` held low
+       (a read of 0, which gives ``dout`` no edge)
+
+In the run of 2026-12-20 (``reports/solver_small_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``) every
+figure of five cases met its bound at both corners, the largest error being a 1.1 ps (5.5 percent
+of 20.7 ps) fall slew of the inverter. The trapezoidal rule put the ladder's delay within 0.01
+percent of ngspice and backward Euler within 1 percent. The solver ran a case in 0.01 to 3.5 s
+against 5 to 9 s for ngspice, most of which is the loading of the kit's models; a paired timing
+with ``farm-bench`` is not made yet. The bitcell case stops in the solver at both corners, as
+described above, and stands as a listed miss.

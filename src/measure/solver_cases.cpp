@@ -198,6 +198,12 @@ int run_solver_cases(const SolverCaseSetup& setup, const std::string& report_pat
                 text << "  " << item.name << ": solver stopped: " << failure << "\n";
                 ++misses;
             }
+            for (const auto& [name, reference] : outcome.failures.empty() ? std::map<std::string, std::string>{} : outcome.ngspice) {
+                std::snprintf(line, sizeof line, "  %-18s %8.4f %8.5f  %-16s %-15s %12.5f %12s %8s  %-6s %9.1f %9s\n", item.name.c_str(),
+                              item.slew ? draw.slew_ns : 0.0, item.load ? draw.load_pf : 0.0, name.c_str(), "ngspice only",
+                              std::strtod(reference.c_str(), nullptr) * 1e9, "-", "-", "MISS", outcome.ngspice_seconds, "-");
+                text << line;
+            }
             if (outcome.ngspice.empty()) {
                 text << "  " << item.name << ": no ngspice figures\n";
                 ++misses;

@@ -17,18 +17,11 @@ Bswing swing 0 V=v(bl0)-v(br0)
 * STORED 0, BITLINES PRECHARGED
 .ic v(xcell.q)=0 v(xcell.q_bar)={supply} v(bl0)={supply} v(br0)={supply}
 
-* HALF-SUPPLY PROBE
-* A measure level cannot be scaled from the supply placeholder, so the wordline is probed
-* against a divided copy of the supply. The swing level is a tenth of the supply written as text.
-Rupper vdd half 100k
-Rlower half 0 100k
-Bwordline wl0_half 0 V=v(wl0)-v(half)
-
 .control
 set num_threads=1
 echo "poram run 0"
 tran 1p 4n 0 2p
-meas tran swing_time trig v(wl0_half) val=0 rise=1 targ v(swing) val=-{supply}e-1 fall=1
+meas tran swing_time trig v(wl0) val={half} rise=1 targ v(swing) val=-{low} fall=1
 quit
 .endc
 .end

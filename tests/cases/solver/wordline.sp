@@ -45,19 +45,11 @@ Xcells10 wl72 wl80 vdd 0 wordline_8
 Xcells11 wl80 wl88 vdd 0 wordline_8
 Xcells12 wl88 far vdd 0 wordline_8
 
-* HALF-SUPPLY PROBES
-* A measure level cannot be scaled from the supply placeholder, so each edge is probed
-* against a divided copy of the supply and timed where it crosses 0.
-Rupper vdd half 100k
-Rlower half 0 100k
-Benable en_half 0 V=v(en)-v(half)
-Bfar far_half 0 V=v(far)-v(half)
-
 .control
 set num_threads=1
 echo "poram run 0"
 tran 1p 2n 0 2p
-meas tran wordline_delay trig v(en_half) val=0 rise=1 targ v(far_half) val=0 rise=1
+meas tran wordline_delay trig v(en) val={half} rise=1 targ v(far) val={half} rise=1
 quit
 .endc
 .end
