@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) '/MemAvailable/ { jobs = int($$2 / 
 # Wall, user and system seconds of each step of make test, for the CI log
 STAGE = /usr/bin/time -a -o build/stages.txt -f "$@ %e s wall, %U s user, %S s system"
 
-.PHONY: all build unit characterise characterise-ci publish yosys-map signoff fault-liberty devices devices-ci solver-small slices slice-bench fault-slice test clean
+.PHONY: all build unit characterise characterise-ci publish yosys-map signoff fault-build fault-warm fault-liberty devices devices-ci solver-small slices slice-bench fault-slice test clean
 
 all: characterise
 
@@ -49,7 +49,7 @@ yosys-map:
 	        tests/cases/synth/macro_user.v > build/yosys_map_$$corner.log 2>&1 || { cat build/yosys_map_$$corner.log; exit 1; }; \
 	done
 
-signoff: slice-bench
+signoff: slice-bench fault-warm
 	$(STAGE) signoff run -j $(SIGNOFF_JOBS) signoff/$(MACRO).toml
 
 # READ SLICE: FIGURES AT THREE HEIGHTS AND TWO WIDTHS, AND THE REFERENCE SIZE WITHOUT WIRE RC AGAINST THE MACRO CUT
@@ -64,9 +64,7 @@ slice-bench: build
 	./build/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
 	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
 
-fault-slice:
-	cmake -S . -B build/fault $(FAULT_BUILD) -Wno-dev >/dev/null
-	cmake --build build/fault -j $(JOBS) --target poram
+fault-slice: fault-build
 	./build/fault/poram slice-bench $(MACRO) $(CORNERS) --out $(OUT) --wire $(WIRE) --recorded reports/slice_$(MACRO).txt \
 	    --bench build/slice_bench --toml build/slice_bench/$(MACRO).slice.toml
 
@@ -88,10 +86,21 @@ solver-small: build
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
 # Without optimisation the compile takes 40 percent less time, and poram's own runs after it take seconds.
-FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0
-fault-liberty:
+# signoff plants each fault in a copy of the project at another path; ccache, with paths taken relative
+# to the project, gives every copy the objects of the files that its patch leaves alone, once
+# fault-warm has compiled them here. A copy starts its own fault folder afresh, since CMake's cache
+# names the folder it was made in.
+FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0 -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+export CCACHE_DIR ?= /tmp/poram-ccache
+export CCACHE_BASEDIR = $(CURDIR)
+fault-build:
+	rm -rf build/fault
 	cmake -S . -B build/fault $(FAULT_BUILD) -Wno-dev >/dev/null
 	cmake --build build/fault -j $(JOBS) --target poram
+
+fault-warm: fault-build
+
+fault-liberty: fault-build
 	./build/fault/poram liberty $(MACRO) ss_100C_1v60 --measured $(OUT)/ss_100C_1v60/measured.txt \
 	    --out $(OUT)/ss_100C_1v60/$(MACRO)_ss_100C_1v60.lib
 	./build/fault/poram publish $(MACRO) --out $(OUT) --lib build/lib --pending signoff/pending --reports build/reports \

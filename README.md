@@ -86,6 +86,7 @@ non-zero on any figure that misses 5 percent or 2 ps. It is not part of CI yet.
 | `signoff` | the project's sign-off, configured in `signoff/*.toml`; only a last line of `SIGNOFF PASS` is signed off |
 | OpenSTA, Yosys | read every written library (run by `signoff`); Yosys also maps `tests/cases/synth/macro_user.v` |
 | CMake, g++, GoogleTest (Debian `libgtest-dev`), Eigen, Boost | build and unit tests |
+| ccache | lets signoff's fault copies reuse the objects of the files that a fault leaves alone |
 
 `signoff/pending` lists every figure, macro, corner, arc and fault of the specification that is not
 met or not built yet. CI prints it.
