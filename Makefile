@@ -86,12 +86,13 @@ solver-small: build
 
 # FAULT BUILDS: RECOMPILE IN A FOLDER OF ITS OWN, REWRITE THE ss LIBRARY FROM THE CACHED MEASUREMENTS.
 # Without optimisation the compile takes 40 percent less time, and poram's own runs after it take seconds.
-# signoff plants each fault in a copy of the project at another path; ccache, with paths taken relative
-# to the project, gives every copy the objects of the files that its patch leaves alone, once
-# fault-warm has compiled them here. A copy starts its own fault folder afresh, since CMake's cache
-# names the folder it was made in.
+# signoff plants each fault in a copy of the project and its build folder at another path; ccache,
+# with paths taken relative to the project, gives every copy the objects of the files that its patch
+# leaves alone, once fault-warm has compiled them here. The cache lives in the build folder, so a
+# clean clone starts cold. A copy starts its own fault folder afresh, since CMake's cache names the
+# folder it was made in.
 FAULT_BUILD = -DCMAKE_BUILD_TYPE=Debug -DCMAKE_CXX_FLAGS_DEBUG=-O0 -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
-export CCACHE_DIR ?= /tmp/poram-ccache
+export CCACHE_DIR = $(CURDIR)/build/ccache
 export CCACHE_BASEDIR = $(CURDIR)
 fault-build:
 	rm -rf build/fault
