@@ -540,8 +540,11 @@ mechanisms carry over.
    * - 47
      - CI needs about 170 core-minutes and cannot end within 60 minutes on 2 cores.
      - high
-     - Open. A sample chosen from the core count and a predicted run count is not built.
-     - pending: poram:ci_two_cores.
+     - Fixed by the design of the runs, with no check, table point, history, bench row or fault
+       dropped (rows 68 and 79 to 81, 88): workers that follow the usable cores, every session in
+       one queue, tt measured at the kit's clock slews in CI, a shorter hold window and longer hold
+       steps, a load a bit in the signoff bench, and fault copies that reuse unpatched objects.
+     - The 2-core and 8-core CI runs named in the README's table of the CI sample.
 
 Rows 48 to 50 come from the runs of the read slice (``make slices`` and probes of 2026-12-20).
 
@@ -825,7 +828,7 @@ from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
      - The faults and logic items of the 2-core CI run.
 
 Rows 82 to 87 come from the first runs of the solver on the small decks (``make solver-small`` of
-2026-12-20).
+2026-12-20), and row 88 from the 2-core CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -884,3 +887,12 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - low
      - Open.
      - None yet.
+   * - 88
+     - Each of the five fault copies compiled poram from scratch without optimisation, 60 to 80
+       core-seconds each with the solver in (trial builds of 2026-12-20), a sixth of the 2,400
+       core-seconds of signoff on 2 cores.
+     - medium
+     - Fixed. ccache, with paths taken relative to the project and its store in the build folder,
+       is warmed once before signoff; a copy then compiles only the files its patch touches (3 to 8
+       s in a trial against about 80 core-seconds).
+     - The faults time of the CI runs in the README's table.
