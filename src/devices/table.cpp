@@ -142,9 +142,35 @@ int polarity(const std::string& model)
 
 namespace {
 
+// At vds = 0 the table's drain current holds the drain junction's current (ngspice's gmin, about
+// 2 pA) and its qd and qs differ slightly. Both parts change sign with the exchange, so they are taken
+// out at every vgs and vbs, which leaves every reading continuous across vds = 0.
 template <typename Read>
-Sample exchanged_lookup(const Read& read, Quantity quantity, double vgs, double vds, double vbs)
+Sample even_read(const Read& read, Quantity quantity, double vgs, double vds, double vbs)
 {
+    Sample sample = read(quantity, vgs, vds, vbs);
+    if (quantity != drain_current && quantity != drain_charge && quantity != source_charge)
+        return sample;
+
+    Sample odd = read(quantity, vgs, 0.0, vbs);
+    if (quantity != drain_current) {
+        const Sample other = read(quantity == drain_charge ? source_charge : drain_charge, vgs, 0.0, vbs);
+        odd.value = (odd.value - other.value) / 2;
+        odd.d_vgs = (odd.d_vgs - other.d_vgs) / 2;
+        odd.d_vbs = (odd.d_vbs - other.d_vbs) / 2;
+    }
+    sample.value -= odd.value;
+    sample.d_vgs -= odd.d_vgs;
+    sample.d_vbs -= odd.d_vbs;
+    return sample;
+}
+
+template <typename Read>
+Sample exchanged_lookup(const Read& table, Quantity quantity, double vgs, double vds, double vbs)
+{
+    const auto read = [&table](Quantity at, double gate, double drain, double bulk) {
+        return even_read(table, at, gate, drain, bulk);
+    };
     if (vds >= 0)
         return read(quantity, vgs, vds, vbs);
 

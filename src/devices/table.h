@@ -68,7 +68,9 @@ private:
 };
 
 // Either sign of vds. Below 0 the source and drain are exchanged: the table is read at vgd, -vds and
-// vbd, the current changes sign and qd and qs trade places.
+// vbd, the current changes sign and qd and qs trade places. Both sides are read with the parts that the
+// exchange turns over taken out: the drain current's value at vds = 0, and half of qd - qs there, at the
+// same vgs and vbs. gate_charge and bulk_charge are read as stored.
 Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs);
 Sample lookup(const Interpolant& table, Quantity quantity, double vgs, double vds, double vbs);
 

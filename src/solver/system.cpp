@@ -183,12 +183,10 @@ void System::stamp_fets(const Eigen::VectorXd& x, double alpha)
             add(fet.source, terminals[column], -slope[column]);
         }
 
-        // Junction gmin of the side that acts as source; the table's drain current holds the other side's
-        const bool reverse = vds < 0;
-        for (int which = 0; which < 2; ++which) {
-            const int side = which == 0 ? fet.source : fet.drain;
-            const bool active = (which == 0) != reverse;
-            const double conductance = active ? gmin * m : 0;
+        // Junction gmin of both sides. The lookup takes the drain junction's current at vds = 0 out of
+        // the table's drain current, which then holds only its change with vds.
+        for (const int side : {fet.source, fet.drain}) {
+            const double conductance = gmin * m;
             const double leak = conductance * (voltage(x, side) - voltage(x, fet.bulk));
             if (side >= 0)
                 residual_[side] += leak;

@@ -65,6 +65,25 @@ Table linear_table()
     return table;
 }
 
+// The linear table with the parts that lookup() takes out at vds = 0 already taken out, so that
+// lookup() reads it as stored for vds of 0 and above
+Table even_table()
+{
+    Table table = linear_table();
+    const size_t gates = table.vgs.size(), drains = table.vds.size();
+    for (size_t k = 0; k < table.vbs.size(); ++k)
+        for (size_t i = 0; i < gates; ++i) {
+            const double current = table.at(drain_current, i, 0, k);
+            const double half = (table.at(drain_charge, i, 0, k) - table.at(source_charge, i, 0, k)) / 2;
+            for (size_t j = 0; j < drains; ++j) {
+                table.values[drain_current][table.index(i, j, k)] -= current;
+                table.values[drain_charge][table.index(i, j, k)] -= half;
+                table.values[source_charge][table.index(i, j, k)] += half;
+            }
+        }
+    return table;
+}
+
 Values node_values(const Table& table, size_t i, size_t j, size_t k)
 {
     Values values{};
@@ -310,7 +329,7 @@ TEST(Devices, UnknownGeometryHasNoTable)
 // EXCHANGE FOR NEGATIVE VDS
 TEST(Devices, NegativeDrainSourceExchangesTerminals)
 {
-    Table table = linear_table();
+    Table table = even_table();
     double vgs = 0.6, vds = -0.5, vbs = -0.6;
     EXPECT_DOUBLE_EQ(lookup(table, drain_current, vgs, vds, vbs).value, -interpolate(table, drain_current, vgs - vds, -vds, vbs - vds).value);
     EXPECT_DOUBLE_EQ(lookup(table, drain_charge, vgs, vds, vbs).value, interpolate(table, source_charge, vgs - vds, -vds, vbs - vds).value);
@@ -318,11 +337,90 @@ TEST(Devices, NegativeDrainSourceExchangesTerminals)
     EXPECT_DOUBLE_EQ(lookup(table, gate_charge, vgs, vds, vbs).value, interpolate(table, gate_charge, vgs - vds, -vds, vbs - vds).value);
     EXPECT_DOUBLE_EQ(lookup(table, drain_current, vgs, 0.5, vbs).value, interpolate(table, drain_current, vgs, 0.5, vbs).value);
 
-    // id = -1e-4 (3 + vgd - 2 vds + 0.5 vbd) = -1e-4 (3 + vgs - 3.5 vds + 0.5 vbs)
-    Sample sample = lookup(table, drain_current, vgs, vds, vbs);
-    EXPECT_NEAR(sample.d_vgs, -1e-4, 1e-12);
-    EXPECT_NEAR(sample.d_vds, 3.5e-4, 1e-12);
-    EXPECT_NEAR(sample.d_vbs, -0.5e-4, 1e-12);
+    // qg = 2e-15 (3 + vgd - 2 vds + 0.5 vbd) = 2e-15 (3 + vgs - 3.5 vds + 0.5 vbs)
+    Sample sample = lookup(table, gate_charge, vgs, vds, vbs);
+    EXPECT_NEAR(sample.d_vgs, 2e-15, 1e-27);
+    EXPECT_NEAR(sample.d_vds, -7e-15, 1e-27);
+    EXPECT_NEAR(sample.d_vbs, 1e-15, 1e-27);
+
+    // id = -2e-4 (-vds) once its value at vds = 0 is out
+    sample = lookup(table, drain_current, vgs, vds, vbs);
+    EXPECT_NEAR(sample.value, 2e-4 * vds, 1e-16);
+    EXPECT_NEAR(sample.d_vgs, 0, 1e-16);
+    EXPECT_NEAR(sample.d_vds, 2e-4, 1e-16);
+    EXPECT_NEAR(sample.d_vbs, 0, 1e-16);
+}
+
+// CONTINUITY AT VDS = 0
+// The linear table's drain current at vds = 0 is of the order of 1e-4 A, and its qd and qs there
+// differ by 1e-15 (3 + vgs + 0.5 vbs). The swapped table turns both the other way.
+Table swapped_table()
+{
+    Table table = linear_table();
+    std::swap(table.values[drain_charge], table.values[source_charge]);
+    for (double& value : table.values[drain_current])
+        value = -value;
+    return table;
+}
+
+TEST(Devices, LookupIsContinuousAcrossZeroDrainSource)
+{
+    for (const Table& table : {linear_table(), swapped_table()}) {
+        const Interpolant interpolant(table);
+        ASSERT_GT(std::fabs(table.at(drain_charge, 2, 0, 1) - table.at(source_charge, 2, 0, 1)), 1e-15);
+        for (double vgs : {-0.4, 0.0, 0.9, 1.3})
+            for (double vbs : {-1.8, -0.7, 0.0}) {
+                for (int quantity = 0; quantity < quantities; ++quantity) {
+                    const Quantity read = static_cast<Quantity>(quantity);
+                    const double scale = read == drain_current ? 1e-4 : 1e-15;
+                    const Sample above = lookup(table, read, vgs, 1e-12, vbs);
+                    const Sample below = lookup(table, read, vgs, -1e-12, vbs);
+                    EXPECT_NEAR(above.value, below.value, 1e-10 * scale) << quantity_name(read) << " " << vgs << " " << vbs;
+                    EXPECT_NEAR(lookup(table, read, vgs, 0, vbs).value, below.value, 1e-10 * scale);
+                    EXPECT_DOUBLE_EQ(lookup(interpolant, read, vgs, -1e-12, vbs).value, below.value);
+                }
+
+                // The current's derivatives agree too, as its value is 0 all along vds = 0
+                const Sample above = lookup(table, drain_current, vgs, 1e-12, vbs);
+                const Sample below = lookup(table, drain_current, vgs, -1e-12, vbs);
+                EXPECT_NEAR(above.d_vgs, below.d_vgs, 1e-14);
+                EXPECT_NEAR(above.d_vds, below.d_vds, 1e-14);
+                EXPECT_NEAR(above.d_vbs, below.d_vbs, 1e-14);
+            }
+    }
+}
+
+// A table like the kit's: 1.8 pA of drain junction gmin and 2e-26 C between qd and qs at vds = 0
+TEST(Devices, LookupChangeIsBoundedAwayFromZeroDrainSource)
+{
+    Table table = even_table();
+    const double leak = 1.8e-12, apart = 2e-26;
+    for (size_t k = 0; k < table.vbs.size(); ++k)
+        for (size_t j = 0; j < table.vds.size(); ++j)
+            for (size_t i = 0; i < table.vgs.size(); ++i) {
+                const size_t at = table.index(i, j, k);
+                table.values[drain_current][at] += leak / 1.8 * (table.vds[j] - table.vbs[k]);
+                table.values[drain_charge][at] += apart * (i % 2 ? 1 : -1);
+            }
+
+    for (double vds : {0.7, -0.7}) {
+        const double vgs = 0.6, vbs = -0.9;
+        const auto change = [&](Quantity quantity) {
+            if (vds > 0)
+                return lookup(table, quantity, vgs, vds, vbs).value - interpolate(table, quantity, vgs, vds, vbs).value;
+            const Quantity exchanged = quantity == drain_charge ? source_charge : quantity == source_charge ? drain_charge : quantity;
+            const double sign = quantity == drain_current ? -1 : 1;
+            return lookup(table, quantity, vgs, vds, vbs).value -
+                   sign * interpolate(table, exchanged, vgs - vds, -vds, vbs - vds).value;
+        };
+        EXPECT_GT(std::fabs(change(drain_current)), 0.1 * leak);
+        EXPECT_LE(std::fabs(change(drain_current)), leak);
+        EXPECT_LE(std::fabs(change(drain_charge)), apart / 2 * (1 + 1e-9));
+        EXPECT_LE(std::fabs(change(source_charge)), apart / 2 * (1 + 1e-9));
+        EXPECT_NEAR(change(drain_charge), -change(source_charge), 1e-40);
+        EXPECT_EQ(change(gate_charge), 0);
+        EXPECT_EQ(change(bulk_charge), 0);
+    }
 }
 
 // CHARGES
@@ -383,7 +481,7 @@ TEST(Devices, Bsim4AddsOverlapAndJunction)
 // ACCURACY BOUNDS
 TEST(Devices, CurrentJustPastItsBounds)
 {
-    Table table = linear_table();
+    Table table = even_table();
     Bounds bounds;
     std::vector<Bias> points = {{0.9, 0.9, 0}};
     Values values = node_values(table, 2, 1, 1);
@@ -411,7 +509,7 @@ TEST(Devices, CurrentJustPastItsBounds)
 
 TEST(Devices, ChargeChangeJustPastItsBound)
 {
-    Table table = linear_table();
+    Table table = even_table();
     Bounds bounds;
     double swing = 0.5e-15;
     std::vector<Bias> points = {{0, 0, -1.8}, {0.9, 0.9, 0}};
@@ -427,7 +525,7 @@ TEST(Devices, ChargeChangeJustPastItsBound)
 
 TEST(Devices, WorstErrorInEitherOrder)
 {
-    Table table = linear_table();
+    Table table = even_table();
     std::vector<Bias> points = {{0, 0, -1.8}, {0.9, 0.9, 0}};
     std::vector<Values> ngspice = {node_values(table, 1, 0, 0), node_values(table, 2, 1, 1)};
     ngspice[0][drain_current] *= 1.015;
@@ -444,7 +542,7 @@ TEST(Devices, WorstErrorInEitherOrder)
 
 TEST(Devices, WorstChargePairInEitherOrder)
 {
-    Table table = linear_table();
+    Table table = even_table();
     double swing = 1e-15;
     std::vector<Bias> points = {{0, 0, -1.8}, {0.9, 0.9, 0}, {1.8, 1.8, 0}};
     std::vector<Values> ngspice = {node_values(table, 1, 0, 0), node_values(table, 2, 1, 1), node_values(table, 3, 2, 1)};
@@ -465,7 +563,7 @@ TEST(Devices, WorstChargePairInEitherOrder)
 
 TEST(Devices, SymmetryCheckUsesTheExchange)
 {
-    Table table = linear_table();
+    Table table = even_table();
     Bias reversed{0, -0.9, -0.9};  // exchanged: vgd 0.9, vds 0.9, vbd 0
     Values ngspice = node_values(table, 2, 1, 1);
     ngspice[drain_current] = -ngspice[drain_current];
@@ -656,7 +754,7 @@ TEST(Devices, CutWithoutHandNfetFailsTheRun)
 // ZERO POINTS
 TEST(Devices, AccuracyOverZeroPointsFails)
 {
-    Table table = linear_table();
+    Table table = even_table();
     EXPECT_FALSE(Accuracy().met());
     EXPECT_FALSE(check_accuracy(table, {}, {}, 1e-15, Bounds()).met());
     EXPECT_FALSE(check_symmetry(table, {}, {}, 1e-15, Bounds()).met());

@@ -318,13 +318,15 @@ TEST(Solver, FetCurrentEqualsItsTable)
     const auto& nfet = *circuit.fets[0].table;
     const auto& pfet = *circuit.fets[1].table;
 
-    // Branch current flows into the source's plus terminal, so the drain source carries minus the drain current
-    const double drain = 3 * nfet(poram::devices::drain_current, 1.1, 0.7, -0.3).value;
+    // Branch current flows into the source's plus terminal, so the drain source carries minus the drain
+    // current, with the drain junction's gmin to the bulk at -0.3 V
+    const double drain = 3 * lookup(nfet, poram::devices::drain_current, 1.1, 0.7, -0.3).value + 3e-12 * 1.0;
     EXPECT_NEAR(-point[nodes + 1], drain, 1e-9 * drain);
-    EXPECT_GT(std::fabs(3 * nfet(poram::devices::drain_current, 1.101, 0.7, -0.3).value - drain), 1e-6 * drain);
+    EXPECT_GT(std::fabs(3 * lookup(nfet, poram::devices::drain_current, 1.101, 0.7, -0.3).value - drain), 1e-6 * drain);
 
-    // Mirrored pFET: vgs -1.6, vds -0.3 read at 1.6 and 0.3, the current leaving the drain
-    const double pulled = pfet(poram::devices::drain_current, 1.6, 0.3, 0).value;
+    // Mirrored pFET: vgs -1.6, vds -0.3 read at 1.6 and 0.3, the current leaving the drain, with
+    // 0.3 pA of junction gmin from the bulk at the supply
+    const double pulled = lookup(pfet, poram::devices::drain_current, 1.6, 0.3, 0).value + 1e-12 * 0.3;
     EXPECT_NEAR(point[nodes + 4], pulled, 1e-9 * pulled);
 }
 
