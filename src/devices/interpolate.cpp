@@ -184,6 +184,31 @@ struct Point {
     Hermite along_drain;
 };
 
+// One vds row at the held vgs
+Dual row_at(const Table& table, const double* values, const double* gate_slopes, size_t plane, size_t row,
+            const Point& point)
+{
+    const size_t gates = table.vgs.size();
+    const size_t gate = point.gate.low;
+    const size_t start = (plane * table.vds.size() + row) * gates;
+    const double* line = values + start;
+    double low_slope = 0;
+    double high_slope = 0;
+    if (gate_slopes) {
+        low_slope = gate_slopes[start + gate];
+        high_slope = gate_slopes[start + gate + 1];
+    } else {
+        const auto node_value = [line](size_t node) { return line[node]; };
+        low_slope = node_slope<double>(table.vgs, gate, node_value);
+        high_slope = node_slope<double>(table.vgs, gate + 1, node_value);
+    }
+    const Hermite& weights = point.along_gate;
+    return {weights.low * line[gate] + weights.high * line[gate + 1] + weights.low_slope * low_slope +
+                weights.high_slope * high_slope,
+            weights.d_low * line[gate] + weights.d_high * line[gate + 1] + weights.d_low_slope * low_slope +
+                weights.d_high_slope * high_slope};
+}
+
 // Along vgs on the vds rows first, then along vds through those results with slopes limited afresh,
 // so a patch stays within the four corners of its cell; a bicubic with fixed nodal slopes overshoots
 // where the vds slopes of its two vgs edges differ. The vds slopes then vary with vgs, so they carry
@@ -199,25 +224,8 @@ Patch patch(const Table& table, const double* values, const double* gate_slopes,
 
     // Rows at the held vgs
     Dual rows[4];
-    for (size_t row = first_row; row <= last_row; ++row) {
-        const size_t start = (plane * drains + row) * gates;
-        const double* line = values + start;
-        double low_slope = 0;
-        double high_slope = 0;
-        if (gate_slopes) {
-            low_slope = gate_slopes[start + gate];
-            high_slope = gate_slopes[start + gate + 1];
-        } else {
-            const auto node_value = [line](size_t node) { return line[node]; };
-            low_slope = node_slope<double>(table.vgs, gate, node_value);
-            high_slope = node_slope<double>(table.vgs, gate + 1, node_value);
-        }
-        const Hermite& weights = point.along_gate;
-        rows[row - first_row] = {weights.low * line[gate] + weights.high * line[gate + 1] +
-                                     weights.low_slope * low_slope + weights.high_slope * high_slope,
-                                 weights.d_low * line[gate] + weights.d_high * line[gate + 1] +
-                                     weights.d_low_slope * low_slope + weights.d_high_slope * high_slope};
-    }
+    for (size_t row = first_row; row <= last_row; ++row)
+        rows[row - first_row] = row_at(table, values, gate_slopes, plane, row, point);
 
     // Along vds through the rows
     const auto row_value = [&rows, first_row](size_t row) { return rows[row - first_row]; };
@@ -265,7 +273,47 @@ Sample evaluate(const Table& table, const double* values, const double* gate_slo
     return sample;
 }
 
+// The first vds row alone, with no vds derivative. It gives what evaluate() gives at that vds.
+Sample evaluate_first_row(const Table& table, const double* values, const double* gate_slopes, double vgs, double vbs)
+{
+    Point point;
+    point.gate = position(table.vgs, vgs);
+    point.along_gate = hermite(table.vgs[point.gate.low], table.vgs[point.gate.low + 1], point.gate.inside);
+    const size_t plane = position(table.vbs, vbs).low;
+    const Dual below = row_at(table, values, gate_slopes, plane, 0, point);
+    const Dual above = row_at(table, values, gate_slopes, plane + 1, 0, point);
+    const double beyond = point.gate.beyond;
+    const double below_value = below.value + below.d_vgs * beyond;
+    const double above_value = above.value + above.d_vgs * beyond;
+
+    const double spacing = table.vbs[plane + 1] - table.vbs[plane];
+    const double weight = (vbs - table.vbs[plane]) / spacing;
+    Sample sample;
+    sample.value = below_value + weight * (above_value - below_value);
+    sample.d_vgs = below.d_vgs + weight * (above.d_vgs - below.d_vgs);
+    sample.d_vbs = (above_value - below_value) / spacing;
+    return sample;
+}
+
 }  // namespace
+
+Sample interpolate_first_row(const Table& table, Quantity quantity, double vgs, double vbs)
+{
+    check_quantity(table, quantity);
+    check(table);
+    const Sample sample = evaluate_first_row(table, table.values[quantity].data(), nullptr, vgs, vbs);
+    check_sample(table, quantity, sample, vgs, table.vds.front(), vbs);
+    return sample;
+}
+
+Sample Interpolant::first_row(Quantity quantity, double vgs, double vbs) const
+{
+    check_quantity(table_, quantity);
+    const Sample sample =
+        evaluate_first_row(table_, table_.values[quantity].data(), vgs_slopes_[quantity].data(), vgs, vbs);
+    check_sample(table_, quantity, sample, vgs, table_.vds.front(), vbs);
+    return sample;
+}
 
 Sample interpolate(const Table& table, Quantity quantity, double vgs, double vds, double vbs)
 {

@@ -142,8 +142,8 @@ int polarity(const std::string& model)
 
 namespace {
 
-// At vds = 0 the table's drain current holds the drain junction's current (ngspice's gmin, about
-// 2 pA) and its qd and qs differ slightly. Both parts change sign with the exchange, so they are taken
+// At vds = 0 the table's drain current holds the drain junction's current (ngspice's gmin, a few
+// pA) and its qd and qs differ slightly. Both parts change sign with the exchange, so they are taken
 // out at every vgs and vbs, which leaves every reading continuous across vds = 0.
 template <typename Read>
 Sample even_read(const Read& read, Quantity quantity, double vgs, double vds, double vbs)
@@ -152,9 +152,12 @@ Sample even_read(const Read& read, Quantity quantity, double vgs, double vds, do
     if (quantity != drain_current && quantity != drain_charge && quantity != source_charge)
         return sample;
 
-    Sample odd = read(quantity, vgs, 0.0, vbs);
+    const auto at_zero = [&](Quantity at) {
+        return read.table().vds.front() == 0 ? read.first_row(at, vgs, vbs) : read(at, vgs, 0.0, vbs);
+    };
+    Sample odd = at_zero(quantity);
     if (quantity != drain_current) {
-        const Sample other = read(quantity == drain_charge ? source_charge : drain_charge, vgs, 0.0, vbs);
+        const Sample other = at_zero(quantity == drain_charge ? source_charge : drain_charge);
         odd.value = (odd.value - other.value) / 2;
         odd.d_vgs = (odd.d_vgs - other.d_vgs) / 2;
         odd.d_vbs = (odd.d_vbs - other.d_vbs) / 2;
@@ -185,12 +188,29 @@ Sample exchanged_lookup(const Read& table, Quantity quantity, double vgs, double
     return sample;
 }
 
+// A table read as an Interpolant reads it, with the checks at every call
+class TableReader {
+public:
+    explicit TableReader(const Table& table) : table_(table) {}
+    const Table& table() const { return table_; }
+    Sample operator()(Quantity quantity, double vgs, double vds, double vbs) const
+    {
+        return interpolate(table_, quantity, vgs, vds, vbs);
+    }
+    Sample first_row(Quantity quantity, double vgs, double vbs) const
+    {
+        return interpolate_first_row(table_, quantity, vgs, vbs);
+    }
+
+private:
+    const Table& table_;
+};
+
 }  // namespace
 
 Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs)
 {
-    auto read = [&](Quantity at, double gate, double drain, double bulk) { return interpolate(table, at, gate, drain, bulk); };
-    return exchanged_lookup(read, quantity, vgs, vds, vbs);
+    return exchanged_lookup(TableReader(table), quantity, vgs, vds, vbs);
 }
 
 Sample lookup(const Interpolant& table, Quantity quantity, double vgs, double vds, double vbs)

@@ -54,6 +54,9 @@ struct Sample {
 // Throws when the table's axes or values are inconsistent.
 Sample interpolate(const Table& table, Quantity quantity, double vgs, double vds, double vbs);
 
+// The same at the first vds of the axis, from that row alone and without d_vds
+Sample interpolate_first_row(const Table& table, Quantity quantity, double vgs, double vbs);
+
 // The same interpolation with the table checked and its vgs slopes worked out once, for callers that
 // sample one table many times
 class Interpolant {
@@ -61,6 +64,7 @@ public:
     explicit Interpolant(Table table);  // throws as interpolate() does, and on any value that is not a number
     const Table& table() const { return table_; }
     Sample operator()(Quantity quantity, double vgs, double vds, double vbs) const;
+    Sample first_row(Quantity quantity, double vgs, double vbs) const;  // as interpolate_first_row()
 
 private:
     Table table_;

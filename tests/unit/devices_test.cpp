@@ -390,6 +390,24 @@ TEST(Devices, LookupIsContinuousAcrossZeroDrainSource)
     }
 }
 
+TEST(Devices, FirstRowReadsAsTheFullInterpolation)
+{
+    Table table = linear_table();
+    table.values[drain_current][table.index(1, 0, 1)] *= 3;  // a bend, so the cubic is not exact
+    const Interpolant interpolant(table);
+    for (double vgs : {-2.0, -0.3, 0.45, 1.7, 2.0})
+        for (double vbs : {-2.0, -0.9, 0.1})
+            for (int quantity = 0; quantity < quantities; ++quantity) {
+                const Quantity read = static_cast<Quantity>(quantity);
+                const Sample full = interpolate(table, read, vgs, 0, vbs);
+                for (const Sample& row : {interpolate_first_row(table, read, vgs, vbs), interpolant.first_row(read, vgs, vbs)}) {
+                    EXPECT_EQ(row.value, full.value);
+                    EXPECT_EQ(row.d_vgs, full.d_vgs);
+                    EXPECT_EQ(row.d_vbs, full.d_vbs);
+                }
+            }
+}
+
 // A table like the kit's: 1.8 pA of drain junction gmin and 2e-26 C between qd and qs at vds = 0
 TEST(Devices, LookupChangeIsBoundedAwayFromZeroDrainSource)
 {
