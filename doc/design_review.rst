@@ -858,10 +858,14 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
        drain and source charges differ by 2e-26 C), so Newton alternates across vds = 0 and the
        bitcell case stops in its first steps at both corners.
      - high
-     - Open. The junction currents and charges at the exchange are to be handled in the device
-       lookup, not by a tolerance.
-     - The bitcell rows of ``reports/solver_small_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``;
-       pending: poram:solver.
+     - Fixed. Before the exchange, ``devices::lookup`` takes out the drain current's value at
+       vds = 0 and half of qd - qs there, at every vgs and vbs, and the FET stamp places gmin at
+       both junctions. The change is at most 6.0 pA and 1.9e-18 C inside the bias box. The bitcell
+       case meets its bound at both corners, with no tolerance, step rule or bound changed.
+     - ``Devices.LookupIsContinuousAcrossZeroDrainSource``,
+       ``Devices.LookupChangeIsBoundedAwayFromZeroDrainSource`` and
+       ``Devices.FirstRowReadsAsTheFullInterpolation`` in ``tests/unit/devices_test.cpp``, and the
+       bitcell rows of ``reports/solver_small_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``.
    * - 85
      - The sense amplifier gives ``dout`` no edge in a read of 0: while ``s_en`` is low its pass
        pFETs copy the bitlines onto its inner nodes, so the prior decision is gone within about

@@ -54,7 +54,9 @@ overshoot:
 A pFET table is stored mirrored. Its voltages, its current and its charges are all negated, so it
 reads like an nFET table and the header says ``polarity -1``. Negative vds is not swept. The
 solver calls ``lookup()``, which exchanges source and drain: the table is read at vgd, -vds and
-vbd, the current changes sign and ``qd`` and ``qs`` trade places. Interpolation is ``interpolate()``
+vbd, the current changes sign and ``qd`` and ``qs`` trade places. Before the exchange it takes out
+the parts that the exchange would turn over at vds = 0, the drain current there and half of
+``qd`` - ``qs``, as *Method*, section "The solver", describes. Interpolation is ``interpolate()``
 (monotone cubic in vgs and vds, linear in vbs).
 
 The drain current is the current into the drain terminal, read from a 0 V source in series with
@@ -361,6 +363,10 @@ Every table met every check. The largest errors over their bounds were:
    * - ``qs`` by sum (of the gate swing)
      - 5.6e-10
      - ``pfet_01v8`` W = 0.55 at tt_025C_1v80
+
+These checks were run before ``lookup()`` took out the parts at vds = 0. Taking them out moves a
+current ratio by at most 0.006 and a charge ratio by at most 0.016, so every table still meets every
+check.
 
 The hand calculation gave 7.392 fC from ngspice against 9.369 fC from the formula at tt_025C_1v80
 (ratio 0.789, Vt = 0.728 V) and 6.122 fC against 8.011 fC at ss_100C_1v60 (ratio 0.764, Vt = 0.684

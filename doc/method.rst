@@ -760,7 +760,8 @@ The unknowns are the node voltages and one current for each voltage source (modi
 analysis). A FET contributes its drain current and the time derivatives of its four terminal
 charges, all read from the table of its geometry and corner (value and derivatives) and scaled by
 ``m``. The table is read as ``devices::lookup`` reads it: with source and drain exchanged for
-negative vds, and with the voltages, current and charges negated for a pFET, whose table is stored
+negative vds, with the parts that the exchange turns over taken out at vds = 0 (see *What it does
+not model*), and with the voltages, current and charges negated for a pFET, whose table is stored
 mirrored. Capacitors are charges too, so the charge that leaves a supply equals the charge that the
 circuit stores. Every node charge is integrated by backward Euler or by the trapezoidal rule; the
 first step after every breakpoint is backward Euler, because the trapezoidal rule rings there on a
@@ -783,10 +784,11 @@ held through 1e10 S while it is found and released for the transient. The hold c
 rule as a conductance to ground beside a current source of 1e10 S times the level, because one last
 bit of a held node at the supply already carries about 2 uA. The update test therefore decides
 convergence at a held node. A conductance of 1e-12 S
-(ngspice's gmin) is placed from the source-side junction of every FET to its bulk. None is placed
-across drain and source, because the tables' drain current already holds ngspice's drain-junction
-gmin. When the operating point fails, gmin stepping from 1e-3 S and then source stepping in tenths
-are tried. A node with no DC path is an error that names it.
+(ngspice's gmin) is placed from the drain and from the source of every FET to its bulk, and none
+across drain and source. The lookup takes the drain junction's current at vds = 0 out of the
+table's drain current, which then holds only the change of that current with vds. When the
+operating point fails, gmin stepping from 1e-3 S and then source stepping in tenths are tried. A
+node with no DC path is an error that names it.
 
 Time step
 ~~~~~~~~~
@@ -811,16 +813,25 @@ a difference of two, ``gnd`` is ground at the top level only, and a subcircuit i
 instance one from another file. A missing table is an error that names the geometry, the corner and
 the ``poram devices`` command that sweeps it.
 
-A FET whose drain and source sit at the same voltage is read on one side of vds = 0 or the other,
-and the two readings differ. The table's drain current there holds the drain junction's gmin
-current (1.81 pA at 1.8 V of reverse bias in the latch nFET), which the solver passes from drain to
-source and which changes sign with the exchange. The table's drain and source charges at vds = 0
-also differ, by about 2e-26 C. The bitcell case meets both: the port 0 access device of Q_bar has
-its bitline and Q_bar at the supply, and the pull-downs of Q have drain and source at ground.
-Newton then alternates across vds = 0 by about 1e-10 V, within the update test but with a residual
-of several pA at Q_bar (Q at ss), and the residual grows as alpha times the charge step when the
-step is cut, so the run stops in its first steps. ngspice gives 16.3 ps (tt) and 40.0 ps (ss) for
-this case.
+The tables' drain current at vds = 0 holds the drain junction's current, which is mostly ngspice's
+gmin at the junction's reverse bias (1.81 pA at 1.8 V in the latch nFET), and their qd and qs there
+differ slightly. Both parts change sign when the lookup exchanges source and drain, so a FET whose
+drain and source sit at one voltage would be read differently on the two sides of vds = 0. The
+bitcell case has such FETs (the port 0 access device of Q_bar with its bitline and Q_bar at the
+supply, and the pull-downs of Q with drain and source at ground), and Newton alternated across
+vds = 0 there until the run stopped. The lookup therefore takes both parts out before the exchange.
+At every vgs and vbs the drain current loses its own value at vds = 0, and qd and qs lose half of
+qd - qs there with opposite signs, which keeps their sum. qg and qb are read as stored. Every
+reading is then continuous across vds = 0, and so are the drain current's first derivatives.
+
+Inside the bias box the change is at most 2.4 pA of drain current in an nFET and 6.0 pA in a pFET
+(at vgs = vbs = -1.1 vdd), 1.9e-18 C of qd or qs in the BSIM4 devices (``pfet_01v8`` W = 7, whose
+qd - qs at vds = 0 is about 3.5e-18 C with the sign of vbs) and under 1e-25 C in the latch devices. The gmin of both junctions is put
+back by the solver, so what is not modelled is the junction current beyond gmin at vds = 0 (0.01 pA
+at 1.8 V of reverse bias in the latch nFET, up to 4 pA in a pFET at the edge of the box) and an
+extra current of gmin times vds from drain to source. Against the bounds of the device checks of
+*Device tables* the change moves a current ratio by at most 0.006 and a charge ratio by at most
+0.016.
 
 Held to ngspice on small decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -851,9 +862,11 @@ decks, so none of them is a tuning deck.
        (a read of 0, which gives ``dout`` no edge)
 
 In the run of 2026-12-20 (``reports/solver_small_sky130_sram_1kbyte_1rw1r_8x1024_8.txt``) every
-figure of five cases met its bound at both corners, the largest error being a 1.1 ps (5.5 percent
-of 20.7 ps) fall slew of the inverter. The trapezoidal rule put the ladder's delay within 0.01
-percent of ngspice and backward Euler within 1 percent. The solver ran a case in 0.01 to 3.5 s
-against 5 to 9 s for ngspice, most of which is the loading of the kit's models; a paired timing
-with ``farm-bench`` is not made yet. The bitcell case stops in the solver at both corners, as
-described above, and stands as a listed miss.
+figure of the six cases met its bound at both corners, the largest error being a 1.1 ps (5.5 percent
+of 20.7 ps) fall slew of the inverter. The bitcell case gave 16.31 ps against 16.31 ps from ngspice
+at tt_025C_1v80 and 40.01 ps against 40.00 ps at ss_100C_1v60. The trapezoidal rule put the ladder's
+delay within 0.01 percent of ngspice and backward Euler within 1 percent. The solver ran a case in
+0.004 to 0.95 s against 4.6 to 7.9 s for ngspice, most of which is the loading of the kit's models;
+a paired timing with ``farm-bench`` is not made yet. The reads at vds = 0 cost time. Run one after
+the other on the same machine, the wordline case took 1.22 s against 0.75 s for the build without
+them.
