@@ -54,6 +54,9 @@ struct Sample {
 // Throws when the table's axes or values are inconsistent.
 Sample interpolate(const Table& table, Quantity quantity, double vgs, double vds, double vbs);
 
+// The same at the first vds of the axis, from that row alone and without d_vds
+Sample interpolate_first_row(const Table& table, Quantity quantity, double vgs, double vbs);
+
 // The same interpolation with the table checked and its vgs slopes worked out once, for callers that
 // sample one table many times
 class Interpolant {
@@ -61,6 +64,7 @@ public:
     explicit Interpolant(Table table);  // throws as interpolate() does, and on any value that is not a number
     const Table& table() const { return table_; }
     Sample operator()(Quantity quantity, double vgs, double vds, double vbs) const;
+    Sample first_row(Quantity quantity, double vgs, double vbs) const;  // as interpolate_first_row()
 
 private:
     Table table_;
@@ -68,7 +72,9 @@ private:
 };
 
 // Either sign of vds. Below 0 the source and drain are exchanged: the table is read at vgd, -vds and
-// vbd, the current changes sign and qd and qs trade places.
+// vbd, the current changes sign and qd and qs trade places. Both sides are read with the parts that the
+// exchange turns over taken out: the drain current's value at vds = 0, and half of qd - qs there, at the
+// same vgs and vbs. gate_charge and bulk_charge are read as stored.
 Sample lookup(const Table& table, Quantity quantity, double vgs, double vds, double vbs);
 Sample lookup(const Interpolant& table, Quantity quantity, double vgs, double vds, double vbs);
 
