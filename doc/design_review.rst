@@ -540,11 +540,13 @@ mechanisms carry over.
    * - 47
      - CI needs about 170 core-minutes and cannot end within 60 minutes on 2 cores.
      - high
-     - Fixed by the design of the runs, with no check, table point, history, bench row or fault
-       dropped (rows 68 and 79 to 81, 88): workers that follow the usable cores, every session in
-       one queue, tt measured at the kit's clock slews in CI, a shorter hold window and longer hold
-       steps, a load a bit in the signoff bench, and fault copies that reuse unpatched objects.
-     - The 2-core and 8-core CI runs named in the README's table of the CI sample.
+     - Met with almost no margin by the design of the runs, with no check, table point, history,
+       bench row or fault dropped (rows 68 and 79 to 81, 88): workers that follow the usable cores,
+       every session in one queue, tt measured at the kit's clock slews in CI, a shorter hold window
+       and longer hold steps, a load a bit in the signoff bench, and fault copies that reuse
+       unpatched objects.
+     - The 2-core and 8-core CI runs named in the README's table of the CI sample; pending:
+       poram:ci_two_cores.
 
 Rows 48 to 50 come from the runs of the read slice (``make slices`` and probes of 2026-12-20).
 
@@ -727,10 +729,10 @@ from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
        5 ss and 3 tt read sessions, the hold and capacitance decks (about 47 minutes on two
        workers), then signoff's whole-sequence benches and the fresh deck four times.
      - high
-     - Measured rather than projected. A clean clone ran ``taskset -c 0,1 bash .ci/run`` green in
-       59 minutes before the two bench changes of rows 71 to 73 and the recorded device axes; the
-       final figures are in the README, and row 47 is closed or kept by them.
-     - The 2-core CI run of the change and its step table in the CI log.
+     - Measured rather than projected: clean clones ran ``taskset -c 0,1 bash .ci/run`` green in
+       59:08 (before rows 71 to 73 and the recorded device axes), 57:49 (the change complete) and
+       60:53 (with the solver and row 88, while a second CI run shared the machine).
+     - The runs in the README's table of the CI sample; pending: poram:ci_two_cores.
    * - 69
      - ``nproc`` follows ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT``, and a container's CPU quota
        shows in no affinity mask, so a worker count from either can be 1 or 8 on a 2-core machine.

@@ -29,13 +29,18 @@ the whole load index; the main job measures all 5 slews there too. Each step of 
 into `build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
 measure seconds. Its cost on clean clones of the `make test` of this change:
 
-| cores | wall | core-minutes | run |
+| cores | commit | wall | core-minutes |
 |---|---|---|---|
-| 2 (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CORE | TWO_RUN |
-| 8 | EIGHT_WALL | EIGHT_CORE | EIGHT_RUN |
+| 2 (`taskset -c 0,1 bash .ci/run`) | 348b2d9 | 57:49 | 112 |
+| 2 (`taskset -c 0,1 bash .ci/run`) | 6c257e5 | 60:53 | 118 |
+| 8 | 6c257e5 | 30:26 | 123 |
 
-Of those, the characterisation takes 11 ngspice sessions of 130 to 505 s (4,325 session seconds),
-signoff about 33 core-minutes and the device-table sample under 2.
+Each was a clean clone with an empty HOME, on 2026-12-20, while other work shared the machine's
+other cores; in the second 2-core run a CI run on those cores slowed two tt sessions by a quarter.
+Commit 6c257e5 adds the solver (46 s more build on 2 cores) and fault copies that take unpatched
+objects from ccache. In that run the characterisation took 11 ngspice sessions of 140 to 575 s
+(4,346 session seconds, 37 minutes), signoff 19 minutes and the device-table sample 65 s. On 2 cores
+the limit is met with no margin to speak of (`signoff/pending`, `poram:ci_two_cores`).
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
