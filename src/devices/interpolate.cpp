@@ -215,9 +215,7 @@ Dual row_at(const Table& table, const double* values, const double* gate_slopes,
 // their vgs derivative along.
 Patch patch(const Table& table, const double* values, const double* gate_slopes, size_t plane, const Point& point)
 {
-    const size_t gates = table.vgs.size();
     const size_t drains = table.vds.size();
-    const size_t gate = point.gate.low;
     const size_t drain = point.drain.low;
     const size_t first_row = drain == 0 ? 0 : drain - 1;
     const size_t last_row = std::min(drain + 2, drains - 1);
