@@ -458,7 +458,7 @@ ReadPlan hold_plan()
     plan.clock_edges = 7;
     plan.stop_ns = 200;
     plan.max_step_ns = 2;
-    plan.slews_ns = {0.0125};
+    plan.slews_ns.assign(1, 0.0125);  // a braced list here trips a false -Warray-bounds in GCC 12 at -O3
     return plan;
 }
 

@@ -39,8 +39,9 @@ Each was a clean clone with an empty HOME, on 2026-12-20, while other work share
 other cores; in the second 2-core run a CI run on those cores slowed two tt sessions by a quarter.
 Commit 6c257e5 adds the solver (46 s more build on 2 cores) and fault copies that take unpatched
 objects from ccache. In that run the characterisation took 11 ngspice sessions of 140 to 575 s
-(4,346 session seconds, 37 minutes), signoff 19 minutes and the device-table sample 65 s. On 2 cores
-the limit is met with no margin to speak of (`signoff/pending`, `poram:ci_two_cores`).
+(4,346 session seconds, 37 minutes), signoff 19 minutes and the device-table sample 65 s. So the
+60-minute limit on 2 cores was met at 348b2d9 and missed by 53 s at 6c257e5 on the shared machine
+(`signoff/pending`, `poram:ci_two_cores`).
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
