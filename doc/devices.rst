@@ -313,8 +313,10 @@ when:
 Results
 -------
 
-The report ``reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt`` and the recorded axes come
-from this run of 2026-12-20 (``make devices WORKERS=4``), which took 765 s on 4 workers:
+The recorded axes come from a run of 2026-12-20 (``make devices WORKERS=4``, 765 s on 4 workers).
+The report ``reports/devices_sky130_sram_1kbyte_1rw1r_8x1024_8.txt`` comes from the same command,
+run again on 2026-12-21 with the lookup that takes out the parts at vds = 0. It took 412 s on 4
+workers and wrote the same axes:
 
 .. code-block:: text
 
@@ -333,8 +335,10 @@ Without ``WORKERS`` the worker count comes from the cores and the free memory.
 - 22 tables settled in 4 rounds, 1 in 5, 8 in 6, 9 in 7 and 2 in 8, so none reached the limit of
   12. With the default limit of 6, the 11 tables that needed 7 or 8 rounds would have stopped
   before settling.
-- A final sweep session takes 8 to 13 s and 77 to 78 MB (``/usr/bin/time``). All sessions of one
-  table take 40 to 112 s, and 2,819 s in all.
+- A final sweep session takes 3.7 to 6.5 s and 77 to 78 MB (``/usr/bin/time``). All sessions of
+  one table take 21.5 to 57.6 s, and 1,503 s in all. The first run took 8 to 13 s, 40 to 112 s and
+  2,819 s on a machine of the same kind, so these times vary by nearly a factor of two between
+  hosts.
 
 Every table met every check. The largest errors over their bounds were:
 
@@ -364,9 +368,9 @@ Every table met every check. The largest errors over their bounds were:
      - 5.6e-10
      - ``pfet_01v8`` W = 0.55 at tt_025C_1v80
 
-These checks were run before ``lookup()`` took out the parts at vds = 0. Taking them out moves a
-current ratio by at most 0.006 and a charge ratio by at most 0.016, so every table still meets every
-check.
+The run before the lookup took out the parts at vds = 0 gave the same largest figures to the third
+digit. Table by table, the change moved the largest current ratio by at most 0.002 and the largest
+charge ratio by at most 0.014.
 
 The hand calculation gave 7.392 fC from ngspice against 9.369 fC from the formula at tt_025C_1v80
 (ratio 0.789, Vt = 0.728 V) and 6.122 fC against 8.011 fC at ss_100C_1v60 (ratio 0.764, Vt = 0.684
