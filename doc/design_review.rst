@@ -765,10 +765,10 @@ from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
        with port 0 deselected (ten cycles).
      - ``Bench.FreshSequenceReachesMeasuredHistories``.
    * - 73
-     - At heavy loads the slowest rise is port 0's ``write_read``, which only the whole-sequence
+     - At heavy loads the slowest rise is port 0's ``write_same``, which only the whole-sequence
        decks reached, so the two-sided rows there were replays of the measuring stimulus.
      - medium
-     - Fixed. The fresh sequence reaches ``write_read`` and port 1's ``idle_read_after_write`` and
+     - Fixed. The fresh sequence reaches ``write_same`` and port 1's ``idle_same_after_write`` and
        ``zero_idle``. A check that each off-grid bit has a two-sided row from a deck other than the
        measuring one is not built.
      - ``Bench.FreshSequenceReachesMeasuredHistories``.

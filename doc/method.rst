@@ -78,7 +78,7 @@ clock slew holds 25 cycles:
    * - 5
      - read 1
      - read 0
-     - port 0 ``one_read``
+     - port 0 ``one_other``
    * - 6
      - read 1
      - deselected
@@ -90,7 +90,7 @@ clock slew holds 25 cycles:
    * - 8
      - read 1
      - read 1
-     - port 0 and port 1 ``zero_read``
+     - port 0 and port 1 ``zero_same``
    * - 9
      - read 0
      - read 0
@@ -110,11 +110,11 @@ clock slew holds 25 cycles:
    * - 13
      - read 1
      - read 1
-     - port 0 ``write_read``, port 1 ``idle_read_after_write``
+     - port 0 ``write_same``, port 1 ``idle_same_after_write``
    * - 14
      - read 0
      - read 1
-     - port 1 ``one_read``
+     - port 1 ``one_other``
    * - 15
      - deselected
      - read 0
@@ -130,7 +130,7 @@ clock slew holds 25 cycles:
    * - 18
      - read 1
      - read 0
-     - port 0 ``idle_read``
+     - port 0 ``idle_other``
    * - 19
      - read 0
      - deselected
@@ -347,9 +347,9 @@ last interval and the middle of the interval before it. Three decks run these ei
      - the middle of the last interval
      - ten cycles from power-up (below)
 
-The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_read``, the
+The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_same``, the
 slowest rise at light loads), writes zeros with port 1 deselected, reads 1 on both (port 0's
-``write_read``, the slowest at heavy loads, and port 1's ``idle_read_after_write``), and then lets
+``write_same``, the slowest at heavy loads, and port 1's ``idle_same_after_write``), and then lets
 port 1 read 0 and 1 alone (its ``zero_idle``) with port 0 deselected. It reaches six measured
 histories by a stimulus other than the measuring one, so its two-sided rows at both ends of the
 load index are not replays of a measuring transient. It is the shortest deck, so signoff's logic
@@ -393,7 +393,7 @@ The slice keeps live:
 
 The other bits' sense amplifiers and write drivers, and every cell off the two columns and the
 target row, stay as held loads on the nets that the slice keeps. Both ports read the row in the
-same cycle, so that the slice repeats the slowest read history of the macro cut (``zero_read``, a
+same cycle, so that the slice repeats the slowest read history of the macro cut (``zero_same``, a
 read of 1 after a read of 0 on both ports).
 
 Height and width

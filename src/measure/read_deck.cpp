@@ -84,20 +84,20 @@ const std::vector<Cycle>& read_sequence()
         {Op::write_one, Op::idle},         // 2  ones into the target word, port 0 write_idle_after_idle_then_zero
         {Op::read_zero, Op::read_zero},    // 3  both amplifiers decide 0
         {Op::read_one, Op::idle},          // 4  port 0 zero_idle
-        {Op::read_one, Op::read_zero},     // 5  port 0 one_read
+        {Op::read_one, Op::read_zero},     // 5  port 0 one_other
         {Op::read_one, Op::idle},          // 6  port 0 one_idle
         {Op::read_zero, Op::read_zero},    // 7
-        {Op::read_one, Op::read_one},      // 8  both zero_read
+        {Op::read_one, Op::read_one},      // 8  both zero_same
         {Op::read_zero, Op::read_zero},    // 9
         {Op::write_zero, Op::idle},        // 10 zeros into the other word
         {Op::read_one, Op::idle},          // 11 port 0 write_idle
         {Op::write_zero, Op::idle},        // 12
-        {Op::read_one, Op::read_one},      // 13 port 0 write_read, port 1 idle_read_after_write
-        {Op::read_zero, Op::read_one},     // 14 port 1 one_read
+        {Op::read_one, Op::read_one},      // 13 port 0 write_same, port 1 idle_same_after_write
+        {Op::read_zero, Op::read_one},     // 14 port 1 one_other
         {Op::idle, Op::read_zero},         // 15
         {Op::idle, Op::read_one},          // 16 port 1 zero_idle
         {Op::idle, Op::read_one},          // 17 port 1 one_idle
-        {Op::read_one, Op::read_zero},     // 18 port 0 idle_read
+        {Op::read_one, Op::read_zero},     // 18 port 0 idle_other
         {Op::read_zero, Op::idle},         // 19
         {Op::write_one, Op::idle},         // 20 port 0 write_idle_after_zero_then_masked_write
         {Op::masked_write, Op::idle},      // 21 port 0 masked_idle_after_write_then_zero
@@ -116,10 +116,10 @@ const std::vector<Cycle>& fresh_sequence()
         {Op::idle, Op::idle},              // 1
         {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
         {Op::read_zero, Op::read_zero},    // 3
-        {Op::read_one, Op::read_one},      // 4  both zero_read
+        {Op::read_one, Op::read_one},      // 4  both zero_same
         {Op::read_zero, Op::read_zero},    // 5
         {Op::write_zero, Op::idle},        // 6  zeros into the other word, port 1 deselected
-        {Op::read_one, Op::read_one},      // 7  port 0 write_read, port 1 idle_read_after_write
+        {Op::read_one, Op::read_one},      // 7  port 0 write_same, port 1 idle_same_after_write
         {Op::read_zero, Op::read_zero},    // 8
         {Op::idle, Op::read_one},          // 9  port 1 zero_idle, port 0 deselected
         {Op::idle, Op::read_zero},         // 10
@@ -378,7 +378,11 @@ std::vector<History> histories(const std::vector<Cycle>& cycles)
             if (cycle == count || operation(cycles, cycle + 1, port) == Operation::idle)
                 throw Error(where + ": " + what + " is not followed by a selected cycle, so dout would not return to 0");
             Operation other = operation(cycles, cycle, 1 - port);
-            const std::string other_name = other == Operation::idle ? "idle" : writes(other) ? "write" : "read";
+            // The other port reads the target word (same), which holds ones, or the other word of the row (other)
+            const std::string other_name = other == Operation::idle        ? "idle"
+                                           : writes(other)                 ? "write"
+                                           : other == Operation::read_one ? "same"
+                                                                           : "other";
             std::string name;
             if (write_high) {
                 name = std::string(op == Operation::write_one ? "write" : "masked") + "_" + other_name + "_after_" +

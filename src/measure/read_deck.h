@@ -38,7 +38,7 @@ struct Cycle {
 struct History {
     int port = 0;
     int cycle = 0;             // 1 for the cycle of the first rising edge
-    std::string name;          // zero_idle, one_read ... masked_idle_after_zero_then_one
+    std::string name;          // zero_idle, one_other ... masked_idle_after_zero_then_one
     bool write = false;        // the return to 0 after a write, with no rise
 };
 
@@ -52,8 +52,8 @@ const std::vector<Cycle>& read_sequence();
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
 // A short sequence from a fresh start that reaches the slowest read histories by another stimulus than
-// read_sequence(): ones written, both ports read 0, then 1 (each port's zero_read, the slowest rise at
-// light loads), a write of zeros, a read of 1 on both (port 0's write_read, the slowest at heavy loads),
+// read_sequence(): ones written, both ports read 0, then 1 (each port's zero_same, the slowest rise at
+// light loads), a write of zeros, a read of 1 on both (port 0's write_same, the slowest at heavy loads),
 // and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of read_sequence()'s.
 const std::vector<Cycle>& fresh_sequence();
 

@@ -57,7 +57,7 @@ measure::Measured measured(double masked_shift = 0)
             tables.rise_delay = tables.rise_transition = {};
         if (read.port == 0 && read.name == "zero_idle")
             tables.rise_delay = shifted(0.5);
-        if (read.port == 0 && read.name == "one_read")
+        if (read.port == 0 && read.name == "one_other")
             tables.rise_transition = shifted(0.4);
         if (read.port == 0 && read.name == "write_idle")
             tables.fall_delay = shifted(-0.3);
@@ -134,7 +134,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(grid.second, 4.83e-9, 1e-15);
 
     // Fresh sequence: slew 0.0225 ns (half way to 0.04), bit 1 at 0.017225 pF (half way to 0.02756): 2 + 1.5 + 0.15 = 3.65 ns
-    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_transition_1_1_zero_read_fresh");
+    auto between = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_transition_1_1_zero_same_fresh");
     EXPECT_NEAR(between.first, 3.65e-9 * 0.95, 1e-15);
     EXPECT_NEAR(between.second, 3.65e-9 * 1.05, 1e-15);
 
@@ -145,7 +145,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
 
     // The table's far corner: bit 6 takes the last load, 0.02756 pF, at the last slew: 2 + 2 + 0.2 = 4.2 ns;
     // between grid points, slew 0.0225 ns and bit 5 at 0.017225 pF: 2 + 1.5 + 0.15 = 3.65 ns
-    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_1_6_zero_read_grid").first, 4.2e-9 * 0.95, 1e-15);
+    EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.rise_delay_1_6_zero_same_grid").first, 4.2e-9 * 0.95, 1e-15);
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_between.rise_delay_1_5_one_idle_between").second, 3.65e-9 * 1.05, 1e-15);
 
     // Every read of 0 stays under 10 percent of 1.6 V (cycle 7 reads 0 on port 0)
@@ -168,10 +168,10 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
-    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_one_read_grid trig v(clk0) val=0.8 "), std::string::npos);
-    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_read_grid_start when v(dout0[0])=0.16 rise=1 "), std::string::npos);
-    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_read_grid_end when v(dout0[0])=1.44 rise=LAST "), std::string::npos);
-    EXPECT_NE(grid_deck.find("print rise_transition_0_0_one_read_grid\n"), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_delay_0_0_one_other_grid trig v(clk0) val=0.8 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_other_grid_start when v(dout0[0])=0.16 rise=1 "), std::string::npos);
+    EXPECT_NE(grid_deck.find("meas tran rise_transition_0_0_one_other_grid_end when v(dout0[0])=1.44 rise=LAST "), std::string::npos);
+    EXPECT_NE(grid_deck.find("print rise_transition_0_0_one_other_grid\n"), std::string::npos);
 }
 
 TEST(Bench, OtherHistoriesGetOneSidedRows)
@@ -180,11 +180,11 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
     const std::string& toml = bench.spec_toml;
 
-    // The delay is set by zero_idle and the slew by one_read: each is two-sided on its own history and
+    // The delay is set by zero_idle and the slew by one_other: each is two-sided on its own history and
     // an upper bound on the other, so a correct library never fails because the two differ
     auto delay_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_0_zero_idle_grid");
-    auto delay_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_0_one_read_grid");
-    auto slew_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_one_read_grid");
+    auto delay_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_0_0_one_other_grid");
+    auto slew_own = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_one_other_grid");
     auto slew_other = bounds_of(toml, "read_ss_100C_1v60_grid.rise_transition_0_0_zero_idle_grid");
     EXPECT_FALSE(std::isnan(delay_own.first));
     EXPECT_TRUE(std::isnan(delay_other.first));
@@ -204,7 +204,7 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_TRUE(std::isnan(fall_other.second));
 
     // Port 1 has no slower history: every tie is set by its first history
-    EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_read_grid").first));
+    EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_same_grid").first));
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
     // Two decks of the read sequence: (8 + 5 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
@@ -311,14 +311,14 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
             return read.port == step.port && read.name == step.name && read.write == step.write;
         })) << step.name;
 
-    // zero_idle (0.5 ns slower) sets the rise of port 0, so the fresh zero_read gets an upper bound only,
-    // and port 1's zero_read, its first history, is held on both sides
+    // zero_idle (0.5 ns slower) sets the rise of port 0, so the fresh zero_same gets an upper bound only,
+    // and port 1's zero_same, its first history, is held on both sides
     std::string folder = testing::TempDir();
     const auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
-    auto port0 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_read_fresh");
+    auto port0 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_same_fresh");
     EXPECT_TRUE(std::isnan(port0.first));
     EXPECT_NEAR(port0.second, (2 + 1.5 + 0.1 + 0.5) * 1.05e-9, 1e-15);
-    auto port1 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_0_zero_read_fresh");
+    auto port1 = bounds_of(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_0_zero_same_fresh");
     EXPECT_NEAR(port1.first, (2 + 1.5 + 0.1) * 0.95e-9, 1e-15);
     EXPECT_NEAR(port1.second, (2 + 1.5 + 0.1) * 1.05e-9, 1e-15);
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.fall_delay_0_0_write_idle_after_idle_then_zero_fresh"));
@@ -326,8 +326,8 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c10_fresh"));
 
     // the slowest history at heavy loads, and port 1 reading alone
-    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_read_fresh"));
-    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_read_after_write_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_same_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_same_after_write_fresh"));
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_zero_idle_fresh"));
 }
 

@@ -25,7 +25,7 @@ BitArcs bit(double rise_delay, double fall_delay)
 ReadResult one_slew(const std::vector<BitArcs>& bits)
 {
     ReadResult result;
-    result.histories = {{0, 4, "zero_read"}, {1, 4, "zero_read"}};
+    result.histories = {{0, 4, "zero_same"}, {1, 4, "zero_same"}};
     result.arcs = {{bits, bits}};
     return result;
 }
@@ -58,7 +58,7 @@ Measured sample()
     measured.loads_pf = {0.005, 0.04, 0.1};
     measured.bit_spread_ns = 0.0125;
     measured.zero_peak_v = 0.0031;
-    measured.histories = {{history("zero_idle", 1.3, 0.9), history("one_read", 1.2, 0.95)}, {history("zero_read", 1.4, 1.0)}};
+    measured.histories = {{history("zero_idle", 1.3, 0.9), history("one_other", 1.2, 0.95)}, {history("zero_same", 1.4, 1.0)}};
     measured.capacitance_pf = {{"addr0[0]", 0.00215}, {"clk0", 0.0123}};
     return measured;
 }
@@ -135,7 +135,7 @@ TEST(WorstBits, RiseTakesSlowestAndFallTakesFastest)
     for (int port = 0; port < 2; ++port) {
         ASSERT_EQ(measured.histories[port].size(), 1u);
         const HistoryTables& tables = measured.histories[port][0];
-        EXPECT_EQ(tables.name, "zero_read");
+        EXPECT_EQ(tables.name, "zero_same");
         EXPECT_DOUBLE_EQ(tables.rise_delay[0][0], 1.40) << port;
         EXPECT_DOUBLE_EQ(tables.rise_delay[0][1], 1.35) << port;
         EXPECT_DOUBLE_EQ(tables.fall_delay[0][0], 0.80) << port;
@@ -187,14 +187,14 @@ TEST(WorstBits, PortWithoutReadFails)
 {
     ReadResult result = one_slew({bit(1.2, 0.9)});
     result.histories[1].port = 0;
-    result.histories[1].name = "one_read";
+    result.histories[1].name = "one_other";
     EXPECT_THROW(worst_bits(result, {0.0125}, {0.005}), Error);
 }
 
 // SELECTION OVER HISTORIES
 TEST(SelectHistory, RiseTakesTheSlowestHistoryInBothOrders)
 {
-    std::vector<HistoryTables> histories = {history("one_read", 1.2, 0.9), history("zero_idle", 1.5, 0.9)};
+    std::vector<HistoryTables> histories = {history("one_other", 1.2, 0.9), history("zero_idle", 1.5, 0.9)};
     Selected selected = select_history(histories, figure("rise_delay"));
     EXPECT_DOUBLE_EQ(selected.values[1][2], 1.512);
     EXPECT_EQ(selected.history[1][2], "zero_idle");
@@ -207,15 +207,15 @@ TEST(SelectHistory, RiseTakesTheSlowestHistoryInBothOrders)
 
 TEST(SelectHistory, ReturnToZeroTakesTheFastestHistoryInBothOrders)
 {
-    std::vector<HistoryTables> histories = {history("one_read", 1.2, 0.7), history("zero_idle", 1.5, 0.9)};
+    std::vector<HistoryTables> histories = {history("one_other", 1.2, 0.7), history("zero_idle", 1.5, 0.9)};
     Selected selected = select_history(histories, figure("fall_delay"));
     EXPECT_DOUBLE_EQ(selected.values[0][1], 0.701);
-    EXPECT_EQ(selected.history[0][1], "one_read");
+    EXPECT_EQ(selected.history[0][1], "one_other");
 
     std::reverse(histories.begin(), histories.end());
     selected = select_history(histories, figure("fall_delay"));
     EXPECT_DOUBLE_EQ(selected.values[0][1], 0.701);
-    EXPECT_EQ(selected.history[0][1], "one_read");
+    EXPECT_EQ(selected.history[0][1], "one_other");
 }
 
 TEST(SelectHistory, EarlierWriteSetsTheReturnToZeroInBothOrders)
@@ -236,12 +236,12 @@ TEST(SelectHistory, LaterWriteSetsNothingInBothOrders)
 {
     HistoryTables write = write_history("masked_idle_then_zero", 1.1);
     write.fall_transition = grid(0.4);
-    std::vector<HistoryTables> histories = {write, history("one_read", 1.2, 0.9)};
+    std::vector<HistoryTables> histories = {write, history("one_other", 1.2, 0.9)};
     for (int order = 0; order < 2; ++order) {
         Selected delay = select_history(histories, figure("fall_delay"));
         EXPECT_DOUBLE_EQ(delay.values[0][1], 0.901) << order;
-        EXPECT_EQ(delay.history[0][1], "one_read") << order;
-        EXPECT_EQ(select_history(histories, figure("fall_transition")).history[1][0], "one_read") << order;
+        EXPECT_EQ(delay.history[0][1], "one_other") << order;
+        EXPECT_EQ(select_history(histories, figure("fall_transition")).history[1][0], "one_other") << order;
         std::reverse(histories.begin(), histories.end());
     }
 }
@@ -252,7 +252,7 @@ TEST(SelectHistory, WriteNeverSetsTheRise)
     HistoryTables write = write_history("write_idle_then_zero", 0.7);
     write.rise_delay = grid(9.0);
     write.rise_transition = grid(0.01);
-    std::vector<HistoryTables> histories = {write, history("zero_idle", 1.3, 0.9), history("one_read", 1.2, 0.8)};
+    std::vector<HistoryTables> histories = {write, history("zero_idle", 1.3, 0.9), history("one_other", 1.2, 0.8)};
     for (int order = 0; order < 2; ++order) {
         Selected delay = select_history(histories, figure("rise_delay"));
         EXPECT_DOUBLE_EQ(delay.values[0][0], 1.3) << order;
@@ -276,34 +276,34 @@ TEST(SelectHistory, WriteNeverSetsTheRise)
 
 TEST(SelectHistory, EntriesAreSetPointByPoint)
 {
-    // zero_idle is slower at the small load, one_read at the large one
+    // zero_idle is slower at the small load, one_other at the large one
     HistoryTables zero = history("zero_idle", 1.3, 0.9);
-    HistoryTables one = history("one_read", 1.2, 0.9);
+    HistoryTables one = history("one_other", 1.2, 0.9);
     one.rise_delay[0][2] = 1.45;
     Selected selected = select_history({zero, one}, figure("rise_delay"));
     EXPECT_EQ(selected.history[0][0], "zero_idle");
-    EXPECT_EQ(selected.history[0][2], "one_read");
+    EXPECT_EQ(selected.history[0][2], "one_other");
     EXPECT_DOUBLE_EQ(selected.values[0][2], 1.45);
 }
 
 TEST(SelectHistory, DelayAndSlewMaximaFromDifferentHistories)
 {
     // the read after a 1 has the larger slew, the read after a 0 the larger delay
-    HistoryTables one = history("one_read", 2.889, 0.9);
+    HistoryTables one = history("one_other", 2.889, 0.9);
     one.rise_transition = grid(1.281);
-    HistoryTables zero = history("zero_read", 3.474, 0.9);
+    HistoryTables zero = history("zero_same", 3.474, 0.9);
     zero.rise_transition = grid(0.781);
     const std::vector<HistoryTables> histories = {one, zero};
-    EXPECT_EQ(select_history(histories, figure("rise_delay")).history[0][0], "zero_read");
-    EXPECT_EQ(select_history(histories, figure("rise_transition")).history[0][0], "one_read");
+    EXPECT_EQ(select_history(histories, figure("rise_delay")).history[0][0], "zero_same");
+    EXPECT_EQ(select_history(histories, figure("rise_transition")).history[0][0], "one_other");
     EXPECT_DOUBLE_EQ(select_history(histories, figure("rise_transition")).values[0][0], 1.281);
 }
 
 TEST(SelectHistory, UnequalTablesFail)
 {
-    HistoryTables short_one = history("one_read", 1.2, 0.9);
+    HistoryTables short_one = history("one_other", 1.2, 0.9);
     short_one.rise_delay.pop_back();
-    EXPECT_THROW(select_history({history("zero_read", 1.3, 0.9), short_one}, figure("rise_delay")), Error);
+    EXPECT_THROW(select_history({history("zero_same", 1.3, 0.9), short_one}, figure("rise_delay")), Error);
     EXPECT_THROW(select_history({}, figure("rise_delay")), Error);
 }
 
@@ -316,15 +316,15 @@ TEST(SettingHistory, InterpolatesEachHistoryOffTheGrid)
 {
     // slews 0 and 1 ns, loads 0 and 1 pF; every corner of each table differs
     const std::vector<double> slews = {0, 1}, loads = {0, 1};
-    HistoryTables a{"one_read", {{1.0, 2.0}, {3.0, 4.0}}, {}, {{1.0, 2.0}, {3.0, 4.0}}, {}};
-    HistoryTables b{"zero_read", {{2.0, 1.5}, {2.5, 3.1}}, {}, {{2.0, 1.5}, {2.5, 3.1}}, {}};
+    HistoryTables a{"one_other", {{1.0, 2.0}, {3.0, 4.0}}, {}, {{1.0, 2.0}, {3.0, 4.0}}, {}};
+    HistoryTables b{"zero_same", {{2.0, 1.5}, {2.5, 3.1}}, {}, {{2.0, 1.5}, {2.5, 3.1}}, {}};
     // at (0.25, 0.25): a = 1 + 0.5 + 0.25 = 1.75
     // b = 0.5625 * 2 + 0.1875 * 1.5 + 0.1875 * 2.5 + 0.0625 * 3.1 = 1.125 + 0.28125 + 0.46875 + 0.19375 = 2.06875
-    EXPECT_EQ(setting_history({a, b}, &HistoryTables::rise_delay, true, slews, loads, 0.25, 0.25), "zero_read");
-    EXPECT_EQ(setting_history({b, a}, &HistoryTables::fall_delay, false, slews, loads, 0.25, 0.25), "one_read");
+    EXPECT_EQ(setting_history({a, b}, &HistoryTables::rise_delay, true, slews, loads, 0.25, 0.25), "zero_same");
+    EXPECT_EQ(setting_history({b, a}, &HistoryTables::fall_delay, false, slews, loads, 0.25, 0.25), "one_other");
     // at (0.9, 0.8) in the last interval: a = 1 + 1.8 + 0.8 = 3.6; b = 0.02 * 2 + 0.18 * 2.5 + 0.08 * 1.5 + 0.72 * 3.1 = 2.842
-    EXPECT_EQ(setting_history({b, a}, &HistoryTables::rise_delay, true, slews, loads, 0.9, 0.8), "one_read");
-    EXPECT_EQ(setting_history({a, b}, &HistoryTables::fall_delay, false, slews, loads, 0.9, 0.8), "zero_read");
+    EXPECT_EQ(setting_history({b, a}, &HistoryTables::rise_delay, true, slews, loads, 0.9, 0.8), "one_other");
+    EXPECT_EQ(setting_history({a, b}, &HistoryTables::fall_delay, false, slews, loads, 0.9, 0.8), "zero_same");
 }
 
 // CACHED MEASUREMENTS
@@ -454,15 +454,15 @@ TEST(Measured, ShortRowNamesLine)
 
 TEST(Measured, MissingRowOfAHistoryFails)
 {
-    const std::string text = replaced(write_measured(sample()), "fall_transition\n0 0.25 0.251 0.252\n1 0.26 0.261 0.262\nhistory 0 one_read",
-                                      "fall_transition\n0 0.25 0.251 0.252\nhistory 0 one_read");
+    const std::string text = replaced(write_measured(sample()), "fall_transition\n0 0.25 0.251 0.252\n1 0.26 0.261 0.262\nhistory 0 one_other",
+                                      "fall_transition\n0 0.25 0.251 0.252\nhistory 0 one_other");
     const std::string message = error_of(text);
     EXPECT_TRUE(contains(message, "history zero_idle has 1 rows of fall_transition for 2 slews")) << message;
 }
 
 TEST(Measured, RepeatedHistoryFails)
 {
-    const std::string text = replaced(write_measured(sample()), "history 0 one_read", "history 0 zero_idle");
+    const std::string text = replaced(write_measured(sample()), "history 0 one_other", "history 0 zero_idle");
     EXPECT_TRUE(contains(error_of(text), "history zero_idle of port 0 appears twice")) << error_of(text);
 }
 

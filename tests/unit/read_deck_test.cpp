@@ -63,7 +63,7 @@ std::string output(const std::vector<std::string>& drop = {}, const std::string&
                 for (size_t figure = history.write ? 2 : 0; figure < figures.size(); ++figure) {
                     const int port = history.port;
                     std::string name = figures[figure] + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + history.name;
-                    double value = base[figure] + 0.01e-9 * (port + bit + run) + (history.name == "zero_read" ? 0.1e-9 : history.write ? -0.2e-9 : 0);
+                    double value = base[figure] + 0.01e-9 * (port + bit + run) + (history.name == "zero_same" ? 0.1e-9 : history.write ? -0.2e-9 : 0);
                     char line[160];
                     std::snprintf(line, sizeof line, "%-30s =  %e targ=  2.9e-08 trig=  2.8e-08", name.c_str(), value);
                     std::string written = line;
@@ -147,10 +147,10 @@ TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
         if (read.write)
             writes.push_back(read.name);
     }
-    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_read", "one_idle", "zero_read", "write_idle",
-                                               "write_read", "idle_read", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
+    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_other", "one_idle", "zero_same", "write_idle",
+                                               "write_same", "idle_other", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
                                                "masked_idle_after_zero_then_one", "masked_idle"}));
-    EXPECT_EQ(port1, (std::vector<std::string>{"zero_read", "idle_read_after_write", "one_read", "zero_idle", "one_idle"}));
+    EXPECT_EQ(port1, (std::vector<std::string>{"zero_same", "idle_same_after_write", "one_other", "zero_idle", "one_idle"}));
     EXPECT_EQ(writes, (std::vector<std::string>{"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write",
                                                 "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one"}));
 }
@@ -182,7 +182,7 @@ TEST(Histories, MaskedWriteIsAHistoryOnlyOverOnes)
     std::vector<std::string> names;
     for (const History& found : histories(cycles))
         names.push_back(found.name + (found.write ? " write" : ""));
-    EXPECT_EQ(names, (std::vector<std::string>{"write_idle_after_zero_then_masked_write write", "masked_read_after_write_then_one write",
+    EXPECT_EQ(names, (std::vector<std::string>{"write_idle_after_zero_then_masked_write write", "masked_other_after_write_then_one write",
                                                "masked_idle"}));
 }
 
@@ -216,7 +216,7 @@ TEST(Histories, RepeatedHistoryFails)
     cycles.push_back({Op::read_one, Op::read_one});
     cycles.push_back({Op::read_zero, Op::read_zero});
     // cycle 7 follows a read of 0 with the other port reading, as cycle 4 does
-    EXPECT_TRUE(contains(history_error(cycles), "history zero_read is already read in cycle 4")) << history_error(cycles);
+    EXPECT_TRUE(contains(history_error(cycles), "history zero_same is already read in cycle 4")) << history_error(cycles);
 }
 
 TEST(Histories, PortOneCannotWrite)
@@ -251,7 +251,7 @@ TEST(ReadDeck, FillsEveryFieldAndOneRunPerSlew)
     EXPECT_EQ(count(deck, "tran 10p 56n 0 0.05n"), 2);
     for (const std::string& run : {deck.substr(0, second), deck.substr(second)}) {
         for (const char* tag : {"0_0", "0_1", "1_0", "1_1"})
-            for (const std::string history : {"zero_read", "one_read"}) {
+            for (const std::string history : {"zero_same", "one_same"}) {
                 for (const std::string figure : {"rise_delay", "fall_delay"})
                     EXPECT_EQ(count(run, "meas tran " + figure + "_" + tag + "_" + history + " "), 1) << figure << "_" << tag << "_" << history;
                 for (const std::string figure : {"rise_transition", "fall_transition"}) {
@@ -292,18 +292,18 @@ TEST(ReadDeck, MeasuresEachReadInItsOwnCycle)
 {
     const std::string deck = read_deck("{runs}", two_bit_pins(), two_slew_plan());
     // period 8 ns, high 4 ns, guard 1 ns: the read of cycle 5 falls at 44 ns and returns to 0 after 48 ns
-    EXPECT_TRUE(contains(deck, "meas tran rise_delay_0_1_one_read trig v(clk0) val=0.8 td=43n fall=1 targ v(dout0[1]) val=0.8 td=43n rise=1"))
+    EXPECT_TRUE(contains(deck, "meas tran rise_delay_0_1_one_same trig v(clk0) val=0.8 td=43n fall=1 targ v(dout0[1]) val=0.8 td=43n rise=1"))
         << deck;
-    EXPECT_TRUE(contains(deck, "meas tran fall_delay_1_0_zero_read trig v(clk1) val=0.8 td=39n rise=1 targ v(dout1[0]) val=0.8 td=39n fall=1"))
+    EXPECT_TRUE(contains(deck, "meas tran fall_delay_1_0_zero_same trig v(clk1) val=0.8 td=39n rise=1 targ v(dout1[0]) val=0.8 td=39n fall=1"))
         << deck;
     EXPECT_TRUE(contains(deck, "meas tran zero_peak_1_1_c6 max v(dout1[1]) from=52n to=56n")) << deck;
 
     // slews end at the last crossing of the far threshold before the next edge of the clock
-    EXPECT_TRUE(contains(deck, "meas tran rise_transition_0_1_one_read_start when v(dout0[1])=0.16 rise=1 from=43n to=48n\n"
-                               "meas tran rise_transition_0_1_one_read_end when v(dout0[1])=1.44 rise=LAST from=43n to=48n\n"))
+    EXPECT_TRUE(contains(deck, "meas tran rise_transition_0_1_one_same_start when v(dout0[1])=0.16 rise=1 from=43n to=48n\n"
+                               "meas tran rise_transition_0_1_one_same_end when v(dout0[1])=1.44 rise=LAST from=43n to=48n\n"))
         << deck;
-    EXPECT_TRUE(contains(deck, "meas tran fall_transition_1_0_zero_read_start when v(dout1[0])=1.44 fall=1 from=39n to=44n\n"
-                               "meas tran fall_transition_1_0_zero_read_end when v(dout1[0])=0.16 fall=LAST from=39n to=44n\n"))
+    EXPECT_TRUE(contains(deck, "meas tran fall_transition_1_0_zero_same_start when v(dout1[0])=1.44 fall=1 from=39n to=44n\n"
+                               "meas tran fall_transition_1_0_zero_same_end when v(dout1[0])=0.16 fall=LAST from=39n to=44n\n"))
         << deck;
 }
 
@@ -335,9 +335,9 @@ TEST(ParseRead, GoodOutputInNanosecondsByHistory)
 {
     const ReadResult result = parse_read(output(), two_bit_pins(), two_slew_plan(), "deck.sp");
     ASSERT_EQ(result.histories.size(), 5u);
-    EXPECT_EQ(result.histories[1].name, "zero_read");
+    EXPECT_EQ(result.histories[1].name, "zero_same");
     EXPECT_EQ(result.histories[1].port, 0);
-    EXPECT_EQ(result.histories[4].name, "one_read");
+    EXPECT_EQ(result.histories[4].name, "one_same");
     EXPECT_EQ(result.histories[4].port, 1);
     ASSERT_EQ(result.arcs.size(), 2u);
     ASSERT_EQ(result.arcs[0].size(), 5u);
@@ -398,22 +398,22 @@ TEST(ParseRead, MissingWritePeakFails)
 
 TEST(ParseRead, MissingHistoryNamesMeasureAndSlew)
 {
-    const std::string message = error_of(output({"fall_delay_1_0_one_read"}));
-    EXPECT_TRUE(contains(message, "no measure fall_delay_1_0_one_read")) << message;
+    const std::string message = error_of(output({"fall_delay_1_0_one_same"}));
+    EXPECT_TRUE(contains(message, "no measure fall_delay_1_0_one_same")) << message;
     EXPECT_TRUE(contains(message, "clock slew 0.0125 ns")) << message;
 }
 
 TEST(ParseRead, HistoryThatDidNotTriggerFails)
 {
-    const std::string message = error_of(output({}, "rise_delay_0_1_zero_read", "failed"));
-    EXPECT_TRUE(contains(message, "rise_delay_0_1_zero_read failed")) << message;
-    EXPECT_TRUE(contains(message, "after zero_read")) << message;
+    const std::string message = error_of(output({}, "rise_delay_0_1_zero_same", "failed"));
+    EXPECT_TRUE(contains(message, "rise_delay_0_1_zero_same failed")) << message;
+    EXPECT_TRUE(contains(message, "after zero_same")) << message;
 }
 
 TEST(ParseRead, GarbledValueFails)
 {
-    const std::string message = error_of(output({}, "rise_transition_1_1_one_read", "3.1e-10x"));
-    EXPECT_TRUE(contains(message, "rise_transition_1_1_one_read failed (3.1e-10x)")) << message;
+    const std::string message = error_of(output({}, "rise_transition_1_1_one_same", "3.1e-10x"));
+    EXPECT_TRUE(contains(message, "rise_transition_1_1_one_same failed (3.1e-10x)")) << message;
 }
 
 TEST(ParseRead, FewerRunsThanSlewsFails)
@@ -436,9 +436,9 @@ TEST(ParseRead, ZeroPeakLimitIsTenPercentOfSupply)
 TEST(ParseRead, RiseAfterLowPhaseFails)
 {
     // low phase 8 - 4 = 4 ns: 4.2 ns fails, 3.9 ns passes
-    const std::string message = error_of(output({}, "rise_delay_0_0_one_read", "4.2e-09"));
-    EXPECT_TRUE(contains(message, "dout0[0] after one_read: read of 1 did not rise")) << message;
-    EXPECT_EQ(error_of(output({}, "rise_delay_0_0_one_read", "3.9e-09")), "no error");
+    const std::string message = error_of(output({}, "rise_delay_0_0_one_same", "4.2e-09"));
+    EXPECT_TRUE(contains(message, "dout0[0] after one_same: read of 1 did not rise")) << message;
+    EXPECT_EQ(error_of(output({}, "rise_delay_0_0_one_same", "3.9e-09")), "no error");
 }
 
 TEST(MeasuredRuns, RunsOutOfOrderThrow)
