@@ -17,6 +17,25 @@ using ngspice::MacroPins;
 using ngspice::format;
 using ngspice::read_text;
 
+std::vector<double> same_word_loads(const std::vector<double>& index_pf, int count)
+{
+    if (index_pf.empty() || count < 1)
+        throw Error("same-word loads need a load index and a bit");
+    const double low = std::max(0.0055, index_pf.front()), high = std::min(0.012, index_pf.back());
+    if (high <= low)
+        throw Error("the load index from " + format(index_pf.front()) + " to " + format(index_pf.back()) + " pF leaves nothing between 5.5 and 12 fF");
+    const double step = (high - low) / count;
+    std::vector<double> loads;
+    for (int point = 0; point < count; ++point) {
+        double load = low + (point + 0.5) * step;
+        for (double grid : index_pf)
+            if (std::abs(load - grid) < 1e-3 * step)
+                load += step / 4;
+        loads.push_back(std::round(load * 1e7) / 1e7);
+    }
+    return loads;
+}
+
 SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder)
 {
@@ -37,9 +56,13 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     auto middle = [](const std::vector<double>& index, size_t low) { return (index[low] + index[low + 1]) / 2; };
     const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
                                              loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
-    const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence()},
-                                                {"between", middle(slews, 1), read_sequence()},
-                                                {"fresh", middle(slews, last_slew - 1), fresh_sequence()}};
+    const std::vector<double> same_loads = same_word_loads(loads, pins.data_bits);
+    const std::vector<std::string> one_same = {"one_same"};
+    const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence(), bench_loads, {}, true},
+                                                {"between", middle(slews, 1), read_sequence(), bench_loads, {}, true},
+                                                {"fresh", middle(slews, last_slew - 1), fresh_sequence(), bench_loads, {}, true},
+                                                {"same", slews[2], same_word_sequence(), same_loads, one_same, false},
+                                                {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads, one_same, false}};
 
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     std::vector<ReadPlan> plans;
@@ -56,7 +79,7 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         plan.slews_ns.assign(1, deck.slew_ns);
         plan.run_names = {deck.name};
         for (int bit = 0; bit < pins.data_bits; ++bit)
-            plan.bit_loads_pf.push_back(bench_loads[bit % bench_loads.size()]);
+            plan.bit_loads_pf.push_back(deck.loads_pf[bit % deck.loads_pf.size()]);
         bench.decks.emplace_back("read_" + corner.name + "_" + deck.name, read_deck(read_template, pins, plan));
         plans.push_back(plan);
     }
@@ -114,16 +137,22 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                             continue;
                         auto read = std::find_if(measured.histories.at(port).begin(), measured.histories.at(port).end(),
                                                  [&](const HistoryTables& tables) { return tables.name == step.name; });
-                        if (read == measured.histories.at(port).end())
+                        const bool measured_here = read != measured.histories.at(port).end();
+                        if (!measured_here && deck.measured_only)
                             throw Error(library_path + ": the bench history " + step.name + " of port " + std::to_string(port) + " was not measured");
-                        if (!takes_part(*read, figure.grid))
+                        if (step.write && upper)
                             continue;
-                        const bool setting = read->name == setter;
-                        const double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;
-                        const double high = setting || upper ? (value + bound(value)) * 1e-9 : none;
+                        if (measured_here && !takes_part(*read, figure.grid))
+                            continue;
+                        const bool setting = measured_here && read->name == setter;
+                        const bool held = std::string(figure.table) == "rise_transition" &&
+                                          std::find(deck.two_sided_slew.begin(), deck.two_sided_slew.end(), step.name) != deck.two_sided_slew.end();
+                        const double low = setting || held || !upper ? (value - bound(value)) * 1e-9 : none;
+                        const double high = setting || held || upper ? (value + bound(value)) * 1e-9 : none;
                         const std::string about = pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(deck.slew_ns) + " ns, " +
-                                                  format(load) + " pF after " + read->name + (setting ? ", the history that sets it" : "");
-                        row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + read->name + "_" + deck.name,
+                                                  format(load) + " pF after " + step.name +
+                                                  (setting ? ", the history that sets it" : measured_here ? "" : ", a history the library was not measured from");
+                        row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + step.name + "_" + deck.name,
                             low, high, "s", about);
                     }
                 }

@@ -10,13 +10,21 @@ namespace poram::measure {
 
 // Decks and rows for signoff's spec check, which stands in for its generic arcs check on the macro cut,
 // bounded by the library's own values: the read sequence at the last clock slew of the index and at the
-// middle of the interval after the second, the fresh sequence at the middle of the last interval, each
-// bit of a port on its own load, and every input's charge over swing.
+// middle of the interval after the second, the fresh sequence at the middle of the last interval, the
+// same-word sequence at the third clock slew and at the middle of the last interval between the grid
+// loads from 5.5 to 12 fF, each bit of a port on its own load, and every input's charge over swing.
 struct BenchDeck {
-    std::string name;                    // grid, between, fresh
+    std::string name;                    // grid, between, fresh, same, same_between
     double slew_ns = 0;
     std::vector<Cycle> cycles;
+    std::vector<double> loads_pf;        // one a bit, repeated over the bits
+    std::vector<std::string> two_sided_slew;  // histories held on both sides of rise_transition
+    bool measured_only = true;           // every history of the deck must be one the library was measured from
 };
+
+// Loads spread evenly between 5.5 and 12 fF, where the kickback's dip meets 90 percent of the supply at
+// ss_100C_1v60, clipped to the load index and moved off its points, so that each lies inside an interval
+std::vector<double> same_word_loads(const std::vector<double>& index_pf, int count);
 
 struct SignoffBench {
     std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp
@@ -24,7 +32,10 @@ struct SignoffBench {
 };
 
 // Each point gets a two-sided row on the history that set its value and a one-sided row on every
-// other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
+// other history that takes part: an upper bound on the rise, a lower bound on the return to 0. A history
+// of a deck that the library was not measured from gets one-sided rows only. The read of 1 after a read
+// of 1 of the same word on both ports is held on both sides of rise_transition in the same-word decks,
+// whichever history set the value.
 SignoffBench signoff_bench(const Setup& setup, const ngspice::Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder);
 

@@ -127,6 +127,23 @@ const std::vector<Cycle>& fresh_sequence()
     return cycles;
 }
 
+const std::vector<Cycle>& same_word_sequence()
+{
+    using Op = Operation;
+    static const std::vector<Cycle> cycles = {
+        {Op::idle, Op::idle},              // 1
+        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3
+        {Op::read_one, Op::read_one},      // 4  both zero_same
+        {Op::read_one, Op::read_one},      // 5  both one_same
+        {Op::read_zero, Op::read_zero},    // 6
+        {Op::idle, Op::idle},              // 7
+        {Op::read_one, Op::read_one},      // 8  both idle_same
+        {Op::read_zero, Op::read_zero},    // 9
+    };
+    return cycles;
+}
+
 namespace {
 
 Operation operation(const std::vector<Cycle>& cycles, int cycle, int port)

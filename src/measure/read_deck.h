@@ -57,6 +57,11 @@ std::vector<History> histories(const std::vector<Cycle>& cycles);
 // and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of read_sequence()'s.
 const std::vector<Cycle>& fresh_sequence();
 
+// Both ports read the target word in one cycle: after a read of 0, after a read of 1 and after a
+// deselected cycle. The sense amplifier's kickback dips dout across 90 percent of the supply at loads
+// that move with these histories, so the bench runs them between the grid loads where the dip lies.
+const std::vector<Cycle>& same_word_sequence();
+
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each
 struct ZeroRead {
     int port = 0;

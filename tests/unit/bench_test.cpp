@@ -152,7 +152,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_c7_grid").second, 0.16, 1e-12);
 
     // The decks measure what the rows name, each bit at its own load
-    ASSERT_EQ(bench.decks.size(), 4u);
+    ASSERT_EQ(bench.decks.size(), 6u);
     const std::string& grid_deck = bench.decks[0].second;
     const std::string& fresh_deck = bench.decks[2].second;
     EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
@@ -164,7 +164,9 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NE(grid_deck.find("CLOAD1_2 dout1[2] 0 0.0017225p"), std::string::npos);
     EXPECT_NE(fresh_deck.find("CLOAD1_1 dout1[1] 0 0.017225p"), std::string::npos);
     EXPECT_EQ(grid_deck.find("alter cload"), std::string::npos);
-    EXPECT_NE(bench.decks[3].second.find("print capacitance_0"), std::string::npos);
+    EXPECT_EQ(bench.decks[3].first, "read_ss_100C_1v60_same");
+    EXPECT_EQ(bench.decks[4].first, "read_ss_100C_1v60_same_between");
+    EXPECT_NE(bench.decks[5].second.find("print capacitance_0"), std::string::npos);
     EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
@@ -209,8 +211,9 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
 
     // Two decks of the read sequence: (8 + 5 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
     // 13 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
-    // figures x 8 bits and 7 reads of 0 x 8 bits; and 34 pins
-    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 34);
+    // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
+    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; and 34 pins
+    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
@@ -337,4 +340,49 @@ TEST(Bench, SmallTablesThrow)
     std::string path = folder + "/small.lib";
     std::ofstream(path) << std::ifstream(std::string(PORAM_SOURCE_DIR) + "/tests/cases/liberty/published.lib").rdbuf();
     EXPECT_THROW(measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, measured(), folder), measure::Error);
+}
+
+TEST(Bench, SameWordLoadsLieInsideTheIntervalsFrom5p5To12fF)
+{
+    // 8 loads 0.8125 fF apart from 5.90625 fF, none on a grid point of the fixture's index
+    const auto loads = measure::same_word_loads({0.0017225, 0.00689, 0.02756}, 8);
+    ASSERT_EQ(loads.size(), 8u);
+    EXPECT_NEAR(loads.front(), 0.0059063, 1e-10);
+    EXPECT_NEAR(loads.back(), 0.0115938, 1e-10);
+    // a grid point on the first load moves it by a quarter step
+    EXPECT_NEAR(measure::same_word_loads({0.004, 0.00590625, 0.075}, 8).front(), 0.0061094, 1e-10);
+    // an index that starts inside the range clips it: 7 to 12 fF in 4 steps of 1.25 fF
+    EXPECT_NEAR(measure::same_word_loads({0.007, 0.075}, 4).front(), 0.007625, 1e-10);
+    // an index from just past 12 fF, or just under 5.5 fF, leaves nothing; nor does an empty one
+    EXPECT_THROW(measure::same_word_loads({0.0120001, 0.075}, 8), measure::Error);
+    EXPECT_THROW(measure::same_word_loads({0.001, 0.0054999}, 8), measure::Error);
+    EXPECT_THROW(measure::same_word_loads({}, 8), measure::Error);
+    EXPECT_THROW(measure::same_word_loads({0.004, 0.075}, 0), measure::Error);
+}
+
+TEST(Bench, SameWordDecksHoldTheReadAfterAReadOfOneOnBothSidesOfItsSlew)
+{
+    std::string folder = testing::TempDir();
+    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    const std::string& toml = bench.spec_toml;
+    const std::string& same = bench.decks[3].second;
+    EXPECT_NE(same.find("CLOAD1_0 dout1[0] 0 0.0059063p"), std::string::npos);
+    EXPECT_NE(same.find("CLOAD0_7 dout0[7] 0 0.0115938p"), std::string::npos);
+
+    // port 0's rise_transition at 0.04 ns and 5.90625 fF: one_other sets it, 4 + 0.4 + 0.1 x (5.90625 -
+    // 1.7225) / 5.1675 = 4.4810 ns; one_same is held on both sides of it, the measured zero_same on one
+    const double slew = 4.4 + 0.1 * (5.90625 - 1.7225) / 5.1675;
+    auto held = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_0_0_one_same_same");
+    EXPECT_NEAR(held.first, slew * 0.95e-9, 1e-14);
+    EXPECT_NEAR(held.second, slew * 1.05e-9, 1e-14);
+    auto other = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_0_0_zero_same_same");
+    EXPECT_TRUE(std::isnan(other.first));
+    EXPECT_NEAR(other.second, slew * 1.05e-9, 1e-14);
+
+    // a history the library was not measured from gets one-sided rows on every other figure
+    EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_same.rise_delay_1_3_one_same_same").first));
+    EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_same.fall_delay_1_3_idle_same_same").second));
+    EXPECT_NE(toml.find("after idle_same, a history the library was not measured from"), std::string::npos);
+    // and the same deck at the middle of the last slew interval
+    EXPECT_TRUE(has_row(toml, "read_ss_100C_1v60_same_between.rise_transition_1_7_one_same_same_between"));
 }
