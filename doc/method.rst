@@ -49,7 +49,7 @@ A read that starts from the opposite decision must first pull ``dint_bar`` down 
 supply, so ``dout`` rises later. A read of 1 therefore depends on what came before it, and every
 read arc is measured after each history that can precede it. A write of port 0 can also leave
 ``dout0`` high, so some writes are histories of the return to 0 (see below). One transient per
-clock slew holds 25 cycles:
+clock slew holds 29 cycles:
 
 .. list-table::
    :header-rows: 1
@@ -92,78 +92,102 @@ clock slew holds 25 cycles:
      - read 1
      - port 0 and port 1 ``zero_same``
    * - 9
+     - read 1
+     - read 1
+     - port 0 and port 1 ``one_same``
+   * - 10
      - read 0
      - read 0
      -
-   * - 10
+   * - 11
      - write zeros
      - deselected
      -
-   * - 11
+   * - 12
      - read 1
      - deselected
      - port 0 ``write_idle``
-   * - 12
+   * - 13
      - write zeros
      - deselected
      -
-   * - 13
+   * - 14
      - read 1
      - read 1
      - port 0 ``write_same``, port 1 ``idle_same_after_write``
-   * - 14
+   * - 15
      - read 0
      - read 1
      - port 1 ``one_other``
-   * - 15
+   * - 16
      - deselected
      - read 0
      -
-   * - 16
-     - deselected
-     - read 1
-     - port 1 ``zero_idle``
    * - 17
      - deselected
      - read 1
-     - port 1 ``one_idle``
+     - port 1 ``zero_idle``
    * - 18
+     - deselected
+     - read 1
+     - port 1 ``one_idle``
+   * - 19
      - read 1
      - read 0
      - port 0 ``idle_other``
-   * - 19
+   * - 20
      - read 0
      - deselected
      -
-   * - 20
+   * - 21
      - write ones
      - deselected
      - port 0 ``write_idle_after_zero_then_masked_write`` (return to 0 only)
-   * - 21
+   * - 22
      - masked write
      - deselected
      - port 0 ``masked_idle_after_write_then_zero`` (return to 0 only)
-   * - 22
+   * - 23
      - read 0
      - deselected
      -
-   * - 23
+   * - 24
      - masked write
      - deselected
      - port 0 ``masked_idle_after_zero_then_one`` (return to 0 only)
-   * - 24
+   * - 25
      - read 1
      - deselected
      - port 0 ``masked_idle``
-   * - 25
+   * - 26
      - read 0
      - deselected
      -
+   * - 27
+     - deselected
+     - deselected
+     -
+   * - 28
+     - read 1
+     - read 1
+     - port 0 and port 1 ``idle_same``
+   * - 29
+     - read 0
+     - read 0
+     -
 
 A history is named by the port's own previous cycle (a read of 1 or 0, a write, a masked write, or
-deselected) and by what the other port does in the same cycle (deselected, or reading the same row,
-which takes part of the cell's read current). Port 1 is deselected in every write cycle, so no read
-meets a write of the same row. Every read of 1 and every write history is followed by a selected
+deselected) and by what the other port does in the same cycle: deselected (``idle``), reading the
+target word (``same``), whose cell then drives both ports' bitlines, or reading the other word of
+the row (``other``). ``_after_write`` marks a write of the other port in the previous cycle. Port 1
+is deselected in every write cycle, so no read meets a write of the same row. Of the states that
+can precede a read of 1, the sequence does not measure these, which stand on the pending list:
+
+- on either port, a read of 0 before it with the other port reading the other word, and a
+  deselected cycle before it with the other port deselected;
+- on port 1, a deselected cycle before it with port 0 reading the other word;
+- on port 0, a write or a masked write before it with port 1 reading the other word, and a masked
+  write before it with port 1 reading the same word. Every read of 1 and every write history is followed by a selected
 cycle of its port, because precharge is gated by chip select and ``dout`` returns to 0 only when the
 next cycle is selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next
 cycle selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage

@@ -57,12 +57,11 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
                                              loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
     const std::vector<double> same_loads = same_word_loads(loads, pins.data_bits);
-    const std::vector<std::string> one_same = {"one_same"};
-    const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence(), bench_loads, {}, true},
-                                                {"between", middle(slews, 1), read_sequence(), bench_loads, {}, true},
-                                                {"fresh", middle(slews, last_slew - 1), fresh_sequence(), bench_loads, {}, true},
-                                                {"same", slews[2], same_word_sequence(), same_loads, one_same, false},
-                                                {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads, one_same, false}};
+    const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence(), bench_loads},
+                                                {"between", middle(slews, 1), read_sequence(), bench_loads},
+                                                {"fresh", middle(slews, last_slew - 1), fresh_sequence(), bench_loads},
+                                                {"same", slews[2], same_word_sequence(), same_loads},
+                                                {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads}};
 
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     std::vector<ReadPlan> plans;
@@ -137,21 +136,15 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
                             continue;
                         auto read = std::find_if(measured.histories.at(port).begin(), measured.histories.at(port).end(),
                                                  [&](const HistoryTables& tables) { return tables.name == step.name; });
-                        const bool measured_here = read != measured.histories.at(port).end();
-                        if (!measured_here && deck.measured_only)
+                        if (read == measured.histories.at(port).end())
                             throw Error(library_path + ": the bench history " + step.name + " of port " + std::to_string(port) + " was not measured");
-                        if (step.write && upper)
+                        if (!takes_part(*read, figure.grid))
                             continue;
-                        if (measured_here && !takes_part(*read, figure.grid))
-                            continue;
-                        const bool setting = measured_here && read->name == setter;
-                        const bool held = std::string(figure.table) == "rise_transition" &&
-                                          std::find(deck.two_sided_slew.begin(), deck.two_sided_slew.end(), step.name) != deck.two_sided_slew.end();
-                        const double low = setting || held || !upper ? (value - bound(value)) * 1e-9 : none;
-                        const double high = setting || held || upper ? (value + bound(value)) * 1e-9 : none;
+                        const bool setting = read->name == setter;
+                        const double low = setting || !upper ? (value - bound(value)) * 1e-9 : none;
+                        const double high = setting || upper ? (value + bound(value)) * 1e-9 : none;
                         const std::string about = pin + "[" + std::to_string(bit) + "] " + figure.table + " at " + format(deck.slew_ns) + " ns, " +
-                                                  format(load) + " pF after " + step.name +
-                                                  (setting ? ", the history that sets it" : measured_here ? "" : ", a history the library was not measured from");
+                                                  format(load) + " pF after " + step.name + (setting ? ", the history that sets it" : "");
                         row(bench_name, std::string(figure.name) + "_" + std::to_string(port) + "_" + std::to_string(bit) + "_" + step.name + "_" + deck.name,
                             low, high, "s", about);
                     }

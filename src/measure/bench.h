@@ -18,8 +18,6 @@ struct BenchDeck {
     double slew_ns = 0;
     std::vector<Cycle> cycles;
     std::vector<double> loads_pf;        // one a bit, repeated over the bits
-    std::vector<std::string> two_sided_slew;  // histories held on both sides of rise_transition
-    bool measured_only = true;           // every history of the deck must be one the library was measured from
 };
 
 // Loads spread evenly between 5.5 and 12 fF, where the kickback's dip meets 90 percent of the supply at
@@ -32,10 +30,7 @@ struct SignoffBench {
 };
 
 // Each point gets a two-sided row on the history that set its value and a one-sided row on every
-// other history that takes part: an upper bound on the rise, a lower bound on the return to 0. A history
-// of a deck that the library was not measured from gets one-sided rows only. The read of 1 after a read
-// of 1 of the same word on both ports is held on both sides of rise_transition in the same-word decks,
-// whichever history set the value.
+// other history that takes part: an upper bound on the rise, a lower bound on the return to 0.
 SignoffBench signoff_bench(const Setup& setup, const ngspice::Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder);
 

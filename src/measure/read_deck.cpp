@@ -88,23 +88,27 @@ const std::vector<Cycle>& read_sequence()
         {Op::read_one, Op::idle},          // 6  port 0 one_idle
         {Op::read_zero, Op::read_zero},    // 7
         {Op::read_one, Op::read_one},      // 8  both zero_same
-        {Op::read_zero, Op::read_zero},    // 9
-        {Op::write_zero, Op::idle},        // 10 zeros into the other word
-        {Op::read_one, Op::idle},          // 11 port 0 write_idle
-        {Op::write_zero, Op::idle},        // 12
-        {Op::read_one, Op::read_one},      // 13 port 0 write_same, port 1 idle_same_after_write
-        {Op::read_zero, Op::read_one},     // 14 port 1 one_other
-        {Op::idle, Op::read_zero},         // 15
-        {Op::idle, Op::read_one},          // 16 port 1 zero_idle
-        {Op::idle, Op::read_one},          // 17 port 1 one_idle
-        {Op::read_one, Op::read_zero},     // 18 port 0 idle_other
-        {Op::read_zero, Op::idle},         // 19
-        {Op::write_one, Op::idle},         // 20 port 0 write_idle_after_zero_then_masked_write
-        {Op::masked_write, Op::idle},      // 21 port 0 masked_idle_after_write_then_zero
-        {Op::read_zero, Op::idle},         // 22
-        {Op::masked_write, Op::idle},      // 23 port 0 masked_idle_after_zero_then_one
-        {Op::read_one, Op::idle},          // 24 port 0 masked_idle
-        {Op::read_zero, Op::idle},         // 25
+        {Op::read_one, Op::read_one},      // 9  both one_same
+        {Op::read_zero, Op::read_zero},    // 10
+        {Op::write_zero, Op::idle},        // 11 zeros into the other word
+        {Op::read_one, Op::idle},          // 12 port 0 write_idle
+        {Op::write_zero, Op::idle},        // 13
+        {Op::read_one, Op::read_one},      // 14 port 0 write_same, port 1 idle_same_after_write
+        {Op::read_zero, Op::read_one},     // 15 port 1 one_other
+        {Op::idle, Op::read_zero},         // 16
+        {Op::idle, Op::read_one},          // 17 port 1 zero_idle
+        {Op::idle, Op::read_one},          // 18 port 1 one_idle
+        {Op::read_one, Op::read_zero},     // 19 port 0 idle_other
+        {Op::read_zero, Op::idle},         // 20
+        {Op::write_one, Op::idle},         // 21 port 0 write_idle_after_zero_then_masked_write
+        {Op::masked_write, Op::idle},      // 22 port 0 masked_idle_after_write_then_zero
+        {Op::read_zero, Op::idle},         // 23
+        {Op::masked_write, Op::idle},      // 24 port 0 masked_idle_after_zero_then_one
+        {Op::read_one, Op::idle},          // 25 port 0 masked_idle
+        {Op::read_zero, Op::idle},         // 26
+        {Op::idle, Op::idle},              // 27
+        {Op::read_one, Op::read_one},      // 28 both idle_same
+        {Op::read_zero, Op::read_zero},    // 29
     };
     return cycles;
 }

@@ -209,11 +209,11 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_same_grid").first));
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
-    // Two decks of the read sequence: (8 + 5 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
-    // 13 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
+    // Two decks of the read sequence: (10 + 7 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
+    // 15 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
     // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
     // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; and 34 pins
-    EXPECT_EQ(rows(toml), 2 * (13 * 4 * 8 + 4 * 2 * 8 + 13 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
+    EXPECT_EQ(rows(toml), 2 * (17 * 4 * 8 + 4 * 2 * 8 + 15 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
@@ -360,29 +360,40 @@ TEST(Bench, SameWordLoadsLieInsideTheIntervalsFrom5p5To12fF)
     EXPECT_THROW(measure::same_word_loads({0.004, 0.075}, 0), measure::Error);
 }
 
-TEST(Bench, SameWordDecksHoldTheReadAfterAReadOfOneOnBothSidesOfItsSlew)
+TEST(Bench, SameWordDecksHoldEachHistoryByTheGeneralRule)
 {
+    // port 1's one_same is 0.3 ns slower on rise_transition than its other histories, so it sets that table
+    auto tables = measured();
+    for (auto& history : tables.histories[1])
+        if (history.name == "one_same")
+            for (auto& row : history.rise_transition)
+                for (double& value : row)
+                    value += 0.3;
     std::string folder = testing::TempDir();
-    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder, tables), tables, folder);
     const std::string& toml = bench.spec_toml;
     const std::string& same = bench.decks[3].second;
     EXPECT_NE(same.find("CLOAD1_0 dout1[0] 0 0.0059063p"), std::string::npos);
     EXPECT_NE(same.find("CLOAD0_7 dout0[7] 0 0.0115938p"), std::string::npos);
 
-    // port 0's rise_transition at 0.04 ns and 5.90625 fF: one_other sets it, 4 + 0.4 + 0.1 x (5.90625 -
-    // 1.7225) / 5.1675 = 4.4810 ns; one_same is held on both sides of it, the measured zero_same on one
-    const double slew = 4.4 + 0.1 * (5.90625 - 1.7225) / 5.1675;
-    auto held = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_0_0_one_same_same");
-    EXPECT_NEAR(held.first, slew * 0.95e-9, 1e-14);
-    EXPECT_NEAR(held.second, slew * 1.05e-9, 1e-14);
-    auto other = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_0_0_zero_same_same");
-    EXPECT_TRUE(std::isnan(other.first));
-    EXPECT_NEAR(other.second, slew * 1.05e-9, 1e-14);
+    // port 1 at 0.04 ns and 5.90625 fF: 4 + 0.3 + 0.1 x (5.90625 - 1.7225) / 5.1675 = 4.3810 ns from one_same,
+    // held on both sides; zero_same is bounded above only
+    const double slew1 = 4.3 + 0.1 * (5.90625 - 1.7225) / 5.1675;
+    auto own = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_1_0_one_same_same");
+    EXPECT_NEAR(own.first, slew1 * 0.95e-9, 1e-14);
+    EXPECT_NEAR(own.second, slew1 * 1.05e-9, 1e-14);
+    auto below = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_1_0_zero_same_same");
+    EXPECT_TRUE(std::isnan(below.first));
+    EXPECT_NEAR(below.second, slew1 * 1.05e-9, 1e-14);
 
-    // a history the library was not measured from gets one-sided rows on every other figure
-    EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_same.rise_delay_1_3_one_same_same").first));
+    // port 0: one_other sets it, 4 + 0.4 + 0.1 x (5.90625 - 1.7225) / 5.1675 = 4.4810 ns, so one_same, faster,
+    // is bounded above only
+    const double slew0 = 4.4 + 0.1 * (5.90625 - 1.7225) / 5.1675;
+    auto faster = bounds_of(toml, "read_ss_100C_1v60_same.rise_transition_0_0_one_same_same");
+    EXPECT_TRUE(std::isnan(faster.first));
+    EXPECT_NEAR(faster.second, slew0 * 1.05e-9, 1e-14);
+
+    // the return to 0 of every history is bounded below, and the deck runs at the middle of the last slew interval too
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_same.fall_delay_1_3_idle_same_same").second));
-    EXPECT_NE(toml.find("after idle_same, a history the library was not measured from"), std::string::npos);
-    // and the same deck at the middle of the last slew interval
     EXPECT_TRUE(has_row(toml, "read_ss_100C_1v60_same_between.rise_transition_1_7_one_same_same_between"));
 }

@@ -147,10 +147,10 @@ TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
         if (read.write)
             writes.push_back(read.name);
     }
-    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_other", "one_idle", "zero_same", "write_idle",
-                                               "write_same", "idle_other", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
-                                               "masked_idle_after_zero_then_one", "masked_idle"}));
-    EXPECT_EQ(port1, (std::vector<std::string>{"zero_same", "idle_same_after_write", "one_other", "zero_idle", "one_idle"}));
+    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_other", "one_idle", "zero_same", "one_same",
+                                               "write_idle", "write_same", "idle_other", "write_idle_after_zero_then_masked_write",
+                                               "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one", "masked_idle", "idle_same"}));
+    EXPECT_EQ(port1, (std::vector<std::string>{"zero_same", "one_same", "idle_same_after_write", "one_other", "zero_idle", "one_idle", "idle_same"}));
     EXPECT_EQ(writes, (std::vector<std::string>{"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write",
                                                 "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one"}));
 }
