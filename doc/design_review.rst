@@ -384,11 +384,14 @@ Rows 34 to 36 come from the runs of the read histories themselves.
        second load interval at ss_100C_1v60 (``dout0`` after ``zero_idle`` rose in 0.989 ns against
        a library value of 0.897 ns).
      - high
-     - Slews end at the last crossing of the far threshold, which removes the jump on ``dout1``
-       and at tt_025C_1v80. The ss_100C_1v60 library has its own load index from 4 fF up, above
-       the remaining jump of ``dout0`` (3.2 to 3.7 fF), and the lighter loads are listed.
-     - The bench rows in ``signoff run``, ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending:
-       poram:dout_light_load:ss_100C_1v60.
+     - Slews end at the last crossing of the far threshold. The jump of ``dout0`` between 3.2 and
+       3.7 fF remains, so the ss_100C_1v60 library starts at 4 fF and the lighter loads are
+       listed. Above 4 fF each history's slew still climbs steeply at loads of its own (5.6
+       percent between 6.34 and 6.40 fF on ``dout1`` after ``one_same``), so the ss_100C_1v60
+       load index is placed on a scan of every history (worst 2.9 percent at the scanned points).
+     - The bench rows in ``signoff run``, among them the same-word decks at eight loads between 5.5
+       and 12 fF; ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending:
+       poram:dout_light_load:ss_100C_1v60, poram:load_scan.
 
 Row 33 keeps the number of the review of the changed plan in *Design review of the architecture*
 (section "Review of the changed plan").
@@ -902,3 +905,9 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
        is warmed once before signoff; a copy then compiles only the files its patch touches (3 to 8
        s in a trial against about 80 core-seconds).
      - The faults time of the CI runs in the README's table.
+   * - 89
+     - No read of one word on both ports followed a read of 1; ``dout1``'s ss_100C_1v60
+       rise_transition was 9.9 percent under that history at 6.72 fF.
+     - high
+     - Measured (``one_same``, ``idle_same``); index placed on a scan.
+     - Same-word bench decks.

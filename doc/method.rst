@@ -187,20 +187,27 @@ can precede a read of 1, the sequence does not measure these, which stand on the
   deselected cycle before it with the other port deselected;
 - on port 1, a deselected cycle before it with port 0 reading the other word;
 - on port 0, a write or a masked write before it with port 1 reading the other word, and a masked
-  write before it with port 1 reading the same word. Every read of 1 and every write history is followed by a selected
-cycle of its port, because precharge is gated by chip select and ``dout`` returns to 0 only when the
-next cycle is selected. The ``rising_edge`` arc is therefore the earliest fall, taken with the next
-cycle selected. In a deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage
-pulls the sense amplifier over. A hold deck reads a 1 on both ports and then deselects both, for 8
-clocked cycles and then with the clock stopped low until 60 us, at ss_100C_1v60 and at the hottest
-corner characterised. The run report gives the time from the first deselected rising edge to the
-output fall threshold, or says that ``dout`` held through the whole window. The window is 1.5 times
-the longest hold seen at ss_100C_1v60 (40.3 us on ``dout1`` in a 100 us run of the main job of
-2026-12-20), which saves 40 percent of the deck's time. Only leakage moves in the long part, so
-that deck allows steps of up to 20 ns. At ss_100C_1v60 the same deck with steps of up to 10 ns gave
-holds of 22.2778 and 40.2602 us on ``dout0`` and ``dout1``, against 22.2778 and 40.2599 us at
-20 ns, and a run with steps of up to 2 ns (30 us, probe run of 2026-12-20) gave 22.277 us on
-``dout0``. The Verilog view holds ``dout`` in deselected cycles to match.
+  write before it with port 1 reading the same word;
+- on either port, a deselected cycle that follows a read of 1. The sequence follows every read of 1
+  with a selected cycle of its port, so the sense amplifier enters each deselected cycle holding 0.
+  In a probe of the same-word decks with a read of 1 before the deselected cycle (2026-12-21, both
+  bench slews, eight loads from 5.9 to 11.6 fF), the rise slew after it was at most 1.5 percent
+  over the library's and the rise delay under it.
+
+Every read of 1 and every write history is followed by a selected cycle of its port, because
+precharge is gated by chip select and ``dout`` returns to 0 only when the next cycle is selected.
+The ``rising_edge`` arc is therefore the earliest fall, taken with the next cycle selected. In a
+deselected cycle nothing precharges and ``dout`` holds a read 1 until leakage pulls the sense
+amplifier over. A hold deck reads a 1 on both ports and then deselects both, for 8 clocked cycles
+and then with the clock stopped low until 60 us, at ss_100C_1v60 and at the hottest corner
+characterised. The run report gives the time from the first deselected rising edge to the output
+fall threshold, or says that ``dout`` held through the whole window. The window is 1.5 times the
+longest hold seen at ss_100C_1v60 (40.3 us on ``dout1`` in a 100 us run of the main job of
+2026-12-20), which saves 40 percent of the deck's time. Only leakage moves in the long part, so that
+deck allows steps of up to 20 ns. At ss_100C_1v60 the same deck with steps of up to 10 ns gave holds
+of 22.2778 and 40.2602 us on ``dout0`` and ``dout1``, against 22.2778 and 40.2599 us at 20 ns, and a
+run with steps of up to 2 ns (30 us, probe run of 2026-12-20) gave 22.277 us on ``dout0``. The
+Verilog view holds ``dout`` in deselected cycles to match.
 
 During a write of port 0 the write drivers pull the bitlines of the written column, and through the
 nMOS column mux and the open isolation devices they pull the sense amplifier's inputs too, so
@@ -317,10 +324,33 @@ output inverter, and the amplifier's kickback then dips it (from 1.471 V to 1.42
 it settles at the supply. At ss_100C_1v60 and light loads the dip lies on the 90 percent threshold
 (1.44 V), so a first-crossing slew of ``dout0`` after ``zero_idle`` jumped from 0.78 ns to 0.98 ns
 between 4.0 and 4.5 fF. With the last crossing the jump remains but moves to between 3.2 and 3.7 fF
-(0.717 ns to 0.958 ns at a clock slew of 0.005 ns; probe runs of 2026-12-20), and it goes away on
-``dout1`` and at tt_025C_1v80. No table can interpolate across such a jump, so the ss_100C_1v60
-library covers loads from 4 fF up (its own load index, given in the Makefile) and the lighter loads
-stand on the pending list.
+(0.717 ns to 0.958 ns at a clock slew of 0.005 ns; probe runs of 2026-12-20). No table can
+interpolate across such a jump, so the ss_100C_1v60 library covers loads from 4 fF up and the
+lighter loads stand on the pending list.
+
+Above 4 fF the last-crossing slew of each history still climbs steeply where its dip meets the
+threshold, at loads that move with the history. At ss_100C_1v60 and a clock slew of 0.04 ns,
+``dout1`` after ``one_same`` rises in 0.9906 ns at 6.34 fF and in 1.0459 ns at 6.40 fF, ``dout1``
+after ``one_other`` climbs by 11.6 percent between 7.0 and 7.75 fF and after ``one_idle`` by 7.0
+percent between 9.0 and 9.5 fF, and ``dout0`` after ``one_same`` by 6.1 percent between 9.75 and
+10.25 fF. The library's largest slew over the histories therefore depends on every history being
+measured: before ``one_same`` was, its bench run at 6.72 fF and 0.04 ns rose in 1.0827 ns on
+``dout1`` against a library value of 0.9752 ns (signoff run of 2026-12-21 on the library of the
+earlier sequence).
+
+The ss_100C_1v60 load index is placed on a probe scan: ``poram characterise`` at that corner on
+eight sets of eight loads, at 0.25 fF steps from 4 to 13.75 fF, at 0.03 fF steps from 6.28 to 6.49
+fF, at 6.89 fF, and at 14.5, 16, 18, 21, 24, 27.56, 33, 36, 42, 50, 62.5, 68 and 75 fF, each at the
+five grid slews (62 loads, 310 points a figure; runs of 2026-12-21). The index holds the eight
+scanned loads whose linear intervals give the least worst error over every scanned point, for both
+ports and the four figures, each taken as the library takes it (the slowest rise, the earliest
+return to 0): 4, 4.75, 5.5, 6.89, 11.25, 13.25, 42 and 75 fF. Its worst error on the scan is 2.9
+percent (``dout1`` rise_transition at 0.5 ns and 6.25 fF, 1.0013 against 0.9734 ns); the index
+before it (4, 5.5, 6.89, 9, 12, 27.56, 50 and 75 fF) gave 5.1 percent on the same scan (``dout0``
+rise_transition at 0.5 ns and 10.5 fF, 1.2108 against 1.2754 ns). Between scanned loads the curves
+were not sampled, except across the step at 6.25 to 6.5 fF. The scan chose the index, so the scanned
+points do not prove it; the bench's points between index points do, and none of them is a scanned
+load (section "Publishing").
 
 A measure of any history that does not trigger, a read of 1 that has not risen before the next
 rising edge, a return to 0 that has not happened while the clock is high, and any read of 0 that
@@ -353,7 +383,8 @@ return-to-zero Verilog view, whose path delays are taken from the slowest publis
 Each published library gets its signoff read bench, in which every bit of a port carries its own
 load, as in the read decks. The bits take the second load of the index, the middle of the next
 interval, the first load, the middle of the first interval, the last two loads, the middle of the
-last interval and the middle of the interval before it. Three decks run these eight loads a port:
+last interval and the middle of the interval before it. Three decks run these eight loads a port,
+and two same-word decks eight loads of their own (below):
 
 .. list-table::
    :header-rows: 1
@@ -370,14 +401,26 @@ last interval and the middle of the interval before it. Three decks run these ei
    * - ``fresh``
      - the middle of the last interval
      - ten cycles from power-up (below)
+   * - ``same``
+     - the third of the index
+     - nine cycles from power-up that read one word on both ports (below)
+   * - ``same_between``
+     - the middle of the last interval
+     - the same nine cycles
 
 The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_same``, the
 slowest rise at light loads), writes zeros with port 1 deselected, reads 1 on both (port 0's
 ``write_same``, the slowest at heavy loads, and port 1's ``idle_same_after_write``), and then lets
 port 1 read 0 and 1 alone (its ``zero_idle``) with port 0 deselected. It reaches six measured
 histories by a stimulus other than the measuring one, so its two-sided rows at both ends of the
-load index are not replays of a measuring transient. It is the shortest deck, so signoff's logic
-check and the two Liberty faults run on it.
+load index are not replays of a measuring transient. Signoff's logic check and the two Liberty
+faults run on it, since it reaches the slowest histories of both ports in ten cycles.
+
+The same-word sequence writes ones, reads 0 on both ports, and then reads the target word on both
+ports three times: after the read of 0 (``zero_same``), after that read of 1 (``one_same``), and
+after a read of 0 and a deselected cycle (``idle_same``). Its bits take eight loads spread evenly
+between 5.5 and 12 fF (5.906 to 11.594 fF), where the steep parts of the rise slew lie, each inside
+an interval of the index, at the third clock slew and at the middle of the last slew interval.
 
 Every table of every bit gets a row for each history of its deck that takes part in it, so a write
 gets rows on the return to 0 and none on the rise. The history whose own table, interpolated at the
@@ -388,12 +431,11 @@ then fails its row, and a library whose delay and slew were set by different his
 direction of these rows is fixed by the arc, not taken from the writer. Every read of 0 in a
 sequence must stay under 10 percent of the supply.
 
-Before this layout the bench ran four decks of the whole sequence with every bit on one load, at a
-grid point, the middle of the next interval, the table's far corner and the middle of its last
-interval. The bits of the cut agree to 0.0000 ns on one load, so those decks checked four points a
-table. The decks above check 16 points of every history and 8 more of the six fresh histories. The
-second clock slew of the index is no longer a grid point of the bench, and every history but the
-fresh six is checked in the last slew interval only at its end.
+The bits of the cut agree to 0.0000 ns on one load, so each bit of a deck takes a load of its own.
+The decks check 16 points of every history, 8 more of the six fresh histories and 16 more of each
+port's three same-word histories. The second clock slew of the index is not a grid point of the
+bench, and every history but the fresh and same-word ones is checked in the last slew interval only
+at its end.
 
 The read slice
 --------------

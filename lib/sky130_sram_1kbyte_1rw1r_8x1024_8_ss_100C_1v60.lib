@@ -1,4 +1,4 @@
-/* Written by poram on 2026-12-20 from its own ngspice runs of the macro cut at ss_100C_1v60 (make characterise) */
+/* Written by poram on 2026-12-21 from its own ngspice runs of the macro cut at ss_100C_1v60 (make characterise) */
 library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
@@ -31,7 +31,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1("0.00125, 0.005, 0.04, 0.15, 0.5") ;
-        index_2("0.004, 0.0055, 0.00689, 0.009, 0.012, 0.02756, 0.05, 0.075") ;
+        index_2("0.004, 0.00475, 0.0055, 0.00689, 0.01125, 0.01325, 0.042, 0.075") ;
     }
     type(data){
         base_type : array ;
@@ -139,18 +139,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.09299, 3.16991, 3.24042, 3.41391, 3.46135, 3.55659, 3.67525, 3.80974", \
-                               "3.09278, 3.1697, 3.24019, 3.41379, 3.46125, 3.55648, 3.67515, 3.80964", \
-                               "3.09925, 3.17623, 3.24652, 3.4176, 3.46656, 3.56328, 3.68181, 3.81635", \
-                               "3.10902, 3.18599, 3.25533, 3.42821, 3.47771, 3.57655, 3.69473, 3.82942", \
-                               "3.16866, 3.24541, 3.31627, 3.48952, 3.53091, 3.63033, 3.74847, 3.88342") ;
+                        values("3.09312, 3.1322, 3.16996, 3.24026, 3.45197, 3.472, 3.63463, 3.81152", \
+                               "3.0929, 3.13199, 3.16974, 3.24003, 3.45198, 3.47187, 3.63453, 3.81142", \
+                               "3.09941, 3.13847, 3.17609, 3.24668, 3.46079, 3.47891, 3.63979, 3.8169", \
+                               "3.10916, 3.14826, 3.18607, 3.25556, 3.47446, 3.49064, 3.65434, 3.83147", \
+                               "3.16874, 3.20782, 3.24558, 3.31595, 3.52695, 3.54724, 3.70976, 3.88666") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.9675, 0.9943, 0.9998, 1.11134, 1.30302, 1.4435, 1.5523, 1.7056", \
-                               "0.9675, 0.9943, 0.9999, 1.11138, 1.30315, 1.4434, 1.5524, 1.7055", \
-                               "0.978, 0.9931, 0.999, 1.11064, 1.30185, 1.4435, 1.5511, 1.7047", \
-                               "0.9805, 0.9915, 0.999, 1.11063, 1.30669, 1.4448, 1.5506, 1.7055", \
-                               "0.97524, 0.993, 0.9994, 1.11187, 1.30243, 1.4445, 1.5524, 1.7062") ;
+                        values("0.9675, 0.9886, 0.9943, 0.9998, 1.2934, 1.3514, 1.5099, 1.7056", \
+                               "0.9674, 0.9887, 0.9943, 0.9999, 1.2934, 1.3514, 1.5099, 1.7055", \
+                               "0.978, 0.9886, 0.9931, 0.999, 1.2948, 1.3533, 1.5086, 1.7047", \
+                               "0.9805, 0.9848, 0.9915, 0.999, 1.2974, 1.3573, 1.5081, 1.7055", \
+                               "0.97524, 0.9807, 0.993, 0.9994, 1.293, 1.351, 1.5099, 1.7062") ;
                     }
                 }
                 timing(){
@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("1.91883, 1.97946, 2.03411, 2.11512, 2.22704, 2.7632, 3.43155, 3.84059", \
-                               "1.919, 1.97963, 2.03427, 2.11528, 2.2272, 2.76335, 3.4317, 3.84085", \
-                               "1.93087, 1.99166, 2.04641, 2.12748, 2.23957, 2.77618, 3.445, 3.85546", \
-                               "1.96261, 2.02405, 2.07948, 2.16127, 2.27415, 2.81359, 3.48486, 3.90145", \
-                               "2.0555, 2.1163, 2.17107, 2.25223, 2.36437, 2.90137, 3.57258, 4.00241") ;
+                        values("1.9189, 1.94911, 1.97956, 2.03422, 2.19936, 2.27287, 3.21154, 3.84082", \
+                               "1.91908, 1.94928, 1.97972, 2.03438, 2.19952, 2.27303, 3.21168, 3.84109", \
+                               "1.93094, 1.96133, 1.99176, 2.04652, 2.21189, 2.28544, 3.2248, 3.8557", \
+                               "1.96269, 1.99392, 2.02415, 2.0796, 2.24655, 2.3203, 3.26381, 3.90168", \
+                               "2.05558, 2.08591, 2.1164, 2.17118, 2.33665, 2.41028, 3.35078, 4.00264") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.5047, 0.619, 0.7199, 0.8693, 1.072, 1.999, 3.1718, 4.4225", \
-                               "0.5048, 0.6189, 0.7198, 0.8692, 1.0718, 1.999, 3.1718, 4.4223", \
-                               "0.5052, 0.6205, 0.7211, 0.8707, 1.0737, 2.0008, 3.1736, 4.4257", \
-                               "0.516, 0.6296, 0.7308, 0.8806, 1.0842, 2.0114, 3.1841, 4.4303", \
-                               "0.506, 0.6207, 0.7217, 0.871, 1.074, 2.0014, 3.1739, 4.4216") ;
+                        values("0.505, 0.5635, 0.6192, 0.7202, 1.0227, 1.1543, 2.766, 4.4327", \
+                               "0.5051, 0.5635, 0.6192, 0.7201, 1.0226, 1.1543, 2.766, 4.4224", \
+                               "0.5055, 0.5645, 0.6207, 0.7214, 1.0244, 1.1562, 2.7678, 4.4259", \
+                               "0.5161, 0.5727, 0.6299, 0.7311, 1.0349, 1.1666, 2.7785, 4.4303", \
+                               "0.5063, 0.565, 0.6209, 0.722, 1.0247, 1.1565, 2.7685, 4.4217") ;
                     }
                 }
             }
@@ -188,18 +188,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.66353, 3.67633, 3.68895, 3.70945, 3.72808, 3.81334, 3.93289, 4.06797", \
-                               "3.66382, 3.67676, 3.68956, 3.71023, 3.72866, 3.81404, 3.93357, 4.06866", \
-                               "3.66478, 3.67826, 3.69176, 3.71233, 3.73079, 3.8166, 3.93603, 4.07117", \
-                               "3.70402, 3.72047, 3.73156, 3.74923, 3.77072, 3.85523, 3.97479, 4.10979", \
-                               "3.72708, 3.75412, 3.76478, 3.78066, 3.80356, 3.88823, 4.00743, 4.14276") ;
+                        values("3.66473, 3.67099, 3.67735, 3.6897, 3.72449, 3.7361, 3.89074, 4.06861", \
+                               "3.66487, 3.67119, 3.67764, 3.69021, 3.72496, 3.73661, 3.89133, 4.06923", \
+                               "3.6645, 3.67829, 3.6843, 3.69517, 3.72994, 3.74162, 3.89565, 4.07348", \
+                               "3.70054, 3.71328, 3.72172, 3.73233, 3.76567, 3.77832, 3.93214, 4.11019", \
+                               "3.73898, 3.74515, 3.753, 3.76364, 3.79801, 3.80958, 3.96401, 4.14182") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.8579, 0.884, 0.9866, 1.1396, 1.2629, 1.3119, 1.4127, 1.5617", \
-                               "0.8575, 0.8841, 0.9869, 1.1396, 1.2629, 1.3121, 1.4127, 1.5619", \
-                               "0.8601, 0.8838, 0.988, 1.1397, 1.2628, 1.3122, 1.4122, 1.5618", \
-                               "0.8603, 0.8845, 0.9845, 1.1397, 1.2619, 1.308, 1.4108, 1.5586", \
-                               "0.8586, 0.8837, 0.9867, 1.1407, 1.2624, 1.3086, 1.4122, 1.5598") ;
+                        values("0.8578, 0.8584, 0.9055, 1.0916, 1.2566, 1.2691, 1.372, 1.5617", \
+                               "0.8575, 0.8583, 0.9053, 1.0915, 1.2567, 1.2691, 1.372, 1.5619", \
+                               "0.8601, 0.8579, 0.9057, 1.0904, 1.2564, 1.2685, 1.3713, 1.5618", \
+                               "0.8603, 0.8585, 0.9057, 1.0826, 1.2547, 1.2681, 1.3703, 1.5586", \
+                               "0.8585, 0.8582, 0.9075, 1.0816, 1.2554, 1.2691, 1.3715, 1.5598") ;
                     }
                 }
                 timing(){
@@ -207,18 +207,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.02699, 3.10696, 3.1767, 3.27662, 3.40907, 4.00921, 4.76225, 5.52402", \
-                               "3.02896, 3.10894, 3.17867, 3.2786, 3.41104, 4.01118, 4.76422, 5.52599", \
-                               "3.02417, 3.10417, 3.17387, 3.27381, 3.40639, 4.00652, 4.75948, 5.52116", \
-                               "3.06628, 3.14638, 3.21601, 3.31597, 3.44861, 4.04875, 4.8017, 5.56336", \
-                               "3.15065, 3.23061, 3.30034, 3.40027, 3.53281, 4.13295, 4.88593, 5.64764") ;
+                        values("3.03069, 3.07149, 3.11079, 3.18045, 3.38076, 3.46561, 4.50753, 5.52776", \
+                               "3.02722, 3.06798, 3.10724, 3.17696, 3.37717, 3.46198, 4.50393, 5.52425", \
+                               "3.02422, 3.06489, 3.10424, 3.17394, 3.37427, 3.45911, 4.50104, 5.52124", \
+                               "3.06633, 3.10713, 3.14644, 3.21608, 3.41646, 3.50135, 4.54325, 5.56344", \
+                               "3.1507, 3.19138, 3.23067, 3.30041, 3.50071, 3.58552, 4.62748, 5.64772") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.8729, 0.9817, 1.0804, 1.2246, 1.4199, 2.3318, 3.4924, 4.6791", \
-                               "0.8729, 0.9816, 1.0804, 1.2246, 1.4198, 2.3318, 3.4925, 4.6791", \
-                               "0.8725, 0.9813, 1.0798, 1.224, 1.4199, 2.3315, 3.4921, 4.6785", \
-                               "0.8727, 0.9817, 1.0799, 1.2242, 1.4195, 2.3312, 3.4922, 4.6784", \
-                               "0.8722, 0.9815, 1.0797, 1.2239, 1.42, 2.3317, 3.4922, 4.6786") ;
+                        values("0.8727, 0.9279, 0.9819, 1.0801, 1.3718, 1.4985, 3.0918, 4.6786", \
+                               "0.8729, 0.928, 0.9818, 1.08, 1.3719, 1.4985, 3.0924, 4.6789", \
+                               "0.8726, 0.9276, 0.9815, 1.0799, 1.3716, 1.4985, 3.092, 4.6784", \
+                               "0.8728, 0.9271, 0.9815, 1.0801, 1.3717, 1.4989, 3.0915, 4.6783", \
+                               "0.8723, 0.9275, 0.9817, 1.0799, 1.3719, 1.4989, 3.0922, 4.6786") ;
                     }
                 }
             }

@@ -106,7 +106,10 @@ points and between them, a factor of 1.35 on capacitance, 10 percent of the supp
 and `signoff/<macro>.toml` includes them. Every bit of a port carries its own load, so each deck
 checks eight points a table. Two decks re-simulate every history, at the last clock slew and
 between the second and third; a third, short deck starts from power-up and reaches the slowest
-histories by another stimulus, and signoff's logic check and the two Liberty faults run on it. The
+histories by another stimulus, and signoff's logic check and the two Liberty faults run on it. Two
+more short decks read one word on both ports after a read of 0, a read of 1 and a deselected cycle,
+at eight loads between 5.5 and 12 fF where the kickback's steep parts lie, at the third clock slew
+and in the middle of the last slew interval. The
 history that set a value is held to it on both sides, every other history on one side (no later
 rise, no earlier return to 0). A write history has rows on the return to 0 only.
 
@@ -129,15 +132,20 @@ returns to 0 after the next rising edge, and a read of 0 never moves. We write t
 `falling_edge` and the return to 0 under `rising_edge`. Precharge is gated by chip select, so the
 `rising_edge` arc is the earliest fall, taken when the next cycle selects the port; in deselected
 cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report), as
-long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 4 fF
-up (`min_capacitance`), because the rise slew jumps with the load below that, so a design timed
-with it needs a minimum-capacitance check.
+long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 4 to
+75 fF (`min_capacitance`, `max_capacitance`), because the rise slew jumps with the load below 4 fF,
+so a design timed with it needs a minimum-capacitance check. Between 4 and 14 fF the sense
+amplifier's kickback makes each history's rise slew climb steeply at loads of its own, so that
+corner has a load index of its own, placed on a scan of every history at 0.25 fF steps (*Method*,
+section "The read deck").
 
 The sense amplifier keeps its last decision between reads, so a read depends on what came before
-it. The read deck measures every read of 1 after each history that can precede it (the port's
-previous read of the same or the opposite value, a write on port 0, a deselected cycle, the other
-port idle or reading the same row), and the library takes the slowest rise and the earliest return
-to 0, entry by entry. The run report names the history that set each value.
+it. The read deck measures a read of 1 after the port's previous read of the same or the opposite
+value, a write on port 0 and a deselected cycle, with the other port deselected, reading the same
+word or reading the other word of the row, and the library takes the slowest rise and the earliest
+return to 0, entry by entry. The run report names the history that set each value. *Method*,
+section "The read deck", lists the combinations that are not measured (`signoff/pending`,
+`poram:read_states`).
 
 A write of port 0 that leaves `dout0` high (ones written, or a masked write over stored ones) is
 also followed by a return to 0 at the next selected rising edge, and it comes earlier than after
