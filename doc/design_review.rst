@@ -911,3 +911,10 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - high
      - Measured (``one_same``, ``idle_same``); index placed on a scan.
      - Same-word bench decks.
+   * - 90
+     - ``dout0``'s ss_100C_1v60 ``cell_fall`` and ``fall_transition`` hold at the decks' 6 ns low
+       time only, and its ``fall_transition`` after a masked write misses 5 percent against the
+       whole macro netlist.
+     - medium
+     - Stated in the README and method note; listed.
+     - Pending: poram:neighbourhood.

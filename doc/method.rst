@@ -36,8 +36,9 @@ The cut has no wire RC yet, so every bit of a port is the same circuit.
 The read deck
 -------------
 
-``decks/read.sp`` is filled per corner. The clock of each port is a ramp whose 10 to 90 percent
-time equals the Liberty slew, with its 50 percent crossing on the nominal edge. The target word is
+``decks/read.sp`` is filled per corner. Both clocks run at a 16 ns period, 10 ns high. The clock of
+each port is a ramp whose 10 to 90 percent time equals the Liberty slew, with its 50 percent
+crossing on the nominal edge. The target word is
 written with ones and read as the value 1. The other word of the same mux group on the same row
 holds zeros and is read as the value 0.
 

@@ -134,7 +134,10 @@ returns to 0 after the next rising edge, and a read of 0 never moves. We write t
 cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report), as
 long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 4 to
 75 fF (`min_capacitance`, `max_capacitance`), because the rise slew jumps with the load below 4 fF,
-so a design timed with it needs a minimum-capacitance check. Between 4 and 14 fF the sense
+so a design timed with it needs a minimum-capacitance check. Its tables are measured with a 16 ns
+clock, 10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which a masked write after
+a read of 0 sets (a write of ones before a masked write sets the 75 fF column of
+`fall_transition`), hold at that low time only. Between 4 and 14 fF the sense
 amplifier's kickback makes each history's rise slew climb steeply at loads of its own, so that
 corner has a load index of its own, placed on a scan of every history at 0.25 fF steps (*Method*,
 section "The read deck").
