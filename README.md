@@ -27,21 +27,21 @@ hold deck and pin capacitance), which is published and signed off. tt_025C_1v80 
 compared with the kit, so CI measures it at the kit's own clock slews (0.00125, 0.005 and 0.04 ns) and
 the whole load index; the main job measures all 5 slews there too. Each step of `make test` is timed
 into `build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
-measure seconds. Its cost on clean clones of the `make test` of this change:
+measure seconds. Its cost on clean clones of commit fc2eb47 with an empty HOME, on 2026-12-21:
 
-| cores | commit | wall | core-minutes |
-|---|---|---|---|
-| 2 (`taskset -c 0,1 bash .ci/run`) | 348b2d9 | 57:49 | 112 |
-| 2 (`taskset -c 0,1 bash .ci/run`) | 6c257e5 | 60:53 | 118 |
-| 8 | 6c257e5 | 30:26 | 123 |
+| cores | wall | core-minutes |
+|---|---|---|
+| 2 (`taskset -c 0,1 bash .ci/run`) | 26:07 | 50 |
+| 8 | 13:07 | 58 |
 
-Each was a clean clone with an empty HOME, on 2026-12-20, while other work shared the machine's
-other cores; in the second 2-core run a CI run on those cores slowed two tt sessions by a quarter.
-Commit 6c257e5 adds the solver (46 s more build on 2 cores) and fault copies that take unpatched
-objects from ccache. In that run the characterisation took 11 ngspice sessions of 140 to 575 s
-(4,346 session seconds, 37 minutes), signoff 19 minutes and the device-table sample 65 s. So the
-60-minute limit on 2 cores was met at 348b2d9 and missed by 53 s at 6c257e5 on the shared machine
-(`signoff/pending`, `poram:ci_two_cores`).
+In the 2-core run the characterisation took 11 ngspice sessions of 54 to 206 s (1,610 session
+seconds, 827 s wall), signoff 605 s (logic 76, spec 373, faults 230) and the device-table sample
+27 s. The machine's speed varies from day to day: the 2-core runs of 2026-12-20 (commits 348b2d9
+and 6c257e5, before these histories) took 57:49 and 60:53 with other work on the other cores. The read of one word on both ports (four more cycles in every read
+session, and the two same-word bench decks) adds about 8 core-minutes: in paired runs on one core
+the ss read deck of 29 cycles took 190 s against 155 s for the earlier 25 cycles (medians of two
+runs each, 2026-12-21), and the two decks took 63 and 56 s of the spec step. Nothing in the CI
+sample was shortened to pay for them.
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
