@@ -136,11 +136,10 @@ long as the column address does not change. The ss_100C_1v60 library covers `dou
 75 fF (`min_capacitance`, `max_capacitance`), because the rise slew jumps with the load below 4 fF,
 so a design timed with it needs a minimum-capacitance check. Its tables are measured with a 16 ns
 clock, 10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which a masked write after
-a read of 0 sets (a write of ones before a masked write sets the 75 fF column of
-`fall_transition`), hold at that low time only. Between 4 and 14 fF the sense
-amplifier's kickback makes each history's rise slew climb steeply at loads of its own, so that
-corner has a load index of its own, placed on a scan of every history at 0.25 fF steps (*Method*,
-section "The read deck").
+a read of 0 sets (a write of ones before a masked write sets the 75 fF column of `fall_transition`),
+hold at that low time only. Between 4 and 14 fF the sense amplifier's kickback makes each history's
+rise slew climb steeply at loads of its own, so that corner has a load index of its own, placed on a
+scan of every history at 0.25 fF steps (*Method*, section "The read deck").
 
 The sense amplifier keeps its last decision between reads, so a read depends on what came before
 it. The read deck measures a read of 1 after the port's previous read of the same or the opposite
