@@ -36,6 +36,18 @@ std::vector<double> same_word_loads(const std::vector<double>& index_pf, int cou
     return loads;
 }
 
+std::vector<double> cross_loads(const std::vector<double>& index_pf)
+{
+    static const std::vector<double> loads = {0.00525, 0.0055, 0.00575, 0.0062, 0.0066, 0.0094, 0.01, 0.0106};
+    if (index_pf.empty())
+        throw Error("cross loads need a load index");
+    for (double load : loads)
+        if (load < index_pf.front() || load > index_pf.back())
+            throw Error("the cross load " + format(load) + " pF lies outside the load index from " + format(index_pf.front()) + " to " +
+                        format(index_pf.back()) + " pF");
+    return loads;
+}
+
 SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::string& library_path, const Measured& measured,
                            const std::string& folder)
 {
@@ -57,11 +69,14 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
                                              loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
     const std::vector<double> same_loads = same_word_loads(loads, pins.data_bits);
+    const std::vector<double> cross = cross_loads(loads);
     const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence(), bench_loads},
                                                 {"between", middle(slews, 1), read_sequence(), bench_loads},
                                                 {"fresh", middle(slews, last_slew - 1), fresh_sequence(), bench_loads},
                                                 {"same", slews[2], same_word_sequence(), same_loads},
-                                                {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads}};
+                                                {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads},
+                                                {"cross_zero", slews[2], cross_zero_sequence(), cross},
+                                                {"cross_idle", slews[2], cross_idle_sequence(), cross}};
 
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     std::vector<ReadPlan> plans;

@@ -14,7 +14,7 @@ namespace poram::measure {
 // same-word sequence at the third clock slew and at the middle of the last interval between the grid
 // loads from 5.5 to 12 fF, each bit of a port on its own load, and every input's charge over swing.
 struct BenchDeck {
-    std::string name;                    // grid, between, fresh, same, same_between
+    std::string name;                    // grid, between, fresh, same, same_between, cross_zero, cross_idle
     double slew_ns = 0;
     std::vector<Cycle> cycles;
     std::vector<double> loads_pf;        // one a bit, repeated over the bits
@@ -23,6 +23,11 @@ struct BenchDeck {
 // Loads spread evenly between 5.5 and 12 fF, where the kickback's dip meets 90 percent of the supply at
 // ss_100C_1v60, clipped to the load index and moved off its points, so that each lies inside an interval
 std::vector<double> same_word_loads(const std::vector<double>& index_pf, int count);
+
+// Loads of the decks where both ports read the target word from different previous cycles: 5.5 fF and
+// four loads between 5 and 7 fF, where dout1's dip meets 90 percent of the supply at ss_100C_1v60, and
+// three between 9 and 11 fF, where dout0's does. Each must lie inside the load index.
+std::vector<double> cross_loads(const std::vector<double>& index_pf);
 
 struct SignoffBench {
     std::vector<std::pair<std::string, std::string>> decks;  // bench name, deck text, written as FOLDER/NAME.sp

@@ -148,6 +148,40 @@ const std::vector<Cycle>& same_word_sequence()
     return cycles;
 }
 
+const std::vector<Cycle>& cross_zero_sequence()
+{
+    using Op = Operation;
+    static const std::vector<Cycle> cycles = {
+        {Op::idle, Op::idle},              // 1
+        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3
+        {Op::read_one, Op::idle},          // 4  port 0 zero_idle
+        {Op::read_one, Op::read_zero},     // 5  port 0 one_other
+        {Op::read_one, Op::read_one},      // 6  port 0 after its read of 1, port 1 after its read of 0
+        {Op::read_zero, Op::read_one},     // 7  port 1 one_other
+        {Op::read_one, Op::read_one},      // 8  port 1 after its read of 1, port 0 after its read of 0
+        {Op::read_zero, Op::read_zero},    // 9
+    };
+    return cycles;
+}
+
+const std::vector<Cycle>& cross_idle_sequence()
+{
+    using Op = Operation;
+    static const std::vector<Cycle> cycles = {
+        {Op::idle, Op::idle},              // 1
+        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3
+        {Op::read_one, Op::idle},          // 4  port 0 zero_idle
+        {Op::read_one, Op::read_one},      // 5  port 0 after its read of 1, port 1 after a deselected cycle
+        {Op::read_zero, Op::read_zero},    // 6
+        {Op::idle, Op::read_one},          // 7  port 1 zero_idle
+        {Op::read_one, Op::read_one},      // 8  port 1 after its read of 1, port 0 after a deselected cycle
+        {Op::read_zero, Op::read_zero},    // 9
+    };
+    return cycles;
+}
+
 namespace {
 
 Operation operation(const std::vector<Cycle>& cycles, int cycle, int port)

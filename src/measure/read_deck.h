@@ -62,6 +62,13 @@ const std::vector<Cycle>& fresh_sequence();
 // that move with these histories, so the bench runs them between the grid loads where the dip lies.
 const std::vector<Cycle>& same_word_sequence();
 
+// Both ports read the target word in one cycle, one port after its read of 1 and the other after its
+// read of 0 of the other word (cross_zero) or after a deselected cycle (cross_idle), each way round. The
+// kickback's dip depends on the other port's previous cycle too, so the bench runs these states between
+// the loads where the dip meets 90 percent of the supply on each port.
+const std::vector<Cycle>& cross_zero_sequence();
+const std::vector<Cycle>& cross_idle_sequence();
+
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each
 struct ZeroRead {
     int port = 0;

@@ -152,7 +152,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_c7_grid").second, 0.16, 1e-12);
 
     // The decks measure what the rows name, each bit at its own load
-    ASSERT_EQ(bench.decks.size(), 6u);
+    ASSERT_EQ(bench.decks.size(), 8u);
     const std::string& grid_deck = bench.decks[0].second;
     const std::string& fresh_deck = bench.decks[2].second;
     EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
@@ -166,7 +166,9 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_EQ(grid_deck.find("alter cload"), std::string::npos);
     EXPECT_EQ(bench.decks[3].first, "read_ss_100C_1v60_same");
     EXPECT_EQ(bench.decks[4].first, "read_ss_100C_1v60_same_between");
-    EXPECT_NE(bench.decks[5].second.find("print capacitance_0"), std::string::npos);
+    EXPECT_EQ(bench.decks[5].first, "read_ss_100C_1v60_cross_zero");
+    EXPECT_EQ(bench.decks[6].first, "read_ss_100C_1v60_cross_idle");
+    EXPECT_NE(bench.decks[7].second.find("print capacitance_0"), std::string::npos);
     EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
@@ -212,8 +214,11 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     // Two decks of the read sequence: (10 + 7 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
     // 15 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
     // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
-    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; and 34 pins
-    EXPECT_EQ(rows(toml), 2 * (17 * 4 * 8 + 4 * 2 * 8 + 15 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
+    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the cross decks: (4 + 3 reads) and
+    // (3 + 3 reads) x 4 figures x 8 bits, 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each;
+    // and 34 pins
+    EXPECT_EQ(rows(toml), 2 * (17 * 4 * 8 + 4 * 2 * 8 + 15 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) +
+                              (7 * 4 * 8 + 2 * 8 + 6 * 8) + (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
@@ -358,6 +363,18 @@ TEST(Bench, SameWordLoadsLieInsideTheIntervalsFrom5p5To12fF)
     EXPECT_THROW(measure::same_word_loads({0.001, 0.0054999}, 8), measure::Error);
     EXPECT_THROW(measure::same_word_loads({}, 8), measure::Error);
     EXPECT_THROW(measure::same_word_loads({0.004, 0.075}, 0), measure::Error);
+}
+
+TEST(Bench, CrossLoadsLieInsideTheIndex)
+{
+    const auto loads = measure::cross_loads({0.0017225, 0.00689, 0.02756});
+    ASSERT_EQ(loads.size(), 8u);
+    EXPECT_DOUBLE_EQ(loads[1], 0.0055);
+    EXPECT_NO_THROW(measure::cross_loads({0.00525, 0.0106}));
+    // an index that starts just above the first load, or ends just under the last, leaves one out; an empty one fails
+    EXPECT_THROW(measure::cross_loads({0.0052501, 0.075}), measure::Error);
+    EXPECT_THROW(measure::cross_loads({0.004, 0.0105999}), measure::Error);
+    EXPECT_THROW(measure::cross_loads({}), measure::Error);
 }
 
 TEST(Bench, SameWordDecksHoldEachHistoryByTheGeneralRule)

@@ -155,6 +155,29 @@ TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
                                                 "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one"}));
 }
 
+TEST(Histories, CrossSequencesReadTheWordFromDifferentPreviousCycles)
+{
+    // the cycle index of each state and the ports' previous cycles: (reader, its previous, the other's previous)
+    struct State {
+        int cycle;
+        Op port0_before;
+        Op port1_before;
+    };
+    auto check = [](const std::vector<Cycle>& cycles, const std::vector<State>& states) {
+        for (const State& state : states) {
+            const Cycle& at = cycles.at(state.cycle - 1);
+            const Cycle& before = cycles.at(state.cycle - 2);
+            EXPECT_EQ(at.port0, Op::read_one) << state.cycle;
+            EXPECT_EQ(at.port1, Op::read_one) << state.cycle;
+            EXPECT_EQ(before.port0, state.port0_before) << state.cycle;
+            EXPECT_EQ(before.port1, state.port1_before) << state.cycle;
+        }
+        EXPECT_NO_THROW(histories(cycles));
+    };
+    check(cross_zero_sequence(), {{6, Op::read_one, Op::read_zero}, {8, Op::read_zero, Op::read_one}});
+    check(cross_idle_sequence(), {{5, Op::read_one, Op::idle}, {8, Op::idle, Op::read_one}});
+}
+
 TEST(Histories, WriteOfOnesIsAReturnOnlyHistory)
 {
     const std::vector<History> found = histories(short_sequence());
