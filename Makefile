@@ -3,12 +3,12 @@ CORNERS ?= ss_100C_1v60 tt_025C_1v80
 OUT     ?= build/runs/$(MACRO)
 # nproc follows taskset, and OMP_NUM_THREADS too unless it is cleared
 JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-# At ss_100C_1v60 the sense amplifier's kickback makes the dout0 rise slew jump between 3.2 and 3.7 fF,
-# so that corner's library covers loads from 4 fF up. Above it the kickback makes each history's rise slew
-# climb steeply at loads of its own (port 1 after a read of 1 of the same word on both ports by 5.6 percent
-# between 6.34 and 6.40 fF); the index is placed on a scan of every history at the grid slews (Method,
-# section "The read deck")
-SS_LOADS ?= ss_100C_1v60=0.004,0.00475,0.0055,0.00689,0.01125,0.01325,0.042,0.075
+# At ss_100C_1v60 the sense amplifier's kickback makes the largest dout1 rise slew step by 6.2 percent
+# between 5.84 and 5.87 fF, and at 4.25 and 4.5 fF dips dout1 back through the delay threshold when both
+# ports read one word, so that corner's library covers loads from 6.0 fF up. Above it each history's
+# rise slew climbs steeply at loads of its own; the index is placed on a scan of every history at the
+# grid slews (Method, section "The read deck")
+SS_LOADS ?= ss_100C_1v60=0.006,0.00725,0.0091,0.01,0.0145,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
 SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 
@@ -33,8 +33,8 @@ characterise: build
 	$(MAKE) publish
 
 # CI SAMPLE: THE WHOLE GRID AT ss_100C_1v60, WHICH IS PUBLISHED AND SIGNED OFF; tt_025C_1v80 IS WITHHELD
-# AND ONLY COMPARED WITH THE KIT, SO CI MEASURES IT AT THE KIT'S OWN CLOCK SLEWS (ITS LOADS COME WITH THE GRID)
-CI_SLEWS ?= tt_025C_1v80=0.00125,0.005,0.04
+# AND ONLY COMPARED WITH THE KIT, SO CI MEASURES IT AT THE KIT'S LARGEST CLOCK SLEW (ITS LOADS COME WITH THE GRID)
+CI_SLEWS ?= tt_025C_1v80=0.04
 characterise-ci:
 	$(MAKE) characterise CORNER_SLEWS="--corner-slews $(CI_SLEWS)"
 

@@ -385,13 +385,15 @@ Rows 34 to 36 come from the runs of the read histories themselves.
        a library value of 0.897 ns).
      - high
      - Slews end at the last crossing of the far threshold. The jump of ``dout0`` between 3.2 and
-       3.7 fF remains, so the ss_100C_1v60 library starts at 4 fF and the lighter loads are
-       listed. Above 4 fF each history's slew still climbs steeply at loads of its own (5.6
-       percent between 6.34 and 6.40 fF on ``dout1`` after ``one_same``), so the ss_100C_1v60
-       load index is placed on a scan of every history (worst 2.9 percent at the scanned points).
-     - The bench rows in ``signoff run``, among them the same-word decks at eight loads between 5.5
-       and 12 fF; ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending:
-       poram:dout_light_load:ss_100C_1v60, poram:load_scan.
+       3.7 fF remains; with both ports reading one word ``dout1`` falls back through the delay
+       threshold at 4.25 and 4.5 fF, and its largest rise slew steps by 6.2 percent between 5.84
+       and 5.87 fF. The ss_100C_1v60 library therefore starts at 6.0 fF and the lighter loads are
+       listed. Above 6.0 fF the slews still climb steeply (7.1 percent between 9.0 and 9.5 fF on
+       ``dout0``), so that load index is placed on a scan of every history (worst 2.0 percent at
+       the scanned points).
+     - The bench rows in ``signoff run``, among them the same-word and cross decks;
+       ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending: poram:dout_light_load:ss_100C_1v60,
+       poram:load_scan.
 
 Row 33 keeps the number of the review of the changed plan in *Design review of the architecture*
 (section "Review of the changed plan").
@@ -486,7 +488,7 @@ mechanisms carry over.
        the bench.
      - pending: poram:slew_definition.
    * - 41
-     - A ``min_capacitance`` of 4 fF on ``dout`` at ss_100C_1v60 is above the input of one
+     - A ``min_capacitance`` of 6.0 fF on ``dout`` at ss_100C_1v60 is above the input of one
        ``sky130_fd_sc_hd__dfxtp_1`` (1.578 fF at that corner), and the index no longer covers the
        kit's range.
      - medium
@@ -768,12 +770,13 @@ from the work itself. Rows 62 to 67 are kept for the review of the solver plan.
        with port 0 deselected (ten cycles).
      - ``Bench.FreshSequenceReachesMeasuredHistories``.
    * - 73
-     - At heavy loads the slowest rise is port 0's ``write_same``, which only the whole-sequence
-       decks reached, so the two-sided rows there were replays of the measuring stimulus.
+     - At heavy loads the slowest rise is port 0's ``write_zero_same_after_idle``, which only the
+       whole-sequence decks reached, so the two-sided rows there were replays of the measuring
+       stimulus.
      - medium
-     - Fixed. The fresh sequence reaches ``write_same`` and port 1's ``idle_same_after_write`` and
-       ``zero_idle``. A check that each off-grid bit has a two-sided row from a deck other than the
-       measuring one is not built.
+     - Fixed. The fresh sequence reaches ``write_zero_same_after_idle`` and port 1's
+       ``idle_same_after_write_zero`` and ``zero_idle``. A check that each off-grid bit has a
+       two-sided row from a deck other than the measuring one is not built.
      - ``Bench.FreshSequenceReachesMeasuredHistories``.
    * - 74
      - A shorter tt clock (10 ns, high 6 ns) could cut off a measure at large clock slews and loads.
@@ -909,8 +912,10 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - No read of one word on both ports followed a read of 1; ``dout1``'s ss_100C_1v60
        rise_transition was 9.9 percent under that history at 6.72 fF.
      - high
-     - Measured (``one_same``, ``idle_same``); index placed on a scan.
-     - Same-word bench decks.
+     - Measured after every pair of the two ports' previous cycles (row 91); index placed on a
+       scan.
+     - Same-word and cross bench decks;
+       ``Histories.SequenceReadsTheWordOnBothPortsAfterEveryPairOfPreviousCycles``.
    * - 90
      - ``dout0``'s ss_100C_1v60 ``cell_fall`` and ``fall_transition`` hold at the decks' 6 ns low
        time only, and its ``fall_transition`` after a masked write misses 5 percent against the
@@ -918,3 +923,9 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - medium
      - Stated in the README and method note; listed.
      - Pending: poram:neighbourhood.
+   * - 91
+     - Histories omitted the other port's previous cycle; after a read of 1, with the other port's
+       read of 0 before, ``dout1`` rose 7.3 percent over the library at 6.2 fF.
+     - high
+     - Named, measured; loads under 6.0 fF left out.
+     - ``cross_zero``, ``cross_idle`` decks.

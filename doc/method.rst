@@ -50,7 +50,7 @@ A read that starts from the opposite decision must first pull ``dint_bar`` down 
 supply, so ``dout`` rises later. A read of 1 therefore depends on what came before it, and every
 read arc is measured after each history that can precede it. A write of port 0 can also leave
 ``dout0`` high, so some writes are histories of the return to 0 (see below). One transient per
-clock slew holds 29 cycles:
+clock slew holds 51 cycles:
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ clock slew holds 29 cycles:
    * - 5
      - read 1
      - read 0
-     - port 0 ``one_other``
+     - port 0 ``one_other_after_idle``
    * - 6
      - read 1
      - deselected
@@ -97,98 +97,200 @@ clock slew holds 29 cycles:
      - read 1
      - port 0 and port 1 ``one_same``
    * - 10
+     - read 1
      - read 0
-     - read 0
-     -
+     - port 0 ``one_other``
    * - 11
-     - write zeros
-     - deselected
-     -
+     - read 1
+     - read 1
+     - port 0 ``one_same_after_zero``, port 1 ``zero_same_after_one``
    * - 12
-     - read 1
-     - deselected
-     - port 0 ``write_idle``
-   * - 13
-     - write zeros
-     - deselected
-     -
-   * - 14
-     - read 1
-     - read 1
-     - port 0 ``write_same``, port 1 ``idle_same_after_write``
-   * - 15
      - read 0
      - read 1
      - port 1 ``one_other``
+   * - 13
+     - read 1
+     - read 1
+     - port 0 ``zero_same_after_one``, port 1 ``one_same_after_zero``
+   * - 14
+     - read 0
+     - read 0
+     -
+   * - 15
+     - write zeros
+     - deselected
+     -
    * - 16
+     - read 1
+     - deselected
+     - port 0 ``write_zero_idle``
+   * - 17
+     - write zeros
+     - deselected
+     -
+   * - 18
+     - read 1
+     - read 1
+     - port 0 ``write_zero_same_after_idle``, port 1 ``idle_same_after_write_zero``
+   * - 19
+     - read 0
+     - read 0
+     -
+   * - 20
      - deselected
      - read 0
      -
-   * - 17
+   * - 21
+     - read 1
+     - read 1
+     - port 0 ``idle_same_after_zero``, port 1 ``zero_same_after_idle``
+   * - 22
+     - read 0
+     - read 0
+     -
+   * - 23
      - deselected
      - read 1
      - port 1 ``zero_idle``
-   * - 18
+   * - 24
      - deselected
      - read 1
      - port 1 ``one_idle``
-   * - 19
-     - read 1
-     - read 0
-     - port 0 ``idle_other``
-   * - 20
-     - read 0
-     - deselected
-     -
-   * - 21
-     - write ones
-     - deselected
-     - port 0 ``write_idle_after_zero_then_masked_write`` (return to 0 only)
-   * - 22
-     - masked write
-     - deselected
-     - port 0 ``masked_idle_after_write_then_zero`` (return to 0 only)
-   * - 23
-     - read 0
-     - deselected
-     -
-   * - 24
-     - masked write
-     - deselected
-     - port 0 ``masked_idle_after_zero_then_one`` (return to 0 only)
    * - 25
      - read 1
-     - deselected
-     - port 0 ``masked_idle``
+     - read 0
+     - port 0 ``idle_other_after_one``
    * - 26
      - read 0
      - deselected
      -
    * - 27
+     - read 1
+     - read 1
+     - port 0 ``zero_same_after_idle``, port 1 ``idle_same_after_zero``
+   * - 28
+     - read 0
+     - read 0
+     -
+   * - 29
+     - write ones
+     - deselected
+     - port 0 ``write_idle_after_zero_then_masked_write`` (return to 0 only)
+   * - 30
+     - masked write
+     - deselected
+     - port 0 ``masked_idle_after_write_one_then_zero`` (return to 0 only)
+   * - 31
+     - read 0
+     - deselected
+     -
+   * - 32
+     - masked write
+     - deselected
+     - port 0 ``masked_idle_after_zero_then_one`` (return to 0 only)
+   * - 33
+     - read 1
+     - deselected
+     - port 0 ``masked_idle``
+   * - 34
+     - read 0
+     - deselected
+     -
+   * - 35
+     - deselected
+     - read 1
+     - port 1 ``idle_idle``
+   * - 36
+     - read 1
+     - read 1
+     - port 0 ``idle_same_after_one``, port 1 ``one_same_after_idle``
+   * - 37
+     - read 0
+     - read 0
+     -
+   * - 38
      - deselected
      - deselected
      -
-   * - 28
+   * - 39
      - read 1
      - read 1
      - port 0 and port 1 ``idle_same``
-   * - 29
+   * - 40
+     - read 0
+     - read 0
+     -
+   * - 41
+     - deselected
+     - read 0
+     -
+   * - 42
+     - read 1
+     - deselected
+     - port 0 ``idle_idle``
+   * - 43
+     - read 1
+     - read 1
+     - port 0 ``one_same_after_idle``, port 1 ``idle_same_after_one``
+   * - 44
+     - read 0
+     - read 0
+     -
+   * - 45
+     - write ones
+     - deselected
+     - port 0 ``write_idle_after_zero_then_one`` (return to 0 only)
+   * - 46
+     - read 1
+     - read 1
+     - port 0 ``write_one_same_after_idle``, port 1 ``idle_same_after_write_one``
+   * - 47
+     - read 0
+     - read 0
+     -
+   * - 48
+     - deselected
+     - read 0
+     -
+   * - 49
+     - masked write
+     - deselected
+     - port 0 ``masked_idle_after_idle_then_one`` (return to 0 only)
+   * - 50
+     - read 1
+     - read 1
+     - port 0 ``masked_same_after_idle``, port 1 ``idle_same_after_masked``
+   * - 51
      - read 0
      - read 0
      -
 
-A history is named by the port's own previous cycle (a read of 1 or 0, a write, a masked write, or
-deselected) and by what the other port does in the same cycle: deselected (``idle``), reading the
-target word (``same``), whose cell then drives both ports' bitlines, or reading the other word of
-the row (``other``). ``_after_write`` marks a write of the other port in the previous cycle. Port 1
-is deselected in every write cycle, so no read meets a write of the same row. Of the states that
-can precede a read of 1, the sequence does not measure these, which stand on the pending list:
+A history is named by the port's own previous cycle (``one`` or ``zero`` for a read of 1 or 0,
+``write_one`` or ``write_zero`` for a write of ones into the target word or of zeros into the other
+word, ``masked`` for a masked write, ``idle`` for a deselected cycle) and by what the other port
+does in the same cycle: deselected (``idle``), reading the target word (``same``), whose cell then
+drives both ports' bitlines, or reading the other word of the row (``other``). Where the other port
+reads in the same cycle its sense amplifier fires with this port's, and the kickback that dips
+``dout`` depends on the decision that amplifier held before. The other port's previous cycle is
+then added after ``_after_`` where it differs from the port's own: ``one_same_after_zero`` is a read
+of 1 after a read of 1, with the other port reading the same word after its read of 0, and
+``one_same`` one after a read of 1 on both ports. A write of the other port in the previous cycle is
+added the same way. Port 1 is deselected in every write cycle, so no read meets a write of the same
+row. Cycles 8 to 50 read the target word on both ports after each of the twelve pairs of previous
+cycles that can precede that read: a read of 1, a read of 0 or a deselected cycle on each port, and
+port 0's three writes with port 1 deselected.
 
-- on either port, a read of 0 before it with the other port reading the other word, and a
-  deselected cycle before it with the other port deselected;
+Of the states that can precede a read of 1, the sequence does not measure these, which stand on the
+pending list:
+
+- on either port, a read of 0 before it with the other port reading the other word;
 - on port 1, a deselected cycle before it with port 0 reading the other word;
-- on port 0, a write or a masked write before it with port 1 reading the other word, and a masked
-  write before it with port 1 reading the same word;
+- on port 0, a write or a masked write before it with port 1 reading the other word, and a write of
+  ones before it with port 1 deselected;
+- with the other port reading the other word, the pairs of previous cycles other than the four of
+  cycles 5, 10, 12 and 25;
+- with the other port deselected, any previous cycle of the other port but the one that the
+  sequence gives. That port's sense amplifier does not fire, so its previous cycle is not named;
 - on either port, a deselected cycle that follows a read of 1. The sequence follows every read of 1
   with a selected cycle of its port, so the sense amplifier enters each deselected cycle holding 0.
   In a probe of the same-word decks with a read of 1 before the deselected cycle (2026-12-21, both
@@ -276,8 +378,9 @@ rising edge at heavy loads (1.06 V at 75 fF), so it returns earliest. A write of
 bitlines and depends far less on the cycle before it.
 
 The sequence therefore measures, with port 1 deselected, a write of ones before a cycle of each
-word (cycles 2 and 20), a masked write after a write of ones before the other word (cycle 21) and
-a masked write after a read of 0 before the same word (cycle 23). We do not measure:
+word (cycle 2 before the other word, cycles 29 and 45 before the same word), and a masked write
+after a write of ones before the other word (cycle 30), after a read of 0 before the same word
+(cycle 32) and after a deselected cycle before the same word (cycle 49). We do not measure:
 
 - a write of ones over stored ones before the other word, or over zeros before the same word. The
   stored value moved the return by at most 0.6 percent.
@@ -326,32 +429,46 @@ it settles at the supply. At ss_100C_1v60 and light loads the dip lies on the 90
 (1.44 V), so a first-crossing slew of ``dout0`` after ``zero_idle`` jumped from 0.78 ns to 0.98 ns
 between 4.0 and 4.5 fF. With the last crossing the jump remains but moves to between 3.2 and 3.7 fF
 (0.717 ns to 0.958 ns at a clock slew of 0.005 ns; probe runs of 2026-12-20). No table can
-interpolate across such a jump, so the ss_100C_1v60 library covers loads from 4 fF up and the
-lighter loads stand on the pending list.
+interpolate across such a jump.
 
-Above 4 fF the last-crossing slew of each history still climbs steeply where its dip meets the
-threshold, at loads that move with the history. At ss_100C_1v60 and a clock slew of 0.04 ns,
-``dout1`` after ``one_same`` rises in 0.9906 ns at 6.34 fF and in 1.0459 ns at 6.40 fF, ``dout1``
-after ``one_other`` climbs by 11.6 percent between 7.0 and 7.75 fF and after ``one_idle`` by 7.0
-percent between 9.0 and 9.5 fF, and ``dout0`` after ``one_same`` by 6.1 percent between 9.75 and
-10.25 fF. The library's largest slew over the histories therefore depends on every history being
-measured: before ``one_same`` was, its bench run at 6.72 fF and 0.04 ns rose in 1.0827 ns on
-``dout1`` against a library value of 0.9752 ns (signoff run of 2026-12-21 on the library of the
-earlier sequence).
+Where both ports read one word, the dip also depends on the decision that the other port's
+amplifier held before. The load scan below found at ss_100C_1v60:
 
-The ss_100C_1v60 load index is placed on a probe scan: ``poram characterise`` at that corner on
-eight sets of eight loads, at 0.25 fF steps from 4 to 13.75 fF, at 0.03 fF steps from 6.28 to 6.49
-fF, at 6.89 fF, and at 14.5, 16, 18, 21, 24, 27.56, 33, 36, 42, 50, 62.5, 68 and 75 fF, each at the
-five grid slews (62 loads, 310 points a figure; runs of 2026-12-21). The index holds the eight
-scanned loads whose linear intervals give the least worst error over every scanned point, for both
-ports and the four figures, each taken as the library takes it (the slowest rise, the earliest
-return to 0): 4, 4.75, 5.5, 6.89, 11.25, 13.25, 42 and 75 fF. Its worst error on the scan is 2.9
-percent (``dout1`` rise_transition at 0.5 ns and 6.25 fF, 1.0013 against 0.9734 ns); the index
-before it (4, 5.5, 6.89, 9, 12, 27.56, 50 and 75 fF) gave 5.1 percent on the same scan (``dout0``
-rise_transition at 0.5 ns and 10.5 fF, 1.2108 against 1.2754 ns). Between scanned loads the curves
-were not sampled, except across the step at 6.25 to 6.5 fF. The scan chose the index, so the scanned
-points do not prove it; the bench's points between index points do, and none of them is a scanned
-load (section "Publishing").
+- at 4.25 and 4.5 fF, ``dout1`` falls back through the delay threshold 2.35 to 2.42 ns before the
+  next rising edge, after it has risen through it (after ``idle_same_after_write_one`` and
+  ``idle_same_after_masked`` at 4.25 fF, after ``zero_same_after_one`` and ``idle_same_after_one``
+  at 4.5 fF, at each clock slew up to 0.15 ns). Such a read crosses 50 percent of the supply three
+  times, and the read deck fails on it;
+- the largest rise slew of ``dout1`` steps by 6.2 percent between 5.84 and 5.87 fF (0.9790 to
+  1.0400 ns at a clock slew of 0.00125 ns, set by ``one_same_after_idle`` and
+  ``one_same_after_zero``). At 0.5 ns the step spreads into a climb from 0.9559 ns at 5.75 fF to
+  1.0497 ns at 6.0 fF;
+- between 9.0 and 9.5 fF the largest rise slew climbs by 6.0 percent on ``dout1`` (``one_idle``)
+  and by 7.1 percent on ``dout0`` (``masked_same_after_idle``), smoothly at 0.05 fF steps.
+
+The ss_100C_1v60 library therefore covers loads from 6.0 fF up, and the lighter loads stand on the
+pending list. Before the other port's previous cycle was named, the bench read ``dout1`` at 6.2 fF
+and 0.04 ns after a read of 1 with port 0 reading the word after its read of 0, and it rose in
+1.0771 ns against a library value of 0.9987 ns (signoff run of 2026-12-21 on the library of the
+29-cycle sequence).
+
+The ss_100C_1v60 load index is placed on a probe scan: ``poram characterise`` with the 51-cycle
+sequence at that corner on seven sets of eight loads, each at the five grid slews (runs of
+2026-12-21). The 56 loads are 4 to 6.75 fF at 0.25 fF steps, 6.89, 7.25, 7.5 and 8 fF, 5.78 to 5.99
+fF at 0.03 fF steps, 8.5 to 11 fF at 0.5 fF steps with 11.25 and 11.75 fF, 9.05 to 9.35 fF at 0.05
+fF steps with 9.45 fF, and 12.25, 13.25, 14.5, 17, 20, 24, 27.56, 32, 37, 42, 46, 50, 56, 62, 68 and
+75 fF. The index holds the eight scanned loads from 6.0 fF up whose linear intervals give the least
+worst error over the 40 scanned loads from 6.0 fF (200 points a figure), for both ports and the four
+figures, each taken as the library takes it (the slowest rise, the earliest return to 0): 6.0, 7.25,
+9.1, 10, 14.5, 27.56, 50 and 75 fF. The search kept 27.56 fF, which lies on the bend of ``dout0``'s
+``fall_transition`` after the masked write; with it free to move the least worst error was 1.96
+against 1.98 percent. The worst error on the scan is 2.0 percent (``dout0`` rise_transition at 0.5
+ns and 9.45 fF, 1.1833 against 1.2071 ns), and ``dout0``'s ``fall_transition`` between 13.25 and 42
+fF is within 0.8 percent. The index before it (4, 4.75, 5.5, 6.89, 11.25, 13.25, 42 and 75 fF) gave,
+from 4.75 fF on the same scan, 6.7 percent (``dout1`` rise_transition at 0.15 ns and 5.87 fF, 0.9755
+against 1.0450 ns) and 2.4 percent on that ``fall_transition``. Between scanned loads the curves
+were not sampled. The scan chose the index, so the scanned points do not prove it; the bench's
+points between index points do, and none of them is a scanned load (section "Publishing").
 
 A measure of any history that does not trigger, a read of 1 that has not risen before the next
 rising edge, a return to 0 that has not happened while the clock is high, and any read of 0 that
@@ -385,7 +502,7 @@ Each published library gets its signoff read bench, in which every bit of a port
 load, as in the read decks. The bits take the second load of the index, the middle of the next
 interval, the first load, the middle of the first interval, the last two loads, the middle of the
 last interval and the middle of the interval before it. Three decks run these eight loads a port,
-and two same-word decks eight loads of their own (below):
+and four decks that read one word on both ports eight loads of their own (below):
 
 .. list-table::
    :header-rows: 1
@@ -408,20 +525,38 @@ and two same-word decks eight loads of their own (below):
    * - ``same_between``
      - the middle of the last interval
      - the same nine cycles
+   * - ``cross_zero``
+     - the third of the index
+     - nine cycles from power-up that read one word on both ports after a read of 1 on one port
+       and a read of 0 on the other, each way round (below)
+   * - ``cross_idle``
+     - the third of the index
+     - nine cycles from power-up that read one word on both ports after a read of 1 on one port
+       and a deselected cycle on the other, each way round
 
-The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_same``, the
-slowest rise at light loads), writes zeros with port 1 deselected, reads 1 on both (port 0's
-``write_same``, the slowest at heavy loads, and port 1's ``idle_same_after_write``), and then lets
-port 1 read 0 and 1 alone (its ``zero_idle``) with port 0 deselected. It reaches six measured
-histories by a stimulus other than the measuring one, so its two-sided rows at both ends of the
-load index are not replays of a measuring transient. Signoff's logic check and the two Liberty
-faults run on it, since it reaches the slowest histories of both ports in ten cycles.
+The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_same``, which
+with ``zero_same_after_idle`` sets the ``cell_rise`` tables at ss_100C_1v60), writes zeros with port
+1 deselected, reads 1 on both (port 0's ``write_zero_same_after_idle`` and port 1's
+``idle_same_after_write_zero``), and then lets port 1 read 0 and 1 alone (its ``zero_idle``) with
+port 0 deselected. It reaches six measured histories by a stimulus other than the measuring one, so
+its two-sided rows at both ends of the load index are not replays of a measuring transient.
+Signoff's logic check and the two Liberty faults run on it, since it reaches ``zero_same``, among
+the slowest histories of both ports, in ten cycles.
 
 The same-word sequence writes ones, reads 0 on both ports, and then reads the target word on both
 ports three times: after the read of 0 (``zero_same``), after that read of 1 (``one_same``), and
 after a read of 0 and a deselected cycle (``idle_same``). Its bits take eight loads spread evenly
-between 5.5 and 12 fF (5.906 to 11.594 fF), where the steep parts of the rise slew lie, each inside
-an interval of the index, at the third clock slew and at the middle of the last slew interval.
+between 5.5 and 12 fF and clipped to the load index (6.375 to 11.625 fF at ss_100C_1v60), where the
+steep parts of the rise slew lie, each inside an interval of the index, at the third clock slew and
+at the middle of the last slew interval.
+
+The cross sequences write ones, read 0 on both ports and read 1 on port 0 alone, and then read the
+target word on both ports with one port after its read of 1 and the other after its read of 0 of
+the other word (``cross_zero``, ``one_same_after_zero`` and ``zero_same_after_one``) or after a
+deselected cycle (``cross_idle``, ``one_same_after_idle`` and ``idle_same_after_one``), on each
+port in turn. Their bits take fixed loads: 6.05, 6.1, 6.15, 6.2 and 6.6 fF, just above the step of
+``dout1``'s rise slew, and 9.4, 9.7 and 10.6 fF, where both ports' rise slews climb steeply. Each
+must lie inside the load index.
 
 Every table of every bit gets a row for each history of its deck that takes part in it, so a write
 gets rows on the return to 0 and none on the rise. The history whose own table, interpolated at the
@@ -433,8 +568,8 @@ direction of these rows is fixed by the arc, not taken from the writer. Every re
 sequence must stay under 10 percent of the supply.
 
 The bits of the cut agree to 0.0000 ns on one load, so each bit of a deck takes a load of its own.
-The decks check 16 points of every history, 8 more of the six fresh histories and 16 more of each
-port's three same-word histories. The second clock slew of the index is not a grid point of the
+The decks check 16 points of every history, 8 more of the six fresh histories, 16 more of each
+port's three same-word histories and 8 more of each history of the cross decks. The second clock slew of the index is not a grid point of the
 bench, and every history but the fresh and same-word ones is checked in the last slew interval only
 at its end.
 

@@ -31,7 +31,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1("0.00125, 0.005, 0.04, 0.15, 0.5") ;
-        index_2("0.004, 0.00475, 0.0055, 0.00689, 0.01125, 0.01325, 0.042, 0.075") ;
+        index_2("0.006, 0.00725, 0.0091, 0.01, 0.0145, 0.02756, 0.05, 0.075") ;
     }
     type(data){
         base_type : array ;
@@ -129,7 +129,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.004 ;
+            min_capacitance : 0.006 ;
             memory_read(){
                 address : addr0 ;
             }
@@ -139,18 +139,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.09312, 3.1322, 3.16996, 3.24026, 3.45197, 3.472, 3.63463, 3.81152", \
-                               "3.0929, 3.13199, 3.16974, 3.24003, 3.45198, 3.47187, 3.63453, 3.81142", \
-                               "3.09941, 3.13847, 3.17609, 3.24668, 3.46079, 3.47891, 3.63979, 3.8169", \
-                               "3.10916, 3.14826, 3.18607, 3.25556, 3.47446, 3.49064, 3.65434, 3.83147", \
-                               "3.16874, 3.20782, 3.24558, 3.31595, 3.52695, 3.54724, 3.70976, 3.88666") ;
+                        values("3.19551, 3.25969, 3.41671, 3.43139, 3.48084, 3.55841, 3.67707, 3.81155", \
+                               "3.19528, 3.25946, 3.41647, 3.43125, 3.48072, 3.55832, 3.67697, 3.81144", \
+                               "3.2025, 3.26836, 3.42742, 3.43886, 3.48722, 3.56372, 3.68213, 3.81693", \
+                               "3.21239, 3.27814, 3.4332, 3.46082, 3.50079, 3.57864, 3.69691, 3.8315", \
+                               "3.27133, 3.33707, 3.49564, 3.50976, 3.55603, 3.63355, 3.7522, 3.88669") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.9675, 0.9886, 0.9943, 0.9998, 1.2934, 1.3514, 1.5099, 1.7056", \
-                               "0.9674, 0.9887, 0.9943, 0.9999, 1.2934, 1.3514, 1.5099, 1.7055", \
-                               "0.978, 0.9886, 0.9931, 0.999, 1.2948, 1.3533, 1.5086, 1.7047", \
-                               "0.9805, 0.9848, 0.9915, 0.999, 1.2974, 1.3573, 1.5081, 1.7055", \
-                               "0.97524, 0.9807, 0.993, 0.9994, 1.293, 1.351, 1.5099, 1.7062") ;
+                        values("0.9973, 1.0037, 1.1436, 1.2414, 1.3836, 1.4435, 1.5523, 1.7056", \
+                               "0.9973, 1.0038, 1.1433, 1.2415, 1.3836, 1.4434, 1.5524, 1.7055", \
+                               "0.9961, 1.0041, 1.1465, 1.2403, 1.383, 1.4435, 1.5511, 1.7047", \
+                               "0.995, 1.005, 1.1426, 1.2445, 1.384, 1.4448, 1.5506, 1.7055", \
+                               "0.9965, 1.0046, 1.1429, 1.2469, 1.3838, 1.4445, 1.5524, 1.7062") ;
                     }
                 }
                 timing(){
@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("1.9189, 1.94911, 1.97956, 2.03422, 2.19936, 2.27287, 3.21154, 3.84082", \
-                               "1.91908, 1.94928, 1.97972, 2.03438, 2.19952, 2.27303, 3.21168, 3.84109", \
-                               "1.93094, 1.96133, 1.99176, 2.04652, 2.21189, 2.28544, 3.2248, 3.8557", \
-                               "1.96269, 1.99392, 2.02415, 2.0796, 2.24655, 2.3203, 3.26381, 3.90168", \
-                               "2.05558, 2.08591, 2.1164, 2.17118, 2.33665, 2.41028, 3.35078, 4.00264") ;
+                        values("1.99888, 2.04778, 2.11883, 2.15256, 2.31765, 2.76305, 3.43146, 3.84049", \
+                               "1.99904, 2.04794, 2.11899, 2.15273, 2.3178, 2.7632, 3.4316, 3.84075", \
+                               "2.01119, 2.06014, 2.1312, 2.16494, 2.33026, 2.77603, 3.4449, 3.85536", \
+                               "2.04246, 2.09217, 2.16398, 2.19856, 2.36547, 2.81346, 3.48478, 3.90138", \
+                               "2.13579, 2.18479, 2.25595, 2.28973, 2.45513, 2.90123, 3.57248, 4.00232") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.505, 0.5635, 0.6192, 0.7202, 1.0227, 1.1543, 2.766, 4.4327", \
-                               "0.5051, 0.5635, 0.6192, 0.7201, 1.0226, 1.1543, 2.766, 4.4224", \
-                               "0.5055, 0.5645, 0.6207, 0.7214, 1.0244, 1.1562, 2.7678, 4.4259", \
-                               "0.5161, 0.5727, 0.6299, 0.7311, 1.0349, 1.1666, 2.7785, 4.4303", \
-                               "0.5063, 0.565, 0.6209, 0.722, 1.0247, 1.1565, 2.7685, 4.4217") ;
+                        values("0.6563, 0.7464, 0.876, 0.9373, 1.2344, 1.999, 3.1719, 4.4226", \
+                               "0.6562, 0.7464, 0.876, 0.9371, 1.2343, 1.9989, 3.1718, 4.4223", \
+                               "0.6577, 0.7483, 0.8775, 0.9388, 1.2362, 2.0007, 3.1736, 4.4259", \
+                               "0.6655, 0.7569, 0.8881, 0.9503, 1.2468, 2.0114, 3.184, 4.4265", \
+                               "0.658, 0.7485, 0.8778, 0.9391, 1.2366, 2.0013, 3.1739, 4.4217") ;
                     }
                 }
             }
@@ -178,7 +178,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.004 ;
+            min_capacitance : 0.006 ;
             memory_read(){
                 address : addr1 ;
             }
@@ -188,18 +188,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.66473, 3.67099, 3.67735, 3.6897, 3.72449, 3.7361, 3.89074, 4.06861", \
-                               "3.66487, 3.67119, 3.67764, 3.69021, 3.72496, 3.73661, 3.89133, 4.06923", \
-                               "3.6645, 3.67829, 3.6843, 3.69517, 3.72994, 3.74162, 3.89565, 4.07348", \
-                               "3.70054, 3.71328, 3.72172, 3.73233, 3.76567, 3.77832, 3.93214, 4.11019", \
-                               "3.73898, 3.74515, 3.753, 3.76364, 3.79801, 3.80958, 3.96401, 4.14182") ;
+                        values("3.68171, 3.69303, 3.71076, 3.71691, 3.74327, 3.81396, 3.93356, 4.06862", \
+                               "3.68207, 3.6936, 3.71159, 3.71739, 3.74383, 3.81465, 3.93416, 4.06925", \
+                               "3.68822, 3.69802, 3.71355, 3.72056, 3.74862, 3.81896, 3.93839, 4.07348", \
+                               "3.72563, 3.73503, 3.75062, 3.75852, 3.78536, 3.85567, 3.97524, 4.11023", \
+                               "3.75867, 3.76815, 3.78326, 3.79039, 3.81873, 3.88902, 4.00826, 4.14355") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.8578, 0.8584, 0.9055, 1.0916, 1.2566, 1.2691, 1.372, 1.5617", \
-                               "0.8575, 0.8583, 0.9053, 1.0915, 1.2567, 1.2691, 1.372, 1.5619", \
-                               "0.8601, 0.8579, 0.9057, 1.0904, 1.2564, 1.2685, 1.3713, 1.5618", \
-                               "0.8603, 0.8585, 0.9057, 1.0826, 1.2547, 1.2681, 1.3703, 1.5586", \
-                               "0.8585, 0.8582, 0.9075, 1.0816, 1.2554, 1.2691, 1.3715, 1.5598") ;
+                        values("1.0549, 1.0988, 1.1484, 1.2319, 1.2739, 1.3119, 1.4127, 1.5617", \
+                               "1.0553, 1.0986, 1.1484, 1.2317, 1.2743, 1.3121, 1.4127, 1.5619", \
+                               "1.0552, 1.0984, 1.1486, 1.2305, 1.2744, 1.3122, 1.4122, 1.5618", \
+                               "1.0535, 1.0955, 1.1487, 1.2332, 1.2706, 1.308, 1.4108, 1.5586", \
+                               "1.0499, 1.1005, 1.1441, 1.2346, 1.2723, 1.3086, 1.4122, 1.5598") ;
                     }
                 }
                 timing(){
@@ -207,18 +207,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.03069, 3.07149, 3.11079, 3.18045, 3.38076, 3.46561, 4.50753, 5.52776", \
-                               "3.02722, 3.06798, 3.10724, 3.17696, 3.37717, 3.46198, 4.50393, 5.52425", \
-                               "3.02422, 3.06489, 3.10424, 3.17394, 3.37427, 3.45911, 4.50104, 5.52124", \
-                               "3.06633, 3.10713, 3.14644, 3.21608, 3.41646, 3.50135, 4.54325, 5.56344", \
-                               "3.1507, 3.19138, 3.23067, 3.30041, 3.50071, 3.58552, 4.62748, 5.64772") ;
+                        values("3.13388, 3.19554, 3.28259, 3.32329, 3.51452, 4.01059, 4.76371, 5.52551", \
+                               "3.13404, 3.19571, 3.28277, 3.32348, 3.5147, 4.01075, 4.76386, 5.52565", \
+                               "3.13099, 3.19269, 3.27968, 3.32041, 3.51174, 4.00778, 4.76082, 5.52254", \
+                               "3.17367, 3.23542, 3.3224, 3.36316, 3.55453, 4.05057, 4.80361, 5.56531", \
+                               "3.25748, 3.31917, 3.40618, 3.4469, 3.63818, 4.13424, 4.8873, 5.64905") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.8727, 0.9279, 0.9819, 1.0801, 1.3718, 1.4985, 3.0918, 4.6786", \
-                               "0.8729, 0.928, 0.9818, 1.08, 1.3719, 1.4985, 3.0924, 4.6789", \
-                               "0.8726, 0.9276, 0.9815, 1.0799, 1.3716, 1.4985, 3.092, 4.6784", \
-                               "0.8728, 0.9271, 0.9815, 1.0801, 1.3717, 1.4989, 3.0915, 4.6783", \
-                               "0.8723, 0.9275, 0.9817, 1.0799, 1.3719, 1.4989, 3.0922, 4.6786") ;
+                        values("1.0177, 1.1047, 1.2307, 1.2899, 1.5766, 2.3319, 3.4926, 4.6793", \
+                               "1.0176, 1.1044, 1.2306, 1.2901, 1.5766, 2.3319, 3.4928, 4.6791", \
+                               "1.0167, 1.1036, 1.2303, 1.2897, 1.5761, 2.3316, 3.4922, 4.6786", \
+                               "1.017, 1.1041, 1.23, 1.2897, 1.5763, 2.3314, 3.4923, 4.6786", \
+                               "1.0169, 1.1039, 1.2307, 1.29, 1.5763, 2.3317, 3.4923, 4.6788") ;
                     }
                 }
             }

@@ -38,7 +38,7 @@ std::vector<double> same_word_loads(const std::vector<double>& index_pf, int cou
 
 std::vector<double> cross_loads(const std::vector<double>& index_pf)
 {
-    static const std::vector<double> loads = {0.00525, 0.0055, 0.00575, 0.0062, 0.0066, 0.0094, 0.01, 0.0106};
+    static const std::vector<double> loads = {0.00605, 0.0061, 0.00615, 0.0062, 0.0066, 0.0094, 0.0097, 0.0106};
     if (index_pf.empty())
         throw Error("cross loads need a load index");
     for (double load : loads)

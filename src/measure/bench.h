@@ -24,9 +24,10 @@ struct BenchDeck {
 // ss_100C_1v60, clipped to the load index and moved off its points, so that each lies inside an interval
 std::vector<double> same_word_loads(const std::vector<double>& index_pf, int count);
 
-// Loads of the decks where both ports read the target word from different previous cycles: 5.5 fF and
-// four loads between 5 and 7 fF, where dout1's dip meets 90 percent of the supply at ss_100C_1v60, and
-// three between 9 and 11 fF, where dout0's does. Each must lie inside the load index.
+// Loads of the decks where both ports read the target word from different previous cycles: five
+// loads between 6.05 and 6.6 fF, just above the step of dout1's rise slew at ss_100C_1v60, and three
+// between 9.4 and 10.6 fF, where both ports' rise slews climb steeply. Each must lie inside the load
+// index.
 std::vector<double> cross_loads(const std::vector<double>& index_pf);
 
 struct SignoffBench {

@@ -78,37 +78,60 @@ const std::vector<Cycle>& read_sequence()
     // Port 1 is idle in every write cycle, so that no read meets a write of the same row. The writes
     // that leave dout0 high are followed by a cycle of the same word and by one of the other word,
     // because the return to 0 comes earlier when the next cycle keeps the column. A masked write
-    // after a read of 0 leaves dout0 lowest at heavy loads, so it returns earliest.
+    // after a read of 0 leaves dout0 lowest at heavy loads, so it returns earliest. Both ports read
+    // the target word after each pair of previous cycles that can precede it (cycles 8 to 50).
     static const std::vector<Cycle> cycles = {
         {Op::idle, Op::idle},              // 1
-        {Op::write_one, Op::idle},         // 2  ones into the target word, port 0 write_idle_after_idle_then_zero
-        {Op::read_zero, Op::read_zero},    // 3  both amplifiers decide 0
+        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3
         {Op::read_one, Op::idle},          // 4  port 0 zero_idle
-        {Op::read_one, Op::read_zero},     // 5  port 0 one_other
+        {Op::read_one, Op::read_zero},     // 5  port 0 one_other_after_idle
         {Op::read_one, Op::idle},          // 6  port 0 one_idle
         {Op::read_zero, Op::read_zero},    // 7
         {Op::read_one, Op::read_one},      // 8  both zero_same
         {Op::read_one, Op::read_one},      // 9  both one_same
-        {Op::read_zero, Op::read_zero},    // 10
-        {Op::write_zero, Op::idle},        // 11 zeros into the other word
-        {Op::read_one, Op::idle},          // 12 port 0 write_idle
-        {Op::write_zero, Op::idle},        // 13
-        {Op::read_one, Op::read_one},      // 14 port 0 write_same, port 1 idle_same_after_write
-        {Op::read_zero, Op::read_one},     // 15 port 1 one_other
-        {Op::idle, Op::read_zero},         // 16
-        {Op::idle, Op::read_one},          // 17 port 1 zero_idle
-        {Op::idle, Op::read_one},          // 18 port 1 one_idle
-        {Op::read_one, Op::read_zero},     // 19 port 0 idle_other
-        {Op::read_zero, Op::idle},         // 20
-        {Op::write_one, Op::idle},         // 21 port 0 write_idle_after_zero_then_masked_write
-        {Op::masked_write, Op::idle},      // 22 port 0 masked_idle_after_write_then_zero
-        {Op::read_zero, Op::idle},         // 23
-        {Op::masked_write, Op::idle},      // 24 port 0 masked_idle_after_zero_then_one
-        {Op::read_one, Op::idle},          // 25 port 0 masked_idle
+        {Op::read_one, Op::read_zero},     // 10 port 0 one_other
+        {Op::read_one, Op::read_one},      // 11 port 0 one_same_after_zero, port 1 zero_same_after_one
+        {Op::read_zero, Op::read_one},     // 12 port 1 one_other
+        {Op::read_one, Op::read_one},      // 13 port 0 zero_same_after_one, port 1 one_same_after_zero
+        {Op::read_zero, Op::read_zero},    // 14
+        {Op::write_zero, Op::idle},        // 15
+        {Op::read_one, Op::idle},          // 16 port 0 write_zero_idle
+        {Op::write_zero, Op::idle},        // 17
+        {Op::read_one, Op::read_one},      // 18 port 0 write_zero_same_after_idle, port 1 idle_same_after_write_zero
+        {Op::read_zero, Op::read_zero},    // 19
+        {Op::idle, Op::read_zero},         // 20
+        {Op::read_one, Op::read_one},      // 21 port 0 idle_same_after_zero, port 1 zero_same_after_idle
+        {Op::read_zero, Op::read_zero},    // 22
+        {Op::idle, Op::read_one},          // 23 port 1 zero_idle
+        {Op::idle, Op::read_one},          // 24 port 1 one_idle
+        {Op::read_one, Op::read_zero},     // 25 port 0 idle_other_after_one
         {Op::read_zero, Op::idle},         // 26
-        {Op::idle, Op::idle},              // 27
-        {Op::read_one, Op::read_one},      // 28 both idle_same
-        {Op::read_zero, Op::read_zero},    // 29
+        {Op::read_one, Op::read_one},      // 27 port 0 zero_same_after_idle, port 1 idle_same_after_zero
+        {Op::read_zero, Op::read_zero},    // 28
+        {Op::write_one, Op::idle},         // 29 port 0 write_idle_after_zero_then_masked_write
+        {Op::masked_write, Op::idle},      // 30 port 0 masked_idle_after_write_one_then_zero
+        {Op::read_zero, Op::idle},         // 31
+        {Op::masked_write, Op::idle},      // 32 port 0 masked_idle_after_zero_then_one
+        {Op::read_one, Op::idle},          // 33 port 0 masked_idle
+        {Op::read_zero, Op::idle},         // 34
+        {Op::idle, Op::read_one},          // 35 port 1 idle_idle
+        {Op::read_one, Op::read_one},      // 36 port 0 idle_same_after_one, port 1 one_same_after_idle
+        {Op::read_zero, Op::read_zero},    // 37
+        {Op::idle, Op::idle},              // 38
+        {Op::read_one, Op::read_one},      // 39 both idle_same
+        {Op::read_zero, Op::read_zero},    // 40
+        {Op::idle, Op::read_zero},         // 41
+        {Op::read_one, Op::idle},          // 42 port 0 idle_idle
+        {Op::read_one, Op::read_one},      // 43 port 0 one_same_after_idle, port 1 idle_same_after_one
+        {Op::read_zero, Op::read_zero},    // 44
+        {Op::write_one, Op::idle},         // 45 port 0 write_idle_after_zero_then_one
+        {Op::read_one, Op::read_one},      // 46 port 0 write_one_same_after_idle, port 1 idle_same_after_write_one
+        {Op::read_zero, Op::read_zero},    // 47
+        {Op::idle, Op::read_zero},         // 48
+        {Op::masked_write, Op::idle},      // 49 port 0 masked_idle_after_idle_then_one
+        {Op::read_one, Op::read_one},      // 50 port 0 masked_same_after_idle, port 1 idle_same_after_masked
+        {Op::read_zero, Op::read_zero},    // 51
     };
     return cycles;
 }
@@ -123,7 +146,7 @@ const std::vector<Cycle>& fresh_sequence()
         {Op::read_one, Op::read_one},      // 4  both zero_same
         {Op::read_zero, Op::read_zero},    // 5
         {Op::write_zero, Op::idle},        // 6  zeros into the other word, port 1 deselected
-        {Op::read_one, Op::read_one},      // 7  port 0 write_same, port 1 idle_same_after_write
+        {Op::read_one, Op::read_one},      // 7  port 0 write_zero_same_after_idle, port 1 idle_same_after_write_zero
         {Op::read_zero, Op::read_zero},    // 8
         {Op::idle, Op::read_one},          // 9  port 1 zero_idle, port 0 deselected
         {Op::idle, Op::read_zero},         // 10
@@ -197,7 +220,7 @@ bool writes(Operation op)
     return op == Operation::write_one || op == Operation::write_zero || op == Operation::masked_write;
 }
 
-const char* before_name(Operation op)
+std::string before_name(Operation op)
 {
     switch (op) {
     case Operation::read_one:
@@ -208,8 +231,10 @@ const char* before_name(Operation op)
         return "idle";
     case Operation::masked_write:
         return "masked";
+    case Operation::write_one:
+        return "write_one";
     default:
-        return "write";
+        return "write_zero";
     }
 }
 
@@ -438,14 +463,18 @@ std::vector<History> histories(const std::vector<Cycle>& cycles)
                                            : writes(other)                 ? "write"
                                            : other == Operation::read_one ? "same"
                                                                            : "other";
+            const std::string own_before = before_name(operation(cycles, cycle - 1, port));
+            const Operation other_before = operation(cycles, cycle - 1, 1 - port);
             std::string name;
             if (write_high) {
-                name = std::string(op == Operation::write_one ? "write" : "masked") + "_" + other_name + "_after_" +
-                       before_name(operation(cycles, cycle - 1, port)) + "_then_" + next_name(operation(cycles, cycle + 1, port));
+                name = std::string(op == Operation::write_one ? "write" : "masked") + "_" + other_name + "_after_" + own_before + "_then_" +
+                       next_name(operation(cycles, cycle + 1, port));
             } else {
-                name = std::string(before_name(operation(cycles, cycle - 1, port))) + "_" + other_name;
-                if (writes(operation(cycles, cycle - 1, 1 - port)))
-                    name += "_after_write";
+                // The other port's previous cycle counts where its sense amplifier fires in this cycle, or where
+                // it wrote; it is named where it differs from this port's own
+                name = own_before + "_" + other_name;
+                if ((other == Operation::read_one || other == Operation::read_zero || writes(other_before)) && before_name(other_before) != own_before)
+                    name += "_after_" + before_name(other_before);
             }
             for (const History& earlier : result)
                 if (earlier.port == port && earlier.name == name)
@@ -653,7 +682,11 @@ ReadResult parse_read(const std::string& output, const MacroPins& pins, const Re
                 }
                 arcs.fall_delay_ns = figure(runs[run], "fall_delay_" + tag, where) * 1e9;
                 arcs.fall_transition_ns = figure(runs[run], "fall_transition_" + tag, where) * 1e9;
-                if (arcs.fall_delay_ns <= 0 || arcs.fall_delay_ns >= plan.high_ns)
+                // A fall before the next rising edge is the kickback's dip through the output threshold
+                if (arcs.fall_delay_ns <= 0)
+                    throw Error(where + ": dout fell through the output threshold " + format(-arcs.fall_delay_ns) +
+                                " ns before the next rising edge");
+                if (arcs.fall_delay_ns >= plan.high_ns)
                     throw Error(where + ": dout did not return to 0 while the clock was high");
                 bits.push_back(arcs);
             }

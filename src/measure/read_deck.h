@@ -31,7 +31,8 @@ struct Cycle {
 };
 
 // A read of 1 and what preceded it: this port's previous cycle, the other port in the same cycle,
-// and "_after_write" when the other port wrote in the previous cycle. A write of port 0 that leaves
+// and "_after_" with the other port's previous cycle where the other port reads in this cycle or wrote
+// in the previous one, unless that cycle is of the same kind as this port's. A write of port 0 that leaves
 // dout0 high (ones written, or a masked write over stored ones) is a history too, named by the write,
 // the other port, and port 0's previous and next cycles. It has no read rise, so only its return to 0
 // is measured.
@@ -53,8 +54,9 @@ std::vector<History> histories(const std::vector<Cycle>& cycles);
 
 // A short sequence from a fresh start that reaches the slowest read histories by another stimulus than
 // read_sequence(): ones written, both ports read 0, then 1 (each port's zero_same, the slowest rise at
-// light loads), a write of zeros, a read of 1 on both (port 0's write_same, the slowest at heavy loads),
-// and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of read_sequence()'s.
+// light loads), a write of zeros, a read of 1 on both (port 0's write_zero_same_after_idle, the slowest
+// at heavy loads), and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of
+// read_sequence()'s.
 const std::vector<Cycle>& fresh_sequence();
 
 // Both ports read the target word in one cycle: after a read of 0, after a read of 1 and after a

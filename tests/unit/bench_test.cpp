@@ -59,7 +59,7 @@ measure::Measured measured(double masked_shift = 0)
             tables.rise_delay = shifted(0.5);
         if (read.port == 0 && read.name == "one_other")
             tables.rise_transition = shifted(0.4);
-        if (read.port == 0 && read.name == "write_idle")
+        if (read.port == 0 && read.name == "write_zero_idle")
             tables.fall_delay = shifted(-0.3);
         if (read.name == "masked_idle_after_zero_then_one")
             tables.fall_delay = shifted(masked_shift);
@@ -199,8 +199,8 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_TRUE(std::isnan(slew_other.first));
     EXPECT_NEAR(slew_other.second, 4.5e-9 * 1.05, 1e-15);
 
-    // The return to 0 is set by the earliest history (write_idle, 4.1 - 0.3 = 3.8 ns); the others get a lower bound
-    auto fall_own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
+    // The return to 0 is set by the earliest history (write_zero_idle, 4.1 - 0.3 = 3.8 ns); the others get a lower bound
+    auto fall_own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_zero_idle_grid");
     auto fall_other = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_zero_idle_grid");
     EXPECT_NEAR(fall_own.first, 3.8e-9 * 0.95, 1e-15);
     EXPECT_NEAR(fall_own.second, 3.8e-9 * 1.05, 1e-15);
@@ -211,19 +211,19 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     EXPECT_FALSE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_zero_same_grid").first));
     EXPECT_TRUE(std::isnan(bounds_of(toml, "read_ss_100C_1v60_grid.rise_delay_1_0_one_idle_grid").first));
 
-    // Two decks of the read sequence: (10 + 7 reads) x 4 figures x 8 bits, 4 writes x 2 figures x 8 bits and
-    // 15 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
+    // Two decks of the read sequence: (20 + 16 reads) x 4 figures x 8 bits, 6 writes x 2 figures x 8 bits and
+    // 32 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
     // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
     // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the cross decks: (4 + 3 reads) and
     // (3 + 3 reads) x 4 figures x 8 bits, 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each;
     // and 34 pins
-    EXPECT_EQ(rows(toml), 2 * (17 * 4 * 8 + 4 * 2 * 8 + 15 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) +
+    EXPECT_EQ(rows(toml), 2 * (36 * 4 * 8 + 6 * 2 * 8 + 32 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) +
                               (7 * 4 * 8 + 2 * 8 + 6 * 8) + (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
 {
-    // the masked write after a read of 0 returns at 4.1 - 0.5 = 3.6 ns at the grid point, before write_idle's 3.8 ns
+    // the masked write after a read of 0 returns at 4.1 - 0.5 = 3.6 ns at the grid point, before write_zero_idle's 3.8 ns
     std::string folder = testing::TempDir();
     const auto tables = measured(-0.5);
     const std::string path = library_file(folder, tables);
@@ -231,7 +231,7 @@ TEST(Bench, EarliestWriteSetsTheReturnToZero)
     auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(own.first, 3.6e-9 * 0.95, 1e-15);
     EXPECT_NEAR(own.second, 3.6e-9 * 1.05, 1e-15);
-    for (const char* other : {"write_idle", "zero_idle", "masked_idle", "write_idle_after_idle_then_zero", "masked_idle_after_write_then_zero"}) {
+    for (const char* other : {"write_zero_idle", "zero_idle", "masked_idle", "write_idle_after_idle_then_zero", "masked_idle_after_write_one_then_zero"}) {
         auto bounds = bounds_of(toml, std::string("read_ss_100C_1v60_grid.fall_delay_0_0_") + other + "_grid");
         EXPECT_NEAR(bounds.first, 3.6e-9 * 0.95, 1e-15) << other;
         EXPECT_TRUE(std::isnan(bounds.second)) << other;
@@ -242,7 +242,7 @@ TEST(Bench, EarliestWriteSetsTheReturnToZero)
 
 TEST(Bench, LaterWriteGetsALowerBound)
 {
-    // 4.1 + 0.2 = 4.3 ns, after write_idle's 3.8 ns, which keeps setting the value
+    // 4.1 + 0.2 = 4.3 ns, after write_zero_idle's 3.8 ns, which keeps setting the value
     std::string folder = testing::TempDir();
     const auto tables = measured(0.2);
     const std::string path = library_file(folder, tables);
@@ -250,7 +250,7 @@ TEST(Bench, LaterWriteGetsALowerBound)
     auto write = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_masked_idle_after_zero_then_one_grid");
     EXPECT_NEAR(write.first, 3.8e-9 * 0.95, 1e-15);
     EXPECT_TRUE(std::isnan(write.second));
-    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_idle_grid");
+    auto own = bounds_of(toml, "read_ss_100C_1v60_grid.fall_delay_0_0_write_zero_idle_grid");
     EXPECT_NEAR(own.second, 3.8e-9 * 1.05, 1e-15);
     EXPECT_NEAR(library_fall(path), 3.8, 1e-9);
 }
@@ -265,7 +265,7 @@ TEST(Bench, WriteHasNoRiseRows)
             history.rise_delay = history.rise_transition = measure::Grid(3, std::vector<double>(3, 9.0));
     const std::string path = library_file(folder, tables);
     const auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), path, tables, folder);
-    for (const char* write : {"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_then_zero",
+    for (const char* write : {"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write", "masked_idle_after_write_one_then_zero",
                             "masked_idle_after_zero_then_one"})
         for (const char* figure : {"rise_delay", "rise_transition", "fall_delay", "fall_transition"}) {
             const std::string name = std::string("read_ss_100C_1v60_grid.") + figure + "_0_0_" + write + "_grid";
@@ -334,8 +334,8 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c10_fresh"));
 
     // the slowest history at heavy loads, and port 1 reading alone
-    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_same_fresh"));
-    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_same_after_write_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_zero_same_after_idle_fresh"));
+    EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_same_after_write_zero_fresh"));
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_zero_idle_fresh"));
 }
 
@@ -369,10 +369,10 @@ TEST(Bench, CrossLoadsLieInsideTheIndex)
 {
     const auto loads = measure::cross_loads({0.0017225, 0.00689, 0.02756});
     ASSERT_EQ(loads.size(), 8u);
-    EXPECT_DOUBLE_EQ(loads[1], 0.0055);
-    EXPECT_NO_THROW(measure::cross_loads({0.00525, 0.0106}));
+    EXPECT_DOUBLE_EQ(loads[3], 0.0062);
+    EXPECT_NO_THROW(measure::cross_loads({0.00605, 0.0106}));
     // an index that starts just above the first load, or ends just under the last, leaves one out; an empty one fails
-    EXPECT_THROW(measure::cross_loads({0.0052501, 0.075}), measure::Error);
+    EXPECT_THROW(measure::cross_loads({0.0060501, 0.075}), measure::Error);
     EXPECT_THROW(measure::cross_loads({0.004, 0.0105999}), measure::Error);
     EXPECT_THROW(measure::cross_loads({}), measure::Error);
 }

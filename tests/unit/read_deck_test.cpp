@@ -147,12 +147,56 @@ TEST(Histories, SequenceReadsEveryHistoryOfBothPorts)
         if (read.write)
             writes.push_back(read.name);
     }
-    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_other", "one_idle", "zero_same", "one_same",
-                                               "write_idle", "write_same", "idle_other", "write_idle_after_zero_then_masked_write",
-                                               "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one", "masked_idle", "idle_same"}));
-    EXPECT_EQ(port1, (std::vector<std::string>{"zero_same", "one_same", "idle_same_after_write", "one_other", "zero_idle", "one_idle", "idle_same"}));
+    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_other_after_idle", "one_idle", "zero_same",
+                                               "one_same", "one_other", "one_same_after_zero", "zero_same_after_one", "write_zero_idle",
+                                               "write_zero_same_after_idle", "idle_same_after_zero", "idle_other_after_one", "zero_same_after_idle",
+                                               "write_idle_after_zero_then_masked_write", "masked_idle_after_write_one_then_zero",
+                                               "masked_idle_after_zero_then_one", "masked_idle", "idle_same_after_one", "idle_same", "idle_idle",
+                                               "one_same_after_idle", "write_idle_after_zero_then_one", "write_one_same_after_idle",
+                                               "masked_idle_after_idle_then_one", "masked_same_after_idle"}));
+    EXPECT_EQ(port1, (std::vector<std::string>{"zero_same", "one_same", "zero_same_after_one", "one_other", "one_same_after_zero",
+                                               "idle_same_after_write_zero", "zero_same_after_idle", "zero_idle", "one_idle", "idle_same_after_zero",
+                                               "idle_idle", "one_same_after_idle", "idle_same", "idle_same_after_one", "idle_same_after_write_one",
+                                               "idle_same_after_masked"}));
     EXPECT_EQ(writes, (std::vector<std::string>{"write_idle_after_idle_then_zero", "write_idle_after_zero_then_masked_write",
-                                                "masked_idle_after_write_then_zero", "masked_idle_after_zero_then_one"}));
+                                                "masked_idle_after_write_one_then_zero", "masked_idle_after_zero_then_one",
+                                                "write_idle_after_zero_then_one", "masked_idle_after_idle_then_one"}));
+}
+
+TEST(Histories, SequenceReadsTheWordOnBothPortsAfterEveryPairOfPreviousCycles)
+{
+    // Port 1 reads 1, reads 0 or is deselected; port 0 does the same or writes with port 1 deselected
+    std::vector<std::pair<Op, Op>> pairs;
+    for (Op before0 : {Op::read_one, Op::read_zero, Op::idle})
+        for (Op before1 : {Op::read_one, Op::read_zero, Op::idle})
+            pairs.emplace_back(before0, before1);
+    for (Op write : {Op::write_one, Op::write_zero, Op::masked_write})
+        pairs.emplace_back(write, Op::idle);
+    const auto& cycles = read_sequence();
+    for (const auto& [before0, before1] : pairs) {
+        bool found = false;
+        for (size_t cycle = 1; cycle < cycles.size(); ++cycle)
+            found = found || (cycles[cycle].port0 == Op::read_one && cycles[cycle].port1 == Op::read_one && cycles[cycle - 1].port0 == before0 &&
+                              cycles[cycle - 1].port1 == before1);
+        EXPECT_TRUE(found) << static_cast<int>(before0) << " " << static_cast<int>(before1);
+    }
+}
+
+TEST(Histories, NameTheOtherPortsPreviousCycleWhereItsAmplifierFires)
+{
+    // cycle 5: both read 1, port 0 after its read of 1 and port 1 after its read of 0; cycle 6: port 1's read
+    // of 0 follows its read of 1, as port 0's read does, so no suffix; cycle 7: port 1 is deselected, so its
+    // previous read of 0 is not named; cycle 10: after a write of ones, whose name differs from a write of zeros
+    const std::vector<Cycle> cycles = {{Op::idle, Op::idle},          {Op::write_one, Op::idle}, {Op::read_zero, Op::read_zero},
+                                       {Op::read_one, Op::read_zero}, {Op::read_one, Op::read_one}, {Op::read_one, Op::read_zero},
+                                       {Op::read_one, Op::idle},      {Op::read_zero, Op::idle},  {Op::write_one, Op::idle},
+                                       {Op::read_one, Op::read_one},  {Op::read_zero, Op::read_zero}};
+    std::vector<std::string> names;
+    for (const History& found : histories(cycles))
+        names.push_back(std::to_string(found.port) + " " + found.name);
+    EXPECT_EQ(names, (std::vector<std::string>{"0 write_idle_after_idle_then_zero", "0 zero_other", "0 one_same_after_zero", "1 zero_same_after_one",
+                                               "0 one_other", "0 one_idle", "0 write_idle_after_zero_then_one", "0 write_one_same_after_idle",
+                                               "1 idle_same_after_write_one"}));
 }
 
 TEST(Histories, CrossSequencesReadTheWordFromDifferentPreviousCycles)
@@ -205,7 +249,7 @@ TEST(Histories, MaskedWriteIsAHistoryOnlyOverOnes)
     std::vector<std::string> names;
     for (const History& found : histories(cycles))
         names.push_back(found.name + (found.write ? " write" : ""));
-    EXPECT_EQ(names, (std::vector<std::string>{"write_idle_after_zero_then_masked_write write", "masked_other_after_write_then_one write",
+    EXPECT_EQ(names, (std::vector<std::string>{"write_idle_after_zero_then_masked_write write", "masked_other_after_write_one_then_one write",
                                                "masked_idle"}));
 }
 
@@ -399,6 +443,12 @@ TEST(ParseRead, WriteReturnMissingOrLateFails)
     const std::string late = error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "4.1e-09"));
     EXPECT_TRUE(contains(late, "dout0[0] after write_idle_after_idle_then_zero: dout did not return to 0 while the clock was high")) << late;
     EXPECT_EQ(error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "3.9e-09")), "no error");
+
+    // a crossing 2.4 ns before the edge is a dip after the rise, and one just past the edge passes
+    const std::string dip = error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "-2.4e-09"));
+    EXPECT_TRUE(contains(dip, "dout0[0] after write_idle_after_idle_then_zero: dout fell through the output threshold 2.4 ns before the next rising edge"))
+        << dip;
+    EXPECT_EQ(error_of(output({}, "fall_delay_0_0_write_idle_after_idle_then_zero", "1e-12")), "no error");
 }
 
 TEST(ParseRead, MaskedWritePeakApart)
@@ -411,7 +461,7 @@ TEST(ParseRead, MaskedWritePeakApart)
     EXPECT_NEAR(result.masked_write_peak_v, 1.51, 1e-9);
     ASSERT_EQ(result.histories.size(), 6u);
     EXPECT_EQ(result.histories[0].name, "write_idle_after_idle_then_masked_write");
-    EXPECT_EQ(result.histories[1].name, "masked_idle_after_write_then_zero");
+    EXPECT_EQ(result.histories[1].name, "masked_idle_after_write_one_then_zero");
 }
 
 TEST(ParseRead, MissingWritePeakFails)

@@ -24,8 +24,8 @@ check the CI sample of device tables. `.ci/run` calls this command:
 
 The CI sample measures ss_100C_1v60 on the whole grid (5 clock slews by 8 loads, every history, the
 hold deck and pin capacitance), which is published and signed off. tt_025C_1v80 is withheld and only
-compared with the kit, so CI measures it at the kit's own clock slews (0.00125, 0.005 and 0.04 ns) and
-the whole load index; the main job measures all 5 slews there too. Each step of `make test` is timed
+compared with the kit, so CI measures it at the kit's largest clock slew (0.04 ns) and the whole
+load index; the main job measures all 5 slews there. Each step of `make test` is timed
 into `build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
 measure seconds. Its cost on clean clones of commit fc2eb47 with an empty HOME, on 2026-12-21:
 
@@ -132,22 +132,26 @@ returns to 0 after the next rising edge, and a read of 0 never moves. We write t
 `falling_edge` and the return to 0 under `rising_edge`. Precharge is gated by chip select, so the
 `rising_edge` arc is the earliest fall, taken when the next cycle selects the port; in deselected
 cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report), as
-long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 4 to
-75 fF (`min_capacitance`, `max_capacitance`), because the rise slew jumps with the load below 4 fF,
-so a design timed with it needs a minimum-capacitance check. Its tables are measured with a 16 ns
-clock, 10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which a masked write after
-a read of 0 sets (a write of ones before a masked write sets the 75 fF column of `fall_transition`),
-hold at that low time only. Between 4 and 14 fF the sense amplifier's kickback makes each history's
-rise slew climb steeply at loads of its own, so that corner has a load index of its own, placed on a
-scan of every history at 0.25 fF steps (*Method*, section "The read deck").
+long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 6.0 to
+75 fF (`min_capacitance`, `max_capacitance`), so a design timed with it needs a minimum-capacitance
+check. Below 6.0 fF the sense amplifier's kickback makes the rise slew step with the load (6.2
+percent on `dout1` between 5.84 and 5.87 fF) and, with both ports reading one word, dips `dout1`
+back through the delay threshold after it has risen (at 4.25 and 4.5 fF); the pending row
+`poram:dout_light_load:ss_100C_1v60` gives the figures. Its tables are measured with a 16 ns clock,
+10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which the writes and masked writes
+of port 0 set, hold at that low time only. Between 6 and 14 fF each history's rise slew climbs
+steeply at loads of its own, so that corner has a load index of its own, placed on a scan of every
+history (*Method*, section "The read deck").
 
-The sense amplifier keeps its last decision between reads, so a read depends on what came before
-it. The read deck measures a read of 1 after the port's previous read of the same or the opposite
-value, a write on port 0 and a deselected cycle, with the other port deselected, reading the same
-word or reading the other word of the row, and the library takes the slowest rise and the earliest
-return to 0, entry by entry. The run report names the history that set each value. *Method*,
-section "The read deck", lists the combinations that are not measured (`signoff/pending`,
-`poram:read_states`).
+The sense amplifier keeps its last decision between reads, so a read depends on what came before it.
+The read deck measures a read of 1 after the port's previous read of the same or the opposite value,
+a write on port 0 and a deselected cycle, with the other port deselected, reading the same word or
+reading the other word of the row. Where both ports read the same word, both amplifiers fire
+together and the kickback that dips `dout` depends on what each held before, so the deck reads the
+word on both ports after every pair of the two ports' previous cycles (twelve pairs). The library
+takes the slowest rise and the earliest return to 0, entry by entry, and the run report names the
+history that set each value. *Method*, section "The read deck", lists the combinations that are not
+measured (`signoff/pending`, `poram:read_states`).
 
 A write of port 0 that leaves `dout0` high (ones written, or a masked write over stored ones) is
 also followed by a return to 0 at the next selected rising edge, and it comes earlier than after
