@@ -929,3 +929,9 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - high
      - Named, measured; loads under 6.0 fF left out.
      - ``cross_zero``, ``cross_idle`` decks.
+   * - 92
+     - The previous index had no point between 13.25 and 42 fF; ``dout0``'s ``fall_transition``
+       after the masked write lay 2.4 percent under the scan at 24 fF.
+     - medium
+     - 27.56 fF is an index point again.
+     - Grid deck at 38.78 fF; pending: poram:neighbourhood.
