@@ -271,14 +271,14 @@ word, ``masked`` for a masked write, ``idle`` for a deselected cycle) and by wha
 does in the same cycle: deselected (``idle``), reading the target word (``same``), whose cell then
 drives both ports' bitlines, or reading the other word of the row (``other``). Where the other port
 reads in the same cycle its sense amplifier fires with this port's, and the kickback that dips
-``dout`` depends on the decision that amplifier held before. The other port's previous cycle is
-then added after ``_after_`` where it differs from the port's own: ``one_same_after_zero`` is a read
-of 1 after a read of 1, with the other port reading the same word after its read of 0, and
-``one_same`` one after a read of 1 on both ports. A write of the other port in the previous cycle is
-added the same way. Port 1 is deselected in every write cycle, so no read meets a write of the same
-row. Cycles 8 to 50 read the target word on both ports after each of the twelve pairs of previous
-cycles that can precede that read: a read of 1, a read of 0 or a deselected cycle on each port, and
-port 0's three writes with port 1 deselected.
+``dout`` depends on the decision that amplifier held before. The other port's previous cycle is then
+added after ``_after_`` where it differs from the port's own: ``one_same_after_zero`` is a read of 1
+after a read of 1, with the other port reading the same word after its read of 0, and ``one_same``
+one after a read of 1 on both ports. A write of the other port in the previous cycle is added the
+same way. Port 1 is deselected in every write cycle, so no read meets a write of the same row.
+Cycles 8 to 50 read the target word on both ports after each of the twelve pairs of previous cycles
+that can precede that read: a read of 1, a read of 0 or a deselected cycle on each port, and port
+0's three writes with port 1 deselected.
 
 Of the states that can precede a read of 1, the sequence does not measure these, which stand on the
 pending list:

@@ -82,8 +82,8 @@ const std::vector<Cycle>& read_sequence()
     // the target word after each pair of previous cycles that can precede it (cycles 8 to 50).
     static const std::vector<Cycle> cycles = {
         {Op::idle, Op::idle},              // 1
-        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
-        {Op::read_zero, Op::read_zero},    // 3
+        {Op::write_one, Op::idle},         // 2  ones into the target word, port 0 write_idle_after_idle_then_zero
+        {Op::read_zero, Op::read_zero},    // 3  both amplifiers decide 0
         {Op::read_one, Op::idle},          // 4  port 0 zero_idle
         {Op::read_one, Op::read_zero},     // 5  port 0 one_other_after_idle
         {Op::read_one, Op::idle},          // 6  port 0 one_idle
@@ -95,7 +95,7 @@ const std::vector<Cycle>& read_sequence()
         {Op::read_zero, Op::read_one},     // 12 port 1 one_other
         {Op::read_one, Op::read_one},      // 13 port 0 zero_same_after_one, port 1 one_same_after_zero
         {Op::read_zero, Op::read_zero},    // 14
-        {Op::write_zero, Op::idle},        // 15
+        {Op::write_zero, Op::idle},        // 15 zeros into the other word
         {Op::read_one, Op::idle},          // 16 port 0 write_zero_idle
         {Op::write_zero, Op::idle},        // 17
         {Op::read_one, Op::read_one},      // 18 port 0 write_zero_same_after_idle, port 1 idle_same_after_write_zero

@@ -25,23 +25,25 @@ check the CI sample of device tables. `.ci/run` calls this command:
 The CI sample measures ss_100C_1v60 on the whole grid (5 clock slews by 8 loads, every history, the
 hold deck and pin capacitance), which is published and signed off. tt_025C_1v80 is withheld and only
 compared with the kit, so CI measures it at the kit's largest clock slew (0.04 ns) and the whole
-load index; the main job measures all 5 slews there. Each step of `make test` is timed
-into `build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
-measure seconds. Its cost on clean clones of commit fc2eb47 with an empty HOME, on 2026-12-21:
+load index; the main job measures all 5 slews there. Each step of `make test` is timed into
+`build/stages.txt`, which the CI log prints with every ngspice session's set-up, transient and
+measure seconds. Its cost on clean clones with an empty HOME, on 2026-12-21:
 
-| cores | wall | core-minutes |
-|---|---|---|
-| 2 (`taskset -c 0,1 bash .ci/run`) | 26:07 | 50 |
-| 8 | 13:07 | 58 |
+| commit | cores | wall | core-minutes |
+|---|---|---|---|
+| 40f0374 | 2 (`taskset -c 0,1 bash .ci/run`) | 55:52 | 108 |
+| fc2eb47 | 2 | 26:07 | 50 |
+| fc2eb47 | 8 | 13:07 | 58 |
 
-In the 2-core run the characterisation took 11 ngspice sessions of 54 to 206 s (1,610 session
-seconds, 827 s wall), signoff 605 s (logic 76, spec 373, faults 230) and the device-table sample
-27 s. The machine's speed varies from day to day: the 2-core runs of 2026-12-20 (commits 348b2d9
-and 6c257e5, before these histories) took 57:49 and 60:53 with other work on the other cores. The read of one word on both ports (four more cycles in every read
-session, and the two same-word bench decks) adds about 8 core-minutes: in paired runs on one core
-the ss read deck of 29 cycles took 190 s against 155 s for the earlier 25 cycles (medians of two
-runs each, 2026-12-21), and the two decks took 63 and 56 s of the spec step. Nothing in the CI
-sample was shortened to pay for them.
+In the 2-core run of 40f0374 the characterisation took 9 ngspice sessions (3,588 session seconds,
+1,812 s wall), of which the six read sessions took 532 to 582 s, signoff 1,350 s (logic 112, spec
+969, faults 380) and the device-table sample 46 s. Its read sequence has 51 cycles against 29 at
+fc2eb47, whose longest session took 206 s; the build took 87 s against 69 s, so the machine was also
+slower. To pay for part of it the tt_025C_1v80 sample went from three clock slews to one, and
+nothing else was cut: the CI sample grew from 50 to 108 core-minutes, part of it the slower machine,
+and its 2-core run ended 4 minutes inside the hour. The machine's speed varies from day to day: the
+2-core runs of 2026-12-20 (commits 348b2d9 and 6c257e5) took 57:49 and 60:53 with other work on the
+other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb47 an hour earlier.
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
