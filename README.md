@@ -41,9 +41,11 @@ In the 2-core run of 40f0374 the characterisation took 9 ngspice sessions (3,588
 fc2eb47, whose longest session took 206 s; the build took 87 s against 69 s, so the machine was also
 slower. To pay for part of it the tt_025C_1v80 sample went from three clock slews to one, and
 nothing else was cut: the CI sample grew from 50 to 108 core-minutes, part of it the slower machine,
-and its 2-core run ended 4 minutes inside the hour. The machine's speed varies from day to day: the
-2-core runs of 2026-12-20 (commits 348b2d9 and 6c257e5) took 57:49 and 60:53 with other work on the
-other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb47 an hour earlier.
+and its 2-core run ended 4 minutes inside the hour. A run of f7773fa an hour later, on a slower
+host, took 681 to 741 s a read session and was on course for about 70 minutes, so the hour is not
+met on every day (`signoff/pending`, `poram:ci_two_cores`). The machine's speed varies from day to
+day: the 2-core runs of 2026-12-20 (commits 348b2d9 and 6c257e5) took 57:49 and 60:53 with other
+work on the other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb47 an hour earlier.
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
