@@ -935,3 +935,9 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - medium
      - 27.56 fF is an index point again.
      - Grid deck at 38.78 fF; pending: poram:neighbourhood.
+   * - 93
+     - The pending row placed the masked-write ``dout0`` ``fall_transition`` miss against the whole
+       macro netlist at loads up to 12 fF; that miss also holds at 14.5 fF and up to 27.56 fF.
+     - medium
+     - The row names the loads below 27.56 fF.
+     - Pending: poram:neighbourhood.
