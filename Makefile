@@ -3,12 +3,11 @@ CORNERS ?= ss_100C_1v60 tt_025C_1v80
 OUT     ?= build/runs/$(MACRO)
 # nproc follows taskset, and OMP_NUM_THREADS too unless it is cleared
 JOBS    ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-# At ss_100C_1v60 the sense amplifier's kickback makes the largest dout1 rise slew step by 6.2 percent
-# between 5.84 and 5.87 fF, and at 4.25 and 4.5 fF dips dout1 back through the delay threshold when both
-# ports read one word, so that corner's library covers loads from 6.0 fF up. Above it each history's
-# rise slew climbs steeply at loads of its own; the index is placed on a scan of every history at the
-# grid slews (Method, section "The read deck")
-SS_LOADS ?= ss_100C_1v60=0.006,0.00725,0.0091,0.01,0.0145,0.02756,0.05,0.075
+# At ss_100C_1v60 the sense amplifier's kickback dips dout back through 90 percent of the supply, and at a
+# time step of 10 ps the rise slews jump there by up to 10.5 percent between 9.0 and 10 fF, which the read
+# sessions' step of 50 ps smooths away, so that corner's library covers loads from 10.5 fF up. Above it the
+# points lie close where the rise slews climb most steeply (Method, section "The read deck")
+SS_LOADS ?= ss_100C_1v60=0.0105,0.0115,0.01275,0.0145,0.02,0.02756,0.05,0.075
 # A session of the macro cut peaks near 2 GB; signoff's parallel sessions are held to what memory allows
 SIGNOFF_JOBS ?= $(shell awk -v cores=$(JOBS) '/MemAvailable/ { jobs = int($$2 / 2621440); print (jobs < cores ? (jobs > 0 ? jobs : 1) : cores) }' /proc/meminfo)
 

@@ -386,12 +386,11 @@ Rows 34 to 36 come from the runs of the read histories themselves.
      - high
      - Slews end at the last crossing of the far threshold. The jump of ``dout0`` between 3.2 and
        3.7 fF remains; with both ports reading one word ``dout1`` falls back through the delay
-       threshold at 4.25 and 4.5 fF, and its largest rise slew steps by 6.2 percent between 5.84
-       and 5.87 fF. The ss_100C_1v60 library therefore starts at 6.0 fF and the lighter loads are
-       listed. Above 6.0 fF the slews still climb steeply (7.1 percent between 9.0 and 9.5 fF on
-       ``dout0``), so that load index is placed on a scan of every history (worst 2.0 percent at
-       the scanned points).
-     - The bench rows in ``signoff run``, among them the same-word and cross decks;
+       threshold at 4.25 and 4.5 fF, and at a step of 10 ps the rise slews jump between 9.0 and 10
+       fF (row 94). The ss_100C_1v60 library therefore starts at 10.5 fF and the lighter loads are
+       listed; above it port 0's ``one_idle`` still jumps between 12 and 13.25 fF, and the library
+       lies within 2.0 percent of a 10 ps scan of every history at the scanned loads.
+     - The bench rows in ``signoff run``, among them the same-word and dip decks;
        ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending: poram:dout_light_load:ss_100C_1v60,
        poram:load_scan.
 
@@ -914,7 +913,7 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - high
      - Measured after every pair of the two ports' previous cycles (row 91); index placed on a
        scan.
-     - Same-word and cross bench decks;
+     - Same-word and dip bench decks;
        ``Histories.SequenceReadsTheWordOnBothPortsAfterEveryPairOfPreviousCycles``.
    * - 90
      - ``dout0``'s ss_100C_1v60 ``cell_fall`` and ``fall_transition`` hold at the decks' 6 ns low
@@ -927,8 +926,8 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - Histories omitted the other port's previous cycle; after a read of 1, with the other port's
        read of 0 before, ``dout1`` rose 7.3 percent over the library at 6.2 fF.
      - high
-     - Named, measured; loads under 6.0 fF left out.
-     - ``cross_zero``, ``cross_idle`` decks.
+     - Named, measured; the light loads left out (row 94).
+     - Grid and between decks; dip deck (``one_same_after_zero``, ``zero_same_after_one``).
    * - 92
      - The previous index had no point between 13.25 and 42 fF; ``dout0``'s ``fall_transition``
        after the masked write lay 2.4 percent under the scan at 24 fF.
@@ -941,3 +940,9 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - medium
      - The row names the loads below 27.56 fF.
      - Pending: poram:neighbourhood.
+   * - 94
+     - The read sessions' 50 ps step smooths the rise slews' jumps where the kickback's dip meets 90
+       percent; at 10 ps ``dout1`` rose 5.6 percent over the library at 9.1 fF.
+     - high
+     - Library from 10.5 fF, checked by a 10 ps scan; lighter loads listed.
+     - ``dip`` deck at 10 ps; pending: poram:dout_light_load:ss_100C_1v60, poram:load_scan.

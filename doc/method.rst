@@ -418,7 +418,38 @@ check; without it a session spent over 200 s in set-up on this cut, with it abou
 Every read session steps at 50 ps at most. A probe of the read deck at ss_100C_1v60 (clock slew
 0.04763 ns, 0.01299 pF on every bit) moved the rise delays by up to 1.1 percent and the rise slews
 by up to 1.6 percent when the step was halved to 25 ps, and by up to 25 percent on a slew when it
-was raised to 200 ps.
+was raised to 200 ps. Where the kickback's dip meets 90 percent of the supply, 50 ps is not short
+enough. The dip probe of 2026-12-22 ran fifteen cycles in which port 1 reads the target word alone
+after its read of 0, its read of 1 and a deselected cycle, and port 0 reads it after a masked write
+and after a write of ones while port 1 reads it after a deselected cycle (the bench's dip sequence,
+section "Publishing", holds these cycles too), at ss_100C_1v60, a clock slew of 0.04 ns and loads
+from 8.9 to 10 fF, at largest steps of 50, 25, 10 and 5 ps, a session each:
+
+- halving the step from 10 to 5 ps moved every figure by at most 0.3 percent (``dout0``'s rise slew
+  after ``masked_same_after_idle`` at 9.3 fF, 1.2335 against 1.2368 ns), so 10 ps has converged
+  there;
+- at 10 ps the rise slews jump with the load: ``dout1``'s by 7.3 percent between 9.0 and 9.1 fF
+  after ``one_idle`` (1.1310 to 1.2132 ns), and ``dout0``'s by 7.1 percent between 9.2 and 9.3 fF
+  after ``masked_same_after_idle`` (1.1521 to 1.2335 ns). At 50 ps the same slews climb smoothly
+  (1.1282 and 1.1478 ns after ``one_idle`` at 9.0 and 9.1 fF), 5.4 percent under the converged
+  figure at worst; at 25 ps the jumps lie one 0.1 fF step higher. Away from the jumps, 50 ps
+  moved the rise delays by up to 1.5 percent, the returns to 0 by up to 1.1 percent and their
+  slews by up to 0.8 percent;
+- at 9.1 fF, after ``one_idle``, ``dout1``'s return to 0 at 10 ps crosses 10 percent of the supply
+  a second time, so its fall slew is 6.46 ns against 1.23 ns at 9.0 fF.
+
+The whole read sequence at 10 ps on the same loads adds port 0's ``one_same`` and
+``one_same_after_zero``, whose rise slews jump by 10.3 and 10.5 percent between 9.5 and 10 fF (1.150
+to 1.268 and 1.154 to 1.275 ns). That session stopped with "timestep too small" at the start of the
+clock edge of 479.975 ns, as did the fifteen cycles at 20 ps (at 89.975 ns) and the whole sequence
+at 10 ps and a clock slew of 0.5 ns (at 41.6875 ns). At 20 ps the stop stayed at 89.975 ns with
+``method=gear``, without KLU, with a clock written as a PWL source, and with ``xmu=0.49``,
+``abstol=1e-10``, ``gmin=1e-10``, ``itl4=50`` or ``rshunt=1e12``; ``reltol=1e-4`` got past it, and
+with it three of the five sessions of the 10 ps scan below ran whole. Steps of 10 ps take 3.9 times
+as long as 50 ps (1,416 against 366 s on the fifteen cycles, with other sessions running), which
+the CI sample cannot hold (``poram:ci_two_cores``). The read sessions therefore keep 50 ps, the
+ss_100C_1v60 library starts above the jumps of most histories, at 10.5 fF, and the bench's dip deck
+holds it at 10 ps just above that load.
 
 Delays run from the clock's input threshold to the output threshold, and slews between the slew
 thresholds, all read from the shipped Liberty header. A slew runs from the first crossing of the
@@ -432,7 +463,7 @@ between 4.0 and 4.5 fF. With the last crossing the jump remains but moves to bet
 interpolate across such a jump.
 
 Where both ports read one word, the dip also depends on the decision that the other port's
-amplifier held before. The load scan below found at ss_100C_1v60:
+amplifier held before. A load scan at 50 ps (runs of 2026-12-21, below) found at ss_100C_1v60:
 
 - at 4.25 and 4.5 fF, ``dout1`` falls back through the delay threshold 2.35 to 2.42 ns before the
   next rising edge, after it has risen through it (after ``idle_same_after_write_one`` and
@@ -441,34 +472,37 @@ amplifier held before. The load scan below found at ss_100C_1v60:
   times, and the read deck fails on it;
 - the largest rise slew of ``dout1`` steps by 6.2 percent between 5.84 and 5.87 fF (0.9790 to
   1.0400 ns at a clock slew of 0.00125 ns, set by ``one_same_after_idle`` and
-  ``one_same_after_zero``). At 0.5 ns the step spreads into a climb from 0.9559 ns at 5.75 fF to
-  1.0497 ns at 6.0 fF;
+  ``one_same_after_zero``);
 - between 9.0 and 9.5 fF the largest rise slew climbs by 6.0 percent on ``dout1`` (``one_idle``)
-  and by 7.1 percent on ``dout0`` (``masked_same_after_idle``), smoothly at 0.05 fF steps.
+  and by 7.1 percent on ``dout0`` (``masked_same_after_idle``), smoothly at 0.05 fF steps; at 10
+  ps these climbs are the jumps above.
 
-The ss_100C_1v60 library therefore covers loads from 6.0 fF up, and the lighter loads stand on the
-pending list. Before the other port's previous cycle was named, the bench read ``dout1`` at 6.2 fF
-and 0.04 ns after a read of 1 with port 0 reading the word after its read of 0, and it rose in
-1.0771 ns against a library value of 0.9987 ns (signoff run of 2026-12-21 on the library of the
-29-cycle sequence).
+The ss_100C_1v60 library therefore covers loads from 10.5 fF up, and the lighter loads stand on the
+pending list (``poram:dout_light_load:ss_100C_1v60``). The library of 2026-12-21, written from 6.0
+fF, lay 5.3 percent under ``dout1``'s rise slew at 10 ps at 9.1 fF (1.1486 against 1.2132 ns) and
+5.4 percent under ``dout0``'s at 9.3 fF (1.1673 against 1.2335 ns), at 0.04 ns.
 
-The ss_100C_1v60 load index is placed on a probe scan: ``poram characterise`` with the 51-cycle
-sequence at that corner on seven sets of eight loads, each at the five grid slews (runs of
-2026-12-21). The 56 loads are 4 to 6.75 fF at 0.25 fF steps, 6.89, 7.25, 7.5 and 8 fF, 5.78 to 5.99
-fF at 0.03 fF steps, 8.5 to 11 fF at 0.5 fF steps with 11.25 and 11.75 fF, 9.05 to 9.35 fF at 0.05
-fF steps with 9.45 fF, and 12.25, 13.25, 14.5, 17, 20, 24, 27.56, 32, 37, 42, 46, 50, 56, 62, 68 and
-75 fF. The index holds the eight scanned loads from 6.0 fF up whose linear intervals give the least
-worst error over the 40 scanned loads from 6.0 fF (200 points a figure), for both ports and the four
-figures, each taken as the library takes it (the slowest rise, the earliest return to 0): 6.0, 7.25,
-9.1, 10, 14.5, 27.56, 50 and 75 fF. The search kept 27.56 fF, which lies on the bend of ``dout0``'s
-``fall_transition`` after the masked write; with it free to move the least worst error was 1.96
-against 1.98 percent. The worst error on the scan is 2.0 percent (``dout0`` rise_transition at 0.5
-ns and 9.45 fF, 1.1833 against 1.2071 ns), and ``dout0``'s ``fall_transition`` between 13.25 and 42
-fF is within 0.8 percent. The index before it (4, 4.75, 5.5, 6.89, 11.25, 13.25, 42 and 75 fF) gave,
-from 4.75 fF on the same scan, 6.7 percent (``dout1`` rise_transition at 0.15 ns and 5.87 fF, 0.9755
-against 1.0450 ns) and 2.4 percent on that ``fall_transition``. Between scanned loads the curves
-were not sampled. The scan chose the index, so the scanned points do not prove it; the bench's
-points between index points do, and none of them is a scanned load (section "Publishing").
+Above 10.5 fF the rise slews were run at 10 ps on every history of the 51-cycle sequence, at 9.5,
+9.75, 10, 10.5, 11, 12, 13.25 and 14.5 fF (the 10 ps scan, runs of 2026-12-22, with ``reltol``
+1e-4, which moves the dip probe's figures by at most 0.03 percent). The sessions at 0.00125, 0.005
+and 0.15 ns ran whole. The one at 0.5 ns stopped with "timestep too small" at 41.69 ns and ran
+whole at 9 ps; the one at 0.04 ns stopped at 493 ns, after the reads of cycles 1 to 30, and its
+figures are those reads'. Port 0's ``one_idle`` jumps by 10.5 percent between 12 and 13.25 fF at
+every slew (1.2379 to 1.3680 ns at 0.04 ns), and above 14.5 fF no rise slew was run at 10 ps. On the
+scan's loads from 10.5 fF the library, measured at 50 ps, is within 2.0 percent of every figure
+taken as the library takes it (the slowest rise, the earliest return to 0); the worst is
+``dout0``'s rise slew at 13.25 fF after port 0's ``one_idle`` (1.3408 against 1.3680 ns at 0.04 ns).
+
+The index is 10.5, 11.5, 12.75, 14.5, 20, 27.56, 50 and 75 fF. From 14.5 fF it keeps the points of
+the index that a scan at 50 ps placed (runs of 2026-12-21: ``poram characterise`` with the 51-cycle
+sequence on 56 loads from 4 to 75 fF at the five grid slews, a search for the eight loads whose
+linear intervals gave the least worst error over the scanned loads from 6.0 fF, worst 2.0 percent),
+with 20 fF added in the middle of its interval to 27.56 fF, which lies on the bend of ``dout0``'s
+``fall_transition`` after the masked write; below 14.5 fF, where the rise slews climb most steeply,
+its points lie 1 to 1.75 fF apart. These points were not searched for; they were set before any
+session of the 10 ps scan had ended, so that scan tests them, at three loads between them, as the
+bench's points between index points do (section "Publishing"). Between scanned loads the curves
+were not sampled.
 
 A measure of any history that does not trigger, a read of 1 that has not risen before the next
 rising edge, a return to 0 that has not happened while the clock is high, and any read of 0 that
@@ -502,7 +536,7 @@ Each published library gets its signoff read bench, in which every bit of a port
 load, as in the read decks. The bits take the second load of the index, the middle of the next
 interval, the first load, the middle of the first interval, the last two loads, the middle of the
 last interval and the middle of the interval before it. Three decks run these eight loads a port,
-and four decks that read one word on both ports eight loads of their own (below):
+and three decks that read one word on both ports eight loads of their own (below):
 
 .. list-table::
    :header-rows: 1
@@ -525,17 +559,12 @@ and four decks that read one word on both ports eight loads of their own (below)
    * - ``same_between``
      - the middle of the last interval
      - the same nine cycles
-   * - ``cross_zero``
+   * - ``dip``
      - the third of the index
-     - nine cycles from power-up that read one word on both ports after a read of 1 on one port
-       and a read of 0 on the other, each way round (below)
-   * - ``cross_idle``
-     - the third of the index
-     - nine cycles from power-up that read one word on both ports after a read of 1 on one port
-       and a deselected cycle on the other, each way round
+     - eighteen cycles from power-up, at steps of 10 ps at most (below)
 
 The fresh sequence writes ones, reads 0 and then 1 on both ports (each port's ``zero_same``, which
-with ``zero_same_after_idle`` sets the ``cell_rise`` tables at ss_100C_1v60), writes zeros with port
+sets most of ``dout0``'s ``cell_rise`` at ss_100C_1v60), writes zeros with port
 1 deselected, reads 1 on both (port 0's ``write_zero_same_after_idle`` and port 1's
 ``idle_same_after_write_zero``), and then lets port 1 read 0 and 1 alone (its ``zero_idle``) with
 port 0 deselected. It reaches six measured histories by a stimulus other than the measuring one, so
@@ -546,17 +575,20 @@ the slowest histories of both ports, in ten cycles.
 The same-word sequence writes ones, reads 0 on both ports, and then reads the target word on both
 ports three times: after the read of 0 (``zero_same``), after that read of 1 (``one_same``), and
 after a read of 0 and a deselected cycle (``idle_same``). Its bits take eight loads spread evenly
-between 5.5 and 12 fF and clipped to the load index (6.375 to 11.625 fF at ss_100C_1v60), where the
-steep parts of the rise slew lie, each inside an interval of the index, at the third clock slew and
-at the middle of the last slew interval.
+between 5.5 and 12 fF and clipped to the load index (10.59 to 11.91 fF at ss_100C_1v60), where the
+rise slews climb steeply, each inside an interval of the index, at the third clock slew and at the
+middle of the last slew interval.
 
-The cross sequences write ones, read 0 on both ports and read 1 on port 0 alone, and then read the
-target word on both ports with one port after its read of 1 and the other after its read of 0 of
-the other word (``cross_zero``, ``one_same_after_zero`` and ``zero_same_after_one``) or after a
-deselected cycle (``cross_idle``, ``one_same_after_idle`` and ``idle_same_after_one``), on each
-port in turn. Their bits take fixed loads: 6.05, 6.1, 6.15, 6.2 and 6.6 fF, just above the step of
-``dout1``'s rise slew, and 9.4, 9.7 and 10.6 fF, where both ports' rise slews climb steeply. Each
-must lie inside the load index.
+The dip sequence writes ones and reads 0 on both ports; port 0 and then port 1 read the target word
+alone after a read of 0 (``zero_idle``) and after a read of 1 (``one_idle``), and port 1 after a
+deselected cycle (``idle_idle``). Port 0 then reads it, with port 1 reading it after a deselected
+cycle, after a masked write (``masked_same_after_idle``) and after a write of ones
+(``write_one_same_after_idle``); both ports read it after a read of 1 (``one_same``), and port 0
+after its read of 1 while port 1 follows its read of 0 of the other word (``one_same_after_zero``
+and ``zero_same_after_one``). At a step of 10 ps these reads' rise slews jump with the load between
+9.0 and 13.25 fF at ss_100C_1v60 (section "The read deck"). The deck steps at 10 ps at most, so it
+follows the jumps that the read sessions' 50 ps smooths, at the third clock slew, and its bits take
+loads 0.1, 0.25, 0.5, 0.75, 1, 1.5, 2.5 and 4 fF above the first load of the index.
 
 Every table of every bit gets a row for each history of its deck that takes part in it, so a write
 gets rows on the return to 0 and none on the rise. The history whose own table, interpolated at the
@@ -569,8 +601,8 @@ sequence must stay under 10 percent of the supply.
 
 The bits of the cut agree to 0.0000 ns on one load, so each bit of a deck takes a load of its own.
 The decks check 16 points of every history, 8 more of the six fresh histories, 16 more of each
-port's three same-word histories and 8 more of each history of the cross decks. The second clock slew of the index is not a grid point of the
-bench, and every history but the fresh and same-word ones is checked in the last slew interval only
+port's three same-word histories and 8 more, at a step of 10 ps, of each history of the dip deck. The
+second clock slew of the index is not a grid point of the bench, and every history but the fresh and same-word ones is checked in the last slew interval only
 at its end.
 
 The read slice

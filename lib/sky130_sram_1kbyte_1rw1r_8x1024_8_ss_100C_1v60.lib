@@ -1,4 +1,4 @@
-/* Written by poram on 2026-12-21 from its own ngspice runs of the macro cut at ss_100C_1v60 (make characterise) */
+/* Written by poram on 2026-12-22 from its own ngspice runs of the macro cut at ss_100C_1v60 (make characterise) */
 library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
@@ -31,7 +31,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1("0.00125, 0.005, 0.04, 0.15, 0.5") ;
-        index_2("0.006, 0.00725, 0.0091, 0.01, 0.0145, 0.02756, 0.05, 0.075") ;
+        index_2("0.0105, 0.0115, 0.01275, 0.0145, 0.02, 0.02756, 0.05, 0.075") ;
     }
     type(data){
         base_type : array ;
@@ -129,7 +129,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.006 ;
+            min_capacitance : 0.0105 ;
             memory_read(){
                 address : addr0 ;
             }
@@ -139,18 +139,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.19551, 3.25969, 3.41671, 3.43139, 3.48084, 3.55841, 3.67707, 3.81155", \
-                               "3.19528, 3.25946, 3.41647, 3.43125, 3.48072, 3.55832, 3.67697, 3.81144", \
-                               "3.2025, 3.26836, 3.42742, 3.43886, 3.48722, 3.56372, 3.68213, 3.81693", \
-                               "3.21239, 3.27814, 3.4332, 3.46082, 3.50079, 3.57864, 3.69691, 3.8315", \
-                               "3.27133, 3.33707, 3.49564, 3.50976, 3.55603, 3.63355, 3.7522, 3.88669") ;
+                        values("3.43964, 3.45622, 3.46848, 3.48086, 3.51799, 3.55844, 3.67709, 3.81157", \
+                               "3.43956, 3.45626, 3.46834, 3.48074, 3.51789, 3.55834, 3.67699, 3.81147", \
+                               "3.44827, 3.46319, 3.47459, 3.48724, 3.52271, 3.56374, 3.68215, 3.81695", \
+                               "3.46748, 3.47654, 3.48665, 3.50081, 3.53743, 3.57866, 3.69693, 3.83151", \
+                               "3.51506, 3.53113, 3.54373, 3.55605, 3.59313, 3.63357, 3.75222, 3.88671") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("0.9973, 1.0037, 1.1436, 1.2414, 1.3836, 1.4435, 1.5523, 1.7056", \
-                               "0.9973, 1.0038, 1.1433, 1.2415, 1.3836, 1.4434, 1.5524, 1.7055", \
-                               "0.9961, 1.0041, 1.1465, 1.2403, 1.383, 1.4435, 1.5511, 1.7047", \
-                               "0.995, 1.005, 1.1426, 1.2445, 1.384, 1.4448, 1.5506, 1.7055", \
-                               "0.9965, 1.0046, 1.1429, 1.2469, 1.3838, 1.4445, 1.5524, 1.7062") ;
+                        values("1.2709, 1.3, 1.3238, 1.3836, 1.4175, 1.4434, 1.5523, 1.7056", \
+                               "1.271, 1.3001, 1.3238, 1.3836, 1.4174, 1.4434, 1.5524, 1.7055", \
+                               "1.2699, 1.2994, 1.3239, 1.383, 1.4172, 1.4435, 1.5511, 1.7047", \
+                               "1.2719, 1.3025, 1.3285, 1.384, 1.4179, 1.4447, 1.5505, 1.7055", \
+                               "1.2774, 1.2986, 1.3287, 1.3837, 1.4161, 1.4445, 1.5524, 1.7062") ;
                     }
                 }
                 timing(){
@@ -158,18 +158,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk0" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("1.99888, 2.04778, 2.11883, 2.15256, 2.31765, 2.76305, 3.43146, 3.84049", \
-                               "1.99904, 2.04794, 2.11899, 2.15273, 2.3178, 2.7632, 3.4316, 3.84075", \
-                               "2.01119, 2.06014, 2.1312, 2.16494, 2.33026, 2.77603, 3.4449, 3.85536", \
-                               "2.04246, 2.09217, 2.16398, 2.19856, 2.36547, 2.81346, 3.48478, 3.90138", \
-                               "2.13579, 2.18479, 2.25595, 2.28973, 2.45513, 2.90123, 3.57248, 4.00232") ;
+                        values("2.17124, 2.20823, 2.25403, 2.31742, 2.51024, 2.76274, 3.43125, 3.8403", \
+                               "2.1714, 2.2084, 2.2542, 2.31757, 2.51039, 2.76289, 3.43139, 3.84057", \
+                               "2.18369, 2.2207, 2.26655, 2.33003, 2.52302, 2.77572, 3.44469, 3.85518", \
+                               "2.21718, 2.25495, 2.30147, 2.36524, 2.55938, 2.81315, 3.48457, 3.9012", \
+                               "2.30846, 2.34552, 2.3914, 2.4549, 2.64803, 2.90092, 3.57227, 4.00213") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("0.6563, 0.7464, 0.876, 0.9373, 1.2344, 1.999, 3.1719, 4.4226", \
-                               "0.6562, 0.7464, 0.876, 0.9371, 1.2343, 1.9989, 3.1718, 4.4223", \
-                               "0.6577, 0.7483, 0.8775, 0.9388, 1.2362, 2.0007, 3.1736, 4.4259", \
-                               "0.6655, 0.7569, 0.8881, 0.9503, 1.2468, 2.0114, 3.184, 4.4265", \
-                               "0.658, 0.7485, 0.8778, 0.9391, 1.2366, 2.0013, 3.1739, 4.4217") ;
+                        values("0.9717, 1.0387, 1.1206, 1.2341, 1.5685, 1.9989, 3.1718, 4.4225", \
+                               "0.9717, 1.0387, 1.1206, 1.234, 1.5684, 1.9988, 3.1718, 4.4223", \
+                               "0.9733, 1.0402, 1.1222, 1.236, 1.5702, 2.0007, 3.1735, 4.4258", \
+                               "0.9838, 1.0502, 1.1329, 1.2465, 1.5812, 2.0113, 3.1841, 4.4266", \
+                               "0.9737, 1.0408, 1.1228, 1.2364, 1.5708, 2.0012, 3.1738, 4.4216") ;
                     }
                 }
             }
@@ -178,7 +178,7 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
             bus_type : data ;
             direction : output ;
             max_capacitance : 0.075 ;
-            min_capacitance : 0.006 ;
+            min_capacitance : 0.0105 ;
             memory_read(){
                 address : addr1 ;
             }
@@ -188,18 +188,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : falling_edge ;
                     cell_rise(CELL_TABLE){
-                        values("3.68171, 3.69303, 3.71076, 3.71691, 3.74327, 3.81396, 3.93356, 4.06862", \
-                               "3.68207, 3.6936, 3.71159, 3.71739, 3.74383, 3.81465, 3.93416, 4.06925", \
-                               "3.68822, 3.69802, 3.71355, 3.72056, 3.74862, 3.81896, 3.93839, 4.07348", \
-                               "3.72563, 3.73503, 3.75062, 3.75852, 3.78536, 3.85567, 3.97524, 4.11023", \
-                               "3.75867, 3.76815, 3.78326, 3.79039, 3.81873, 3.88902, 4.00826, 4.14355") ;
+                        values("3.72, 3.72597, 3.73324, 3.74329, 3.77449, 3.81397, 3.93357, 4.06862", \
+                               "3.72047, 3.72645, 3.73373, 3.74383, 3.77507, 3.81466, 3.93417, 4.06926", \
+                               "3.72477, 3.73144, 3.73876, 3.7486, 3.77906, 3.81894, 3.93837, 4.07347", \
+                               "3.76213, 3.76821, 3.77545, 3.78536, 3.81604, 3.85567, 3.97524, 4.11024", \
+                               "3.79351, 3.80127, 3.80883, 3.81873, 3.84878, 3.88903, 4.00826, 4.14355") ;
                     }
                     rise_transition(CELL_TABLE){
-                        values("1.0549, 1.0988, 1.1484, 1.2319, 1.2739, 1.3119, 1.4127, 1.5617", \
-                               "1.0553, 1.0986, 1.1484, 1.2317, 1.2743, 1.3121, 1.4127, 1.5619", \
-                               "1.0552, 1.0984, 1.1486, 1.2305, 1.2744, 1.3122, 1.4122, 1.5618", \
-                               "1.0535, 1.0955, 1.1487, 1.2332, 1.2706, 1.308, 1.4108, 1.5586", \
-                               "1.0499, 1.1005, 1.1441, 1.2346, 1.2723, 1.3086, 1.4122, 1.5598") ;
+                        values("1.2443, 1.2591, 1.267, 1.2739, 1.2892, 1.3118, 1.4126, 1.5617", \
+                               "1.2444, 1.259, 1.267, 1.2742, 1.2894, 1.3121, 1.4127, 1.5619", \
+                               "1.2441, 1.2589, 1.2668, 1.2744, 1.289, 1.3122, 1.4122, 1.5618", \
+                               "1.2435, 1.2575, 1.2662, 1.2706, 1.2859, 1.308, 1.4108, 1.5586", \
+                               "1.2445, 1.258, 1.2668, 1.2723, 1.2868, 1.3086, 1.4121, 1.5598") ;
                     }
                 }
                 timing(){
@@ -207,18 +207,18 @@ library(sky130_sram_1kbyte_1rw1r_8x1024_8_ss_100C_1v60){
                     related_pin : "clk1" ;
                     timing_type : rising_edge ;
                     cell_fall(CELL_TABLE){
-                        values("3.13388, 3.19554, 3.28259, 3.32329, 3.51452, 4.01059, 4.76371, 5.52551", \
-                               "3.13404, 3.19571, 3.28277, 3.32348, 3.5147, 4.01075, 4.76386, 5.52565", \
-                               "3.13099, 3.19269, 3.27968, 3.32041, 3.51174, 4.00778, 4.76082, 5.52254", \
-                               "3.17367, 3.23542, 3.3224, 3.36316, 3.55453, 4.05057, 4.80361, 5.56531", \
-                               "3.25748, 3.31917, 3.40618, 3.4469, 3.63818, 4.13424, 4.8873, 5.64905") ;
+                        values("3.34533, 3.38888, 3.44196, 3.51436, 3.7311, 4.01037, 4.76361, 5.52548", \
+                               "3.34551, 3.38904, 3.44212, 3.51453, 3.73126, 4.01053, 4.76375, 5.52561", \
+                               "3.34251, 3.38609, 3.43922, 3.51157, 3.72833, 4.00757, 4.76072, 5.52251", \
+                               "3.38526, 3.42884, 3.48198, 3.55436, 3.77107, 4.05035, 4.80351, 5.56527", \
+                               "3.46898, 3.51256, 3.56568, 3.63802, 3.85479, 4.13402, 4.8872, 5.64902") ;
                     }
                     fall_transition(CELL_TABLE){
-                        values("1.0177, 1.1047, 1.2307, 1.2899, 1.5766, 2.3319, 3.4926, 4.6793", \
-                               "1.0176, 1.1044, 1.2306, 1.2901, 1.5766, 2.3319, 3.4928, 4.6791", \
-                               "1.0167, 1.1036, 1.2303, 1.2897, 1.5761, 2.3316, 3.4922, 4.6786", \
-                               "1.017, 1.1041, 1.23, 1.2897, 1.5763, 2.3314, 3.4923, 4.6786", \
-                               "1.0169, 1.1039, 1.2307, 1.29, 1.5763, 2.3317, 3.4923, 4.6788") ;
+                        values("1.3231, 1.3877, 1.4672, 1.5764, 1.9057, 2.3319, 3.4927, 4.6794", \
+                               "1.323, 1.3878, 1.4672, 1.5764, 1.9057, 2.3319, 3.4928, 4.6792", \
+                               "1.3224, 1.3868, 1.4668, 1.5759, 1.9049, 2.3316, 3.4923, 4.6788", \
+                               "1.3224, 1.3868, 1.4669, 1.5761, 1.9045, 2.3314, 3.4924, 4.6787", \
+                               "1.3226, 1.387, 1.4666, 1.5761, 1.9052, 2.3316, 3.4924, 4.6789") ;
                     }
                 }
             }

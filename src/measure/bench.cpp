@@ -36,15 +36,15 @@ std::vector<double> same_word_loads(const std::vector<double>& index_pf, int cou
     return loads;
 }
 
-std::vector<double> cross_loads(const std::vector<double>& index_pf)
+std::vector<double> dip_loads(const std::vector<double>& index_pf)
 {
-    static const std::vector<double> loads = {0.00605, 0.0061, 0.00615, 0.0062, 0.0066, 0.0094, 0.0097, 0.0106};
-    if (index_pf.empty())
-        throw Error("cross loads need a load index");
-    for (double load : loads)
-        if (load < index_pf.front() || load > index_pf.back())
-            throw Error("the cross load " + format(load) + " pF lies outside the load index from " + format(index_pf.front()) + " to " +
-                        format(index_pf.back()) + " pF");
+    if (index_pf.size() < 2)
+        throw Error("dip loads need a load index of two points or more");
+    std::vector<double> loads;
+    for (double above_ff : {0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.5, 4.0})
+        loads.push_back(std::round((index_pf.front() + above_ff * 1e-3) * 1e7) / 1e7);
+    if (loads.back() > index_pf.back())
+        throw Error("the dip load " + format(loads.back()) + " pF lies past the load index, which ends at " + format(index_pf.back()) + " pF");
     return loads;
 }
 
@@ -69,14 +69,15 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     const std::vector<double> bench_loads = {loads[1], middle(loads, 1), loads[0], middle(loads, 0),
                                              loads[last_load - 1], middle(loads, last_load - 1), loads[last_load], middle(loads, last_load - 2)};
     const std::vector<double> same_loads = same_word_loads(loads, pins.data_bits);
-    const std::vector<double> cross = cross_loads(loads);
+    // The dip deck steps at 10 ps at most, short enough to follow the kickback's dip through 90 percent of
+    // the supply; a step of 50 ps smooths the jump of the rise slew that it makes. Its session ran for over
+    // 30 minutes, signoff's own time-out, with eight sessions on eight cores, so it gets an hour.
     const std::vector<BenchDeck> bench_decks = {{"grid", slews[last_slew], read_sequence(), bench_loads},
                                                 {"between", middle(slews, 1), read_sequence(), bench_loads},
                                                 {"fresh", middle(slews, last_slew - 1), fresh_sequence(), bench_loads},
                                                 {"same", slews[2], same_word_sequence(), same_loads},
                                                 {"same_between", middle(slews, last_slew - 1), same_word_sequence(), same_loads},
-                                                {"cross_zero", slews[2], cross_zero_sequence(), cross},
-                                                {"cross_idle", slews[2], cross_idle_sequence(), cross}};
+                                                {"dip", slews[2], dip_sequence(), dip_loads(loads), 0.01, 60}};
 
     const std::string read_template = read_text(setup.decks + "/signoff_read.sp");
     std::vector<ReadPlan> plans;
@@ -91,10 +92,13 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
         plan.state = files.cut.state;
         plan.cycles = deck.cycles;
         plan.slews_ns.assign(1, deck.slew_ns);
+        plan.max_step_ns = deck.max_step_ns;
         plan.run_names = {deck.name};
         for (int bit = 0; bit < pins.data_bits; ++bit)
             plan.bit_loads_pf.push_back(deck.loads_pf[bit % deck.loads_pf.size()]);
         bench.decks.emplace_back("read_" + corner.name + "_" + deck.name, read_deck(read_template, pins, plan));
+        if (deck.minutes > 0)
+            bench.minutes["read_" + corner.name + "_" + deck.name] = deck.minutes;
         plans.push_back(plan);
     }
 
@@ -110,8 +114,12 @@ SignoffBench signoff_bench(const Setup& setup, const Corner& corner, const std::
     // ROWS: THE LIBRARY'S OWN VALUES, 5 PERCENT OR 2 PS, CAPACITANCE WITHIN A FACTOR OF 1.35
     std::ostringstream toml;
     toml << "# Written by poram publish from " << std::filesystem::path(library_path).filename().string() << "\n\n";
-    for (const auto& [name, deck] : bench.decks)
-        toml << "[[bench]]\nname = \"" << name << "\"\ndeck = \"" << folder << "/" << name << ".sp\"\n\n";
+    for (const auto& [name, deck] : bench.decks) {
+        toml << "[[bench]]\nname = \"" << name << "\"\ndeck = \"" << folder << "/" << name << ".sp\"\n";
+        if (bench.minutes.count(name))
+            toml << "minutes = " << bench.minutes.at(name) << "\n";
+        toml << "\n";
+    }
     // A bound of none is left out, so that a row can be one-sided
     const double none = std::numeric_limits<double>::quiet_NaN();
     auto row = [&](const std::string& bench_name, const std::string& figure, double low, double high, const std::string& unit,

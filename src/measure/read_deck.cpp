@@ -171,7 +171,7 @@ const std::vector<Cycle>& same_word_sequence()
     return cycles;
 }
 
-const std::vector<Cycle>& cross_zero_sequence()
+const std::vector<Cycle>& dip_sequence()
 {
     using Op = Operation;
     static const std::vector<Cycle> cycles = {
@@ -179,28 +179,23 @@ const std::vector<Cycle>& cross_zero_sequence()
         {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
         {Op::read_zero, Op::read_zero},    // 3
         {Op::read_one, Op::idle},          // 4  port 0 zero_idle
-        {Op::read_one, Op::read_zero},     // 5  port 0 one_other
-        {Op::read_one, Op::read_one},      // 6  port 0 after its read of 1, port 1 after its read of 0
-        {Op::read_zero, Op::read_one},     // 7  port 1 one_other
-        {Op::read_one, Op::read_one},      // 8  port 1 after its read of 1, port 0 after its read of 0
-        {Op::read_zero, Op::read_zero},    // 9
-    };
-    return cycles;
-}
-
-const std::vector<Cycle>& cross_idle_sequence()
-{
-    using Op = Operation;
-    static const std::vector<Cycle> cycles = {
-        {Op::idle, Op::idle},              // 1
-        {Op::write_one, Op::idle},         // 2  port 0 write_idle_after_idle_then_zero
-        {Op::read_zero, Op::read_zero},    // 3
-        {Op::read_one, Op::idle},          // 4  port 0 zero_idle
-        {Op::read_one, Op::read_one},      // 5  port 0 after its read of 1, port 1 after a deselected cycle
+        {Op::read_one, Op::idle},          // 5  port 0 one_idle
         {Op::read_zero, Op::read_zero},    // 6
         {Op::idle, Op::read_one},          // 7  port 1 zero_idle
-        {Op::read_one, Op::read_one},      // 8  port 1 after its read of 1, port 0 after a deselected cycle
-        {Op::read_zero, Op::read_zero},    // 9
+        {Op::idle, Op::read_one},          // 8  port 1 one_idle
+        {Op::idle, Op::read_zero},         // 9
+        {Op::idle, Op::idle},              // 10
+        {Op::idle, Op::read_one},          // 11 port 1 idle_idle
+        {Op::read_zero, Op::read_zero},    // 12
+        {Op::masked_write, Op::idle},      // 13 port 0 masked_idle_after_zero_then_one
+        {Op::read_one, Op::read_one},      // 14 port 0 masked_same_after_idle, port 1 idle_same_after_masked
+        {Op::read_zero, Op::read_zero},    // 15
+        {Op::write_one, Op::idle},         // 16 port 0 write_idle_after_zero_then_one
+        {Op::read_one, Op::read_one},      // 17 port 0 write_one_same_after_idle, port 1 idle_same_after_write_one
+        {Op::read_one, Op::read_one},      // 18 both one_same
+        {Op::read_one, Op::read_zero},     // 19 port 0 one_other
+        {Op::read_one, Op::read_one},      // 20 port 0 one_same_after_zero, port 1 zero_same_after_one
+        {Op::read_zero, Op::read_zero},    // 21
     };
     return cycles;
 }

@@ -52,24 +52,25 @@ const std::vector<Cycle>& read_sequence();
 // two histories of a port may share a name.
 std::vector<History> histories(const std::vector<Cycle>& cycles);
 
-// A short sequence from a fresh start that reaches the slowest read histories by another stimulus than
-// read_sequence(): ones written, both ports read 0, then 1 (each port's zero_same, the slowest rise at
-// light loads), a write of zeros, a read of 1 on both (port 0's write_zero_same_after_idle, the slowest
-// at heavy loads), and port 1 alone reads 0 and 1 with port 0 deselected. Every history is one of
-// read_sequence()'s.
+// A short sequence from a fresh start that reaches some of the slowest read histories by another
+// stimulus than read_sequence(): ones written, both ports read 0, then 1 (each port's zero_same, which
+// sets most of port 0's cell_rise at ss_100C_1v60), a write of zeros, a read of 1 on both (port 0's
+// write_zero_same_after_idle, which sets some of it), and port 1 alone reads 0 and 1 with port 0
+// deselected. Every history is one of read_sequence()'s.
 const std::vector<Cycle>& fresh_sequence();
 
 // Both ports read the target word in one cycle: after a read of 0, after a read of 1 and after a
-// deselected cycle. The sense amplifier's kickback dips dout across 90 percent of the supply at loads
-// that move with these histories, so the bench runs them between the grid loads where the dip lies.
+// deselected cycle. The sense amplifier's kickback dips dout at loads that move with these histories,
+// so the bench runs them between the grid loads where the rise slews climb steeply.
 const std::vector<Cycle>& same_word_sequence();
 
-// Both ports read the target word in one cycle, one port after its read of 1 and the other after its
-// read of 0 of the other word (cross_zero) or after a deselected cycle (cross_idle), each way round. The
-// kickback's dip depends on the other port's previous cycle too, so the bench runs these states between
-// the loads where the dip meets 90 percent of the supply on each port.
-const std::vector<Cycle>& cross_zero_sequence();
-const std::vector<Cycle>& cross_idle_sequence();
+// Each port reads the target word alone after its read of 1 (and port 1 after a deselected cycle),
+// port 0 reads it after a masked write and after a write of ones while port 1 reads it after a
+// deselected cycle, and both read it after a read of 1, and port 0 after its read of 1 with port 1
+// after its read of 0. At ss_100C_1v60 and a step of 10 ps these reads' rise slews jump where the
+// kickback's dip meets 90 percent of the supply, at loads from 9.0 to 13.25 fF that move with the
+// history, and a step of 50 ps smooths the jumps, so the bench runs them at 10 ps.
+const std::vector<Cycle>& dip_sequence();
 
 // Reads of 0 in a sequence, in cycle order: dout must stay low in each
 struct ZeroRead {

@@ -152,7 +152,7 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_NEAR(bounds_of(bench.spec_toml, "read_ss_100C_1v60_grid.zero_peak_0_0_c7_grid").second, 0.16, 1e-12);
 
     // The decks measure what the rows name, each bit at its own load
-    ASSERT_EQ(bench.decks.size(), 8u);
+    ASSERT_EQ(bench.decks.size(), 7u);
     const std::string& grid_deck = bench.decks[0].second;
     const std::string& fresh_deck = bench.decks[2].second;
     EXPECT_EQ(bench.decks[0].first, "read_ss_100C_1v60_grid");
@@ -166,9 +166,8 @@ TEST(Bench, RowsHoldTheLibraryValues)
     EXPECT_EQ(grid_deck.find("alter cload"), std::string::npos);
     EXPECT_EQ(bench.decks[3].first, "read_ss_100C_1v60_same");
     EXPECT_EQ(bench.decks[4].first, "read_ss_100C_1v60_same_between");
-    EXPECT_EQ(bench.decks[5].first, "read_ss_100C_1v60_cross_zero");
-    EXPECT_EQ(bench.decks[6].first, "read_ss_100C_1v60_cross_idle");
-    EXPECT_NE(bench.decks[7].second.find("print capacitance_0"), std::string::npos);
+    EXPECT_EQ(bench.decks[5].first, "read_ss_100C_1v60_dip");
+    EXPECT_NE(bench.decks[6].second.find("print capacitance_0"), std::string::npos);
     EXPECT_EQ(grid_deck.find(".include"), std::string::npos);
 
     // Thresholds of the library's header at 1.6 V: delays at 0.8 V, slews from 0.16 V to 1.44 V
@@ -214,11 +213,10 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     // Two decks of the read sequence: (20 + 16 reads) x 4 figures x 8 bits, 6 writes x 2 figures x 8 bits and
     // 32 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
     // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
-    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the cross decks: (4 + 3 reads) and
-    // (3 + 3 reads) x 4 figures x 8 bits, 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each;
-    // and 34 pins
+    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the dip deck: (5 + 7 reads) x 4 figures x 8 bits, 3 writes x 2 figures x 8 bits and 10 reads of 0
+    // x 8 bits; and 34 pins
     EXPECT_EQ(rows(toml), 2 * (36 * 4 * 8 + 6 * 2 * 8 + 32 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) +
-                              (7 * 4 * 8 + 2 * 8 + 6 * 8) + (6 * 4 * 8 + 2 * 8 + 6 * 8) + 34);
+                              (14 * 4 * 8 + 3 * 2 * 8 + 12 * 8) + 34);
 }
 
 TEST(Bench, EarliestWriteSetsTheReturnToZero)
@@ -333,7 +331,7 @@ TEST(Bench, FreshSequenceReachesMeasuredHistories)
     EXPECT_FALSE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_0_zero_idle_fresh"));
     EXPECT_TRUE(contains_measure(bench.decks[2].second, "zero_peak_1_0_c10_fresh"));
 
-    // the slowest history at heavy loads, and port 1 reading alone
+    // port 0 after a write of zeros, both ports reading the word, and port 1 reading alone
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_0_6_write_zero_same_after_idle_fresh"));
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_idle_same_after_write_zero_fresh"));
     EXPECT_TRUE(has_row(bench.spec_toml, "read_ss_100C_1v60_fresh.rise_delay_1_6_zero_idle_fresh"));
@@ -365,16 +363,55 @@ TEST(Bench, SameWordLoadsLieInsideTheIntervalsFrom5p5To12fF)
     EXPECT_THROW(measure::same_word_loads({0.004, 0.075}, 0), measure::Error);
 }
 
-TEST(Bench, CrossLoadsLieInsideTheIndex)
+TEST(Bench, DipLoadsLieJustAboveTheFirstIndexPoint)
 {
-    const auto loads = measure::cross_loads({0.0017225, 0.00689, 0.02756});
+    const auto loads = measure::dip_loads({0.0017225, 0.00689, 0.02756});
     ASSERT_EQ(loads.size(), 8u);
-    EXPECT_DOUBLE_EQ(loads[3], 0.0062);
-    EXPECT_NO_THROW(measure::cross_loads({0.00605, 0.0106}));
-    // an index that starts just above the first load, or ends just under the last, leaves one out; an empty one fails
-    EXPECT_THROW(measure::cross_loads({0.0060501, 0.075}), measure::Error);
-    EXPECT_THROW(measure::cross_loads({0.004, 0.0105999}), measure::Error);
-    EXPECT_THROW(measure::cross_loads({}), measure::Error);
+    EXPECT_NEAR(loads.front(), 0.0018225, 1e-12);
+    EXPECT_NEAR(loads[4], 0.0027225, 1e-12);
+    EXPECT_NEAR(loads.back(), 0.0057225, 1e-12);
+    // an index that ends 4 fF above its start holds them all; one that ends just short of that, or has
+    // fewer than two points, fails
+    EXPECT_NO_THROW(measure::dip_loads({0.01, 0.014}));
+    EXPECT_THROW(measure::dip_loads({0.01, 0.0139999}), measure::Error);
+    EXPECT_THROW(measure::dip_loads({0.01}), measure::Error);
+    EXPECT_THROW(measure::dip_loads({}), measure::Error);
+}
+
+TEST(Bench, DipDeckStepsAt10ps)
+{
+    std::string folder = testing::TempDir();
+    auto bench = measure::signoff_bench(setup(), ngspice::corner("ss_100C_1v60"), library_file(folder), measured(), folder);
+    const std::string& dip = bench.decks.at(5).second;
+    ASSERT_EQ(bench.decks.at(5).first, "read_ss_100C_1v60_dip");
+    // 21 cycles of 16 ns and one more period, at 10 ps at most; the grid deck keeps 50 ps
+    EXPECT_NE(dip.find("tran 10p 352n 0 0.01n\n"), std::string::npos);
+    EXPECT_NE(bench.decks.at(0).second.find(" 0 0.05n\n"), std::string::npos);
+    // it alone runs for longer than signoff's own 30 minutes
+    EXPECT_NE(bench.spec_toml.find("name = \"read_ss_100C_1v60_dip\"\ndeck = \"" + folder + "/read_ss_100C_1v60_dip.sp\"\nminutes = 60\n"),
+              std::string::npos);
+    EXPECT_NE(bench.spec_toml.find("name = \"read_ss_100C_1v60_grid\"\ndeck = \"" + folder + "/read_ss_100C_1v60_grid.sp\"\n\n"), std::string::npos);
+    EXPECT_NE(dip.find("CLOAD1_2 dout1[2] 0 0.0022225p"), std::string::npos);
+    EXPECT_NE(dip.find("CLOAD0_7 dout0[7] 0 0.0057225p"), std::string::npos);
+
+    // the reads after a read of 1 and after a deselected cycle on port 1, and after a masked write and
+    // a write of ones on port 0: the history that sets the rise slew is held on both sides (port 0's
+    // one_other in the fixture, which the deck reads too), every other history from above only. At
+    // 0.04 ns and 2.2225 fF the fixture's slew is 4 + 0.1 x (2.2225 - 1.7225) / (6.89 - 1.7225) ns, and
+    // 0.4 ns more on port 0.
+    const double slew = 4 + 0.1 * (2.2225 - 1.7225) / (6.89 - 1.7225);
+    const std::vector<std::pair<std::string, double>> expected = {{"rise_transition_1_2_one_idle_dip", slew},
+                                                                   {"rise_transition_1_2_idle_idle_dip", slew},
+                                                                   {"rise_transition_0_2_masked_same_after_idle_dip", slew + 0.4},
+                                                                   {"rise_transition_0_2_write_one_same_after_idle_dip", slew + 0.4}};
+    for (const auto& [row, value] : expected) {
+        auto bounds = bounds_of(bench.spec_toml, "read_ss_100C_1v60_dip." + row);
+        EXPECT_TRUE(std::isnan(bounds.first)) << row;
+        EXPECT_NEAR(bounds.second, value * 1.05e-9, 1e-14) << row;
+    }
+    auto own = bounds_of(bench.spec_toml, "read_ss_100C_1v60_dip.rise_transition_0_2_one_other_dip");
+    EXPECT_NEAR(own.first, (slew + 0.4) * 0.95e-9, 1e-14);
+    EXPECT_NEAR(own.second, (slew + 0.4) * 1.05e-9, 1e-14);
 }
 
 TEST(Bench, SameWordDecksHoldEachHistoryByTheGeneralRule)

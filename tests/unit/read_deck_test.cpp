@@ -199,27 +199,17 @@ TEST(Histories, NameTheOtherPortsPreviousCycleWhereItsAmplifierFires)
                                                "1 idle_same_after_write_one"}));
 }
 
-TEST(Histories, CrossSequencesReadTheWordFromDifferentPreviousCycles)
+TEST(Histories, DipSequenceReadsTheWordAfterWritesReadsAndDeselectedCycles)
 {
-    // the cycle index of each state and the ports' previous cycles: (reader, its previous, the other's previous)
-    struct State {
-        int cycle;
-        Op port0_before;
-        Op port1_before;
-    };
-    auto check = [](const std::vector<Cycle>& cycles, const std::vector<State>& states) {
-        for (const State& state : states) {
-            const Cycle& at = cycles.at(state.cycle - 1);
-            const Cycle& before = cycles.at(state.cycle - 2);
-            EXPECT_EQ(at.port0, Op::read_one) << state.cycle;
-            EXPECT_EQ(at.port1, Op::read_one) << state.cycle;
-            EXPECT_EQ(before.port0, state.port0_before) << state.cycle;
-            EXPECT_EQ(before.port1, state.port1_before) << state.cycle;
-        }
-        EXPECT_NO_THROW(histories(cycles));
-    };
-    check(cross_zero_sequence(), {{6, Op::read_one, Op::read_zero}, {8, Op::read_zero, Op::read_one}});
-    check(cross_idle_sequence(), {{5, Op::read_one, Op::idle}, {8, Op::idle, Op::read_one}});
+    std::vector<std::string> port0, port1;
+    for (const History& found : histories(dip_sequence()))
+        (found.port == 0 ? port0 : port1).push_back(found.name);
+    EXPECT_EQ(port0, (std::vector<std::string>{"write_idle_after_idle_then_zero", "zero_idle", "one_idle", "masked_idle_after_zero_then_one",
+                                               "masked_same_after_idle",
+                                               "write_idle_after_zero_then_one", "write_one_same_after_idle", "one_same", "one_other",
+                                               "one_same_after_zero"}));
+    EXPECT_EQ(port1, (std::vector<std::string>{"zero_idle", "one_idle", "idle_idle", "idle_same_after_masked", "idle_same_after_write_one", "one_same",
+                                               "zero_same_after_one"}));
 }
 
 TEST(Histories, WriteOfOnesIsAReturnOnlyHistory)

@@ -45,7 +45,11 @@ and its 2-core run ended 4 minutes inside the hour. A run of f7773fa an hour lat
 host, took 681 to 741 s a read session and was on course for about 70 minutes, so the hour is not
 met on every day (`signoff/pending`, `poram:ci_two_cores`). The machine's speed varies from day to
 day: the 2-core runs of 2026-12-20 (commits 348b2d9 and 6c257e5) took 57:49 and 60:53 with other
-work on the other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb47 an hour earlier.
+work on the other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb47 an hour earlier. A
+2-core run of 2912e79 ended in 59:01 on 2026-12-21. The bench's dip deck (2026-12-22) runs 21
+cycles at a step of 10 ps in place of two nine-cycle decks at 50 ps; in the main job's signoff run,
+with eight sessions on eight cores, its session ran for over 30 minutes, so CI grows again and
+nothing else was cut (`poram:ci_two_cores`).
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
@@ -112,8 +116,10 @@ checks eight points a table. Two decks re-simulate every history, at the last cl
 between the second and third; a third, short deck starts from power-up and reaches the slowest
 histories by another stimulus, and signoff's logic check and the two Liberty faults run on it. Two
 more short decks read one word on both ports after a read of 0, a read of 1 and a deselected cycle,
-at eight loads between 5.5 and 12 fF where the kickback's steep parts lie, at the third clock slew
-and in the middle of the last slew interval. The
+at eight loads between 5.5 and 12 fF clipped to the load index, at the third clock slew and in the
+middle of the last slew interval. A last deck steps at 10 ps at most, where the read sessions step at
+50 ps, and runs the reads whose rise slews jump with the load at that step, at eight loads from 0.1
+to 4 fF above the first load of the index. The
 history that set a value is held to it on both sides, every other history on one side (no later
 rise, no earlier return to 0). A write history has rows on the return to 0 only.
 
@@ -136,16 +142,18 @@ returns to 0 after the next rising edge, and a read of 0 never moves. We write t
 `falling_edge` and the return to 0 under `rising_edge`. Precharge is gated by chip select, so the
 `rising_edge` arc is the earliest fall, taken when the next cycle selects the port; in deselected
 cycles `dout` holds a read 1 until leakage pulls it down (the hold time is in the run report), as
-long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 6.0 to
-75 fF (`min_capacitance`, `max_capacitance`), so a design timed with it needs a minimum-capacitance
-check. Below 6.0 fF the sense amplifier's kickback makes the rise slew step with the load (6.2
-percent on `dout1` between 5.84 and 5.87 fF) and, with both ports reading one word, dips `dout1`
-back through the delay threshold after it has risen (at 4.25 and 4.5 fF); the pending row
-`poram:dout_light_load:ss_100C_1v60` gives the figures. Its tables are measured with a 16 ns clock,
+long as the column address does not change. The ss_100C_1v60 library covers `dout` loads from 10.5
+to 75 fF (`min_capacitance`, `max_capacitance`), so a design timed with it needs a
+minimum-capacitance check. Where the sense amplifier's kickback dips `dout` back through 90 percent
+of the supply, a read's rise slew jumps with the load: at a time step of 10 ps by up to 10.5
+percent between 9.0 and 10 fF. The read sessions' step of 50 ps smooths these jumps, and the
+library of 2026-12-21, which started at 6.0 fF, lay 5.3 percent under `dout1`'s rise slew at 9.1 fF;
+the pending row `poram:dout_light_load:ss_100C_1v60` gives the figures. Above 10.5 fF port 0's rise
+slew after `one_idle` still jumps, between 12 and 13.25 fF, and the library lies within 2.0 percent
+of a 10 ps scan of every history from 10.5 to 14.5 fF; the bench's dip deck holds it at 10 ps
+there (*Method*, section "The read deck"). The library's tables are measured with a 16 ns clock,
 10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which the writes and masked writes
-of port 0 set, hold at that low time only. Between 6 and 14 fF each history's rise slew climbs
-steeply at loads of its own, so that corner has a load index of its own, placed on a scan of every
-history (*Method*, section "The read deck").
+of port 0 set, hold at that low time only.
 
 The sense amplifier keeps its last decision between reads, so a read depends on what came before it.
 The read deck measures a read of 1 after the port's previous read of the same or the opposite value,
