@@ -487,9 +487,9 @@ mechanisms carry over.
        the bench.
      - pending: poram:slew_definition.
    * - 41
-     - A ``min_capacitance`` of 6.0 fF on ``dout`` at ss_100C_1v60 is above the input of one
-       ``sky130_fd_sc_hd__dfxtp_1`` (1.578 fF at that corner), and the index no longer covers the
-       kit's range.
+     - A ``min_capacitance`` of 10.5 fF on ``dout`` at ss_100C_1v60 is above the input of several
+       ``sky130_fd_sc_hd__dfxtp_1`` (1.578 fF each at that corner), and the index no longer covers
+       the kit's range.
      - medium
      - The README says that a minimum-capacitance check is needed with this library; the light
        loads stay on the pending list.
