@@ -388,8 +388,9 @@ Rows 34 to 36 come from the runs of the read histories themselves.
        3.7 fF remains; with both ports reading one word ``dout1`` falls back through the delay
        threshold at 4.25 and 4.5 fF, and at a step of 10 ps the rise slews jump between 9.0 and 10
        fF (row 94). The ss_100C_1v60 library therefore starts at 10.5 fF and the lighter loads are
-       listed; above it port 0's ``one_idle`` still jumps between 12 and 13.25 fF, and the library
-       lies within 2.0 percent of a 10 ps scan of every history at the scanned loads.
+       listed; above it port 0's ``one_idle`` still climbs steeply between 12 and 12.75 fF, and the
+       library lies within 2.2 percent of two scans of every history at 10 ps or less, from 10.5 to
+       75 fF, at the scanned loads.
      - The bench rows in ``signoff run``, among them the same-word and dip decks;
        ``ReadDeck.MeasuresEachReadInItsOwnCycle``; pending: poram:dout_light_load:ss_100C_1v60,
        poram:load_scan.
@@ -944,5 +945,5 @@ Rows 82 to 87 come from the first runs of the solver on the small decks (``make 
      - The read sessions' 50 ps step smooths the rise slews' jumps where the kickback's dip meets 90
        percent; at 10 ps ``dout1`` rose 5.6 percent over the library at 9.1 fF.
      - high
-     - Library from 10.5 fF, checked by a 10 ps scan; lighter loads listed.
+     - Library from 10.5 fF, checked by scans at 10 and 9 ps to 75 fF; lighter loads listed.
      - ``dip`` deck at 10 ps; pending: poram:dout_light_load:ss_100C_1v60, poram:load_scan.

@@ -445,11 +445,16 @@ clock edge of 479.975 ns, as did the fifteen cycles at 20 ps (at 89.975 ns) and 
 at 10 ps and a clock slew of 0.5 ns (at 41.6875 ns). At 20 ps the stop stayed at 89.975 ns with
 ``method=gear``, without KLU, with a clock written as a PWL source, and with ``xmu=0.49``,
 ``abstol=1e-10``, ``gmin=1e-10``, ``itl4=50`` or ``rshunt=1e12``; ``reltol=1e-4`` got past it, and
-with it three of the five sessions of the 10 ps scan below ran whole. Steps of 10 ps take 3.9 times
+with it three of the five sessions of the first scan below ran whole. Steps of 10 ps take 3.9 times
 as long as 50 ps (1,416 against 366 s on the fifteen cycles, with other sessions running), which
-the CI sample cannot hold (``poram:ci_two_cores``). The read sessions therefore keep 50 ps, the
-ss_100C_1v60 library starts above the jumps of most histories, at 10.5 fF, and the bench's dip deck
-holds it at 10 ps just above that load.
+the CI sample cannot hold (``poram:ci_two_cores``). Tighter truncation settings at 50 ps do not
+follow the jumps: on the whole sequence at 0.04 ns and 9.0 to 13.25 fF, ``trtol=1``,
+``chgtol=1e-15`` or ``1e-16``, ``reltol=1e-4`` and ``method=gear`` each left its worst rise slew
+5.4 to 7.2 percent from a run at 9 ps, a step of 25 ps left 5.2 percent, and steps near 7 ps only in a 4 ns
+window after each falling clock edge (forced by two sine sources outside the circuit) left 6.1
+percent, with the jumps 0.1 to 0.2 fF from those at 9 ps (runs of 2026-12-22). The read sessions
+therefore keep 50 ps, the ss_100C_1v60 library starts above the jumps of most histories, at 10.5 fF,
+and the bench's dip deck holds it at 10 ps just above that load.
 
 Delays run from the clock's input threshold to the output threshold, and slews between the slew
 thresholds, all read from the shipped Liberty header. A slew runs from the first crossing of the
@@ -482,16 +487,24 @@ pending list (``poram:dout_light_load:ss_100C_1v60``). The library of 2026-12-21
 fF, lay 5.3 percent under ``dout1``'s rise slew at 10 ps at 9.1 fF (1.1486 against 1.2132 ns) and
 5.4 percent under ``dout0``'s at 9.3 fF (1.1673 against 1.2335 ns), at 0.04 ns.
 
-Above 10.5 fF the rise slews were run at 10 ps on every history of the 51-cycle sequence, at 9.5,
-9.75, 10, 10.5, 11, 12, 13.25 and 14.5 fF (the 10 ps scan, runs of 2026-12-22, with ``reltol``
-1e-4, which moves the dip probe's figures by at most 0.03 percent). The sessions at 0.00125, 0.005
-and 0.15 ns ran whole. The one at 0.5 ns stopped with "timestep too small" at 41.69 ns and ran
-whole at 9 ps; the one at 0.04 ns stopped at 493 ns, after the reads of cycles 1 to 30, and its
-figures are those reads'. Port 0's ``one_idle`` jumps by 10.5 percent between 12 and 13.25 fF at
-every slew (1.2379 to 1.3680 ns at 0.04 ns), and above 14.5 fF no rise slew was run at 10 ps. On the
-scan's loads from 10.5 fF the library, measured at 50 ps, is within 2.0 percent of every figure
-taken as the library takes it (the slowest rise, the earliest return to 0); the worst is
-``dout0``'s rise slew at 13.25 fF after port 0's ``one_idle`` (1.3408 against 1.3680 ns at 0.04 ns).
+Above 10.5 fF every history of the 51-cycle sequence was run at the five grid slews with steps of
+10 ps or less and ``reltol`` 1e-4, which moves the dip probe's figures by at most 0.03 percent, in
+two scans (runs of 2026-12-22, characterisation-form decks, one ngspice session a slew and load set):
+
+- the first at 9.5, 9.75, 10, 10.5, 11, 12, 13.25 and 14.5 fF, at 10 ps. The sessions at 0.00125,
+  0.005 and 0.15 ns ran whole. The one at 0.5 ns stopped with "timestep too small" at 41.69 ns and
+  ran whole at 9 ps; the one at 0.04 ns stopped at 493 ns, and a rerun at 9 ps ran whole;
+- the second at 9 ps, at 12.25 to 14 fF in steps of 0.25 fF and at 16, 18, 20, 24, 27.56, 35, 50
+  and 75 fF. All ten sessions ran whole, in 3,800 to 4,000 s each with ten sessions on eight cores.
+
+Port 0's ``one_idle`` rise slew climbs steeply between 12 and 12.75 fF at every slew, by 9.1 percent
+at 0.04 ns (1.2379, 1.2611, 1.3005 and 1.3510 ns at 12, 12.25, 12.5 and 12.75 fF), and from 12.75 fF
+by under 1 percent a 0.25 fF step. Taking every figure as the library takes it (the slowest rise,
+the earliest return to 0), the library, measured at 50 ps, lies within 2.2 percent of both scans at
+every scanned load from 10.5 fF. In the second scan the rise slews lie within 2.16 percent
+(``dout0`` at 13.0 fF after port 0's ``one_idle``, 1.3323 against 1.3617 ns at 0.00125 ns), the
+rise delays within 1.48 percent (``dout0`` at 20 fF), the returns to 0 within 0.84 percent and
+their slews within 0.92 percent.
 
 The index is 10.5, 11.5, 12.75, 14.5, 20, 27.56, 50 and 75 fF. From 14.5 fF it keeps the points of
 the index that a scan at 50 ps placed (runs of 2026-12-21: ``poram characterise`` with the 51-cycle
@@ -500,9 +513,10 @@ linear intervals gave the least worst error over the scanned loads from 6.0 fF, 
 with 20 fF added in the middle of its interval to 27.56 fF, which lies on the bend of ``dout0``'s
 ``fall_transition`` after the masked write; below 14.5 fF, where the rise slews climb most steeply,
 its points lie 1 to 1.75 fF apart. These points were not searched for; they were set before any
-session of the 10 ps scan had ended, so that scan tests them, at three loads between them, as the
-bench's points between index points do (section "Publishing"). Between scanned loads the curves
-were not sampled.
+session of either scan had ended, so the scans test them, at loads between them, as the bench's
+points between index points do (section "Publishing"). The scanned loads lie 0.5 to 1 fF apart
+from 10.5 to 12 fF, 0.25 fF apart from 12 to 14.5 fF and 1.5 to 25 fF apart above; between them the
+curves were not sampled.
 
 A measure of any history that does not trigger, a read of 1 that has not risen before the next
 rising edge, a return to 0 that has not happened while the clock is high, and any read of 0 that

@@ -213,8 +213,8 @@ TEST(Bench, OtherHistoriesGetOneSidedRows)
     // Two decks of the read sequence: (20 + 16 reads) x 4 figures x 8 bits, 6 writes x 2 figures x 8 bits and
     // 32 reads of 0 x 8 bits each; the fresh sequence: (2 + 3 reads) x 4 figures x 8 bits, 1 write x 2
     // figures x 8 bits and 7 reads of 0 x 8 bits; two same-word decks: (3 + 3 reads) x 4 figures x 8 bits,
-    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the dip deck: (5 + 7 reads) x 4 figures x 8 bits, 3 writes x 2 figures x 8 bits and 10 reads of 0
-    // x 8 bits; and 34 pins
+    // 1 write x 2 figures x 8 bits and 6 reads of 0 x 8 bits each; the dip deck: (7 + 7 reads) x 4 figures
+    // x 8 bits, 3 writes x 2 figures x 8 bits and 12 reads of 0 x 8 bits; and 34 pins
     EXPECT_EQ(rows(toml), 2 * (36 * 4 * 8 + 6 * 2 * 8 + 32 * 8) + 5 * 4 * 8 + 2 * 8 + 7 * 8 + 2 * (6 * 4 * 8 + 2 * 8 + 6 * 8) +
                               (14 * 4 * 8 + 3 * 2 * 8 + 12 * 8) + 34);
 }

@@ -49,7 +49,8 @@ work on the other cores, and a run of 583d821 took 36:55 against 26:07 for fc2eb
 2-core run of 2912e79 ended in 59:01 on 2026-12-21. The bench's dip deck (2026-12-22) runs 21
 cycles at a step of 10 ps in place of two nine-cycle decks at 50 ps; in the main job's signoff run,
 with eight sessions on eight cores, its session ran for over 30 minutes, so CI grows again and
-nothing else was cut (`poram:ci_two_cores`).
+nothing else was cut (`poram:ci_two_cores`). The 2-core run of e90669f took 147 minutes on
+2026-12-22, on a machine that ran read sessions at about half the speed of the day before.
 
 `PDK_ROOT` must point at the kit (`/opt/pdk` on our machines).
 
@@ -149,9 +150,9 @@ of the supply, a read's rise slew jumps with the load: at a time step of 10 ps b
 percent between 9.0 and 10 fF. The read sessions' step of 50 ps smooths these jumps, and the
 library of 2026-12-21, which started at 6.0 fF, lay 5.3 percent under `dout1`'s rise slew at 9.1 fF;
 the pending row `poram:dout_light_load:ss_100C_1v60` gives the figures. Above 10.5 fF port 0's rise
-slew after `one_idle` still jumps, between 12 and 13.25 fF, and the library lies within 2.0 percent
-of a 10 ps scan of every history from 10.5 to 14.5 fF; the bench's dip deck holds it at 10 ps
-there (*Method*, section "The read deck"). The library's tables are measured with a 16 ns clock,
+slew after `one_idle` still climbs steeply, by 9.1 percent between 12 and 12.75 fF, and the library
+lies within 2.2 percent of two scans of every history at steps of 10 ps or less from 10.5 to 75 fF;
+the bench's dip deck holds it at 10 ps from 10.6 to 14.5 fF (*Method*, section "The read deck"). The library's tables are measured with a 16 ns clock,
 10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which the writes and masked writes
 of port 0 set, hold at that low time only.
 
