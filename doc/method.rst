@@ -489,22 +489,26 @@ fF, lay 5.3 percent under ``dout1``'s rise slew at 10 ps at 9.1 fF (1.1486 again
 
 Above 10.5 fF every history of the 51-cycle sequence was run at the five grid slews with steps of
 10 ps or less and ``reltol`` 1e-4, which moves the dip probe's figures by at most 0.03 percent, in
-two scans (runs of 2026-12-22, characterisation-form decks, one ngspice session a slew and load set):
+two scans and at the index's own loads (runs of 2026-12-22, characterisation-form decks, one ngspice
+session a slew and load set):
 
 - the first at 9.5, 9.75, 10, 10.5, 11, 12, 13.25 and 14.5 fF, at 10 ps. The sessions at 0.00125,
   0.005 and 0.15 ns ran whole. The one at 0.5 ns stopped with "timestep too small" at 41.69 ns and
   ran whole at 9 ps; the one at 0.04 ns stopped at 493 ns, and a rerun at 9 ps ran whole;
 - the second at 9 ps, at 12.25 to 14 fF in steps of 0.25 fF and at 16, 18, 20, 24, 27.56, 35, 50
-  and 75 fF. All ten sessions ran whole, in 3,800 to 4,000 s each with ten sessions on eight cores.
+  and 75 fF. All ten sessions ran whole, in 3,800 to 4,000 s each with ten sessions on eight cores;
+- at 9 ps on the eight loads of the index. The five sessions ran whole, in 2,975 to 3,152 s each
+  with five sessions on six cores.
 
 Port 0's ``one_idle`` rise slew climbs steeply between 12 and 12.75 fF at every slew, by 9.1 percent
 at 0.04 ns (1.2379, 1.2611, 1.3005 and 1.3510 ns at 12, 12.25, 12.5 and 12.75 fF), and from 12.75 fF
 by under 1 percent a 0.25 fF step. Taking every figure as the library takes it (the slowest rise,
 the earliest return to 0), the library, measured at 50 ps, lies within 2.2 percent of both scans at
-every scanned load from 10.5 fF. In the second scan the rise slews lie within 2.16 percent
-(``dout0`` at 13.0 fF after port 0's ``one_idle``, 1.3323 against 1.3617 ns at 0.00125 ns), the
-rise delays within 1.48 percent (``dout0`` at 20 fF), the returns to 0 within 0.84 percent and
-their slews within 0.92 percent.
+every scanned load from 10.5 fF, and within 2.02 percent at every grid point (``dout0``'s rise slew
+at 12.75 fF after port 0's ``one_idle``, 1.3238 against 1.3511 ns at 0.005 ns). In the second scan
+the rise slews lie within 2.16 percent (``dout0`` at 13.0 fF after port 0's ``one_idle``, 1.3323
+against 1.3617 ns at 0.00125 ns), the rise delays within 1.48 percent (``dout0`` at 20 fF), the
+returns to 0 within 0.84 percent and their slews within 0.92 percent.
 
 The index is 10.5, 11.5, 12.75, 14.5, 20, 27.56, 50 and 75 fF. From 14.5 fF it keeps the points of
 the index that a scan at 50 ps placed (runs of 2026-12-21: ``poram characterise`` with the 51-cycle
@@ -600,7 +604,7 @@ cycle, after a masked write (``masked_same_after_idle``) and after a write of on
 (``write_one_same_after_idle``); both ports read it after a read of 1 (``one_same``), and port 0
 after its read of 1 while port 1 follows its read of 0 of the other word (``one_same_after_zero``
 and ``zero_same_after_one``). At a step of 10 ps these reads' rise slews jump with the load between
-9.0 and 13.25 fF at ss_100C_1v60 (section "The read deck"). The deck steps at 10 ps at most, so it
+9.0 and 12.75 fF at ss_100C_1v60 (section "The read deck"). The deck steps at 10 ps at most, so it
 follows the jumps that the read sessions' 50 ps smooths, at the third clock slew, and its bits take
 loads 0.1, 0.25, 0.5, 0.75, 1, 1.5, 2.5 and 4 fF above the first load of the index.
 

@@ -68,7 +68,7 @@ const std::vector<Cycle>& same_word_sequence();
 // port 0 reads it after a masked write and after a write of ones while port 1 reads it after a
 // deselected cycle, and both read it after a read of 1, and port 0 after its read of 1 with port 1
 // after its read of 0. At ss_100C_1v60 and a step of 10 ps these reads' rise slews jump where the
-// kickback's dip meets 90 percent of the supply, at loads from 9.0 to 13.25 fF that move with the
+// kickback's dip meets 90 percent of the supply, at loads from 9.0 to 12.75 fF that move with the
 // history, and a step of 50 ps smooths the jumps, so the bench runs them at 10 ps.
 const std::vector<Cycle>& dip_sequence();
 

@@ -152,9 +152,10 @@ library of 2026-12-21, which started at 6.0 fF, lay 5.3 percent under `dout1`'s 
 the pending row `poram:dout_light_load:ss_100C_1v60` gives the figures. Above 10.5 fF port 0's rise
 slew after `one_idle` still climbs steeply, by 9.1 percent between 12 and 12.75 fF, and the library
 lies within 2.2 percent of two scans of every history at steps of 10 ps or less from 10.5 to 75 fF;
-the bench's dip deck holds it at 10 ps from 10.6 to 14.5 fF (*Method*, section "The read deck"). The library's tables are measured with a 16 ns clock,
-10 ns high, and the `cell_fall` and `fall_transition` of `dout0`, which the writes and masked writes
-of port 0 set, hold at that low time only.
+the bench's dip deck holds it at 10 ps from 10.6 to 14.5 fF (*Method*, section "The read deck").
+The library's tables are measured with a 16 ns clock, 10 ns high, and the `cell_fall` and
+`fall_transition` of `dout0`, which the writes and masked writes of port 0 set, hold at that low
+time only.
 
 The sense amplifier keeps its last decision between reads, so a read depends on what came before it.
 The read deck measures a read of 1 after the port's previous read of the same or the opposite value,
